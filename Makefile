@@ -21,3 +21,16 @@ build/netlist/%.spice: circuits/%.sch
 
 clean:
 	rm -rf build
+
+# calibration logic as a d_cosim library
+# vlnggen names its output after the first .v argument, so .sv sources give a bare .so
+LOGIC_SOURCES := logic/calibration.sv logic/loop_logic.sv
+
+logic: build/logic/loop_logic.so
+
+build/logic/loop_logic.so: $(LOGIC_SOURCES)
+	rm -rf build/logic/vlnggen $@
+	mkdir -p build/logic/vlnggen
+	cd build/logic/vlnggen && ngspice vlnggen -- --top-module loop_logic $(abspath $(LOGIC_SOURCES)) > vlnggen.log 2>&1
+	@test -f build/logic/vlnggen/.so || { tail -20 build/logic/vlnggen/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	cp build/logic/vlnggen/.so $@

@@ -1,0 +1,215 @@
+calibration logic in d_cosim against a scripted counter
+
+* run from the project root after make logic
+.param vdd=1.2
+.csparam half={vdd/2}
+
+.subckt pin in out
+* source impedance and the input pin of a logic flop
+rsource in out 1k
+cpin out 0 2f
+.ends
+
+* reference
+vref refsource 0 pulse(0 {vdd} 5n 20p 20p 4.98n 10n)
+xref refsource clk pin
+
+* the short high at start gives the verilated flops a reset edge, because
+* they power up at zero and would otherwise wait for a clock edge
+vreset resetsource 0 pwl(0 {vdd} 100p {vdd} 120p 0 32n 0 32.02n {vdd}
++ 1600n {vdd} 1600.02n 0 1702n 0 1702.02n {vdd})
+xreset resetsource rst_n pin
+
+* ratio 20, then 16 for the edge case
+vn4 n4source 0 {vdd}
+vn3 n3source 0 0
+vn2 n2source 0 pwl(0 {vdd} 1650n {vdd} 1650.02n 0)
+vn1 n1source 0 0
+vn0 n0source 0 0
+xn4 n4source n4 pin
+xn3 n3source n3 pin
+xn2 n2source n2 pin
+xn1 n1source n1 pin
+xn0 n0source n0 pin
+
+* start code 15, then 31
+vstart4 start4source 0 pwl(0 0 1650n 0 1650.02n {vdd})
+vstart3 start3source 0 {vdd}
+vstart2 start2source 0 {vdd}
+vstart1 start1source 0 {vdd}
+vstart0 start0source 0 {vdd}
+xstart4 start4source start4 pin
+xstart3 start3source start3 pin
+xstart2 start2source start2 pin
+xstart1 start1source start1 pin
+xstart0 start0source start0 pin
+
+vwindow windowsource 0 0
+xwindow windowsource window pin
+
+* scripted counter, as the residue 4N - M that {borrow, q} holds: preset
+* after each load, a partial count inside the gate, and the final count
+* 15 ns after the gate closes, so a read one cycle early sees the partial one
+vresidue residue 0 pwl(0 165
++ 40n 165 40.02n 80   215n 80 215.02n 50   390n 50 390.02n 20
++ 400n 20 400.02n 80   575n 80 575.02n 45   750n 45 750.02n -6
++ 760n -6 760.02n 80   935n 80 935.02n 50   1110n 50 1110.02n -2
++ 1120n -2 1120.02n 80   1295n 80 1295.02n 40   1470n 40 1470.02n 3
++ 1480n 3 1480.02n 80
++ 1710n 80 1710.02n 64   1885n 64 1885.02n 20   2060n 20 2060.02n -3
++ 2070n -3 2070.02n 64   2245n 64 2245.02n 10   2420n 10 2420.02n -2
++ 2430n -2 2430.02n 64)
+bword word 0 v = v(residue) + 256 * (v(residue) < 0)
+bborrow borrowsource 0 v = {vdd} * (v(residue) < 0)
+bq7 q7source 0 v = {vdd} * (floor(v(word) / 128) - 2 * floor(v(word) / 256))
+bq6 q6source 0 v = {vdd} * (floor(v(word) / 64) - 2 * floor(v(word) / 128))
+bq5 q5source 0 v = {vdd} * (floor(v(word) / 32) - 2 * floor(v(word) / 64))
+bq4 q4source 0 v = {vdd} * (floor(v(word) / 16) - 2 * floor(v(word) / 32))
+bq3 q3source 0 v = {vdd} * (floor(v(word) / 8) - 2 * floor(v(word) / 16))
+bq2 q2source 0 v = {vdd} * (floor(v(word) / 4) - 2 * floor(v(word) / 8))
+bq1 q1source 0 v = {vdd} * (floor(v(word) / 2) - 2 * floor(v(word) / 4))
+bq0 q0source 0 v = {vdd} * (floor(v(word)) - 2 * floor(v(word) / 2))
+xborrow borrowsource borrow pin
+xq7 q7source q7 pin
+xq6 q6source q6 pin
+xq5 q5source q5 pin
+xq4 q4source q4 pin
+xq3 q3source q3 pin
+xq2 q2source q2 pin
+xq1 q1source q1 pin
+xq0 q0source q0 pin
+
+* logic, inputs and outputs listed from the MSB of its vectors
+ainputs [window borrow q7 q6 q5 q4 q3 q2 q1 q0 n4 n3 n2 n1 n0
++ start4 start3 start2 start1 start0 rst_n clk]
++ [dwindow dborrow dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dn4 dn3 dn2 dn1 dn0
++ dstart4 dstart3 dstart2 dstart1 dstart0 drst_n dclk] adc
+alogic [dwindow dborrow dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dn4 dn3 dn2 dn1 dn0
++ dstart4 dstart3 dstart2 dstart1 dstart0 drst_n dclk]
++ [dband4 dband3 dband2 dband1 dband0 ds4 ds3 ds2 ds1 ds0 dp3 dp2 dp1 dp0
++ dforce2 dhold dload dgate ddone dunreachable dedge_count
++ dmoves4 dmoves3 dmoves2 dmoves1 dmoves0 dmeasured2 dmeasured1 dmeasured0] logic
+aoutputs [dband4 dband3 dband2 dband1 dband0 ds4 ds3 ds2 ds1 ds0 dp3 dp2 dp1 dp0
++ dforce2 dhold dload dgate ddone dunreachable dedge_count
++ dmoves4 dmoves3 dmoves2 dmoves1 dmoves0 dmeasured2 dmeasured1 dmeasured0]
++ [band4 band3 band2 band1 band0 s4 s3 s2 s1 s0 p3 p2 p1 p0
++ force2 hold load gate done unreachable edge_count
++ moves4 moves3 moves2 moves1 moves0 measured2 measured1 measured0] dac
+
+.model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+.model logic d_cosim(simulation="build/logic/loop_logic.so" delay=200p)
+
+* bus values for the measures
+bband bandcode 0 v = (v(band0) > {vdd/2}) + 2 * (v(band1) > {vdd/2}) + 4 * (v(band2) > {vdd/2})
++ + 8 * (v(band3) > {vdd/2}) + 16 * (v(band4) > {vdd/2})
+bscale scale 0 v = (v(s0) > {vdd/2}) + 2 * (v(s1) > {vdd/2}) + 4 * (v(s2) > {vdd/2})
++ + 8 * (v(s3) > {vdd/2}) + 16 * (v(s4) > {vdd/2})
+bratio ratio 0 v = (v(p0) > {vdd/2}) + 2 * (v(p1) > {vdd/2}) + 4 * (v(p2) > {vdd/2}) + 8 * (v(p3) > {vdd/2})
+bmoves moves 0 v = (v(moves0) > {vdd/2}) + 2 * (v(moves1) > {vdd/2}) + 4 * (v(moves2) > {vdd/2})
++ + 8 * (v(moves3) > {vdd/2}) + 16 * (v(moves4) > {vdd/2})
+bmeasured measured 0 v = (v(measured0) > {vdd/2}) + 2 * (v(measured1) > {vdd/2}) + 4 * (v(measured2) > {vdd/2})
+
+.tran 50p 2.5u 0 200p
+
+.control
+set num_threads=1
+run
+
+* a failed measure keeps its old value, so every result starts negative
+let hold_reset = -1
+let gate_width = -1
+let load_width = -1
+let read_delay = -1
+let release_time = -1
+let band_code = -1
+let moves_count = -1
+let measured_count = -1
+let scale_code = -1
+let ratio_code = -1
+let hold_level = -1
+let force2_level = -1
+let done_level = -1
+let unreachable_level = -1
+let edge_count_level = -1
+let edge_band_code = -1
+let edge_moves_count = -1
+let edge_measured_count = -1
+let edge_unreachable_level = -1
+let edge_done_level = -1
+
+* hold is high from the reset edge on, unless the library failed to load,
+* which d_cosim reports without stopping the run
+meas tran hold_reset find v(hold) at=3n
+
+* case 1, ratio 20 from code 15
+meas tran gate_width trig v(gate) val=$&half rise=1 targ v(gate) val=$&half fall=1
+meas tran load_width trig v(load) val=$&half rise=1 targ v(load) val=$&half fall=1
+meas tran read_delay trig v(gate) val=$&half fall=1 targ v(load) val=$&half rise=2
+meas tran release_time when v(done)=$&half rise=1
+meas tran band_code find v(bandcode) at=1.55u
+meas tran moves_count find v(moves) at=1.55u
+meas tran measured_count find v(measured) at=1.55u
+meas tran scale_code find v(scale) at=1.55u
+meas tran ratio_code find v(ratio) at=1.55u
+meas tran hold_level find v(hold) at=1.55u
+meas tran force2_level find v(force2) at=1.55u
+meas tran done_level find v(done) at=1.55u
+meas tran unreachable_level find v(unreachable) at=1.55u
+
+* case 2, ratio 16 from code 31, residue negative at both counts
+meas tran edge_count_level find v(edge_count) at=2.2u
+meas tran edge_band_code find v(bandcode) at=2.48u
+meas tran edge_moves_count find v(moves) at=2.48u
+meas tran edge_measured_count find v(measured) at=2.48u
+meas tran edge_unreachable_level find v(unreachable) at=2.48u
+meas tran edge_done_level find v(done) at=2.48u
+
+let failed = (hold_reset lt 0) + (gate_width lt 0) + (load_width lt 0) + (read_delay lt 0)
+let failed = failed + (release_time lt 0) + (band_code lt 0) + (moves_count lt 0)
+let failed = failed + (measured_count lt 0) + (scale_code lt 0) + (ratio_code lt 0) + (hold_level lt 0)
+let failed = failed + (force2_level lt 0) + (done_level lt 0) + (unreachable_level lt 0)
+let failed = failed + (edge_count_level lt 0) + (edge_band_code lt 0) + (edge_moves_count lt 0)
+let failed = failed + (edge_measured_count lt 0) + (edge_unreachable_level lt 0) + (edge_done_level lt 0)
+if failed > 0
+  echo "error: $&failed measures failed"
+  quit 1
+end
+if hold_reset lt half
+  echo "error: hold is low in reset, so the logic library did not load"
+  quit 1
+end
+
+let gate_ns = gate_width * 1e9
+let load_ns = load_width * 1e9
+let read_ns = read_delay * 1e9
+let release_ns = release_time * 1e9
+let hold_final = hold_level gt half
+let force2_final = force2_level gt half
+let done_final = done_level gt half
+let unreachable_final = unreachable_level gt half
+let edge_count_high = edge_count_level gt half
+let edge_unreachable = edge_unreachable_level gt half
+let edge_done = edge_done_level gt half
+echo "gate_ns = $&gate_ns"
+echo "load_ns = $&load_ns"
+echo "read_ns = $&read_ns"
+echo "release_ns = $&release_ns"
+echo "band_final = $&band_code"
+echo "band_moves = $&moves_count"
+echo "measurements = $&measured_count"
+echo "s_final = $&scale_code"
+echo "p_final = $&ratio_code"
+echo "hold_final = $&hold_final"
+echo "force2_final = $&force2_final"
+echo "done_final = $&done_final"
+echo "unreachable_final = $&unreachable_final"
+echo "edge_count_high = $&edge_count_high"
+echo "edge_band_final = $&edge_band_code"
+echo "edge_band_moves = $&edge_moves_count"
+echo "edge_measurements = $&edge_measured_count"
+echo "edge_unreachable = $&edge_unreachable"
+echo "edge_done = $&edge_done"
+quit 0
+.endc
+.end

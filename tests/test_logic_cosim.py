@@ -1,0 +1,63 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/logic_cosim.sp"
+
+EXPECTED = {
+    "band_final": 9,
+    "band_moves": 4,
+    "measurements": 4,
+    "s_final": 15,
+    "p_final": 4,
+    "hold_final": 0,
+    "force2_final": 0,
+    "done_final": 1,
+    "unreachable_final": 0,
+    "edge_count_high": 1,
+    "edge_band_final": 31,
+    "edge_band_moves": 0,
+    "edge_measurements": 2,
+    "edge_unreachable": 1,
+    "edge_done": 1,
+}
+
+# first clock edge after reset release at 35 ns, four counts of 36 cycles,
+# then the bridges' and the logic's own delays
+TIMES_NS = {"gate_ns": (319.5, 320.5), "load_ns": (19.5, 20.5), "read_ns": (19.5, 20.5),
+            "release_ns": (1485.0, 1486.0)}
+
+
+def run(deck):
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    return result.returncode, {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (-?[\d.eE+-]+)\s*$", text)}, text
+
+
+@pytest.fixture(scope="module")
+def library():
+    build = subprocess.run(["make", "logic"], cwd=ROOT, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout[-2000:] + build.stderr[-2000:]
+    return ROOT / "build/logic/loop_logic.so"
+
+
+def test_sequence(library):
+    code, values, text = run(DECK)
+    assert code == 0, text[-3000:]
+    for name, expected in EXPECTED.items():
+        assert name in values, f"no {name} in the deck's output"
+        assert values[name] == expected, f"{name} = {values[name]}, expected {expected}"
+    for name, (low, high) in TIMES_NS.items():
+        assert name in values, f"no {name} in the deck's output"
+        assert low <= values[name] <= high, f"{name} = {values[name]}"
+
+
+def test_missing_library(library, tmp_path):
+    deck = tmp_path / "logic_cosim.sp"
+    deck.write_text(DECK.read_text().replace("build/logic/loop_logic.so", "build/logic/absent.so"))
+    code, values, text = run(deck)
+    assert code != 0
+    assert not set(values) & set(EXPECTED)
