@@ -1,0 +1,104 @@
+* behavioural stand-ins with the ports of the transistor cells
+
+* ring: band law fitted from the ring bench, one phase driven
+.subckt ring_model vcc vdd gnd vbn vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
++ f0=4.4 alpha=12 kvco_rel=0.16 vmid=0.6 vlow=1.7 vhigh=2.0
+bcode code gnd v=u(v(b0)-0.6)+2*u(v(b1)-0.6)+4*u(v(b2)-0.6)+8*u(v(b3)-0.6)+16*u(v(b4)-0.6)
+bghz ghz gnd v=f0/(1+v(code)/alpha)*(1+kvco_rel*(min(max(v(vctrl),0.1),1.1)-vmid))
+aosc ghz clock osc
+.model osc d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+aout [clock] [ph1p] out
+ainv clock clockb inv
+aoutb [clockb] [ph1n] out
+.model inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model out dac_bridge(out_low=vlow out_high=vhigh t_rise=20p t_fall=20p)
+rph0p ph0p vcc 1k
+rph0n ph0n vcc 1k
+rph2p ph2p vcc 1k
+rph2n ph2n vcc 1k
+rph3p ph3p vcc 1k
+rph3n ph3n vcc 1k
+.ends
+
+* divider: fixed ratio, force2 ignored
+.subckt divider_model vcc vdd gnd vbn inp inn p0 p1 p2 p3 force2 fb f8 ratio=20
+bdiff diff gnd v=v(inp)-v(inn)
+ain [diff] [clock] sense
+.model sense adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1e-12 fall_delay=1e-12)
+adiv clock divided divide
+.model divide d_fdiv(div_factor=ratio high_cycles={ratio/2} i_count=0 rise_delay=100e-12 fall_delay=100e-12)
+adiv8 clock eighth eight
+.model eight d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=100e-12 fall_delay=100e-12)
+aout [divided eighth] [fb f8] out
+.model out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+.ends
+
+* tri-state pfd with a 300 ps reset delay
+.subckt pfd_model vdd gnd ref fb up dn window
+ain [ref fb] [refd fbd] sense
+.model sense adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
+aup one refd nothing reset upd upb flop
+adn one fbd nothing reset dnd dnb flop
+.model flop d_dff(clk_delay=50e-12 set_delay=50e-12 reset_delay=50e-12 rise_delay=50e-12 fall_delay=50e-12)
+aone one tiehi
+.model tiehi d_pullup
+anothing nothing tielo
+.model tielo d_pulldown
+aand [upd dnd] reset delayand
+.model delayand d_and(rise_delay=300e-12 fall_delay=50e-12)
+axor [upd dnd] flag exor
+.model exor d_xor(rise_delay=50e-12 fall_delay=50e-12)
+aout [upd dnd] [up dn] out
+aflag [nothing] [window] out
+.model out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+.ends
+
+* pump: ideal steered currents
+.subckt pump_model vdd gnd ipump up dn s0 s1 s2 s3 s4 hold out
+bscale scale gnd v=u(v(s0)-0.6)+2*u(v(s1)-0.6)+4*u(v(s2)-0.6)+8*u(v(s3)-0.6)+16*u(v(s4)-0.6)
+bout gnd out i=2.5u*v(scale)*(u(v(up)-0.6)-u(v(dn)-0.6))*(1-u(v(hold)-0.6))
+rpump ipump vdd 50k
+.ends
+
+* filter: ideal parts, hold switch to mid rail
+.subckt loop_filter_model vdd gnd hold out r1=35k c1=6p c2=250f
+r1 out mid r1
+c1 mid gnd c1
+c2 out gnd c2
+vmid half gnd 0.6
+shold out half hold gnd holdswitch
+shold1 mid half hold gnd holdswitch
+.model holdswitch sw vt=0.6 vh=0.05 ron=1k roff=1e12
+.ends
+
+* bias: fixed levels
+.subckt bias_model vcc vdd gnd en vbn vcas ipump
+vvbn vbn gnd 1.0
+bcas vcas gnd v=v(vcc)-0.2
+iref ipump gnd 10u
+.ends
+
+* buffer: limiting differential stage with an rc output
+.subckt buffer_model vcc gnd vbn vcas inp inn outp outn
+bp outpi gnd v=v(vcc)-0.15-0.15*tanh(20*(v(inp)-v(inn)))
+bn outni gnd v=v(vcc)-0.15+0.15*tanh(20*(v(inp)-v(inn)))
+rp outpi outp 100
+rn outni outn 100
+cp outp gnd 20f
+cn outn gnd 20f
+.ends
+
+
+* counter: outputs idle low, for runs without calibration
+.subckt counter_model vdd gnd clk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6
++ q0 q1 q2 q3 q4 q5 q6 q7 borrow
+rq0 q0 gnd 10k
+rq1 q1 gnd 10k
+rq2 q2 gnd 10k
+rq3 q3 gnd 10k
+rq4 q4 gnd 10k
+rq5 q5 gnd 10k
+rq6 q6 gnd 10k
+rq7 q7 gnd 10k
+rborrow borrow gnd 10k
+.ends

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Small PNG plots for the documentation, from a bench's run folder."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+import loop_measure as measure  # noqa: E402
+from loop import SAVED  # noqa: E402
+
+
+def tuning(folder, target):
+    rows = list(csv.DictReader(open(Path(folder) / "bands.csv")))
+    if not rows:
+        raise SystemExit(f"{folder}/bands.csv is empty")
+    codes = sorted({int(row["code"]) for row in rows})
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for code in codes:
+        points = sorted((float(row["vctrl_v"]), float(row["f_ghz"])) for row in rows if int(row["code"]) == code)
+        axes.plot(*zip(*points), color="tab:blue" if code % 2 else "tab:orange", linewidth=0.8)
+    axes.axhspan(1.6, 3.1, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"ring bands 0 to {codes[-1]}, {Path(folder).name} corner, schematic")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def lock(folder, target):
+    data = measure.read_columns(Path(folder) / "loop.data", SAVED)
+    vdd = 1.2
+    reference = measure.rising_edges(data["time"], data["ref"], vdd / 2)
+    feedback = measure.rising_edges(data["time"], data["fb"], vdd / 2)
+    errors = measure.edge_errors(reference, feedback, 10e-9)
+    bands = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], vdd / 2, reference)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6), dpi=100, sharex=True)
+    top.plot(data["time"] * 1e6, data["vctrl"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    middle.step(reference * 1e6, bands, where="post", linewidth=0.8)
+    middle.set_ylabel("band code")
+    bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".", markersize=2)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylim(-2000, 2000)
+    top.set_title(f"loop on transistors, {Path(folder).name} corner, schematic")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main():
+    if len(sys.argv) != 4 or sys.argv[1] not in ("tuning", "lock"):
+        raise SystemExit("usage: plots.py tuning|lock RUN_FOLDER TARGET.png")
+    try:
+        {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    except (OSError, KeyError, ValueError, measure.MeasureError) as error:
+        raise SystemExit(f"plot failed: {error}")
+
+
+if __name__ == "__main__":
+    main()
