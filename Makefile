@@ -47,12 +47,12 @@ $(VENV)/ready: requirements.txt
 
 # the main job: the whole loop on transistors at typical, calibrating from one band off
 lock: setup netlist logic
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/blequa.toml loop --corner typ
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python benches/plots.py lock build/signoff/blequa.sim.loop/spec/loop/typ doc/plots/lock_transient.png
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/blequa.toml loop_full --corner typ
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python benches/plots.py lock build/signoff/blequa.sim.loop_full/spec/loop_full/typ doc/plots/lock_transient.png
 
 plots: setup
 	$(VENV)/bin/python benches/plots.py tuning build/signoff/blequa.sim.ring/spec/ring/typ doc/plots/tuning_curves.png
-	$(VENV)/bin/python benches/plots.py lock build/signoff/blequa.sim.loop/spec/loop/typ doc/plots/lock_transient.png
+	$(VENV)/bin/python benches/plots.py lock build/signoff/blequa.sim.loop_full/spec/loop_full/typ doc/plots/lock_transient.png
 
 # everything CI runs
 test: setup netlist logic

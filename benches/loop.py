@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Closed-loop run of the synthesizer in ngspice, for signoff's command bench or by hand."""
+"""Closed-loop runs of the synthesizer in ngspice, for signoff's command bench or by hand.
+
+full: every block on transistors, the logic calibrating from one band above the target frequency.
+two-run: the specification's two-run form, for corners where the full run exceeds 30 minutes.
+preset: a development run released on a given band, with any blocks as behavioural stand-ins.
+"""
 
 import argparse
 import os
@@ -9,8 +14,9 @@ import sys
 import time
 from pathlib import Path
 
-import loop_measure as measure
 import numpy as np
+
+import loop_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "ring", "phase_buffer", "divider_buffer", "divider", "counter", "pfd", "pump", "loop_filter")
@@ -22,150 +28,73 @@ SAVED = ["ref", "fb", "vctrl", "b0", "b1", "b2", "b3", "b4", "hold", "force2", "
 DRIVEN = ["b4", "b3", "b2", "b1", "b0", "s4", "s3", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "force2", "hold", "load", "gate"]
 MONITORS = ["done", "unreachable", "edge_count", "moves4", "moves3", "moves2", "moves1", "moves0",
             "measured2", "measured1", "measured0"]
-RESET_RELEASE = 20e-9
+SUPPLY_RAMP = 5e-9
+RESET_RELEASE = 50e-9
+FIT_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+FIT_VCTRL = (0.3, 0.6, 0.9)
+FIT_START = 40e-9
+FIT_WINDOW = 8e-9
+FIT_SETTLE = 10e-9
+TRANSISTOR_RELEASE = 45e-9
+TRANSISTOR_CYCLES = 10
 
 
 def pump_scale(band):
     """Pump scale s for a band code, the table the logic holds."""
-    return round(22 - 10 * (31 - band) / 31)
+    return round(12 + 10 * band / 31)
 
 
 def arguments():
     parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=("full", "two-run", "preset"))
     parser.add_argument("--ratio", type=int, default=20)
-    parser.add_argument("--band", type=int, required=True, help="band code at release (preset run) or at start (calibrating run)")
-    parser.add_argument("--calibrate", action="store_true", help="the logic calibrates from --band, then releases the loop")
-    parser.add_argument("--stop", type=float, default=2.5e-6)
+    parser.add_argument("--band", type=int, help="preset run: band at release")
+    parser.add_argument("--stop", type=float, default=2.0e-6)
     parser.add_argument("--step", type=float, default=10e-12)
-    parser.add_argument("--vctrl", type=float, default=0.6, help="control voltage at release, preset run")
-    parser.add_argument("--delay", type=float, default=3e-9, help="reference delay, which sets the phase error at release")
-    parser.add_argument("--models", default="", help="comma-separated blocks run as behavioural stand-ins")
+    parser.add_argument("--vctrl", type=float, default=0.6, help="preset run: control voltage at release")
+    parser.add_argument("--delay", type=float, default=3e-9, help="preset run: reference delay, which sets the phase error")
+    parser.add_argument("--models", default="", help="preset run: comma-separated blocks run as behavioural stand-ins")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/loop"))
-    parser.add_argument("--probe", type=float, default=0, help="stop after this time and print the CPU time only")
-    return parser.parse_args()
+    parser.add_argument("--probe", type=float, default=0, help="stop the full run after this time and print its CPU time")
+    options = parser.parse_args()
+    if options.mode == "preset" and options.band is None:
+        parser.error("a preset run needs --band")
+    return options
 
 
-def deck(options, folder):
-    models = [name for name in options.models.split(",") if name]
-    if unknown := set(models) - set(BLOCKS):
-        raise SystemExit(f"unknown blocks: {', '.join(sorted(unknown))}")
-    top = (ROOT / "circuits/loop.spice").read_text()
-    for name in models:
-        model = "buffer_model" if name.endswith("_buffer") else f"{name}_model"
-        top = re.sub(rf"(?m)^(x\S+ .*) {name}$", rf"\1 {model}", top)
-        if name == "divider":
-            top = top.replace(" divider_model", f" divider_model ratio={options.ratio}")
-    (folder / "loop_top.spice").write_text(top)
+class Run:
+    """One ngspice deck in the run folder, with the corner's header and cells."""
 
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells' netlist")
-    lines = [
-        "blequa closed loop",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'circuits/divider.spice'}" if "divider" not in models else "",
-        f".include {ROOT / 'benches/loop_models.spice'}" if models else "",
-        f".include {folder / 'loop_top.spice'}",
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
-        "",
-        "* reference through a kit inverter pair, real edges",
-        f"vrefsource refsource 0 pulse(0 {{vdd}} {options.delay} 30p 30p 4.97n 10n)",
-        "rrefsource refsource refdrive 200",
-        "xrefa refmid refdrive vdd 0 sg13g2_inv_1",
-        "xrefb ref refmid vdd 0 sg13g2_inv_2",
-        "",
-        "* serializer and forwarded-clock inputs on the I and Q outputs",
-        *load_pair("i"), *load_pair("q"),
-        "",
-        *(logic(options) if options.calibrate else controls(options)),
-        "",
-        f".ic v(xtop.xfilter.mid)={options.vctrl} v(vctrl)={options.vctrl}",
-        "xtop vcc vdd 0 en ref " + " ".join(CONTROLS) + " " + " ".join(STATUS) + " fb f8 vctrl outip outin outqp outqn blequa_loop",
-        f".tran {options.step} {options.probe or options.stop} 0 {options.step} uic",
-        ".control",
-        "set num_threads=1",
-        "run",
-        f"wrdata {folder / 'loop.data'} " + " ".join(f"v({name})" for name in SAVED),
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    def __init__(self, folder, name):
+        self.folder, self.name = folder, name
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells' netlist")
+        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        # kit cells of the top and the bench; ngspice keeps the first copy where the netlist has one too
+        self.lines = [f"blequa {name}", f".include {header}", f".include {netlist}", f".include {library}"]
 
+    def add(self, *lines):
+        self.lines.extend(lines)
 
-def load_pair(name):
-    """An npn13G2 pair at 1 mA plus 20 fF a side, the input of the next stage."""
-    return [
-        f"xload{name}p loadc{name}p out{name}p loade{name} 0 npn13G2 Nx=1",
-        f"xload{name}n loadc{name}n out{name}n loade{name} 0 npn13G2 Nx=1",
-        f"rload{name}p vcc loadc{name}p 300",
-        f"rload{name}n vcc loadc{name}n 300",
-        f"iload{name} loade{name} 0 1m",
-        f"cload{name}p out{name}p 0 20f",
-        f"cload{name}n out{name}n 0 20f",
-    ]
-
-
-def ties(levels):
-    return [f"xtie{name} {name} vdd 0 {'sg13g2_tiehi' if level else 'sg13g2_tielo'}" for name, level in levels.items()]
-
-
-def logic(options):
-    """The calibration logic through d_cosim, its outputs through bridges and kit buffers."""
-    library = ROOT / "build/logic/loop_logic.so"
-    if not library.is_file():
-        raise SystemExit(f"{library} is missing: run make logic")
-    inputs = ["window", "borrow", *[f"q{bit}" for bit in range(7, -1, -1)], *[f"n{bit}" for bit in range(4, -1, -1)],
-              *[f"start{bit}" for bit in range(4, -1, -1)], "rst_n", "ref"]
-    levels = {f"n{bit}": options.ratio >> bit & 1 for bit in range(5)}
-    levels |= {f"start{bit}": options.band >> bit & 1 for bit in range(5)}
-    levels["en"] = 1
-    return [
-        "* static configuration from tie cells",
-        *ties(levels),
-        "",
-        "* reset falls after t = 0 so the verilated flops see the edge",
-        f"vrst rst_n 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
-        "",
-        "* calibration logic",
-        ".model logic_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)",
-        ".model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)",
-        f'.model logic_cosim d_cosim(simulation="{library}" delay=200p)',
-        "alogic_in [" + " ".join(inputs) + "] [" + " ".join(f"logic_{name}" for name in inputs) + "] logic_adc",
-        "alogic [" + " ".join(f"logic_{name}" for name in inputs) + "] ["
-        + " ".join(f"logic_{name}" for name in DRIVEN + MONITORS) + "] logic_cosim",
-        "alogic_out [" + " ".join(f"logic_{name}" for name in DRIVEN) + "] [" + " ".join(f"{name}_bridge" for name in DRIVEN) + "] logic_dac",
-        *[f"xbuffer_{name} {name} {name}_bridge vdd 0 sg13g2_buf_1" for name in DRIVEN],
-    ]
-
-
-def controls(options):
-    """Static control levels from kit tie cells: band, pump scale, ratio; hold and force2 released."""
-    ratio = options.ratio - 16
-    levels = {f"b{bit}": options.band >> bit & 1 for bit in range(5)}
-    levels |= {f"s{bit}": pump_scale(options.band) >> bit & 1 for bit in range(5)}
-    levels |= {f"n{bit}": options.ratio >> bit & 1 for bit in range(5)}
-    levels |= {f"p{bit}": ratio >> bit & 1 for bit in range(4)}
-    levels |= {"force2": 0, "hold": 0, "load": 0, "gate": 0, "en": 1}
-    return ["* static controls from tie cells", *ties(levels)]
-
-
-def simulate(options):
-    folder = Path(options.folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop.sp").write_text(deck(options, folder))
-    started = time.process_time()
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(folder / "loop.sp")], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
-    seconds = time.process_time() - started + resources_of_children()
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
-        failure = next((line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
-        raise SystemExit(f"ngspice failed (exit {done.returncode}): {failure.strip()}; see {folder / 'ngspice.log'}")
-    return folder, seconds
+    def simulate(self, stop, step, saved, initial="uic"):
+        data = self.folder / f"{self.name}.data"
+        self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", ".option method=trap xtrtol=7",
+                 f".tran {step} {stop} 0 {step} {initial}",
+                 ".control", "set num_threads=1", "run",
+                 f"wrdata {data} " + " ".join(f"v({name})" for name in saved),
+                 "quit", ".endc", ".end")
+        deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
+        deck.write_text("\n".join(self.lines) + "\n")
+        started = resources_of_children()
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
+        self.seconds = resources_of_children() - started
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
+            failure = next((line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
+            raise SystemExit(f"ngspice failed in the {self.name} run (exit {done.returncode}): {failure.strip()}; see {log}")
+        return measure.read_columns(data, saved)
 
 
 def resources_of_children():
@@ -173,45 +102,316 @@ def resources_of_children():
     return usage.children_user + usage.children_system
 
 
-def report(options, folder, seconds):
-    print(f"cpu_s = {seconds:.1f}")
-    if options.probe:
-        print(f"cpu_s_per_ns = {seconds / (options.probe * 1e9):.3f}")
-        return
-    data = measure.read_columns(folder / "loop.data", SAVED)
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
-    reference = measure.rising_edges(data["time"], data["ref"], vdd / 2)
-    feedback = measure.rising_edges(data["time"], data["fb"], vdd / 2)
-    errors = measure.edge_errors(reference, feedback, REFERENCE_PERIOD)
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", 1.2))
+
+
+def supplies():
+    return ["* supplies ramp from zero, which also starts the bias and the ring",
+            f"vvcc vcc 0 pwl(0 0 {SUPPLY_RAMP} {{vcc}})",
+            f"vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})"]
+
+
+def reference(delay, period=REFERENCE_PERIOD):
+    high = period / 2 - 30e-12
+    return ["* reference through a kit inverter pair, real edges",
+            f"vrefsource refsource 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})",
+            "rrefsource refsource refdrive 200",
+            "xrefa refmid refdrive vdd 0 sg13g2_inv_1",
+            "xrefb ref refmid vdd 0 sg13g2_inv_2"]
+
+
+def load_pair(name):
+    """An npn13G2 pair at 1 mA plus 20 fF a side, the input of the next stage."""
+    return [f"xload{name}p loadc{name}p out{name}p loade{name} 0 npn13G2 Nx=1",
+            f"xload{name}n loadc{name}n out{name}n loade{name} 0 npn13G2 Nx=1",
+            f"rload{name}p vcc loadc{name}p 300",
+            f"rload{name}n vcc loadc{name}n 300",
+            f"iload{name} loade{name} 0 1m",
+            f"cload{name}p out{name}p 0 20f",
+            f"cload{name}n out{name}n 0 20f"]
+
+
+def ties(levels):
+    return [f"xtie{name} {name} vdd 0 {'sg13g2_tiehi' if level else 'sg13g2_tielo'}" for name, level in levels.items()]
+
+
+def bits(prefix, value, count):
+    return {f"{prefix}{bit}": value >> bit & 1 for bit in range(count)}
+
+
+def top_instance():
+    return ("xtop vcc vdd 0 en ref " + " ".join(CONTROLS) + " " + " ".join(STATUS)
+            + " fb f8 vctrl outip outin outqp outqn blequa_loop")
+
+
+def logic(ratio, band):
+    """The calibration logic through d_cosim, its outputs through bridges and kit buffers."""
+    library = ROOT / "build/logic/loop_logic.so"
+    if not library.is_file():
+        raise SystemExit(f"{library} is missing: run make logic")
+    inputs = ["window", "borrow", *[f"q{bit}" for bit in range(7, -1, -1)], *[f"n{bit}" for bit in range(4, -1, -1)],
+              *[f"start{bit}" for bit in range(4, -1, -1)], "rst_n", "ref"]
+    return [
+        "* static configuration from tie cells",
+        *ties(bits("n", ratio, 5) | bits("start", band, 5) | {"en": 1}),
+        "* reset falls after t = 0 so the verilated flops see the edge",
+        f"vrst rst_n 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
+        "* calibration logic",
+        ".model logic_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)",
+        ".model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)",
+        f'.model logic_cosim d_cosim(simulation="{library}" delay=200p)',
+        "alogic_in [" + " ".join(inputs) + "] [" + " ".join(f"logic_{name}" for name in inputs) + "] logic_adc",
+        "alogic [" + " ".join(f"logic_{name}" for name in inputs) + "] ["
+        + " ".join(f"logic_{name}" for name in DRIVEN + MONITORS) + "] logic_cosim",
+        "alogic_out [" + " ".join(f"logic_{name}" for name in DRIVEN) + "] ["
+        + " ".join(f"{name}_bridge" for name in DRIVEN) + "] logic_dac",
+        *[f"xbuffer_{name} {name} {name}_bridge vdd 0 sg13g2_buf_1" for name in DRIVEN],
+    ]
+
+
+def fixed_controls(ratio, band, hold):
+    """Controls from tie cells, the loop released; hold comes from a source through a kit buffer where given."""
+    levels = bits("b", band, 5) | bits("s", pump_scale(band), 5) | bits("n", ratio, 5) | bits("p", ratio - 16, 4)
+    levels |= {"force2": 0, "load": 0, "gate": 0, "en": 1}
+    lines = ["* static controls from tie cells"]
+    if hold:
+        lines += [f"vholdsource holdsource 0 pwl(0 {{vdd}} {hold} {{vdd}} {hold + 50e-12} 0)",
+                  "xbufferhold hold holdsource vdd 0 sg13g2_buf_1"]
+    else:
+        levels["hold"] = 0
+    return lines + ties(levels)
+
+
+def loop_top(folder, replace=None):
+    """The loop top, with instance lines rewritten where a run replaces blocks by stand-ins."""
+    top = (ROOT / "circuits/loop.spice").read_text()
+    if replace:
+        top = replace(top)
+    path = folder / "loop_top.spice"
+    path.write_text(top)
+    return [f".include {ROOT / 'circuits/divider.spice'}", f".include {ROOT / 'benches/loop_models.spice'}", f".include {path}"]
+
+
+# ring fit: the transistor ring with its buffers and loads, stepped through bands and control voltages
+
+def fit_ring(folder):
+    run = Run(folder, "ring_fit")
+    points = [(code, volts) for volts in FIT_VCTRL for code in FIT_CODES]
+    starts, instant, vctrl, code_steps = [], FIT_START, [], []
+    for index, (code, volts) in enumerate(points):
+        if index and volts != points[index - 1][1]:
+            instant += FIT_SETTLE
+        starts.append(instant)
+        vctrl.append((instant, volts))
+        code_steps.append((instant, code))
+        instant += FIT_WINDOW
+    stop = instant
+    run.add(*supplies(),
+            "* bias, ring and the four buffers as in the loop, each buffer with its real load",
+            "xbias vcc vdd 0 vdd vbn vcas ipump bias",
+            "rpump vdd ipump 40k",
+            "xring vcc vdd 0 vbn vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring",
+            "xbufi vcc 0 vbn vcas ph0p ph0n outip outin phase_buffer",
+            "xbufd vcc 0 vbn vcas ph1p ph1n clkp clkn divider_buffer",
+            "xbufq vcc 0 vbn vcas ph2p ph2n outqp outqn phase_buffer",
+            "xbufx vcc 0 vbn vcas ph3p ph3n dummyp dummyn divider_buffer",
+            "xcdummyp dummyp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
+            "xcdummyn dummyn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
+            "xcdivp clkp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
+            "xcdivn clkn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
+            *load_pair("i"), *load_pair("q"),
+            "* stepped control voltage and band, bench stimulus",
+            "vvctrl vctrl 0 pwl(" + " ".join(steps(vctrl, 0.6)) + ")",
+            *[f"vb{bit} b{bit} 0 pwl(" + " ".join(steps([(t, vdd() * (code >> bit & 1)) for t, code in code_steps], 0)) + ")"
+              for bit in range(5)],
+            ".ic v(ph0p)=0.05 v(ph0n)=0")
+    data = run.simulate(stop, 10e-12, ["ph1p", "ph1n"])
+    edges = measure.rising_edges(data["time"], data["ph1p"] - data["ph1n"], 0.0)
+    table = []
+    for (code, volts), start in zip(points, starts):
+        inside = edges[(edges > start + 2e-9) & (edges < start + FIT_WINDOW)]
+        table.append((code, volts, measure.frequency(inside, len(inside) - 1) / 1e9))
+    return table, run.seconds
+
+
+def steps(points, initial):
+    """PWL pairs holding each value until the next, with 50 ps edges."""
+    pairs = [f"0 {initial}"]
+    for instant, value in points:
+        pairs.append(f"{instant - 50e-12:.4e} {pairs[-1].split()[1]}")
+        pairs.append(f"{instant:.4e} {value}")
+    return pairs
+
+
+def band_law(table):
+    """1/f = a(v) + b(v) code, with a and b quadratic in v - 0.6, fitted to the ring fit."""
+    rows = {volts: [(code, 1 / ghz) for code, v, ghz in table if v == volts] for volts in FIT_VCTRL}
+    offsets, lines = [], []
+    for volts, pairs in rows.items():
+        codes, periods = np.array(pairs).T
+        lines.append(np.polyfit(codes, periods, 1)[::-1])
+        offsets.append(volts - 0.6)
+    a = np.polyfit(offsets, [line[0] for line in lines], 2)[::-1]
+    b = np.polyfit(offsets, [line[1] for line in lines], 2)[::-1]
+    return a, b
+
+
+def law_ghz(law, code, volts):
+    a, b = law
+    dv = volts - 0.6
+    return 1 / (a[0] + a[1] * dv + a[2] * dv * dv + (b[0] + b[1] * dv + b[2] * dv * dv) * code)
+
+
+def target_band(law, ratio):
+    """The band whose mid-window frequency lies nearest the target."""
+    target = ratio * 0.1
+    return min(range(32), key=lambda code: abs(law_ghz(law, code, 0.6) - target))
+
+
+# settling run: ring and divider as fitted stand-ins, every other block on transistors, the logic acting
+
+def settle(folder, law, ratio, band, stop):
+    (a, b) = law
+
+    def replace(top):
+        for name in ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"):
+            top = re.sub(rf"(?m)^{name} .*\n", "", top)
+        model = (f"xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8 ring_divider_model ratio={ratio} "
+                 f"a0={a[0]:.6e} a1={a[1]:.6e} a2={a[2]:.6e} b0={b[0]:.6e} b1={b[1]:.6e} b2={b[2]:.6e}")
+        return top.replace("xcount ", model + "\nxcount ", 1)
+
+    run = Run(folder, "settle")
+    run.add(*loop_top(folder, replace), *supplies(), *reference(3e-9),
+            "* the stand-in drives no phase outputs",
+            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
+            *logic(ratio, band), top_instance())
+    return run.simulate(stop, 50e-12, SAVED), run.seconds
+
+
+def lock_figures(data, prefix=""):
+    level = vdd() / 2
+    reference_edges = measure.rising_edges(data["time"], data["ref"], level)
+    feedback = measure.rising_edges(data["time"], data["fb"], level)
+    errors = measure.edge_errors(reference_edges, feedback, REFERENCE_PERIOD)
+    hold = np.interp(RESET_RELEASE + 10e-9, data["time"], data["hold"])
+    if hold < level:
+        raise measure.MeasureError("hold is low after reset release, so the logic never ran")
+    closes = measure.rising_edges(data["time"], -data["gate"], -level)
+    counts = measure.bus_codes(data["time"], [data[f"q{bit}"] for bit in range(8)] + [data["borrow"]], level, closes + 15e-9)
+    samples = reference_edges[reference_edges < data["time"][-1]]
+    bands = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], level, samples)
+    release = closes[-1] + 20e-9 if len(closes) else None
     worst = measure.worst_of_last(errors, 10)
-    settled = measure.settling_time(errors, 50e-12)
-    samples = reference[reference < data["time"][-1]]
-    bands = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], vdd / 2, samples)
-    if options.calibrate:
-        hold = np.interp(RESET_RELEASE + 10e-9, data["time"], data["hold"])
-        if hold < vdd / 2:
-            raise measure.MeasureError("hold is low after reset release, so the logic never ran")
-        closes = measure.rising_edges(data["time"], -data["gate"], -vdd / 2)
-        counts = measure.bus_codes(data["time"], [data[f"q{bit}"] for bit in range(8)] + [data["borrow"]], vdd / 2, closes + 15e-9)
-        for index, count in enumerate(counts, 1):
-            print(f"residue_{index} = {count - 512 if count & 256 else count}")
-        print(f"measurements = {len(counts)}")
-        release = closes[-1] + 20e-9 if len(closes) else data["time"][0]
-        print(f"release_us = {release * 1e6:.3f}")
-    print(f"phase_error_ps = {abs(worst) * 1e12:.2f}")
-    print(f"phase_error_signed_ps = {worst * 1e12:.2f}")
-    print(f"band_moves = {measure.code_changes(bands)}")
-    print(f"band_final = {bands[-1]}")
-    print(f"vctrl_final_v = {data['vctrl'][-1]:.4f}")
-    print(f"settling_us = {settled * 1e6:.3f}" if settled is not None else "settling_us = nan")
-    print(f"fb_mhz = {measure.frequency(feedback, 10) / 1e6:.4f}")
+    settled = measure.settling_time(errors, 50e-12, start=release or 0)
+    figures = {f"residue_{index}": count - 512 if count & 256 else count for index, count in enumerate(counts, 1)}
+    figures |= {"measurements": len(counts), "band_start": bands[0], "band_moves": measure.code_changes(bands),
+                "band_final": bands[-1], "phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12,
+                "vctrl_final_v": float(data["vctrl"][-1]), "fb_mhz": measure.frequency(feedback, 10) / 1e6}
+    if release is not None:
+        figures["release_us"] = release * 1e6
+    if settled is not None:
+        figures["settling_us"] = settled * 1e6
+    return {prefix + name: value for name, value in figures.items()}
+
+
+# transistor run: every block on transistors, released in frequency lock on the settled band
+
+def transistors(folder, law, ratio, band):
+    ghz = law_ghz(law, band, 0.6)
+    period = ratio / ghz * 1e-9
+    delay = TRANSISTOR_RELEASE - period * np.floor(TRANSISTOR_RELEASE / period - 0.1)
+    run = Run(folder, "transistors")
+    run.add(*loop_top(folder), *supplies(), *reference(delay, period),
+            *load_pair("i"), *load_pair("q"),
+            *fixed_controls(ratio, band, TRANSISTOR_RELEASE - 1e-9),
+            top_instance())
+    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 1) * period
+    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "xtop.clkp", "xtop.clkn"])
+    level = vdd() / 2
+    feedback = measure.rising_edges(data["time"], data["fb"], level)
+    reference_edges = measure.rising_edges(data["time"], data["ref"], level)
+    ring = measure.rising_edges(data["time"], data["xtop.clkp"] - data["xtop.clkn"], 0.0)
+    late = feedback[feedback > TRANSISTOR_RELEASE - 2 * period]
+    if len(late) < TRANSISTOR_CYCLES:
+        raise measure.MeasureError(f"only {len(late)} feedback edges after release")
+    counts = [int(np.sum((ring > start) & (ring <= end))) for start, end in zip(late, late[1:])]
+    errors = measure.edge_errors(reference_edges[reference_edges > TRANSISTOR_RELEASE], feedback, period)
+    if len(errors) < TRANSISTOR_CYCLES:
+        raise measure.MeasureError(f"only {len(errors)} paired edges after release")
+    first, last = errors[0, 1], errors[-1, 1]
+    return {"transistor_count_errors": sum(count != ratio for count in counts),
+            "transistor_cycles_per_fb": float(np.mean(counts)),
+            "transistor_error_first_ps": first * 1e12, "transistor_error_last_ps": last * 1e12,
+            "transistor_correction_ok": int(abs(last) < abs(first) and np.sign(last) in (0, np.sign(first))),
+            "transistor_reference_mhz": 1e-6 / period}, run.seconds
+
+
+# full run: every block on transistors, the logic calibrating
+
+def full(folder, ratio, band, stop, probe):
+    run = Run(folder, "full")
+    run.add(*loop_top(folder), *supplies(), *reference(3e-9), *load_pair("i"), *load_pair("q"),
+            *logic(ratio, band), top_instance())
+    return run.simulate(probe or stop, 10e-12, SAVED), run.seconds
+
+
+def preset(folder, options):
+    models = [name for name in options.models.split(",") if name]
+    if unknown := set(models) - set(BLOCKS):
+        raise SystemExit(f"unknown blocks: {', '.join(sorted(unknown))}")
+
+    def replace(top):
+        for name in models:
+            model = "buffer_model" if name.endswith("_buffer") else f"{name}_model"
+            top = re.sub(rf"(?m)^(x\S+ .*) {name}$", rf"\1 {model}", top)
+        return top.replace(" divider_model", f" divider_model ratio={options.ratio}")
+
+    run = Run(folder, "preset")
+    run.add(*loop_top(folder, replace), *supplies(), *reference(options.delay), *load_pair("i"), *load_pair("q"),
+            *fixed_controls(options.ratio, options.band, 0),
+            f".ic v(xtop.xfilter.zero)={options.vctrl} v(vctrl)={options.vctrl} v(xtop.ph0p)=0.05 v(xtop.ph0n)=0",
+            top_instance())
+    return run.simulate(options.stop, options.step, ["ref", "fb", "vctrl"]), run.seconds
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main():
     options = arguments()
-    folder, seconds = simulate(options)
+    folder = Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     try:
-        report(options, folder, seconds)
+        if options.mode == "preset":
+            data, seconds = preset(folder, options)
+            level = vdd() / 2
+            errors = measure.edge_errors(measure.rising_edges(data["time"], data["ref"], level),
+                                         measure.rising_edges(data["time"], data["fb"], level), REFERENCE_PERIOD)
+            show({"phase_error_ps": abs(measure.worst_of_last(errors, 10)) * 1e12,
+                  "vctrl_final_v": float(data["vctrl"][-1]), "cpu_s": seconds})
+            return
+        table, fit_seconds = fit_ring(folder)
+        law = band_law(table)
+        target = target_band(law, options.ratio)
+        start = max(target - 1, 0)
+        (folder / "bands.csv").write_text("code,vctrl_v,f_ghz\n" + "".join(f"{c},{v},{f:.5f}\n" for c, v, f in table))
+        show({"fit_cpu_s": fit_seconds, "fit_target_band": target,
+              "fit_mid_ghz": law_ghz(law, target, 0.6), "fit_alpha": law[0][0] / law[1][0]})
+        if options.mode == "full":
+            data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
+            if options.probe:
+                show({"cpu_s": seconds, "cpu_s_per_ns": seconds / (options.probe * 1e9)})
+                return
+            show(lock_figures(data) | {"cpu_s": seconds})
+            return
+        data, settle_seconds = settle(folder, law, options.ratio, start, options.stop)
+        figures = lock_figures(data)
+        show(figures | {"settle_cpu_s": settle_seconds})
+        checks, seconds = transistors(folder, law, options.ratio, figures["band_final"])
+        show(checks | {"transistor_cpu_s": seconds, "cpu_s": fit_seconds + settle_seconds + seconds})
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")
 

@@ -26,11 +26,11 @@ bdiff diff gnd v=v(inp)-v(inn)
 ain [diff] [clock] sense
 .model sense adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1e-12 fall_delay=1e-12)
 adiv clock divided divide
-.model divide d_fdiv(div_factor=ratio high_cycles={ratio/2} i_count=0 rise_delay=100e-12 fall_delay=100e-12)
+.model divide d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay=100e-12 fall_delay=100e-12)
 adiv8 clock eighth eight
 .model eight d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=100e-12 fall_delay=100e-12)
 aout [divided eighth] [fb f8] out
-.model out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+.model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .ends
 
 * tri-state pfd with a 300 ps reset delay
@@ -50,7 +50,7 @@ axor [upd dnd] flag exor
 .model exor d_xor(rise_delay=50e-12 fall_delay=50e-12)
 aout [upd dnd] [up dn] out
 aflag [nothing] [window] out
-.model out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+.model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .ends
 
 * pump: ideal steered currents
@@ -62,12 +62,12 @@ rpump ipump vdd 50k
 
 * filter: ideal parts, hold switch to mid rail
 .subckt loop_filter_model vdd gnd hold out r1=35k c1=6p c2=250f
-r1 out mid r1
-c1 mid gnd c1
+r1 out zero r1
+c1 zero gnd c1
 c2 out gnd c2
 vmid half gnd 0.6
 shold out half hold gnd holdswitch
-shold1 mid half hold gnd holdswitch
+shold1 zero half hold gnd holdswitch
 .model holdswitch sw vt=0.6 vh=0.05 ron=1k roff=1e12
 .ends
 
@@ -101,4 +101,20 @@ rq5 q5 gnd 10k
 rq6 q6 gnd 10k
 rq7 q7 gnd 10k
 rborrow borrow gnd 10k
+.ends
+
+* ring and divider together, for the settling run. Two oscillators give f/N and f/8 directly, so the
+* analog time step follows the divided clocks. ghz = 1/(a + b code), a and b quadratic in vctrl
+.subckt ring_divider_model vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8
++ ratio=20 a0=0.25 a1=0 a2=0 b0=0.02 b1=0 b2=0
+bcode code gnd v=u(v(b0)-0.6)+2*u(v(b1)-0.6)+4*u(v(b2)-0.6)+8*u(v(b3)-0.6)+16*u(v(b4)-0.6)
+bdv dv gnd v=min(max(v(vctrl),0),1.2)-0.6
+bghz ghz gnd v=1/(a0+a1*v(dv)+a2*v(dv)*v(dv)+(b0+b1*v(dv)+b2*v(dv)*v(dv))*v(code))
+bdivided divided gnd v=v(ghz)/ratio
+beighth eighth gnd v=v(ghz)/8
+aoscfb divided fbclock osc
+aosc8 eighth clock8 osc
+.model osc d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=150e-12 fall_delay=150e-12)
+aout [fbclock clock8] [fb f8] out
+.model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .ends

@@ -32,7 +32,7 @@ def tuning(folder, target):
 
 
 def lock(folder, target):
-    data = measure.read_columns(Path(folder) / "loop.data", SAVED)
+    data = measure.read_columns(Path(folder) / "full.data", SAVED)
     vdd = 1.2
     reference = measure.rising_edges(data["time"], data["ref"], vdd / 2)
     feedback = measure.rising_edges(data["time"], data["fb"], vdd / 2)
