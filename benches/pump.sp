@@ -1,0 +1,255 @@
+Blequa charge pump into the loop filter: current, mismatch, leakage and hold settling
+
+* out is held at each level by a 1 nF bench capacitor behind a 0 V ammeter, with the filter and
+* the ring's varactor load still on it. A 6 ns pulse moves it by well under 1 mV, so every
+* reading is the pump's own current at that level. For the hold runs the capacitor shrinks to
+* 1 fF and out starts from .ic.
+
+.param edge=30p
+.func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
+
+* run settings, changed by the control block
+.param scode=8 vstart=0.6 cbig=1n pattern=1 settle=0
+.param active={vdd * (1 - pattern)}
+.param idle={vdd * (1 - settle)}
+
+* supplies
+Vdut vdd_dut 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+Vbias_vdd vdd_bias 0 {vdd}
+Vbias_vcc vcc_bias 0 {vcc}
+
+* bias cell sinking the pump reference through an ammeter, vbn and vcas unloaded
+Ven en_source 0 0
+Xen en en_source vdd_bench 0 sg13g2_inv_1
+Xbias vcc_bias vdd_bias 0 en vbn vcas ipump_bias bias
+Vipump ipump ipump_bias 0
+
+* up and dn through kit inverters, in reference cycles of 10 ns
+* 0-55 ns hold high: up leads by 6 ns twice, then dn leads twice
+* 80-107 ns up leads, 130-157 ns dn leads, 180-201 ns in lock with a 0.8 ns overlap
+Vup up_source 0 PWL(0 {vdd} 10n {vdd} {10n + edge} {active} 16.8n {active} {16.8n + edge} {vdd}
++ 20n {vdd} {20n + edge} {active} 26.8n {active} {26.8n + edge} {vdd}
++ 36n {vdd} {36n + edge} {active} 36.8n {active} {36.8n + edge} {vdd}
++ 46n {vdd} {46n + edge} {active} 46.8n {active} {46.8n + edge} {vdd}
++ 80n {vdd} {80n + edge} {active} 86.8n {active} {86.8n + edge} {vdd}
++ 90n {vdd} {90n + edge} {active} 96.8n {active} {96.8n + edge} {vdd}
++ 100n {vdd} {100n + edge} {active} 106.8n {active} {106.8n + edge} {vdd}
++ 136n {vdd} {136n + edge} {active} 136.8n {active} {136.8n + edge} {vdd}
++ 146n {vdd} {146n + edge} {active} 146.8n {active} {146.8n + edge} {vdd}
++ 156n {vdd} {156n + edge} {active} 156.8n {active} {156.8n + edge} {vdd}
++ 180n {vdd} {180n + edge} {active} 180.8n {active} {180.8n + edge} {vdd}
++ 190n {vdd} {190n + edge} {active} 190.8n {active} {190.8n + edge} {vdd}
++ 200n {vdd} {200n + edge} {active} 200.8n {active} {200.8n + edge} {vdd})
+Vdn dn_source 0 PWL(0 {vdd} 16n {vdd} {16n + edge} {active} 16.8n {active} {16.8n + edge} {vdd}
++ 26n {vdd} {26n + edge} {active} 26.8n {active} {26.8n + edge} {vdd}
++ 30n {vdd} {30n + edge} {active} 36.8n {active} {36.8n + edge} {vdd}
++ 40n {vdd} {40n + edge} {active} 46.8n {active} {46.8n + edge} {vdd}
++ 86n {vdd} {86n + edge} {active} 86.8n {active} {86.8n + edge} {vdd}
++ 96n {vdd} {96n + edge} {active} 96.8n {active} {96.8n + edge} {vdd}
++ 106n {vdd} {106n + edge} {active} 106.8n {active} {106.8n + edge} {vdd}
++ 130n {vdd} {130n + edge} {active} 136.8n {active} {136.8n + edge} {vdd}
++ 140n {vdd} {140n + edge} {active} 146.8n {active} {146.8n + edge} {vdd}
++ 150n {vdd} {150n + edge} {active} 156.8n {active} {156.8n + edge} {vdd}
++ 180n {vdd} {180n + edge} {active} 180.8n {active} {180.8n + edge} {vdd}
++ 190n {vdd} {190n + edge} {active} 190.8n {active} {190.8n + edge} {vdd}
++ 200n {vdd} {200n + edge} {active} 200.8n {active} {200.8n + edge} {vdd})
+Xup up up_source vdd_bench 0 sg13g2_inv_1
+Xdn dn dn_source vdd_bench 0 sg13g2_inv_1
+
+* hold: the pump's until 55 ns, both for the whole settling run
+Vhold_pump hold_pump_source 0 PWL(0 0 55n 0 {55n + edge} {idle})
+Vhold_filter hold_filter_source 0 {idle}
+Xhold_pump hold_pump hold_pump_source vdd_bench 0 sg13g2_inv_1
+Xhold_filter hold_filter hold_filter_source vdd_bench 0 sg13g2_inv_1
+
+* pump scale
+Vs0 s_source0 0 {vdd * bit(scode, 0)}
+Vs1 s_source1 0 {vdd * bit(scode, 1)}
+Vs2 s_source2 0 {vdd * bit(scode, 2)}
+Vs3 s_source3 0 {vdd * bit(scode, 3)}
+Vs4 s_source4 0 {vdd * bit(scode, 4)}
+Xs0 s0 s_source0 vdd_bench 0 sg13g2_buf_1
+Xs1 s1 s_source1 vdd_bench 0 sg13g2_buf_1
+Xs2 s2 s_source2 vdd_bench 0 sg13g2_buf_1
+Xs3 s3 s_source3 vdd_bench 0 sg13g2_buf_1
+Xs4 s4 s_source4 vdd_bench 0 sg13g2_buf_1
+
+* device under test and its loads
+Xpump vdd_dut 0 ipump up dn s0 s1 s2 s3 s4 hold_pump out pump
+Xfilter vdd_dut 0 hold_filter out loop_filter
+Cvar_ring out 0 130f
+
+* level holder, damped so that the ammeter branch is not stiff
+Vsense out sense 0
+Rbig sense big 10
+Cbig big 0 {cbig}
+.ic v(out)={vstart} v(big)={vstart} v(xfilter.zero)={vstart}
+
+.control
+set num_threads=1
+let missing = 0
+set error_max = 0
+set mismatch_max = 0
+set leak_off_max = 0
+set leak_hold_max = 0
+set lock_max = 0
+
+* current runs
+foreach code 8 12 22
+  foreach level 0.25 0.6 0.95
+    alterparam scode = $code
+    alterparam vstart = $level
+    alterparam cbig = 1n
+    alterparam pattern = 1
+    alterparam settle = 0
+    reset
+    tran 50p 210n
+
+    * an aborted run leaves short vectors, and avg over a window past their end reads 0
+    let tend = time[length(time) - 1]
+    if tend lt 209.9n
+      echo "error: the run at s $code, out $level V stopped at $&tend s"
+      let missing = missing + 1
+    end
+
+    let up = -1e9
+    let dn = -1e9
+    let off_a = -1e9
+    let off_b = -1e9
+    let lock = -1e9
+    let hold_up = -1e9
+    let hold_dn = -1e9
+    let vbias = -1e9
+    let iref = -1e9
+    let idd = 1
+    meas tran up avg i(vsense) from=102n to=105.5n
+    meas tran dn avg i(vsense) from=152n to=155.5n
+    meas tran off_a avg i(vsense) from=62n to=70n
+    meas tran off_b avg i(vsense) from=70n to=78n
+    meas tran lock integ i(vsense) from=199n to=209n
+    meas tran hold_up avg i(vsense) from=22n to=25.5n
+    meas tran hold_dn avg i(vsense) from=42n to=45.5n
+    meas tran vbias avg v(ipump) from=60n to=78n
+    meas tran iref avg i(vipump) from=60n to=78n
+    meas tran idd avg i(vdut) from=62n to=78n
+    if (up lt -1e8) or (dn lt -1e8) or (off_a lt -1e8) or (off_b lt -1e8) or (lock lt -1e8)
+      echo "error: a current measure failed at s $code, out $level V"
+      let missing = missing + 1
+    end
+    if (hold_up lt -1e8) or (hold_dn lt -1e8) or (vbias lt -1e8) or (iref lt 1e-6) or (idd gt 0)
+      echo "error: a hold or bias measure failed at s $code, out $level V"
+      let missing = missing + 1
+    end
+
+    * dn is the current drawn out of out, and the unit follows the bias reference
+    let dn = -dn
+    let unit = $code * iref / 4
+    let error = 100 * max(abs(up / unit - 1), abs(dn / unit - 1))
+    let mismatch = 200 * abs(up - dn) / (up + dn)
+    let leak_off = 1e9 * max(abs(off_a), abs(off_b))
+    let leak_hold = 1e9 * max(abs(hold_up), abs(hold_dn))
+    let lock_fc = 1e15 * abs(lock)
+    let up_ua = up * 1e6
+    let dn_ua = dn * 1e6
+    echo "run at s $code, out $level V: up $&up_ua uA, dn $&dn_ua uA, ipump $&vbias V"
+
+    let previous = $error_max
+    if error gt previous
+      set error_max = "$&error"
+    end
+    let previous = $mismatch_max
+    if mismatch gt previous
+      set mismatch_max = "$&mismatch"
+    end
+    let previous = $leak_off_max
+    if leak_off gt previous
+      set leak_off_max = "$&leak_off"
+    end
+    let previous = $leak_hold_max
+    if leak_hold gt previous
+      set leak_hold_max = "$&leak_hold"
+    end
+    let previous = $lock_max
+    if lock_fc gt previous
+      set lock_max = "$&lock_fc"
+    end
+    if $level = 0.6
+      set up_s$code = "$&up_ua"
+      set dn_s$code = "$&dn_ua"
+      set ipump_v = "$&vbias"
+      let iref_ua = iref * 1e6
+      set iref_ua = "$&iref_ua"
+      let idd_ua = -idd * 1e6
+      set idd_s$code = "$&idd_ua"
+    end
+    destroy all
+  end
+end
+
+* hold settling from both rails
+set settle_max = 0
+foreach start 0 1.2
+  alterparam vstart = $start
+  alterparam cbig = 1f
+  alterparam pattern = 0
+  alterparam settle = 1
+  reset
+  tran 100p 600n
+
+  let tend = time[length(time) - 1]
+  if tend lt 599.9n
+    echo "error: the settling run from $start V stopped at $&tend s"
+    let missing = missing + 1
+  end
+
+  let mid = -1e9
+  meas tran mid avg v(out) from=550n to=600n
+  if mid lt -1e8
+    echo "error: the mid-rail level was not measured from $start V"
+    let missing = missing + 1
+  else
+    let sign = 2 * ($start gt mid) - 1
+    let band = mid + sign * 0.01
+    let t_out = -1e9
+    let t_zero = -1e9
+    meas tran t_out when v(out)=$&band cross=last
+    meas tran t_zero when v(xfilter.zero)=$&band cross=last
+    if (t_out lt -1e8) or (t_zero lt -1e8)
+      echo "error: hold settling was not measured from $start V"
+      let missing = missing + 1
+    else
+      let settle_ns = 1e9 * max(t_out, t_zero)
+      let previous = $settle_max
+      if settle_ns gt previous
+        set settle_max = "$&settle_ns"
+      end
+      set vmid = "$&mid"
+    end
+  end
+  destroy all
+end
+
+if missing gt 0
+  echo "error: $&missing checks failed, no figures printed"
+  quit 1
+end
+echo "icp_up_s8_ua = $up_s8"
+echo "icp_dn_s8_ua = $dn_s8"
+echo "icp_up_s12_ua = $up_s12"
+echo "icp_dn_s12_ua = $dn_s12"
+echo "icp_up_s22_ua = $up_s22"
+echo "icp_dn_s22_ua = $dn_s22"
+echo "icp_error_max_pct = $error_max"
+echo "icp_mismatch_max_pct = $mismatch_max"
+echo "leak_off_max_na = $leak_off_max"
+echo "leak_hold_max_na = $leak_hold_max"
+echo "lock_charge_max_fc = $lock_max"
+echo "ipump_v = $ipump_v"
+echo "iref_ua = $iref_ua"
+echo "idd_s22_ua = $idd_s22"
+echo "hold_settle_ns = $settle_max"
+echo "vmid_v = $vmid"
+.endc
+
+.end
