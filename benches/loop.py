@@ -49,7 +49,7 @@ def arguments():
     parser.add_argument("mode", choices=("full", "two-run", "preset"))
     parser.add_argument("--ratio", type=int, default=20)
     parser.add_argument("--band", type=int, help="preset run: band at release")
-    parser.add_argument("--stop", type=float, default=2.0e-6)
+    parser.add_argument("--stop", type=float, default=2.5e-6)
     parser.add_argument("--step", type=float, default=10e-12)
     parser.add_argument("--vctrl", type=float, default=0.6, help="preset run: control voltage at release")
     parser.add_argument("--delay", type=float, default=3e-9, help="preset run: reference delay, which sets the phase error")
@@ -77,9 +77,9 @@ class Run:
     def add(self, *lines):
         self.lines.extend(lines)
 
-    def simulate(self, stop, step, saved, initial="uic"):
+    def simulate(self, stop, step, saved, initial="uic", method="trap"):
         data = self.folder / f"{self.name}.data"
-        self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", ".option method=trap xtrtol=7",
+        self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", f".option method={method} xtrtol=7",
                  f".tran {step} {stop} 0 {step} {initial}",
                  ".control", "set num_threads=1", "run",
                  f"wrdata {data} " + " ".join(f"v({name})" for name in saved),
@@ -286,7 +286,7 @@ def settle(folder, law, ratio, band, stop):
             "* the stand-in drives no phase outputs",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
             *logic(ratio, band), top_instance())
-    return run.simulate(stop, 50e-12, SAVED), run.seconds
+    return run.simulate(stop, 100e-12, SAVED), run.seconds
 
 
 def lock_figures(data, prefix=""):
@@ -299,7 +299,7 @@ def lock_figures(data, prefix=""):
         raise measure.MeasureError("hold is low after reset release, so the logic never ran")
     closes = measure.rising_edges(data["time"], -data["gate"], -level)
     counts = measure.bus_codes(data["time"], [data[f"q{bit}"] for bit in range(8)] + [data["borrow"]], level, closes + 15e-9)
-    samples = reference_edges[reference_edges < data["time"][-1]]
+    samples = reference_edges[reference_edges > RESET_RELEASE + 20e-9]
     bands = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], level, samples)
     release = closes[-1] + 20e-9 if len(closes) else None
     worst = measure.worst_of_last(errors, 10)
@@ -326,24 +326,29 @@ def transistors(folder, law, ratio, band):
             *load_pair("i"), *load_pair("q"),
             *fixed_controls(ratio, band, TRANSISTOR_RELEASE - 1e-9),
             top_instance())
-    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 1) * period
-    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "xtop.clkp", "xtop.clkn"])
+    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 3) * period
+    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "xtop.clkp", "xtop.clkn"], method="gear")
     level = vdd() / 2
     feedback = measure.rising_edges(data["time"], data["fb"], level)
     reference_edges = measure.rising_edges(data["time"], data["ref"], level)
     ring = measure.rising_edges(data["time"], data["xtop.clkp"] - data["xtop.clkn"], 0.0)
-    late = feedback[feedback > TRANSISTOR_RELEASE - 2 * period]
-    if len(late) < TRANSISTOR_CYCLES:
+    # the first feedback periods after power-up still carry the ring's start
+    late = feedback[feedback > TRANSISTOR_RELEASE + 2 * period]
+    if len(late) < TRANSISTOR_CYCLES - 2:
         raise measure.MeasureError(f"only {len(late)} feedback edges after release")
     counts = [int(np.sum((ring > start) & (ring <= end))) for start, end in zip(late, late[1:])]
     errors = measure.edge_errors(reference_edges[reference_edges > TRANSISTOR_RELEASE], feedback, period)
     if len(errors) < TRANSISTOR_CYCLES:
         raise measure.MeasureError(f"only {len(errors)} paired edges after release")
-    first, last = errors[0, 1], errors[-1, 1]
+    mean = float(np.mean(errors[:, 1]))
+    if abs(mean) < 20e-12:
+        raise measure.MeasureError(f"mean phase error {mean * 1e12:.1f} ps is too small to show the sign of the correction")
+    gain = np.sign(law_ghz(law, band, 0.7) - law_ghz(law, band, 0.5))
+    swing = float(np.interp(errors[-1, 0], data["time"], data["vctrl"]) - np.interp(errors[0, 0], data["time"], data["vctrl"]))
     return {"transistor_count_errors": sum(count != ratio for count in counts),
             "transistor_cycles_per_fb": float(np.mean(counts)),
-            "transistor_error_first_ps": first * 1e12, "transistor_error_last_ps": last * 1e12,
-            "transistor_correction_ok": int(abs(last) < abs(first) and np.sign(last) in (0, np.sign(first))),
+            "transistor_error_mean_ps": mean * 1e12, "transistor_vctrl_change_mv": swing * 1e3,
+            "transistor_correction_ok": int(np.sign(swing) == np.sign(mean) * gain),
             "transistor_reference_mhz": 1e-6 / period}, run.seconds
 
 

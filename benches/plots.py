@@ -18,15 +18,16 @@ def tuning(folder, target):
     rows = list(csv.DictReader(open(Path(folder) / "bands.csv")))
     if not rows:
         raise SystemExit(f"{folder}/bands.csv is empty")
-    codes = sorted({int(row["code"]) for row in rows})
+    columns = [name for name in rows[0] if name.startswith("f_v")]
+    volts = [float(name[3:-4]) for name in columns]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for code in codes:
-        points = sorted((float(row["vctrl_v"]), float(row["f_ghz"])) for row in rows if int(row["code"]) == code)
-        axes.plot(*zip(*points), color="tab:blue" if code % 2 else "tab:orange", linewidth=0.8)
+    for row in rows:
+        code = int(row["code"])
+        axes.plot(volts, [float(row[name]) for name in columns], color="tab:blue" if code % 2 else "tab:orange", linewidth=0.8)
     axes.axhspan(1.6, 3.1, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"ring bands 0 to {codes[-1]}, {Path(folder).name} corner, schematic")
+    axes.set_title(f"ring bands 0 to {len(rows) - 1}, {Path(folder).name} corner, schematic")
     figure.tight_layout()
     figure.savefig(target)
 

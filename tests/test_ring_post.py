@@ -1,0 +1,169 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import ring_post as post  # noqa: E402
+
+
+def sine(freq, cycles=20, points=50, phase=0.0, amplitude=0.3):
+    time = np.arange(cycles * points + 1) / (points * freq)
+    return time, amplitude * np.sin(2 * np.pi * freq * time + phase)
+
+
+# frequency from crossings
+
+def test_frequency_of_known_sine():
+    time, signal = sine(2.5e9, phase=0.3)
+    assert post.frequency(time, signal, cycles=12) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_frequency_tells_double_rate():
+    time, signal = sine(5e9, cycles=30)
+    assert post.frequency(time, signal, cycles=12) == pytest.approx(5e9, rel=1e-4)
+
+
+def test_only_rising_edges_are_taken():
+    time, signal = sine(1e9)
+    rising = post.rising_crossings(time, signal)
+    falling = post.rising_crossings(time, -signal)
+    assert rising[0] == pytest.approx(1e-9, rel=1e-3)
+    assert falling[0] == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def test_too_few_cycles_fail():
+    time, signal = sine(1e9, cycles=8)
+    with pytest.raises(post.MeasureError):
+        post.frequency(time, signal, cycles=12)
+
+
+def test_flat_signal_fails():
+    time = np.linspace(0, 1e-8, 500)
+    with pytest.raises(post.MeasureError):
+        post.frequency(time, np.full_like(time, 0.1), cycles=12)
+
+
+# overlap and band range
+
+def test_overlap_share_of_narrower_band():
+    wide = [1.0, 1.1, 1.2, 1.25, 1.3]
+    narrow = [1.2, 1.25, 1.3, 1.35, 1.4]
+    assert post.overlap_pct(wide, narrow) == pytest.approx(50.0)
+    assert post.overlap_pct(narrow, wide) == pytest.approx(50.0)
+
+
+def test_disjoint_bands_give_negative_overlap():
+    assert post.overlap_pct([1.0, 1.1], [1.2, 1.3]) == pytest.approx(-100.0)
+
+
+def test_least_overlap_in_both_orders():
+    band = lambda low: [low, low + 0.1, low + 0.2, low + 0.3, low + 0.4]
+    first_worst = {0: band(2.0), 1: band(1.8), 2: band(1.72)}
+    second_worst = {0: band(2.0), 1: band(1.92), 2: band(1.72)}
+    assert post.least_overlap(first_worst) == pytest.approx(50.0)
+    assert post.least_overlap(second_worst) == pytest.approx(50.0)
+    assert post.overlap_pct(first_worst[1], first_worst[2]) == pytest.approx(80.0)
+    assert post.overlap_pct(second_worst[0], second_worst[1]) == pytest.approx(80.0)
+
+
+def test_band_range_picks_end_bands():
+    bands = {0: [4.0, 4.1, 4.2, 4.3, 4.4], 1: [1.2, 1.25, 1.3, 1.35, 1.4], 2: [2.0, 2.1, 2.2, 2.3, 2.4]}
+    assert post.band_range(bands) == (1.2, 4.4)
+    swapped = {0: bands[1], 1: bands[0], 2: bands[2]}
+    assert post.band_range(swapped) == (1.2, 4.4)
+
+
+def test_span_steps_needs_falling_bands():
+    bands = {0: [1.9, 2.0, 2.1, 2.2, 2.3], 1: [2.0, 2.1, 2.2, 2.3, 2.4]}
+    with pytest.raises(post.MeasureError):
+        post.least_span_steps(bands)
+
+
+def test_span_steps_of_known_bands():
+    bands = {0: [2.0, 2.1, 2.2, 2.3, 2.4], 1: [1.9, 1.95, 2.0, 2.05, 2.1]}
+    assert post.least_span_steps(bands) == pytest.approx(0.2 / 0.2)
+
+
+# control gain
+
+def test_kvco_of_linear_band():
+    vctrl = post.VCTRL
+    freqs = [1.0 + 0.5 * v for v in vctrl]
+    assert post.kvco(vctrl, freqs) == pytest.approx((0.5, 0.5, 0.5))
+
+
+def test_kvco_keeps_sign_and_ends():
+    vctrl = post.VCTRL
+    freqs = [2.0, 2.05, 2.2, 2.3, 2.31]
+    low, mid, high = post.kvco(vctrl, freqs)
+    assert low == pytest.approx(0.5)
+    assert mid == pytest.approx(0.625)
+    assert high == pytest.approx(0.1)
+    assert post.kvco(vctrl, [-f for f in freqs])[1] == pytest.approx(-0.625)
+
+
+def test_kvco_needs_every_point():
+    with pytest.raises(post.MeasureError):
+        post.kvco((0.3, 0.6, 0.9), [1.0, 1.1, 1.2])
+
+
+# band law
+
+def test_law_fit_returns_alpha():
+    codes = np.arange(32)
+    freqs = 1.0 / (0.02 * (11.0 + codes))
+    alpha, misfit = post.law_fit(codes, freqs)
+    assert alpha == pytest.approx(11.0)
+    assert misfit == pytest.approx(0.0, abs=1e-9)
+
+
+def test_law_fit_rejects_rising_bands():
+    codes = np.arange(32)
+    with pytest.raises(post.MeasureError):
+        post.law_fit(codes, 1.0 + 0.1 * codes)
+
+
+# vctrl capacitance
+
+def test_charge_step_of_known_capacitor():
+    freq, cap = 2e9, 150e-15
+    time, signal = sine(freq, cycles=40, points=100)
+    volts = np.interp(time, [0, 8e-9, 12e-9, 20e-9], [0.55, 0.55, 0.65, 0.65])
+    ripple = 20e-6 * np.sin(2 * np.pi * 2 * freq * time)
+    current = cap * np.gradient(volts, time) + ripple
+    charge = post.charge_step(time, current, signal, 8e-9, time[-1])
+    assert charge / 0.1 == pytest.approx(cap, rel=0.02)
+
+
+# inputs
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(tmp_path / "ring_c0_v0.3.txt"))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "ring_c0_v0.3.txt"
+    path.write_text("time diff\n1e-12 0.1\n2e-12 nonsense\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "ring_c0_v0.3.txt"
+    path.write_text("time diff\n1e-12\n2e-12\n")
+    with pytest.raises(post.MeasureError):
+        post.read_table(str(path))
+
+
+def test_script_fails_on_empty_folder(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ring_post.py")],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
