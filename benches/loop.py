@@ -32,7 +32,7 @@ SUPPLY_RAMP = 5e-9
 RESET_RELEASE = 50e-9
 FIT_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 FIT_VCTRL = (0.3, 0.6, 0.9)
-FIT_START = 40e-9
+FIT_START = 150e-9
 FIT_WINDOW = 8e-9
 FIT_SETTLE = 10e-9
 TRANSISTOR_RELEASE = 45e-9
@@ -208,7 +208,8 @@ def fit_ring(folder):
         instant += FIT_WINDOW
     stop = instant
     run.add(*supplies(),
-            "* bias, ring and the four buffers as in the loop, each buffer with its real load",
+            "* bias, ring and the four buffers as in the loop, each buffer with its real load; the ring's",
+            "* frequency settles for about 100 ns after power-up, so the first window opens later",
             "xbias vcc vdd 0 vdd vbn vcas ipump bias",
             "rpump vdd ipump 40k",
             "xring vcc vdd 0 vbn vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring",
@@ -231,6 +232,8 @@ def fit_ring(folder):
     table = []
     for (code, volts), start in zip(points, starts):
         inside = edges[(edges > start + 2e-9) & (edges < start + FIT_WINDOW)]
+        if len(inside) < 4:
+            raise measure.MeasureError(f"the ring gave {len(inside)} edges at code {code}, {volts} V")
         table.append((code, volts, measure.frequency(inside, len(inside) - 1) / 1e9))
     return table, run.seconds
 

@@ -85,8 +85,8 @@ def code_changes(codes):
 
 def frequency(edges, count):
     """Mean frequency over the last count periods of a list of edge times."""
-    if len(edges) < count + 1:
-        raise MeasureError(f"only {len(edges)} edges, {count + 1} needed")
+    if count < 1 or len(edges) < count + 1:
+        raise MeasureError(f"only {len(edges)} edges, {max(count, 1) + 1} needed")
     span = edges[-1] - edges[-1 - count]
     if not span > 0 or not math.isfinite(span):
         raise MeasureError("edges do not advance")

@@ -68,6 +68,8 @@ def test_too_few_edges_fail():
     with pytest.raises(measure.MeasureError):
         measure.frequency([1e-9], 5)
     with pytest.raises(measure.MeasureError):
+        measure.frequency([], -1)
+    with pytest.raises(measure.MeasureError):
         measure.edge_errors([1e-9, 2e-9], [], 1e-8)
 
 
