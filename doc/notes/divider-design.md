@@ -18,7 +18,7 @@ The feedback divider divides the ring clock by N = 16 + 8 p3 + 4 p2 + 2 p1 + p0,
 
 ## Operation
 
-Each cell divides its clock by 2. Once per division cycle of the cells above it, a cell sees modin high for one of its output periods. If its p bit is high it then swallows one clock period and divides by 3 once, and in either case it asserts modout for one period of its own clock. Because cell 3 has modin tied high, every output period of cell 3 is one division cycle of the whole chain, N input cycles long.
+Each cell divides its clock by 2. Once per division cycle of the cells that follow it, a cell sees modin high for one of its output periods. If its p bit is high it then swallows one clock period and divides by 3 once, and in either case it asserts modout for one period of its own clock. Because cell 3 has modin tied high, every output period of cell 3 is one division cycle of the whole chain, N input cycles long.
 
 The feedback clock fb is the output of cell 3, the Q of its prescaler flip-flop. Its rising edge follows a rising edge of f8, which follows a rising edge of each CML cell output in turn, so the edge is retimed at every stage and comes straight from a flip-flop. Only the rising edge is used. fb is high for one clock period of cell 3, which gives a duty cycle of about 49% at N = 16, 40% at N = 20 and 26% at N = 31.
 
@@ -53,7 +53,7 @@ The CML output of cell 2 sits between vcc and vcc - 0.3 V, and a dc level shift 
 
 Note that the coupled gate settles at the mean of the input waveform, not at its crossing. The edges of f8 therefore move by a few tens of picoseconds when the duty cycle of cell 2 changes with N or force2, and they settle with the 10 ns time constant. The divided ratio is not affected, and in lock the pattern repeats every reference cycle.
 
-Two lv nMOS diodes between the gate and the replica limit the gate node while the supplies come up. With a 5 ns supply ramp the node still reaches 1.42 V for about 1 ns at the slow corner, because the coupling capacitor lifts it with vcc, and f8 is valid about 30 ns after the ramp. With supply ramps of microseconds the node stays at the trip point.
+Two lv nMOS diodes between the gate and the replica limit the gate node while the supplies come up. With a 5 ns supply ramp the node still reaches 1.42 V for about 1 ns at the slow corner, because the coupling capacitor lifts it with vcc, and f8 is valid within 30 ns of the ramp. With supply ramps of microseconds the node stays at the trip point.
 
 ## CMOS to CML converter (cmos_to_cml)
 
@@ -72,7 +72,7 @@ The modout latch takes modin on its reset, so a low modin clears modout at once.
 
 ## Timing
 
-A cell samples modin, which is modout of the next cell, at the rising clock edge on which its own output falls. The next cell changes its modout half of its clock period later, so the hold margin is two latch delays and the setup margin is a full period. Between cell 2 and cell 3 the returned modout arrives after the converter delay, a kit latch and the cmos_to_cml delay, about 0.5 ns at the slow corner. It must settle before cell 2 looks at modin again, 1.5 clock periods of cell 2 later, which is 6 input periods or 1.7 ns at 3.5 GHz.
+A cell samples modin, which is modout of the next cell, at the rising clock edge on which its own output falls. That falling output is the next cell's clock, and the next cell's modout changes only after it has passed the clock followers and the modout latch, so the hold margin is about two latch delays. The new value then stands for a full clock period of the next cell before the following sample. Between cell 2 and cell 3 the returned modout arrives after the converter delay, a kit latch and the cmos_to_cml delay, about 0.5 ns at the slow corner. It must settle before cell 2 looks at modin again, 1.5 clock periods of cell 2 later, which is 6 input periods or 1.7 ns at 3.5 GHz.
 
 The fb edge follows the input edge that launched it by the delays of the three CML cells, the converter and the flip-flop of cell 3 (fb_delay_ps below). The divider adds this latency to the loop.
 
@@ -89,9 +89,23 @@ The fb edge follows the input edge that launched it by the delays of the three C
 
 ## Results
 
-Figures from benches/divider.sp on the schematic, with the divider buffer as driver and the stand-in bias (a diode-connected unit at 100 uA, vcas from a source). The supplies ramp from zero in 5 ns and every measure is taken after 50 ns. Each column was run once at 3.1 GHz and once at the ring's top frequency for the corner.
+Figures from benches/divider.sp on the schematic, with the divider buffer as driver and the stand-in bias (a diode-connected unit at 100 uA, vcas from a source). The supplies ramp from zero in 5 ns and every measure is taken after 50 ns. Each corner was run once at 3.1 GHz and once at the ring's top frequency for the corner, and the table gives both values where they differ. The duty cycles are those at 3.1 GHz.
 
-RESULTS_TABLE
+| figure | typ | slow | fast |
+|---|---|---|---|
+| input frequency (GHz) | 3.1 / 4.2 | 3.1 / 3.5 | 3.1 / 5.0 |
+| div_ratio_n16 | 16.004 / 16.004 | 16.007 / 16.006 | 16.001 / 16.001 |
+| div_ratio_n20 | 19.986 / 19.981 | 19.985 / 19.983 | 19.989 / 19.970 |
+| div_ratio_n31 | 30.996 / 30.992 | 30.990 / 30.993 | 30.997 / 30.992 |
+| div_ratio_force2 | 8.011 / 8.006 | 8.011 / 8.012 | 8.012 / 8.006 |
+| fb duty at N = 16, 20, 31 (%) | 49.4, 39.6, 25.6 | 49.3, 39.5, 25.5 | 49.7, 39.8, 25.7 |
+| fb_delay_ps, input edge to fb | 588 / 593 | 774 / 776 | 445 / 459 |
+| c2c_delay_ps, worst edge | 219 / 221 | 266 / 273 | 175 / 178 |
+| icc_ma | 4.44 / 4.43 | 4.40 / 4.39 | 4.49 / 4.48 |
+| idd_ma | 0.18 / 0.20 | 0.13 / 0.14 | 0.29 / 0.34 |
+| vce_max_v | 1.18 | 1.13 | 1.21 |
+
+At the crossing of the slow corner with -40 C, run once outside CI, the chain divides correctly but the converter delay is 365 ps (divider-cold-crossing.md).
 
 The ratios are the fb period, or four f8 periods, divided by the input period. They differ from N by up to 0.1% because the converter's coupling is still settling after each change of the modulus code. The largest Vce covers every npn13G2 of the three CML cells over the whole run.
 
@@ -99,4 +113,4 @@ The ratios are the fb period, or four f8 periods, divided by the input period. T
 
 The ring output is emulated by two npn13G2 followers on tail units whose bases carry a 300 mV sine, and the real divider buffer drives the divider from them. p0 to p3 and force2 come through 1 kOhm from PWL sources. One transient per frequency steps the modulus code from N = 16 to 20 and 31 and then sets force2, with three fb periods in each segment. icc_ma and idd_ma are the divider's own supply currents over one fb period at N = 31. c2c_delay_ps is the larger of the rising and falling converter delays at N = 31 and in force2. fb_delay_ps walks back from an fb edge at N = 20 through f8 and the three cell outputs to the launching input edge. Every measure starts from a marker, and a failed measure prints an error and suppresses the figures.
 
-The bias cell is not used because, loaded by the divider buffer, it has no dc operating point at the fast corner (see divider-bias-op.md). A run takes about 8 minutes at typical and 10 minutes at slow and fast.
+The bias cell is not used because, loaded by the divider buffer, it has no dc operating point at the fast corner (see divider-bias-op.md). A run of both frequencies takes 7 to 12 minutes a corner on one core.
