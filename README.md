@@ -34,7 +34,43 @@ bias: beta multiplier with start-up, Vbe/rppd reference with a PTAT term, for th
 | loop top | circuits/loop.spice | all of the above |
 | calibration logic | logic/calibration.sv, logic/loop_logic.sv | SystemVerilog, co-simulated through d_cosim and Verilator |
 
-RESULTS
+## Results
+
+Every figure below is from the schematic (transistor level, with estimated wire loads) in ngspice 45 on the IHP SG13G2 models, at the corners of signoff/blequa.limits.toml: typ (tt, 1.2 V and 2.5 V, 27 °C), slow (ss, wcs, 1.14 V and 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V and 2.625 V, −40 °C). No figure comes from the model yet, and none from an extracted layout. The run that made each figure is named in the last column.
+
+| figure | typ | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lowest frequency, code 31 at 0.3 V (GHz) | 1.207 | no figure | 1.541 | at most 1.6 | `ring` bench (stops at slow, see signoff/pending) |
+| highest frequency, code 0 at 0.9 V (GHz) | 5.21 | no figure | 6.64 | at least 3.1 | `ring` bench |
+| least overlap of adjacent bands (%) | 62.7 | no figure | 68.0 | at least 20 | `ring` bench |
+| vctrl capacitance of the varactors (fF) | 147 | no figure | 176 | | `ring` bench |
+| largest npn13G2 Vce in the ring (V) | 1.13 | no figure | 1.19 | 1.6 | `ring` bench |
+| calibration residues from band 15, N = 20 | −4, −1, +2 | | | | first settling run at typ, stopped at 2.0 us |
+| band kept, band moves | 16, 2 | | | | same run |
+| phase error at 2.0 us (ps) | 359 | | | 50 over the last 10 cycles | same run, not yet settled (doc/notes/loop-settle-stop.md) |
+| ring cycles in each feedback period | 20 | | | N = 20 | transistor run at typ under gear (doc/notes/loop-transistor-warmup.md) |
+| up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 | `pfd` bench |
+| window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 | `pfd` bench |
+| counter cases wrong (DR-2) | 0 | 0 | 0 | 0 | `counter` bench, f8 at 520, 440, 620 MHz |
+| pump current error (%) | 2.9 | 4.4 | 2.9 | 10 | `pump` bench, against s × Iref/4 |
+| pump up/dn mismatch (%) | 1.2 | 1.8 | 1.0 | 5 | `pump` bench |
+| vctrl settling under hold (ns) | 64 | 83 | 50 | 200 | `pump` bench |
+| bias start-up from the supply ramp (ns) | 31.6 | 42.0 | 24.1 | 100 | `bias` bench |
+| Icp·R1 proxy (V) | 0.3587 | 0.3595 | 0.3584 | | `bias` bench |
+| phase buffer swing into the load at 3.1 GHz (mV) | 361 | 366 | 360 | 300 | `buffer` bench |
+
+The pump and CML tail currents follow rppd, so that Icp·R1 and the CML swings hold over corners and temperature: the bias bench gives Icp·R1 within 0.3% over the three corners and within 0.2% from −40 to 125 °C. The absolute pump current is therefore about 10% low at slow and 15% high at fast.
+
+The whole loop on transistors takes about 6.5 s of CPU for each simulated nanosecond, and a calibrating run needs about 2.5 us, so it is far over the specification's 30 minutes a corner (doc/notes/loop-cpu-time.md). CI therefore runs the specification's two-run form at every corner (`loop` bench, benches/loop.py two-run):
+
+1. A ring fit: the transistor ring with its bias, buffers and loads, stepped through nine bands at 0.3, 0.6 and 0.9 V, gives a band law 1/f = a(v) + b(v)·code at that corner.
+2. The settling run: ring and divider as stand-ins fitted to that law (benches/loop_models.spice), and the bias, counter, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency, calibrates, releases and settles. It gives the residues, band moves and phase error.
+3. The transistor run: every block on transistors with the settled band, released 45 ns after the supplies ramp, for twelve reference cycles. It gives the count of ring cycles in each feedback period and the sign of the correction.
+
+The loop bench now runs the settling run to 2.5 us. Its figures at each corner (lock_typ, fold_typ, lock_corners, fold_corners and the transistor run's count and correction) are those of the last signoff report in build/signoff/blequa/report.json; the first CI run of this form had not reached them when this page was written.
+
+`make lock` runs the whole loop on transistors at typical, calibrating (the `loop_full` bench). It was started once and stopped after an hour of CPU, short of its end, so no figure of it is given here.
+
 
 ## Commands
 
