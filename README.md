@@ -46,7 +46,7 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | vctrl capacitance of the varactors (fF) | 147 | no figure | 176 | | `ring` bench |
 | largest npn13G2 Vce in the ring (V) | 1.13 | no figure | 1.19 | 1.6 | `ring` bench |
 | calibration residues from band 15, N = 20 | −4, −1, +2 | | | | first settling run at typ, stopped at 2.0 us |
-| band kept, band moves | 16, 2 | | | | same run |
+| band kept, band moves (15, 16, 17, back to 16) | 16, 3 | | | | same run |
 | phase error at 2.0 us (ps) | 359 | | | 50 over the last 10 cycles | same run, not yet settled (doc/notes/loop-settle-stop.md) |
 | ring cycles in each feedback period | 20 | | | N = 20 | transistor run at typ under gear (doc/notes/loop-transistor-warmup.md) |
 | up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 | `pfd` bench |
