@@ -9,7 +9,7 @@ import numpy as np
 
 CODES = range(32)
 VCTRL = (0.3, 0.4, 0.6, 0.8, 0.9)
-CYCLES = 8
+CYCLES = 6
 STEP_MHZ = 25.0
 STAGES = range(4)
 

@@ -45,9 +45,9 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | least overlap of adjacent bands (%) | 62.7 | no figure | 68.0 | at least 20 | `ring` bench |
 | vctrl capacitance of the varactors (fF) | 147 | no figure | 176 | | `ring` bench |
 | largest npn13G2 Vce in the ring (V) | 1.13 | no figure | 1.19 | 1.6 | `ring` bench |
-| calibration residues, N = 20 | −4, −1, +2 from band 15 | −6, +2, −1 from band 9 | no figure yet | | `loop` bench, settling run |
-| band kept, band moves | 16, 3 | 10, 2 | no figure yet | at least 1 move | `loop` bench, settling run |
-| phase error over the last 10 reference cycles at 2.5 us (ps) | 135 | 236 | no figure yet | 50 | `loop` bench, settling run, not met (doc/notes/loop-settle-ringing.md) |
+| calibration residues, N = 20 | −4, −1, +2 from band 15 | −6, +2, −1 from band 9 | −2, 0 from band 23 | | `loop` bench, settling run |
+| band kept, band moves | 16, 3 | 10, 2 | 24, 1 | at least 1 move | `loop` bench, settling run |
+| phase error over the last 10 reference cycles at 2.5 us (ps) | 135 | 236 | 88 | 50 | `loop` bench, settling run, not met (doc/notes/loop-settle-ringing.md) |
 | ring cycles in each feedback period | 20 | | | N = 20 | transistor run at typ under gear (doc/notes/loop-transistor-warmup.md) |
 | up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 | `pfd` bench |
 | window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 | `pfd` bench |
@@ -67,7 +67,7 @@ The whole loop on transistors takes about 6.5 s of CPU for each simulated nanose
 2. The settling run: ring and divider as stand-ins fitted to that law (benches/loop_models.spice), and the bias, counter, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency, calibrates, releases and settles. It gives the residues, band moves and phase error.
 3. The transistor run: every block on transistors with the settled band, released 45 ns after the supplies ramp, for twelve reference cycles. It gives the count of ring cycles in each feedback period and the sign of the correction.
 
-The loop figures above come from the first CI run of this form. Its fast corner and the transistor runs had not ended when this page was written, and build/signoff/blequa/report.json of any later run holds them all.
+The loop figures above come from the first CI run of this form. Its transistor runs had not ended when this page was written, and build/signoff/blequa/report.json of any later run holds them all.
 
 `make lock` runs the whole loop on transistors at typical, calibrating (the `loop_full` bench). It was started once and stopped after an hour of CPU, short of its end, so no figure of it is given here.
 

@@ -4,4 +4,4 @@ The first varactor set had three equal slices (w = 2 um, coupled through 3 um x 
 
 Two changes were tried. Lowering the top bias to 0.91 vdd kept the gate below the rating with more margin, but moved the top slice down to about 0.7 V and the 0.85 V gain fell to 0.17 to 0.27 of the middle. Coupling the top slice through a smaller cap_cmim lowers its gate swing and lets its bias rise to about 0.97 vdd, but the varactor then loads vctrl with its whole capacitance while the ring sees only a fraction of it, and the vctrl capacitance went well past 160 fF before the top gain recovered.
 
-The slices are now sized and biased as in ring-design.md, with the top bias at 0.94 vdd. The gain at 0.35 V is within the target at every code, and the gain at 0.85 V is about 0.33 to 0.6 of the middle at typical. This is a limit of an nMOS inversion varactor with its source at vctrl and its gate bias below the lv rating, and it stays as a shortfall. A positive gain is kept because the loop and its model assume that the frequency rises with vctrl. The loop's gain model should use the measured table, not a constant gain.
+The slices are now sized and biased as in ring-design.md, with the top bias at 0.945 vdd. At typical the gain at 0.35 V is 0.94 to 1.17 of the gain at 0.6 V over all codes, and the gain at 0.85 V is 0.34 (code 0) to 0.54 (code 31) of it. This is a limit of an nMOS inversion varactor with its source at vctrl and its gate bias below the lv rating, and it stays as a shortfall. Tying the gate to vctrl and biasing the source instead would place the centres anywhere in the window, but the frequency would then fall with vctrl, and the loop and its model assume that it rises. The loop's gain model should take the measured table rather than a constant gain.
