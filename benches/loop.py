@@ -2,7 +2,9 @@
 """Closed-loop runs of the synthesizer in ngspice, for signoff's command bench or by hand.
 
 full: every block on transistors, the logic calibrating from one band above the target frequency.
-two-run: the specification's two-run form, for corners where the full run exceeds 30 minutes.
+settle and transistors: the two runs of the specification's two-run form, for corners where the full
+run exceeds 30 minutes. Each starts with a fit of the transistor ring at that corner, so that they
+run side by side as two benches.
 preset: a development run released on a given band, with any blocks as behavioural stand-ins.
 """
 
@@ -35,7 +37,7 @@ FIT_VCTRL = (0.3, 0.6, 0.9)
 FIT_START = 150e-9
 FIT_WINDOW = 8e-9
 FIT_SETTLE = 10e-9
-TRANSISTOR_RELEASE = 45e-9
+TRANSISTOR_RELEASE = 60e-9
 TRANSISTOR_CYCLES = 10
 
 
@@ -46,7 +48,7 @@ def pump_scale(band):
 
 def arguments():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=("full", "two-run", "preset"))
+    parser.add_argument("mode", choices=("full", "settle", "transistors", "preset"))
     parser.add_argument("--ratio", type=int, default=20)
     parser.add_argument("--band", type=int, help="preset run: band at release")
     parser.add_argument("--stop", type=float, default=2.5e-6)
@@ -95,6 +97,27 @@ class Run:
             failure = next((line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
             raise SystemExit(f"ngspice failed in the {self.name} run (exit {done.returncode}): {failure.strip()}; see {log}")
         return measure.read_columns(data, saved)
+
+
+def operating_point(run, scope):
+    """Node voltages of a DC operating point, for the nodes whose names start with one of scope."""
+    run.add(".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end")
+    deck, log = run.folder / f"{run.name}.sp", run.folder / f"{run.name}.log"
+    deck.write_text("\n".join(run.lines) + "\n")
+    started = resources_of_children()
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=run.folder)
+    run.seconds = resources_of_children() - started
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted", text):
+        raise SystemExit(f"ngspice failed in the {run.name} operating point (exit {done.returncode}); see {log}")
+    voltages = {}
+    for name, value in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if name.startswith(scope):
+            voltages[name] = float(value)
+    if not voltages:
+        raise measure.MeasureError(f"the {run.name} operating point printed no node of {', '.join(scope)}")
+    return voltages
 
 
 def resources_of_children():
@@ -313,6 +336,10 @@ def lock_figures(data, prefix=""):
                 "vctrl_final_v": float(data["vctrl"][-1]), "fb_mhz": measure.frequency(feedback, 10) / 1e6}
     if release is not None:
         figures["release_us"] = release * 1e6
+    falls = measure.rising_edges(data["time"], -data["hold"], -level)
+    if len(falls):
+        # the filter's hold level, which the transistor run starts from
+        figures["held_vctrl_v"] = float(np.interp(falls[-1] - 2e-9, data["time"], data["vctrl"]))
     if settled is not None:
         figures["settling_us"] = settled * 1e6
     return {prefix + name: value for name, value in figures.items()}
@@ -320,39 +347,99 @@ def lock_figures(data, prefix=""):
 
 # transistor run: every block on transistors, released in frequency lock on the settled band
 
-def transistors(folder, law, ratio, band):
-    ghz = law_ghz(law, band, 0.6)
+# the nodes that settle slowly after power-up: the bias outputs, the pump's reference, replica loop and
+# dummy, and the filter
+PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.rep", "xtop.xpump.outf",
+                "xtop.xpump.dummy", "xtop.xfilter.zero", "vctrl")
+PRESET_END = 40e-9
+
+
+def warm_start(folder, ratio, band):
+    """DC operating point of the bias, pump and filter with hold high and the PFD outputs low.
+
+    From a supply ramp the pump's reference node (about 17 pF of gates and decoupling, charged by the
+    10 uA reference) and its replica loop need about 1 us to settle, and the cascode level about
+    100 ns. The transistor run presets its slow nodes to these voltages instead.
+    """
+    def replace(top):
+        for name in ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"):
+            top = re.sub(rf"(?m)^{name} .*\n", "", top)
+        return top.replace("xpump ", "xupoff vdd gnd up tielo\nxdnoff vdd gnd dn tielo\nxpump ", 1)
+
+    run = Run(folder, "warm")
+    run.add(*loop_top(folder, replace), "* the outputs of the blocks left out float; a shunt to ground keeps them defined",
+            ".option rshunt=1e12", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vrefsource ref 0 0",
+            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
+            *fixed_controls(ratio, band, 1e-6), top_instance())
+    voltages = operating_point(run, PRESET_NODES)
+    missing = [name for name in PRESET_NODES if name not in voltages]
+    if missing:
+        raise measure.MeasureError(f"the warm operating point printed no {', '.join(missing)}")
+    return {name: voltages[name] for name in PRESET_NODES}, run.seconds
+
+
+def presets(voltages):
+    """Bench switches that hold each slow node at its operating-point voltage from the end of the supply ramp to PRESET_END."""
+    start = SUPPLY_RAMP + 1e-9
+    lines = ["* presets: once the supplies are up, each slow node is held at its operating-point voltage",
+             "* through 100 Ohm until the switches open",
+             f"vpresetcontrol presetcontrol 0 pwl(0 0 {start} 0 {start + 100e-12} 1 {PRESET_END} 1 {PRESET_END + 100e-12} 0)",
+             ".model presetswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+    for index, (name, value) in enumerate(sorted(voltages.items())):
+        lines += [f"vpreset{index} preset{index} 0 {value:.6g}",
+                  f"spreset{index} {name} preset{index} presetcontrol 0 presetswitch"]
+    return lines
+
+
+def transistors(folder, law, ratio, band, held_vctrl):
+    """Every block on transistors on the given band, vctrl held at the filter's hold level until release.
+
+    The supplies ramp at the start. The bias, pump and filter nodes that would take up to 1 us to
+    settle are then held at their operating point with hold high (warm_start) until PRESET_END, and the
+    loop is released 20 ns later, once the ring's frequency has settled. The reference runs at the
+    ring's fitted frequency at held_vctrl, divided by N, so that the loop is released in frequency
+    lock, with the phase error that the divider's start leaves.
+    """
+    warm, warm_seconds = warm_start(folder, ratio, band)
+    ghz = law_ghz(law, band, held_vctrl)
     period = ratio / ghz * 1e-9
-    delay = TRANSISTOR_RELEASE - period * np.floor(TRANSISTOR_RELEASE / period - 0.1)
     run = Run(folder, "transistors")
-    run.add(*loop_top(folder), *supplies(), *reference(delay, period),
+    run.add(*loop_top(folder), *supplies(), *reference(period / 2, period),
             *load_pair("i"), *load_pair("q"),
-            *fixed_controls(ratio, band, TRANSISTOR_RELEASE - 1e-9),
+            *fixed_controls(ratio, band, TRANSISTOR_RELEASE),
+            *presets(warm),
             top_instance())
-    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 3) * period
+    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 2.5) * period
     data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "xtop.clkp", "xtop.clkn"], method="gear")
     level = vdd() / 2
     feedback = measure.rising_edges(data["time"], data["fb"], level)
     reference_edges = measure.rising_edges(data["time"], data["ref"], level)
     ring = measure.rising_edges(data["time"], data["xtop.clkp"] - data["xtop.clkn"], 0.0)
-    # the first feedback periods after power-up still carry the ring's start
-    late = feedback[feedback > TRANSISTOR_RELEASE + 2 * period]
-    if len(late) < TRANSISTOR_CYCLES - 2:
-        raise measure.MeasureError(f"only {len(late)} feedback edges after release")
+    late = feedback[feedback > TRANSISTOR_RELEASE]
+    if len(late) < TRANSISTOR_CYCLES + 1:
+        raise measure.MeasureError(f"only {len(late)} feedback edges after release, {TRANSISTOR_CYCLES + 1} needed")
     counts = [int(np.sum((ring > start) & (ring <= end))) for start, end in zip(late, late[1:])]
-    errors = measure.edge_errors(reference_edges[reference_edges > TRANSISTOR_RELEASE], feedback, period)
+    # pairs as the detector forms them from the first edges on; those closed after release judge the loop
+    paired = measure.detector_errors(reference_edges, feedback)
+    errors = paired[paired[:, 0] + paired[:, 1].clip(min=0) > TRANSISTOR_RELEASE]
     if len(errors) < TRANSISTOR_CYCLES:
-        raise measure.MeasureError(f"only {len(errors)} paired edges after release")
+        raise measure.MeasureError(f"only {len(errors)} detector pairs after release, {TRANSISTOR_CYCLES} needed")
+    errors = errors[:TRANSISTOR_CYCLES]
     mean = float(np.mean(errors[:, 1]))
     if abs(mean) < 20e-12:
         raise measure.MeasureError(f"mean phase error {mean * 1e12:.1f} ps is too small to show the sign of the correction")
-    gain = np.sign(law_ghz(law, band, 0.7) - law_ghz(law, band, 0.5))
-    swing = float(np.interp(errors[-1, 0], data["time"], data["vctrl"]) - np.interp(errors[0, 0], data["time"], data["vctrl"]))
+    gain = np.sign(law_ghz(law, band, held_vctrl + 0.1) - law_ghz(law, band, held_vctrl - 0.1))
+    first, last = errors[0, 0], errors[-1, 0] + max(errors[-1, 1], 0)
+    swing = float(np.interp(last, data["time"], data["vctrl"]) - np.interp(first, data["time"], data["vctrl"]))
     return {"transistor_count_errors": sum(count != ratio for count in counts),
+            "transistor_periods_counted": len(counts),
             "transistor_cycles_per_fb": float(np.mean(counts)),
+            "transistor_error_first_ps": float(errors[0, 1]) * 1e12,
+            "transistor_error_last_ps": float(errors[-1, 1]) * 1e12,
             "transistor_error_mean_ps": mean * 1e12, "transistor_vctrl_change_mv": swing * 1e3,
             "transistor_correction_ok": int(np.sign(swing) == np.sign(mean) * gain),
-            "transistor_reference_mhz": 1e-6 / period}, run.seconds
+            "transistor_held_vctrl_v": float(np.interp(TRANSISTOR_RELEASE - 1e-9, data["time"], data["vctrl"])),
+            "transistor_reference_mhz": 1e-6 / period, "transistor_preset_nodes": len(warm)}, run.seconds + warm_seconds
 
 
 # full run: every block on transistors, the logic calibrating
@@ -415,11 +502,13 @@ def main():
                 return
             show(lock_figures(data) | {"cpu_s": seconds})
             return
-        data, settle_seconds = settle(folder, law, options.ratio, start, options.stop)
-        figures = lock_figures(data)
-        show(figures | {"settle_cpu_s": settle_seconds})
-        checks, seconds = transistors(folder, law, options.ratio, figures["band_final"])
-        show(checks | {"transistor_cpu_s": seconds, "cpu_s": fit_seconds + settle_seconds + seconds})
+        if options.mode == "settle":
+            data, seconds = settle(folder, law, options.ratio, start, options.stop)
+            show(lock_figures(data) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
+            return
+        # the transistor run takes the fitted target band; the settling run prints the band that the calibration keeps
+        checks, seconds = transistors(folder, law, options.ratio, target, vdd() / 2)
+        show(checks | {"transistor_band": target, "transistor_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")
 

@@ -47,6 +47,27 @@ def edge_errors(reference, feedback, period):
     return np.array(errors).reshape(-1, 2)
 
 
+def detector_errors(reference, feedback):
+    """Feedback minus reference edge time for each pair that a tri-state phase detector closes.
+
+    An edge sets its side; a second edge on a side already set is lost, as in the flop it sets;
+    when both sides are set they pair and clear. So an error can exceed a period, as it does in the
+    detector, and it never wraps. Returns rows of (reference edge, error).
+    """
+    events = sorted([(float(t), 0) for t in reference] + [(float(t), 1) for t in feedback])
+    if not any(side for _, side in events) or all(side for _, side in events):
+        raise MeasureError("the detector needs edges on both inputs")
+    held = [None, None]
+    errors = []
+    for instant, side in events:
+        if held[side] is None:
+            held[side] = instant
+        if held[0] is not None and held[1] is not None:
+            errors.append((held[0], held[1] - held[0]))
+            held = [None, None]
+    return np.array(errors).reshape(-1, 2)
+
+
 def worst_of_last(errors, count):
     """Largest magnitude of the last count errors, with its sign."""
     if len(errors) < count:

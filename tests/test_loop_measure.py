@@ -38,6 +38,33 @@ def test_edge_error_sign(shift):
     assert errors[:, 1] == pytest.approx(np.full(len(errors), shift), abs=2e-13)
 
 
+@pytest.mark.parametrize("shift", [37e-12, -37e-12, 6e-9, -6e-9])
+def test_detector_errors_do_not_wrap(shift):
+    """Errors beyond half a period keep their sign, as in a tri-state detector, where nearest edges would flip it."""
+    reference = 5e-9 + 10e-9 * np.arange(12)
+    feedback = reference + shift
+    errors = measure.detector_errors(reference, feedback)
+    assert len(errors) >= 11
+    assert errors[:, 1] == pytest.approx(np.full(len(errors), shift), abs=1e-15)
+    assert errors[0, 0] == pytest.approx(5e-9)
+
+
+def test_detector_loses_a_second_edge_on_a_set_side():
+    """A cycle slip: two reference edges before a feedback edge pair the first with it, and the second is lost."""
+    reference = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    feedback = np.array([15e-9, 31e-9])
+    errors = measure.detector_errors(reference, feedback)
+    assert errors[:, 0] == pytest.approx([0.0, 20e-9])
+    assert errors[:, 1] == pytest.approx([15e-9, 11e-9])
+
+
+def test_detector_needs_both_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.detector_errors([1e-9, 2e-9], [])
+    with pytest.raises(measure.MeasureError):
+        measure.detector_errors([], [1e-9])
+
+
 @pytest.mark.parametrize("tail", [[10e-12, -30e-12], [-30e-12, 10e-12]])
 def test_worst_of_last_either_order(tail):
     errors = np.array([[index * 1e-8, value] for index, value in enumerate([500e-12, 20e-12, *tail])])

@@ -61,13 +61,13 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 
 The pump and CML tail currents follow rppd, so that Icp·R1 and the CML swings hold over corners and temperature: the bias bench gives Icp·R1 within 0.3% over the three corners and within 0.2% from −40 to 125 °C. The absolute pump current is therefore about 10% low at slow and 15% high at fast.
 
-The whole loop on transistors takes about 6.5 s of CPU for each simulated nanosecond, and a calibrating run needs about 2.5 us, so it is far over the specification's 30 minutes a corner (doc/notes/loop-cpu-time.md). CI therefore runs the specification's two-run form at every corner (`loop` bench, benches/loop.py two-run):
+The whole loop on transistors takes about 6.5 s of CPU for each simulated nanosecond, and a calibrating run needs about 2.5 us, so it is far over the specification's 30 minutes a corner (doc/notes/loop-cpu-time.md). CI therefore runs the specification's two-run form at every corner, as two benches that run side by side (benches/loop.py):
 
-1. A ring fit: the transistor ring with its bias, buffers and loads, stepped through nine bands at 0.3, 0.6 and 0.9 V, gives a band law 1/f = a(v) + b(v)·code at that corner.
-2. The settling run: ring and divider as stand-ins fitted to that law (benches/loop_models.spice), and the bias, counter, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency, calibrates, releases and settles. It gives the residues, band moves and phase error.
-3. The transistor run: every block on transistors with the settled band, released 45 ns after the supplies ramp, for twelve reference cycles. It gives the count of ring cycles in each feedback period and the sign of the correction.
+1. Both start with a ring fit: the transistor ring with its bias, buffers and loads, stepped through nine bands at 0.3, 0.6 and 0.9 V, gives a band law 1/f = a(v) + b(v)·code at that corner.
+2. `loop` (benches/loop.py settle), the settling run: ring and divider as stand-ins fitted to that law (benches/loop_models.spice), and the bias, counter, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency, calibrates, releases and runs to 2.5 us. It gives the residues, band moves and phase error.
+3. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band. The bias, pump and filter nodes that take up to 1 us to settle after power-up are held at their operating point with hold high until 40 ns, and the loop is released at 60 ns with the reference at the fitted frequency divided by N, for twelve reference cycles. It gives the count of ring cycles in each feedback period and whether vctrl moves the way that corrects the phase error, with the error paired as the phase detector pairs its edges (doc/notes/loop-transistor-warmup.md).
 
-The loop figures above come from the first CI run of this form. Its transistor runs had not ended when this page was written, and build/signoff/blequa/report.json of any later run holds them all.
+The settling-run figures above come from the CI run of commit 2d00a63, with the ring before its last varactor change. The loop settles there to a static phase offset with the feedback edge early, which the transistor pump causes when the PFD drives it (doc/notes/loop-settle-ringing.md). build/signoff/blequa/report.json of any later run holds the figures of both runs.
 
 `make lock` runs the whole loop on transistors at typical, calibrating (the `loop_full` bench). It was started once and stopped after an hour of CPU, short of its end, so no figure of it is given here.
 

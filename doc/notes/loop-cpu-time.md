@@ -4,4 +4,4 @@ The first 20 ns of the whole transistor loop took 130 s of CPU at typical, 6.5 s
 
 XSPICE lowers trtol to 1 as soon as a d_cosim or bridge instance is present, which tripled the time points of the settling run. The loop decks set xtrtol=7, the analog default, so the time step is chosen as in a plain transistor deck.
 
-Because the full run is far beyond 30 minutes a corner, CI runs the specification's two-run form at every corner (benches/loop.py two-run) and `make lock` keeps the full run at typical.
+Because the full run is far beyond 30 minutes a corner, CI runs the specification's two-run form at every corner (benches/loop.py settle and benches/loop.py transistors, the `loop` and `loop_transistors` benches) and `make lock` keeps the full run at typical.

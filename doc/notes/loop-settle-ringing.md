@@ -1,5 +1,19 @@
-# Loop still ringing at the end of the settling run
+# Settling run ends with a static phase offset, not ringing
 
-With the stop at 2.5 us and a 100 ps maximum step, the settling run calibrated at typ from band 15 to band 16 (residues -4, -1, +2, released at 1.13 us) and at slow from band 9 to band 10 (residues -6, +2, -1). It ended 135 ps off at typ, 236 ps off at slow and 88 ps off at fast (band 23 to 24 in two counts, released at 0.77 us), against 50 ps over the last ten reference cycles. The first run, stopped at 2.0 us, ended 359 ps off at typ (loop-settle-stop.md).
+With the stop at 2.5 us and a 100 ps maximum step, the settling run calibrated at typ from band 15 to band 16 (residues -4, -1, +2, released at 1.13 us) and at slow from band 9 to band 10 (residues -6, +2, -1). It ended 135 ps off at typ, 236 ps off at slow and 88 ps off at fast (band 23 to 24 in two counts, released at 0.77 us), against 50 ps over the last ten reference cycles. The first run, stopped at 2.0 us, ended 359 ps off at typ (loop-settle-stop.md). Those are the two recorded attempts at lock_typ.
 
-After pull-in from a 4.8 ns error the phase error rings with a period of about 0.3 us and falls by about three times each half period. That is slower than the plan's 3.5 MHz loop with 55 degrees of margin would give. The cause has not been found yet. The pump current at the band's s, Kvco at the lock point (vctrl 0.52 V at typ, 0.44 V at slow, below the window centre) and the slewing of the pump's replica loop after a large step are the first suspects. The phase-domain model, fed with the measured pump current and Kvco, should show which one it is.
+The first reading of these runs, a loop still ringing after pull-in, was wrong. Read edge by edge, the typ run pulls in from the hold level (vctrl 0.595 V) towards the lock point (0.519 V), overshoots once to -855 ps at 1.27 us, and then creeps back with the slow tail of the filter zero (R1 C1 = 210 ns). From 2.0 us to 2.5 us the error stays between -126 ps and -135 ps, with the feedback edge early, and vctrl moves by under 1 mV. The loop is locked with a static phase offset of about -135 ps, and a longer run would not remove it.
+
+Runs made to find the offset (benches/loop.py code driven by a development script, typ corner, band 16, s = 17, ring and divider as the fitted stand-in, counter as its stand-in, no calibration, 1.5 us):
+
+| PFD | pump | phase error over the last ten cycles |
+|---|---|---|
+| transistors | transistors | -136 ps to -142 ps |
+| stand-in, 0.4 ns overlap | transistors | -61 ps |
+| transistors | ideal steered currents | -48 ps to -25 ps, varying by about 50 ps from cycle to cycle |
+
+In the first of these runs, in lock, up rises 247 ps after the reference edge and dn 232 ps after the feedback edge, and both fall together on the reset. The up pulse is 817 ps long and the dn pulse 962 ps. So the transistor pump balances an up pulse 145 ps shorter than its dn pulse, which means that it delivers about 6 fC more per cycle on up than on dn for equal pulses at 42.5 uA. The offset scales roughly with the overlap (61 ps at 0.4 ns, about 136 ps at 0.8 ns), as a current difference while both switches are on would.
+
+The pump bench's own lock pattern (equal up and dn pulses from kit inverters, out held at 0.52 V, s = 17) gives a much smaller net charge once the pump has settled: -1.0 fC at 0.4 ns overlap, +0.5 fC at 0.8 ns and +1.0 fC at 1.2 ns, read 1.5 us after the start. The pump's bias takes about 1 us to settle after power-up: its reference gate node carries about 17 pF (the current-source gates and a 5.5 pF decoupling cap_cmim) and is charged by the 10 uA reference, and the replica loop that sets the dn current follows it. During that time the dn current source is nearly off (its gate near 50 mV).
+
+So the offset comes from the pump driven by the PFD's own output edges, and not from the PFD alone (its up to dn skew is 2.7 ps in the pfd bench) or from the filter. The mechanism inside the pump is not yet pinned down. The candidates are the charge shared between the large current-source drain node of the up side and out at each switching, which depends on how closely the dummy amplifier holds dummy at out, and the different slopes with which the PFD's flops drive the two switch chains. The fix is a pump change (a cascode that isolates the current-source drains from the switches, or a dummy amplifier with a lower offset) checked by a pump bench case driven by the PFD itself. lock_typ and lock_corners stay pending with these figures.

@@ -1,5 +1,13 @@
 # Transistor run does not start in lock
 
-The ten-cycle transistor run is released 45 ns after the supplies ramp, on the settled band with the reference set to the fitted band frequency at mid window. The feedback period was still falling from 10.78 ns to 9.87 ns over the first 90 ns, because the ring's frequency settles for about 100 ns after power-up, and the pump's replica loop needs up to 390 ns after a large step of its output. The feedback therefore lagged by 3.0 ns at release and by 4.8 ns ten cycles later, with vctrl rising from 0.45 to 0.48 V.
+The first ten-cycle transistor run was released 45 ns after the supplies ramp, on the settled band, with the reference set to the fitted band frequency at mid window. Its feedback period was still falling from 10.78 ns to 9.87 ns over the first 90 ns, and it lagged the reference by 3.0 ns at release and 4.8 ns ten cycles later. In CI it failed in two ways. At typ, the error passed half a reference period, so the nearest-edge pairing flipped its sign and the correction was judged wrong (mean -2414 ps against a vctrl rise of 19.5 mV). At slow, only nine edges paired within half a period, and the bench stopped.
 
-The run shows the right count (20 ring cycles in every feedback period after the first, which still carries the start) and the sign of the correction (vctrl rises, so the ring speeds up, while the feedback lags). A shrinking error was the first criterion, and it failed only because the ring was still warming up. The bench now judges the sign of the vctrl change against the sign of the mean error and of Kvco. A run that starts truly in lock needs about 400 ns of warm-up, about 45 more minutes of CPU at each corner.
+Two causes were found. A ring bench deck with the bias (supplies ramped from zero, 250 ns, typ, band 16) shows the ring starting at about 45 ns and its period falling from 544 ps at 50 ns to 484.3 ps at 110 ns, while vbn rises to 0.93 V and vcas falls from 2.50 V to 2.29 V. A lock run with the pump on transistors shows the pump's reference gate node (ipump) falling from 1.12 V at 40 ns to 0.81 V only at about 500 ns: it carries about 17 pF (the current-source gates and a 5.5 pF decoupling cap_cmim) and is charged by the 10 uA reference. The pump's replica loop holds its dn gate near 50 mV until then, so the dn current is nearly zero. A run released at 110 ns, with the detector pairing below, still showed vctrl falling by 112 mV at release and by 73 mV over ten cycles while the feedback lagged by 4.1 to 4.4 ns (typ, band 16).
+
+Starting from a DC operating point of the whole loop did not work. With the default operating point and with ngspice's transient operating point (optran), gmin stepping reported "the temperature limiting function received NaN" (the npn13G2 self-heating) and the transient then stopped at its first time point ("timestep too small"). With the slow nodes forced by .ic and the first iteration skipped, the operating point was still in gmin stepping after 75 s and was stopped. A start with uic and the supplies at their levels from t = 0 stopped at its first time point on a load-pair npn13G2.
+
+The fix, in benches/loop.py:
+
+- The run takes the operating point of the bias, pump and filter alone (ring, buffers, divider, counter and PFD left out, hold high, up and dn tied low), which converges in seconds and gives ipump 0.804 V, the pump's dn gate 0.338 V, vbn 0.930 V, vcas 2.294 V and the hold level 0.595 V at typ. Bench switches of 100 Ohm hold those nodes at these voltages from the end of the supply ramp to 40 ns, and the loop is released at 60 ns. Holding them from t = 0 instead drove the CML tails during the supply ramp, and the run stopped at 4.1 ns on a divider npn13G2.
+- The phase error is paired as the tri-state detector pairs its edges (loop_measure.detector_errors), so an error beyond half a period keeps its sign.
+- The run is its own bench (loop_transistors), with its own ring fit, and takes the fitted target band, so that it runs beside the settling run.
