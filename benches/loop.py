@@ -37,6 +37,12 @@ FIT_VCTRL = (0.3, 0.6, 0.9)
 FIT_START = 150e-9
 FIT_WINDOW = 8e-9
 FIT_SETTLE = 10e-9
+# vctrl capacitance: code 16 held at 0.55 V, then a 0.1 V ramp over 6 ns; the mean vctrl current over whole
+# ring cycles, less that of the flat window before, is the capacitance times the ramp's slope
+CAP_CODE = 16
+CAP_LEVEL = 0.55
+CAP_STEP = 0.1
+CAP_WINDOW = 6e-9
 TRANSISTOR_RELEASE = 60e-9
 TRANSISTOR_CYCLES = 10
 
@@ -84,7 +90,7 @@ class Run:
         self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", f".option method={method} xtrtol=7",
                  f".tran {step} {stop} 0 {step} {initial}",
                  ".control", "set num_threads=1", "run",
-                 f"wrdata {data} " + " ".join(f"v({name})" for name in saved),
+                 f"wrdata {data} " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
                  "quit", ".endc", ".end")
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join(self.lines) + "\n")
@@ -229,7 +235,9 @@ def fit_ring(folder):
         vctrl.append((instant, volts))
         code_steps.append((instant, code))
         instant += FIT_WINDOW
-    stop = instant
+    flat = instant + 4e-9
+    ramp = flat + CAP_WINDOW
+    stop = ramp + CAP_WINDOW + 1e-9
     run.add(*supplies(),
             "* bias, ring and the four buffers as in the loop, each buffer with its real load; the ring's",
             "* frequency settles for about 100 ns after power-up, so the first window opens later",
@@ -246,19 +254,33 @@ def fit_ring(folder):
             "xcdivn clkn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
             *load_pair("i"), *load_pair("q"),
             "* stepped control voltage and band, bench stimulus",
-            "vvctrl vctrl 0 pwl(" + " ".join(steps(vctrl, 0.6)) + ")",
-            *[f"vb{bit} b{bit} 0 pwl(" + " ".join(steps([(t, vdd() * (code >> bit & 1)) for t, code in code_steps], 0)) + ")"
+            "vvctrl vctrl 0 pwl(" + " ".join(steps(vctrl + [(instant, CAP_LEVEL)], 0.6))
+            + f" {ramp:.4e} {CAP_LEVEL} {ramp + CAP_WINDOW:.4e} {CAP_LEVEL + CAP_STEP})",
+            *[f"vb{bit} b{bit} 0 pwl(" + " ".join(steps([(t, vdd() * (code >> bit & 1)) for t, code in code_steps + [(instant, CAP_CODE)]], 0)) + ")"
               for bit in range(5)],
             ".ic v(ph0p)=0.05 v(ph0n)=0")
-    data = run.simulate(stop, 10e-12, ["ph1p", "ph1n"])
+    data = run.simulate(stop, 10e-12, ["ph1p", "ph1n", "i(vvctrl)"])
     edges = measure.rising_edges(data["time"], data["ph1p"] - data["ph1n"], 0.0)
+    delivered = [mean_over_cycles(data["time"], -data["i(vvctrl)"], edges, start, start + CAP_WINDOW) for start in (flat, ramp)]
+    capacitance = (delivered[1] - delivered[0]) / (CAP_STEP / CAP_WINDOW)
+    if not 20e-15 < capacitance < 1e-12:
+        raise measure.MeasureError(f"the vctrl capacitance came out at {capacitance * 1e15:.1f} fF")
     table = []
     for (code, volts), start in zip(points, starts):
         inside = edges[(edges > start + 2e-9) & (edges < start + FIT_WINDOW)]
         if len(inside) < 4:
             raise measure.MeasureError(f"the ring gave {len(inside)} edges at code {code}, {volts} V")
         table.append((code, volts, measure.frequency(inside, len(inside) - 1) / 1e9))
-    return table, run.seconds
+    return table, capacitance, run.seconds
+
+
+def mean_over_cycles(time, value, edges, start, end):
+    """Mean of value over the whole ring cycles between start and end."""
+    inside = edges[(edges >= start) & (edges <= end)]
+    if len(inside) < 5:
+        raise measure.MeasureError(f"only {len(inside)} ring edges between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    fine = np.linspace(inside[0], inside[-1], 4000)
+    return float(np.trapezoid(np.interp(fine, time, value), fine) / (inside[-1] - inside[0]))
 
 
 def steps(points, initial):
@@ -297,13 +319,13 @@ def target_band(law, ratio):
 
 # settling run: ring and divider as fitted stand-ins, every other block on transistors, the logic acting
 
-def settle(folder, law, ratio, band, stop):
+def settle(folder, law, capacitance, ratio, band, stop):
     (a, b) = law
 
     def replace(top):
         for name in ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"):
             top = re.sub(rf"(?m)^{name} .*\n", "", top)
-        model = (f"xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8 ring_divider_model ratio={ratio} "
+        model = (f"xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8 ring_divider_model ratio={ratio} cvctrl={capacitance:.4e} "
                  f"a0={a[0]:.6e} a1={a[1]:.6e} a2={a[2]:.6e} b0={b[0]:.6e} b1={b[1]:.6e} b2={b[2]:.6e}")
         return top.replace("xcount ", model + "\nxcount ", 1)
 
@@ -488,12 +510,12 @@ def main():
             show({"phase_error_ps": abs(measure.worst_of_last(errors, 10)) * 1e12,
                   "vctrl_final_v": float(data["vctrl"][-1]), "cpu_s": seconds})
             return
-        table, fit_seconds = fit_ring(folder)
+        table, capacitance, fit_seconds = fit_ring(folder)
         law = band_law(table)
         target = target_band(law, options.ratio)
         start = max(target - 1, 0)
         (folder / "bands.csv").write_text("code,vctrl_v,f_ghz\n" + "".join(f"{c},{v},{f:.5f}\n" for c, v, f in table))
-        show({"fit_cpu_s": fit_seconds, "fit_target_band": target,
+        show({"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_vctrl_cap_ff": capacitance * 1e15,
               "fit_mid_ghz": law_ghz(law, target, 0.6), "fit_alpha": law[0][0] / law[1][0]})
         if options.mode == "full":
             data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
@@ -503,7 +525,7 @@ def main():
             show(lock_figures(data) | {"cpu_s": seconds})
             return
         if options.mode == "settle":
-            data, seconds = settle(folder, law, options.ratio, start, options.stop)
+            data, seconds = settle(folder, law, capacitance, options.ratio, start, options.stop)
             show(lock_figures(data) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
         # the transistor run takes the fitted target band; the settling run prints the band that the calibration keeps

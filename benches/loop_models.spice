@@ -106,7 +106,9 @@ rborrow borrow gnd 10k
 * ring and divider together, for the settling run. Two oscillators give f/N and f/8 directly, so the
 * analog time step follows the divided clocks. ghz = 1/(a + b code), a and b quadratic in vctrl
 .subckt ring_divider_model vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8
-+ ratio=20 a0=0.25 a1=0 a2=0 b0=0.02 b1=0 b2=0
++ ratio=20 a0=0.25 a1=0 a2=0 b0=0.02 b1=0 b2=0 cvctrl=150f
+* the varactors' load on vctrl, which is part of the loop filter's C2
+cvctrl vctrl gnd {cvctrl}
 bcode code gnd v=u(v(b0)-0.6)+2*u(v(b1)-0.6)+4*u(v(b2)-0.6)+8*u(v(b3)-0.6)+16*u(v(b4)-0.6)
 bdv dv gnd v=min(max(v(vctrl),0),1.2)-0.6
 bghz ghz gnd v=1/(a0+a1*v(dv)+a2*v(dv)*v(dv)+(b0+b1*v(dv)+b2*v(dv)*v(dv))*v(code))

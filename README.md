@@ -40,11 +40,13 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, code 31 at 0.3 V (GHz) | 1.207 | no figure | 1.541 | at most 1.6 | `ring` bench (stops at slow, see signoff/pending) |
-| highest frequency, code 0 at 0.9 V (GHz) | 5.21 | no figure | 6.64 | at least 3.1 | `ring` bench |
-| least overlap of adjacent bands (%) | 62.7 | no figure | 68.0 | at least 20 | `ring` bench |
-| vctrl capacitance of the varactors (fF) | 147 | no figure | 176 | | `ring` bench |
-| largest npn13G2 Vce in the ring (V) | 1.13 | no figure | 1.19 | 1.6 | `ring` bench |
+| lowest frequency, code 31 at 0.3 V (GHz) | 1.198 | 0.936 | 1.530 | at most 1.6 | `ring` bench |
+| highest frequency, code 0 at 0.9 V (GHz) | 5.17 | 3.94 | 6.60 | at least 3.1 | `ring` bench |
+| least overlap of adjacent bands (%) | 66.6 | 60.1 | 71.5 | at least 20 | `ring` bench |
+| vctrl capacitance of the varactors (fF) | 157 | 139 | 192 | | `ring` bench |
+| largest npn13G2 Vce in the ring (V) | 1.13 | 1.04 | 1.19 | 1.6 | `ring` bench |
+| largest lv MOS terminal voltage in the ring (V) | 1.23 | 1.18 | 1.28 | 1.32 | `ring` bench |
+| code 0 frequency change from −40 to 125 °C at 0.6 V (%) | −20.2 | −21.0 | −21.2 | | `ring` bench (second review, case 4: open) |
 | calibration residues, N = 20 | −4, −1, +2 from band 15 | −6, +2, −1 from band 9 | −2, 0 from band 23 | | `loop` bench, settling run |
 | band kept, band moves | 16, 3 | 10, 2 | 24, 1 | at least 1 move | `loop` bench, settling run |
 | phase error over the last 10 reference cycles at 2.5 us (ps) | 135 | 236 | 88 | 50 | `loop` bench, settling run, not met (doc/notes/loop-settle-ringing.md) |
