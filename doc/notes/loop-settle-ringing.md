@@ -16,4 +16,15 @@ In the first of these runs, in lock, up rises 247 ps after the reference edge an
 
 The pump bench's own lock pattern (equal up and dn pulses from kit inverters, out held at 0.52 V, s = 17) gives a much smaller net charge once the pump has settled: -1.0 fC at 0.4 ns overlap, +0.5 fC at 0.8 ns and +1.0 fC at 1.2 ns, read 1.5 us after the start. The pump's bias takes about 1 us to settle after power-up: its reference gate node carries about 17 pF (the current-source gates and a 5.5 pF decoupling cap_cmim) and is charged by the 10 uA reference, and the replica loop that sets the dn current follows it. During that time the dn current source is nearly off (its gate near 50 mV).
 
-So the offset comes from the pump driven by the PFD's own output edges, and not from the PFD alone (its up to dn skew is 2.7 ps in the pfd bench) or from the filter. The mechanism inside the pump is not yet pinned down. The candidates are the charge shared between the large current-source drain node of the up side and out at each switching, which depends on how closely the dummy amplifier holds dummy at out, and the different slopes with which the PFD's flops drive the two switch chains. The fix is a pump change (a cascode that isolates the current-source drains from the switches, or a dummy amplifier with a lower offset) checked by a pump bench case driven by the PFD itself. lock_typ and lock_corners stay pending with these figures.
+The settling run's ring stand-in had no capacitance on vctrl, while the transistor ring's varactors load it with 139 fF (slow) to 192 fF (fast), which the plan counts in C2. Development runs with the pump and PFD on transistors and a capacitor added on vctrl show the offset falling as C2 grows:
+
+| added on vctrl | phase error over the last ten cycles |
+|---|---|
+| none | -146.6 ps |
+| 150 fF | -81.0 ps |
+| 150 fF, dummy node driven by an ideal follower of out | -83.0 ps |
+| 300 fF | -56.0 ps |
+
+So the offset grows with the ripple of vctrl within each cycle (the dn pulse leads, and its charge lands on C2 first), and the dummy amplifier plays no part in it. The third attempt at lock_typ is the settling run with the stand-in carrying the ring's vctrl capacitance, measured in the ring fit of each corner (fit_vctrl_cap_ff, 170 fF at code 16 at typ).
+
+So the offset comes from the pump driven by the PFD's own output edges and the ripple on vctrl, and not from the PFD alone (its up to dn skew is 2.7 ps in the pfd bench) or from the filter. The mechanism inside the pump is not yet pinned down. The remaining candidate is the charge that the large current-source drain node of the up side (31 units of w = 20 um) exchanges with out when out has dipped under the dn pulse, with edges from the PFD's flops, which are slower than those of the bench's inverters (ideal 50 ps edges at the pump's inputs gave -105 ps against -146 ps). The fix is a pump change, such as a cascode that isolates the current-source drains from the switches, or a larger C2 with C1 scaled to keep the loop's phase margin, checked by a pump bench case driven by the PFD itself with the filter's own C2 on out. lock_typ and lock_corners stay pending with these figures.
