@@ -33,7 +33,10 @@ def tuning(folder, target):
 
 
 def lock(folder, target):
-    data = measure.read_columns(Path(folder) / "full.data", SAVED)
+    """The whole transistor run (full.data) where there is one, else the settling run of the two-run form."""
+    full = Path(folder) / "full.data"
+    source = full if full.is_file() else Path(folder) / "settle.data"
+    data = measure.read_columns(source, SAVED)
     vdd = 1.2
     reference = measure.rising_edges(data["time"], data["ref"], vdd / 2)
     feedback = measure.rising_edges(data["time"], data["fb"], vdd / 2)
@@ -48,7 +51,10 @@ def lock(folder, target):
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-2000, 2000)
-    top.set_title(f"loop on transistors, {Path(folder).name} corner, schematic")
+    bottom.axhspan(-50, 50, color="0.9", zorder=0)
+    run = ("whole loop on transistors" if source == full
+           else "settling run: ring and divider stand-ins, other blocks on transistors")
+    top.set_title(f"{run}\n{Path(folder).name} corner, schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -61,6 +61,8 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | Icp·R1 proxy (V) | 0.3587 | 0.3595 | 0.3584 | | `bias` bench |
 | phase buffer swing into the load at 3.1 GHz (mV) | 361 | 366 | 360 | 300 | `buffer` bench |
 
+doc/plots/tuning_curves.png shows the 32 bands against vctrl at typical, from the `ring` bench on the schematic (`signoff sim signoff/blequa.toml ring --corner typ` at commit c081af5); the grey band is the 1.6 to 3.1 GHz output range. `make plots` redraws it and doc/plots/lock_transient.png, the latter from the settling run of the last `signoff run`.
+
 The pump and CML tail currents follow rppd, so that Icp·R1 and the CML swings hold over corners and temperature: the bias bench gives Icp·R1 within 0.3% over the three corners and within 0.2% from −40 to 125 °C. The absolute pump current is therefore about 10% low at slow and 15% high at fast.
 
 The whole loop on transistors takes about 6.5 s of CPU for each simulated nanosecond, and a calibrating run needs about 2.5 us, so it is far over the specification's 30 minutes a corner (doc/notes/loop-cpu-time.md). CI therefore runs the specification's two-run form at every corner, as two benches that run side by side (benches/loop.py):
