@@ -92,6 +92,11 @@ class Run:
                  ".control", "set num_threads=1", "run",
                  f"wrdata {data} " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
                  "quit", ".endc", ".end")
+        self.execute()
+        return measure.read_columns(data, saved)
+
+    def execute(self):
+        """Write the deck, run ngspice on it, and return its log; any error, abort or failed step stops the bench."""
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join(self.lines) + "\n")
         started = resources_of_children()
@@ -102,21 +107,13 @@ class Run:
         if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
             failure = next((line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
             raise SystemExit(f"ngspice failed in the {self.name} run (exit {done.returncode}): {failure.strip()}; see {log}")
-        return measure.read_columns(data, saved)
+        return text
 
 
 def operating_point(run, scope):
     """Node voltages of a DC operating point, for the nodes whose names start with one of scope."""
     run.add(".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end")
-    deck, log = run.folder / f"{run.name}.sp", run.folder / f"{run.name}.log"
-    deck.write_text("\n".join(run.lines) + "\n")
-    started = resources_of_children()
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=run.folder)
-    run.seconds = resources_of_children() - started
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted", text):
-        raise SystemExit(f"ngspice failed in the {run.name} operating point (exit {done.returncode}); see {log}")
+    text = run.execute()
     voltages = {}
     for name, value in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text):
         if name.startswith(scope):
