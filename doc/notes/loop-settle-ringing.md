@@ -28,3 +28,5 @@ The settling run's ring stand-in had no capacitance on vctrl, while the transist
 So the offset grows with the ripple of vctrl within each cycle (the dn pulse leads, and its charge lands on C2 first), and the dummy amplifier plays no part in it. The third attempt at lock_typ is the settling run with the stand-in carrying the ring's vctrl capacitance, measured in the ring fit of each corner (fit_vctrl_cap_ff, 170 fF at code 16 at typ).
 
 So the offset comes from the pump driven by the PFD's own output edges and the ripple on vctrl, and not from the PFD alone (its up to dn skew is 2.7 ps in the pfd bench) or from the filter. The mechanism inside the pump is not yet pinned down. The remaining candidate is the charge that the large current-source drain node of the up side (31 units of w = 20 um) exchanges with out when out has dipped under the dn pulse, with edges from the PFD's flops, which are slower than those of the bench's inverters (ideal 50 ps edges at the pump's inputs gave -105 ps against -146 ps). The fix is a pump change, such as a cascode that isolates the current-source drains from the switches, or a larger C2 with C1 scaled to keep the loop's phase margin, checked by a pump bench case driven by the PFD itself with the filter's own C2 on out. lock_typ and lock_corners stay pending with these figures.
+
+A run with an ammeter in series with the pump's output (same set-up, 150 fF added, trap) shows the current into vctrl within one locked cycle. Between pulses pu sits 55 mV above out and pn 43 mV below it, since the transmission gates to the dummy node drop about 50 mV at 42.5 uA. When up switches on while dn is already on, the current swings to -79 uA for about 100 ps, most likely the gate feedthrough of the 8 um pMOS switch (not separated from the other devices in this run). When both switch off it swings to +49 uA, and trap integration then rings, the sign alternating at every 100 ps step, for about 1.2 ns. The net charge per cycle is -0.05 to -0.1 fC, so the loop balances these transients rather than equal pulses. With gear integration at the same step, the offset is -59 ps against -77 to -81 ps with trap. Part of the figure is therefore numerical. The settling run should move to gear and a finer step near lock before it is judged again; the pump's feedthrough and drop are the circuit's part.
