@@ -47,10 +47,14 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | largest npn13G2 Vce in the ring (V) | 1.13 | 1.04 | 1.19 | 1.6 | `ring` bench |
 | largest lv MOS terminal voltage in the ring (V) | 1.23 | 1.18 | 1.28 | 1.32 | `ring` bench |
 | code 0 frequency change from −40 to 125 °C at 0.6 V (%) | −20.2 | −21.0 | −21.2 | | `ring` bench (second review, case 4: open) |
-| calibration residues, N = 20 | −4, −1, +2 from band 15 | −6, +2, −1 from band 9 | −2, 0 from band 23 | | `loop` bench, settling run |
-| band kept, band moves | 16, 3 | 10, 2 | 24, 1 | at least 1 move | `loop` bench, settling run |
-| phase error over the last 10 reference cycles at 2.5 us (ps) | 135 | 236 | 88 | 50 | `loop` bench, settling run, not met (doc/notes/loop-settle-ringing.md) |
-| ring cycles in each feedback period | 20 | | | N = 20 | transistor run at typ under gear (doc/notes/loop-transistor-warmup.md) |
+| calibration residues, N = 20 | −4, 0 from band 15 | −5, −1, +3 from band 9 | −4, +1, −1 from band 22 | | `loop` bench, settling run |
+| band kept, band moves | 16, 1 | 10, 3 | 23, 2 | at least 1 move | `loop` bench, settling run |
+| varactor capacitance on vctrl in the ring fit, code 16 (fF) | 170 | 149 | 204 | | `loop` bench, ring fit |
+| phase error over the last 10 reference cycles at 2.5 us (ps) | 37.7 | 34.7 | 82.3 | 50 | `loop` bench, settling run; not met at fast (doc/notes/loop-settle-ringing.md) |
+| settled within 50 ps from (us) | 1.70 | 2.33 | not settled | | `loop` bench, settling run |
+| feedback periods after release without N = 20 ring cycles | 0 of 13 | 0 of 13 | 0 of 12 | 0 | `loop_transistors` bench, transistor run |
+| phase error at release and ten detector pairs later (ps) | +5515, +211 | +6259, −1137 | +1336, +209 | | `loop_transistors` bench, transistor run |
+| vctrl change over those ten pairs (mV), right sign | +188, yes | +154, yes | +93, yes | right sign | `loop_transistors` bench, transistor run |
 | up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 | `pfd` bench |
 | window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 | `pfd` bench |
 | counter cases wrong (DR-2) | 0 | 0 | 0 | 0 | `counter` bench, f8 at 520, 440, 620 MHz |
@@ -71,7 +75,7 @@ The whole loop on transistors takes about 6.5 s of CPU for each simulated nanose
 2. `loop` (benches/loop.py settle), the settling run: ring and divider as stand-ins fitted to that law (benches/loop_models.spice), and the bias, counter, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency, calibrates, releases and runs to 2.5 us. It gives the residues, band moves and phase error.
 3. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band. The bias, pump and filter nodes that take up to 1 us to settle after power-up are held at their operating point with hold high until 40 ns, and the loop is released at 60 ns with the reference at the fitted frequency divided by N, for twelve reference cycles. It gives the count of ring cycles in each feedback period and whether vctrl moves the way that corrects the phase error, with the error paired as the phase detector pairs its edges (doc/notes/loop-transistor-warmup.md).
 
-The settling-run figures above come from the CI run of commit 2d00a63, with the ring before its last varactor change. The loop settles there to a static phase offset with the feedback edge early, which the transistor pump causes when the PFD drives it (doc/notes/loop-settle-ringing.md). build/signoff/blequa/report.json of any later run holds the figures of both runs.
+The loop figures above come from `.ci/run` on a fresh clone of commit 5bd1103 (all on the schematic, the settling run with the fitted ring and divider stand-ins). The loop locks with a static phase offset, the feedback edge early, which the transistor pump causes when the PFD drives it and which grows as C2 shrinks (doc/notes/loop-settle-ringing.md). Until the ring fit measured the varactors' capacitance on vctrl and the stand-in carried it, the offset was 135 ps at typ, 236 ps at slow and 88 ps at fast. build/signoff/blequa/report.json of any later run holds the figures of both runs.
 
 `make lock` runs the whole loop on transistors at typical, calibrating (the `loop_full` bench). It was started once and stopped after an hour of CPU, short of its end, so no figure of it is given here.
 

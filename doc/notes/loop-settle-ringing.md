@@ -1,5 +1,7 @@
 # Settling run ends with a static phase offset, not ringing
 
+Outcome: with the ring fit's measured varactor capacitance on the stand-in (the third attempt below), `.ci/run` on commit 5bd1103 gave 37.7 ps at typ (settled within 50 ps from 1.70 us), 34.7 ps at slow and 82.3 ps at fast, so lock_typ is met and lock_corners stays pending at fast. The pump's part of the offset is still there.
+
 With the stop at 2.5 us and a 100 ps maximum step, the settling run calibrated at typ from band 15 to band 16 (residues -4, -1, +2, released at 1.13 us) and at slow from band 9 to band 10 (residues -6, +2, -1). It ended 135 ps off at typ, 236 ps off at slow and 88 ps off at fast (band 23 to 24 in two counts, released at 0.77 us), against 50 ps over the last ten reference cycles. The first run, stopped at 2.0 us, ended 359 ps off at typ (loop-settle-stop.md). Those are the two recorded attempts at lock_typ.
 
 The first reading of these runs, a loop still ringing after pull-in, was wrong. Read edge by edge, the typ run pulls in from the hold level (vctrl 0.595 V) towards the lock point (0.519 V), overshoots once to -855 ps at 1.27 us, and then creeps back with the slow tail of the filter zero (R1 C1 = 210 ns). From 2.0 us to 2.5 us the error stays between -126 ps and -135 ps, with the feedback edge early, and vctrl moves by under 1 mV. The loop is locked with a static phase offset of about -135 ps, and a longer run would not remove it.
