@@ -65,7 +65,7 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | Icp·R1 proxy (V) | 0.3587 | 0.3595 | 0.3584 | | `bias` bench |
 | phase buffer swing into the load at 3.1 GHz (mV) | 361 | 366 | 360 | 300 | `buffer` bench |
 
-doc/plots/tuning_curves.png shows the 32 bands against vctrl at typical, from the `ring` bench on the schematic (`signoff sim signoff/blequa.toml ring --corner typ` at commit c081af5); the grey band is the 1.6 to 3.1 GHz output range. `make plots` redraws it and doc/plots/lock_transient.png, the latter from the settling run of the last `signoff run`.
+doc/plots/tuning_curves.png shows the 32 bands against vctrl at typical, from the `ring` bench on the schematic (`signoff sim signoff/blequa.toml ring --corner typ` at commit c081af5); the grey band is the 1.6 to 3.1 GHz output range. doc/plots/lock_transient.png shows the settling run at typical from `.ci/run` on commit 5bd1103: vctrl, the band code through calibration, and the phase error with the ±50 ps band in grey. `make plots` redraws both, the lock plot from the settling run of the last `signoff run`.
 
 The pump and CML tail currents follow rppd, so that Icp·R1 and the CML swings hold over corners and temperature: the bias bench gives Icp·R1 within 0.3% over the three corners and within 0.2% from −40 to 125 °C. The absolute pump current is therefore about 10% low at slow and 15% high at fast.
 
