@@ -357,7 +357,7 @@ def lock_figures(data, prefix=""):
         figures["release_us"] = release * 1e6
     falls = measure.rising_edges(data["time"], -data["hold"], -level)
     if len(falls):
-        # the filter's hold level, which the transistor run starts from
+        # the filter's hold level just before release, for comparison with the transistor run's own
         figures["held_vctrl_v"] = float(np.interp(falls[-1] - 2e-9, data["time"], data["vctrl"]))
     if settled is not None:
         figures["settling_us"] = settled * 1e6
