@@ -75,7 +75,7 @@ The whole loop on transistors takes about 6.5 s of CPU for each simulated nanose
 2. `loop` (benches/loop.py settle), the settling run: ring and divider as stand-ins fitted to that law (benches/loop_models.spice), and the bias, counter, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency, calibrates, releases and runs to 2.5 us. It gives the residues, band moves and phase error.
 3. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band. The bias, pump and filter nodes that take up to 1 us to settle after power-up are held at their operating point with hold high until 40 ns, and the loop is released at 60 ns with the reference at the fitted frequency divided by N, for twelve reference cycles. It gives the count of ring cycles in each feedback period and whether vctrl moves the way that corrects the phase error, with the error paired as the phase detector pairs its edges (doc/notes/loop-transistor-warmup.md).
 
-The loop figures above come from `.ci/run` on a fresh clone of commit 5bd1103 (all on the schematic, the settling run with the fitted ring and divider stand-ins). The loop locks with a static phase offset, the feedback edge early, which the transistor pump causes when the PFD drives it and which grows as C2 shrinks (doc/notes/loop-settle-ringing.md). Until the ring fit measured the varactors' capacitance on vctrl and the stand-in carried it, the offset was 135 ps at typ, 236 ps at slow and 88 ps at fast. build/signoff/blequa/report.json of any later run holds the figures of both runs.
+The `ring` and loop figures above come from `.ci/run` on a fresh clone of commit 5bd1103 (all on the schematic, the settling run with the fitted ring and divider stand-ins); the ring figures are the same as those of `signoff sim signoff/blequa.toml ring` at each corner at commit c081af5. The loop locks with a static phase offset, the feedback edge early, which the transistor pump causes when the PFD drives it and which grows as C2 shrinks (doc/notes/loop-settle-ringing.md). Until the ring fit measured the varactors' capacitance on vctrl and the stand-in carried it, the offset was 135 ps at typ, 236 ps at slow and 88 ps at fast. build/signoff/blequa/report.json of any later run holds the figures of both runs.
 
 `make lock` runs the whole loop on transistors at typical, calibrating (the `loop_full` bench). It was started once and stopped after an hour of CPU, short of its end, so no figure of it is given here.
 
