@@ -9,7 +9,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 ven endrive 0 dc {vdd} pwl(0 0 {ramp} {vdd} {ten_off} {vdd} {ten_off+50p} 0 {ten_on} 0 {ten_on+50p} {vdd})
 ren endrive en 1k
 
-xbias vcc vdd 0 en vbn vcas ipump bias
+xbias vcc vdd 0 en vbn vcas ipump vbt ihold bias
 
 * tail units at both ends of the tail node range
 vunit_lo unit_lo 0 dc 0.45

@@ -9,7 +9,7 @@ vcc_divider vcc_divider 0 dc {vcc}
 vdd vdd 0 dc {vdd}
 
 * bias cell, always on
-xbias vcc vdd 0 vdd vbn vcas ipump bias
+xbias vcc vdd 0 vdd vbn vcas ipump vbt ihold bias
 
 * pump diode node
 vpump ipump 0 dc 0.7

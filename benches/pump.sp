@@ -22,7 +22,7 @@ Vbias_vcc vcc_bias 0 {vcc}
 * bias cell sinking the pump reference through an ammeter, vbn and vcas unloaded
 Ven en_source 0 0
 Xen en en_source vdd_bench 0 sg13g2_inv_1
-Xbias vcc_bias vdd_bias 0 en vbn vcas ipump_bias bias
+Xbias vcc_bias vdd_bias 0 en vbn vcas ipump_bias vbt ihold bias
 Vipump ipump ipump_bias 0
 
 * up and dn through kit inverters, in reference cycles of 10 ns

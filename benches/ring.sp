@@ -1,7 +1,7 @@
 ring oscillator bands, control gain, vctrl capacitance and device voltages
 
 * bias cell with its enable and pump node
-xbias vcc vdd 0 en vbn vcas ipump bias
+xbias vcc vdd 0 en vbn vcas ipump vbt ihold bias
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 ren vdd en 1k
@@ -27,7 +27,7 @@ vctrl vctrl ramp dc 0.6
 vramp ramp 0 dc 0 pwl(0 0 {tramp} 0 {tramp+2n} {dvc})
 
 vring vcc vcc_ring 0
-xring vcc_ring vdd 0 vbn vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
+xring vcc_ring vdd 0 vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
 
 * one buffer on every phase, as in the loop
 xbufi vcc 0 vbn vcas ph0p ph0n ip in phase_buffer

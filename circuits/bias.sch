@@ -11,6 +11,8 @@ C {ipin.sym} -200 120 0 0 {name=p4 lab=en}
 C {opin.sym} -200 160 0 0 {name=p5 lab=vbn}
 C {opin.sym} -200 200 0 0 {name=p6 lab=vcas}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=ipump}
+C {opin.sym} -200 280 0 0 {name=p8 lab=vbt}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=ihold}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MENP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_MENP_D lab=en_b}
 C {lab_pin.sym} -20 0 0 0 {name=l_MENP_G lab=en}
@@ -265,3 +267,37 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1200 0 0 {name=CCAS model=cap_cmim w=30e-6 l=30e
 C {lab_pin.sym} 2100 1170 0 0 {name=l_CCAS_c0 lab=vcas}
 C {lab_pin.sym} 2100 1230 0 0 {name=l_CCAS_c1 lab=vcc}
 T {holds vcas to vcc} 2140 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=MPVT l=1u w=4u ng=1 m=12 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l_MPVT_D lab=vbt}
+C {lab_pin.sym} -20 1440 0 0 {name=l_MPVT_G lab=pg1}
+C {lab_pin.sym} 20 1410 0 0 {name=l_MPVT_S lab=vcc}
+C {lab_pin.sym} 20 1440 0 0 {name=l_MPVT_B lab=vcc}
+T {ptat only, 12 units} 40 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1440 0 0 {name=MNVT l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1410 0 0 {name=l_MNVT_D lab=vbt}
+C {lab_pin.sym} 280 1440 0 0 {name=l_MNVT_G lab=vbt}
+C {lab_pin.sym} 320 1470 0 0 {name=l_MNVT_S lab=gnd}
+C {lab_pin.sym} 320 1440 0 0 {name=l_MNVT_B lab=gnd}
+T {ring tail unit} 340 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1440 0 0 {name=CVBT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1410 0 0 {name=l_CVBT_c0 lab=vbt}
+C {lab_pin.sym} 600 1470 0 0 {name=l_CVBT_c1 lab=gnd}
+T {vbt decoupling} 640 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1440 0 0 {name=MDNT l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1410 0 0 {name=l_MDNT_D lab=vbt}
+C {lab_pin.sym} 880 1440 0 0 {name=l_MDNT_G lab=off_hv}
+C {lab_pin.sym} 920 1470 0 0 {name=l_MDNT_S lab=gnd}
+C {lab_pin.sym} 920 1440 0 0 {name=l_MDNT_B lab=gnd}
+T {pulls ring tails off} 940 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1440 0 0 {name=MPHC l=1u w=4u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l_MPHC_D lab=ihold}
+C {lab_pin.sym} 1180 1440 0 0 {name=l_MPHC_G lab=pg2}
+C {lab_pin.sym} 1220 1410 0 0 {name=l_MPHC_S lab=vcc}
+C {lab_pin.sym} 1220 1440 0 0 {name=l_MPHC_B lab=vcc}
+T {hold ladder, vbe share} 1240 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1440 0 0 {name=MPHP l=1u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 0 {name=l_MPHP_D lab=ihold}
+C {lab_pin.sym} 1480 1440 0 0 {name=l_MPHP_G lab=pg1}
+C {lab_pin.sym} 1520 1410 0 0 {name=l_MPHP_S lab=vcc}
+C {lab_pin.sym} 1520 1440 0 0 {name=l_MPHP_B lab=vcc}
+T {hold ladder, ptat share} 1540 1485 0 0 0.2 0.2 {}

@@ -5,9 +5,9 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 borrow window fb f8 vctrl
 + outip outin outqp outqn
 
-xbias vcc vdd gnd en vbn vcas ipump bias
+xbias vcc vdd gnd en vbn vcas ipump vbt ihold bias
 
-xring vcc vdd gnd vbn vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
+xring vcc vdd gnd vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
 
 * one identical buffer on every stage keeps stages 0 and 2 in quadrature
 xbufi vcc gnd vbn vcas ph0p ph0n outip outin phase_buffer
