@@ -45,6 +45,10 @@ CAP_STEP = 0.1
 CAP_WINDOW = 6e-9
 TRANSISTOR_RELEASE = 60e-9
 TRANSISTOR_CYCLES = 10
+# reference phase step: the settling run's once locked, the transistor run's error at release
+PHASE_STEP = 300e-12
+SETTLE_STEP_AT = 2.4e-6
+SETTLE_STOP = 3.4e-6
 
 
 def pump_scale(band):
@@ -138,10 +142,20 @@ def supplies():
             f"vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})"]
 
 
-def reference(delay, period=REFERENCE_PERIOD):
-    high = period / 2 - 30e-12
-    return ["* reference through a kit inverter pair, real edges",
-            f"vrefsource refsource 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})",
+def reference(delay, period=REFERENCE_PERIOD, step_at=None, step=0.0, stop=None):
+    """The reference through a kit inverter pair, with real edges; after step_at its edges move by step."""
+    if step_at is None:
+        high = period / 2 - 30e-12
+        source = f"vrefsource refsource 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})"
+    else:
+        points = ["0 0"]
+        for k in range(int((stop - delay) / period) + 1):
+            rise = delay + k * period
+            rise += step if rise >= step_at else 0.0
+            fall = rise + period / 2
+            points += [f"{rise:.6e} 0", f"{rise + 30e-12:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + 30e-12:.6e} 0"]
+        source = "vrefsource refsource 0 pwl(" + " ".join(points) + ")"
+    return ["* reference through a kit inverter pair, real edges", source,
             "rrefsource refsource refdrive 200",
             "xrefa refmid refdrive vdd 0 sg13g2_inv_1",
             "xrefb ref refmid vdd 0 sg13g2_inv_2"]
@@ -216,7 +230,18 @@ def loop_top(folder, replace=None):
         top = replace(top)
     path = folder / "loop_top.spice"
     path.write_text(top)
-    return [f".include {ROOT / 'circuits/divider.spice'}", f".include {ROOT / 'benches/loop_models.spice'}", f".include {path}"]
+    counter = ROOT / "build/logic/counter_model.so"
+    if not counter.is_file():
+        raise SystemExit(f"{counter} is missing: run make models")
+    return [f".include {ROOT / 'circuits/divider.spice'}", f".include {ROOT / 'benches/loop_models.spice'}", f".include {path}",
+            f'.model counter_cosim d_cosim(simulation="{counter}" delay=100p)']
+
+
+def without(top, names):
+    """The loop top less the instance lines of the named blocks."""
+    for name in names:
+        top = re.sub(rf"(?m)^{name} .*\n", "", top)
+    return top
 
 
 # ring fit: the transistor ring with its buffers and loads, stepped through bands and control voltages
@@ -289,52 +314,84 @@ def steps(points, initial):
     return pairs
 
 
-def band_law(table):
-    """1/f = a(v) + b(v) code, with a and b quadratic in v - 0.6, fitted to the ring fit."""
-    rows = {volts: [(code, 1 / ghz) for code, v, ghz in table if v == volts] for volts in FIT_VCTRL}
-    offsets, lines = [], []
-    for volts, pairs in rows.items():
-        codes, periods = np.array(pairs).T
-        lines.append(np.polyfit(codes, periods, 1)[::-1])
-        offsets.append(volts - 0.6)
-    a = np.polyfit(offsets, [line[0] for line in lines], 2)[::-1]
-    b = np.polyfit(offsets, [line[1] for line in lines], 2)[::-1]
-    return a, b
+class BandTable:
+    """The ring fit as a table: the period quadratic in vctrl through the three fitted levels at each
+    fitted code, and linear in code between fitted codes, so that every code from 0 to 31 is covered."""
+
+    def __init__(self, rows):
+        self.codes = sorted({code for code, _, _ in rows})
+        self.levels = sorted({volts for _, volts, _ in rows})
+        if len(self.levels) != 3 or self.codes[0] != 0 or self.codes[-1] != 31:
+            raise measure.MeasureError("the ring fit needs three control levels and codes 0 to 31 at its ends")
+        period = {(code, volts): 1 / ghz for code, volts, ghz in rows}
+        offsets = [volts - 0.6 for volts in self.levels]
+        # coefficients of period_ns = c0 + c1 dv + c2 dv^2 at each fitted code
+        self.coefficients = np.array([np.polyfit(offsets, [period[code, volts] for volts in self.levels], 2)[::-1]
+                                      for code in self.codes])
+
+    def period_ns(self, code, volts):
+        dv = min(max(volts, 0.1), 1.1) - 0.6
+        c = [np.interp(code, self.codes, self.coefficients[:, k]) for k in range(3)]
+        return c[0] + c[1] * dv + c[2] * dv * dv
+
+    def ghz(self, code, volts):
+        return 1 / self.period_ns(code, volts)
+
+    def alpha(self):
+        """alpha of the straight law 1/f = k (alpha + code) at 0.6 V."""
+        slope, offset = np.polyfit(self.codes, [self.period_ns(code, 0.6) for code in self.codes], 1)
+        return offset / slope
+
+    def target_band(self, ratio):
+        """The band whose mid-window frequency lies nearest the target."""
+        return min(range(32), key=lambda code: abs(self.ghz(code, 0.6) - ratio * 0.1))
+
+    def stand_in(self, path, capacitance, ratio):
+        """Ring and divider together as a subcircuit that follows this table; two oscillators give f/N and f/8
+        directly, so the analog time step follows the divided clocks."""
+        def lookup(k):
+            return "pwl(v(code), " + ", ".join(f"{code}, {value:.6e}" for code, value in zip(self.codes, self.coefficients[:, k])) + ")"
+        path.write_text("\n".join([
+            ".subckt ring_divider_table vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8",
+            "* the varactors' load on vctrl, which is part of the loop filter's C2",
+            f"cvctrl vctrl gnd {capacitance:.4e}",
+            "bcode code gnd v=" + "+".join(f"{1 << bit}*u(v(b{bit})-{vdd() / 2})" for bit in range(5)),
+            "bdv dv gnd v=min(max(v(vctrl),0.1),1.1)-0.6",
+            f"bperiod period gnd v={lookup(0)}+{lookup(1)}*v(dv)+{lookup(2)}*v(dv)*v(dv)",
+            f"bdivided divided gnd v=1/(v(period)*{ratio})",
+            "beighth eighth gnd v=1/(v(period)*8)",
+            "aoscfb divided fbclock osc",
+            "aosc8 eighth clock8 osc",
+            ".model osc d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=150e-12 fall_delay=150e-12)",
+            "aout [fbclock clock8] [fb f8] out",
+            ".model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+            ".ends", ""]))
 
 
-def law_ghz(law, code, volts):
-    a, b = law
-    dv = volts - 0.6
-    return 1 / (a[0] + a[1] * dv + a[2] * dv * dv + (b[0] + b[1] * dv + b[2] * dv * dv) * code)
+# settling run: ring, divider and counter as stand-ins fitted at the corner, the bias, PFD, pump and filter
+# on transistors, the logic acting; once locked, the reference phase steps
 
-
-def target_band(law, ratio):
-    """The band whose mid-window frequency lies nearest the target."""
-    target = ratio * 0.1
-    return min(range(32), key=lambda code: abs(law_ghz(law, code, 0.6) - target))
-
-
-# settling run: ring and divider as fitted stand-ins, every other block on transistors, the logic acting
-
-def settle(folder, law, capacitance, ratio, band, stop):
-    (a, b) = law
+def settle(folder, table, capacitance, ratio, band):
+    stand_in = folder / "ring_divider_table.spice"
+    table.stand_in(stand_in, capacitance, ratio)
 
     def replace(top):
-        for name in ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"):
-            top = re.sub(rf"(?m)^{name} .*\n", "", top)
-        model = (f"xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8 ring_divider_model ratio={ratio} cvctrl={capacitance:.4e} "
-                 f"a0={a[0]:.6e} a1={a[1]:.6e} a2={a[2]:.6e} b0={b[0]:.6e} b1={b[1]:.6e} b2={b[2]:.6e}")
-        return top.replace("xcount ", model + "\nxcount ", 1)
+        top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"))
+        top = top.replace("xcount ", "xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8 ring_divider_table\nxcount ", 1)
+        return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_model", top)
 
     run = Run(folder, "settle")
-    run.add(*loop_top(folder, replace), *supplies(), *reference(3e-9),
+    run.add(f".include {stand_in}", *loop_top(folder, replace), *supplies(),
+            *reference(3e-9, step_at=SETTLE_STEP_AT, step=PHASE_STEP, stop=SETTLE_STOP),
             "* the stand-in drives no phase outputs",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
             *logic(ratio, band), top_instance())
-    return run.simulate(stop, 100e-12, SAVED), run.seconds
+    return run.simulate(SETTLE_STOP, 100e-12, SAVED), run.seconds
 
 
-def lock_figures(data, prefix=""):
+def lock_figures(data, step_at=None):
+    """Calibration and lock figures; with a reference phase step at step_at, the lock before it and the
+    settling after it, the phase error being the worse of the two."""
     level = vdd() / 2
     reference_edges = measure.rising_edges(data["time"], data["ref"], level)
     feedback = measure.rising_edges(data["time"], data["fb"], level)
@@ -347,21 +404,31 @@ def lock_figures(data, prefix=""):
     samples = reference_edges[reference_edges > RESET_RELEASE + 20e-9]
     bands = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], level, samples)
     release = closes[-1] + 20e-9 if len(closes) else None
-    worst = measure.worst_of_last(errors, 10)
-    settled = measure.settling_time(errors, 50e-12, start=release or 0)
     figures = {f"residue_{index}": count - 512 if count & 256 else count for index, count in enumerate(counts, 1)}
     figures |= {"measurements": len(counts), "band_start": bands[0], "band_moves": measure.code_changes(bands),
-                "band_final": bands[-1], "phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12,
-                "vctrl_final_v": float(data["vctrl"][-1]), "fb_mhz": measure.frequency(feedback, 10) / 1e6}
+                "band_final": bands[-1], "vctrl_final_v": float(data["vctrl"][-1]), "fb_mhz": measure.frequency(feedback, 10) / 1e6}
     if release is not None:
         figures["release_us"] = release * 1e6
     falls = measure.rising_edges(data["time"], -data["hold"], -level)
     if len(falls):
-        # the filter's hold level just before release, for comparison with the transistor run's own
+        # the filter's hold level just before release
         figures["held_vctrl_v"] = float(np.interp(falls[-1] - 2e-9, data["time"], data["vctrl"]))
+    before = errors if step_at is None else errors[errors[:, 0] < step_at]
+    worst = measure.worst_of_last(before, 10)
+    figures |= {"lock_error_ps": worst * 1e12, "vctrl_lock_v": float(np.interp(before[-1, 0], data["time"], data["vctrl"]))}
+    settled = measure.settling_time(before, 50e-12, start=release or 0)
     if settled is not None:
         figures["settling_us"] = settled * 1e6
-    return {prefix + name: value for name, value in figures.items()}
+    if step_at is not None:
+        after = errors[errors[:, 0] >= step_at]
+        end = measure.worst_of_last(after, 10)
+        figures["step_end_error_ps"] = end * 1e12
+        settled = measure.settling_time(after, 50e-12, start=step_at)
+        if settled is not None:
+            figures["step_settling_ns"] = (settled - step_at) * 1e9
+        worst = max(worst, end, key=abs)
+    figures |= {"phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12}
+    return figures
 
 
 # transistor run: every block on transistors, released in frequency lock on the settled band
@@ -381,8 +448,7 @@ def warm_start(folder, ratio, band):
     100 ns. The transistor run presets its slow nodes to these voltages instead.
     """
     def replace(top):
-        for name in ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"):
-            top = re.sub(rf"(?m)^{name} .*\n", "", top)
+        top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"))
         return top.replace("xpump ", "xupoff vdd gnd up tielo\nxdnoff vdd gnd dn tielo\nxpump ", 1)
 
     run = Run(folder, "warm")
@@ -410,24 +476,41 @@ def presets(voltages):
     return lines
 
 
-def transistors(folder, law, ratio, band, held_vctrl):
-    """Every block on transistors on the given band, vctrl held at the filter's hold level until release.
+def transistor_deck(folder, name, ratio, band, warm, source):
+    """Every block on transistors but the idle counter, which is reduced to the cells on its clock input."""
+    def replace(top):
+        return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_clock_load", top)
+
+    run = Run(folder, name)
+    run.add(*loop_top(folder, replace), *supplies(), *source, *load_pair("i"), *load_pair("q"),
+            *fixed_controls(ratio, band, TRANSISTOR_RELEASE), *presets(warm), top_instance())
+    return run
+
+
+def transistors(folder, table, ratio, band):
+    """The loop on transistors, released near lock on the given band with a small phase error.
 
     The supplies ramp at the start. The bias, pump and filter nodes that would take up to 1 us to
-    settle are then held at their operating point with hold high (warm_start) until PRESET_END, and the
-    loop is released 20 ns later, once the ring's frequency has settled. The reference runs at the
-    ring's fitted frequency at held_vctrl, divided by N, so that the loop is released in frequency
-    lock, with the phase error that the divider's start leaves.
+    settle are held at their operating point with hold high (warm_start) until PRESET_END, and the
+    loop is released at TRANSISTOR_RELEASE, once the ring's frequency has settled. A held run, the same
+    deck with the reference idle, gives the feedback edges; the run proper takes its reference period
+    from them and places its edges PHASE_STEP ahead of them.
     """
     warm, warm_seconds = warm_start(folder, ratio, band)
-    ghz = law_ghz(law, band, held_vctrl)
-    period = ratio / ghz * 1e-9
-    run = Run(folder, "transistors")
-    run.add(*loop_top(folder), *supplies(), *reference(period / 2, period),
-            *load_pair("i"), *load_pair("q"),
-            *fixed_controls(ratio, band, TRANSISTOR_RELEASE),
-            *presets(warm),
-            top_instance())
+    guess = ratio / table.ghz(band, 0.6) * 1e-9
+    held = transistor_deck(folder, "held", ratio, band, warm, ["* reference idle", "vrefsource ref 0 0"])
+    data = held.simulate(TRANSISTOR_RELEASE + 2.2 * guess, 10e-12, ["fb"], method="gear")
+    edges = measure.rising_edges(data["time"], data["fb"], vdd() / 2)
+    edges = edges[edges > PRESET_END + 5e-9]
+    if len(edges) < 3:
+        raise measure.MeasureError(f"the held run gave {len(edges)} feedback edges after the presets, 3 needed")
+    period, start = np.polyfit(np.arange(len(edges)), edges, 1)
+    if abs(period / guess - 1) > 0.2:
+        raise measure.MeasureError(f"the held feedback period of {period * 1e9:.3f} ns is far from the fitted {guess * 1e9:.3f} ns")
+    first = start - PHASE_STEP
+    first -= np.floor((first - SUPPLY_RAMP) / period) * period
+
+    run = transistor_deck(folder, "transistors", ratio, band, warm, reference(first, period))
     stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 2.5) * period
     data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "xtop.clkp", "xtop.clkn"], method="gear")
     level = vdd() / 2
@@ -447,7 +530,8 @@ def transistors(folder, law, ratio, band, held_vctrl):
     mean = float(np.mean(errors[:, 1]))
     if abs(mean) < 20e-12:
         raise measure.MeasureError(f"mean phase error {mean * 1e12:.1f} ps is too small to show the sign of the correction")
-    gain = np.sign(law_ghz(law, band, held_vctrl + 0.1) - law_ghz(law, band, held_vctrl - 0.1))
+    held_vctrl = float(np.interp(TRANSISTOR_RELEASE - 1e-9, data["time"], data["vctrl"]))
+    gain = np.sign(table.ghz(band, held_vctrl + 0.1) - table.ghz(band, held_vctrl - 0.1))
     first, last = errors[0, 0], errors[-1, 0] + max(errors[-1, 1], 0)
     swing = float(np.interp(last, data["time"], data["vctrl"]) - np.interp(first, data["time"], data["vctrl"]))
     return {"transistor_count_errors": sum(count != ratio for count in counts),
@@ -457,8 +541,9 @@ def transistors(folder, law, ratio, band, held_vctrl):
             "transistor_error_last_ps": float(errors[-1, 1]) * 1e12,
             "transistor_error_mean_ps": mean * 1e12, "transistor_vctrl_change_mv": swing * 1e3,
             "transistor_correction_ok": int(np.sign(swing) == np.sign(mean) * gain),
-            "transistor_held_vctrl_v": float(np.interp(TRANSISTOR_RELEASE - 1e-9, data["time"], data["vctrl"])),
-            "transistor_reference_mhz": 1e-6 / period, "transistor_preset_nodes": len(warm)}, run.seconds + warm_seconds
+            "transistor_held_vctrl_v": held_vctrl,
+            "transistor_reference_mhz": 1e-6 / period, "transistor_preset_nodes": len(warm),
+            "transistor_held_cpu_s": held.seconds}, run.seconds + held.seconds + warm_seconds
 
 
 # full run: every block on transistors, the logic calibrating
@@ -507,13 +592,13 @@ def main():
             show({"phase_error_ps": abs(measure.worst_of_last(errors, 10)) * 1e12,
                   "vctrl_final_v": float(data["vctrl"][-1]), "cpu_s": seconds})
             return
-        table, capacitance, fit_seconds = fit_ring(folder)
-        law = band_law(table)
-        target = target_band(law, options.ratio)
+        rows, capacitance, fit_seconds = fit_ring(folder)
+        table = BandTable(rows)
+        target = table.target_band(options.ratio)
         start = max(target - 1, 0)
-        (folder / "bands.csv").write_text("code,vctrl_v,f_ghz\n" + "".join(f"{c},{v},{f:.5f}\n" for c, v, f in table))
+        (folder / "bands.csv").write_text("code,vctrl_v,f_ghz\n" + "".join(f"{c},{v},{f:.5f}\n" for c, v, f in rows))
         show({"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_vctrl_cap_ff": capacitance * 1e15,
-              "fit_mid_ghz": law_ghz(law, target, 0.6), "fit_alpha": law[0][0] / law[1][0]})
+              "fit_mid_ghz": table.ghz(target, 0.6), "fit_alpha": table.alpha()})
         if options.mode == "full":
             data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
             if options.probe:
@@ -522,11 +607,11 @@ def main():
             show(lock_figures(data) | {"cpu_s": seconds})
             return
         if options.mode == "settle":
-            data, seconds = settle(folder, law, capacitance, options.ratio, start, options.stop)
-            show(lock_figures(data) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
+            data, seconds = settle(folder, table, capacitance, options.ratio, start)
+            show(lock_figures(data, SETTLE_STEP_AT) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
         # the transistor run takes the fitted target band; the settling run prints the band that the calibration keeps
-        checks, seconds = transistors(folder, law, options.ratio, target, vdd() / 2)
+        checks, seconds = transistors(folder, table, options.ratio, target)
         show(checks | {"transistor_band": target, "transistor_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")

@@ -89,18 +89,41 @@ cn outn gnd 20f
 .ends
 
 
-* counter: outputs idle low, for runs without calibration
+* counter: the flops of circuits/counter.sch as XSPICE gates, for the settling run. Each flop holds
+* q xor preset and load clears them, so q starts at the preset; bit 0 counts clk while the retimed gate
+* is high, every higher bit toggles on the rise of the bit below, and q7 rising sets the borrow
 .subckt counter_model vdd gnd clk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6
 + q0 q1 q2 q3 q4 q5 q6 q7 borrow
-rq0 q0 gnd 10k
-rq1 q1 gnd 10k
-rq2 q2 gnd 10k
-rq3 q3 gnd 10k
-rq4 q4 gnd 10k
-rq5 q5 gnd 10k
-rq6 q6 gnd 10k
-rq7 q7 gnd 10k
-rborrow borrow gnd 10k
+ain [clk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6]
++ [dclk dload dgate dp0 dp1 dp2 dp3 dp4 dp5 dp6] sense
+.model sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+aone one tiehi
+.model tiehi d_pullup
+azero zero tielo
+.model tielo d_pulldown
+ameta dgate dclk zero dload meta metab flop
+async meta dclk zero dload sync syncb flop
+abit0 sync dclk zero dload s0 s0b toggle
+abit1 one dq0 zero dload s1 s1b toggle
+abit2 one dq1 zero dload s2 s2b toggle
+abit3 one dq2 zero dload s3 s3b toggle
+abit4 one dq3 zero dload s4 s4b toggle
+abit5 one dq4 zero dload s5 s5b toggle
+abit6 one dq5 zero dload s6 s6b toggle
+abit7 one dq6 zero dload s7 s7b toggle
+axor0 [s0 dp0] dq0 exor
+axor1 [s1 dp1] dq1 exor
+axor2 [s2 dp2] dq2 exor
+axor3 [s3 dp3] dq3 exor
+axor4 [s4 dp4] dq4 exor
+axor5 [s5 dp5] dq5 exor
+axor6 [s6 dp6] dq6 exor
+aborrow one s7 zero dload dborrow dborrowb flop
+.model flop d_dff(clk_delay=30e-12 set_delay=30e-12 reset_delay=30e-12 rise_delay=30e-12 fall_delay=30e-12)
+.model toggle d_tff(clk_delay=30e-12 set_delay=30e-12 reset_delay=30e-12 rise_delay=30e-12 fall_delay=30e-12)
+.model exor d_xor(rise_delay=30e-12 fall_delay=30e-12)
+aout [dq0 dq1 dq2 dq3 dq4 dq5 dq6 s7 dborrow] [q0 q1 q2 q3 q4 q5 q6 q7 borrow] out
+.model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .ends
 
 * ring and divider together, for the settling run. Two oscillators give f/N and f/8 directly, so the
@@ -119,4 +142,22 @@ aosc8 eighth clock8 osc
 .model osc d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=150e-12 fall_delay=150e-12)
 aout [fbclock clock8] [fb f8] out
 .model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.ends
+
+* counter idle in lock: only the kit cells on its clock input, with load and gate low as in lock
+.subckt counter_clock_load vdd gnd clk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6
++ q0 q1 q2 q3 q4 q5 q6 q7 borrow
+xsync1 meta meta_n clk gnd vdd vdd gnd sg13g2_dfrbp_1
+xsync2 sync sync_n clk meta vdd vdd gnd sg13g2_dfrbp_1
+xbit0 state0 state0_n clk gnd vdd vdd gnd sg13g2_dfrbp_1
+cwireclk clk gnd 4f
+rq0 q0 gnd 10k
+rq1 q1 gnd 10k
+rq2 q2 gnd 10k
+rq3 q3 gnd 10k
+rq4 q4 gnd 10k
+rq5 q5 gnd 10k
+rq6 q6 gnd 10k
+rq7 q7 gnd 10k
+rborrow borrow gnd 10k
 .ends
