@@ -1,0 +1,262 @@
+"""Measured parameters of one corner, and the ring's band law built from them."""
+
+import bisect
+import dataclasses
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline, PchipInterpolator
+
+FORMAT = "blequa-loop-params-1"
+REFERENCE_HZ = 100e6
+CODES = 32
+WINDOW = (0.3, 0.9)
+
+
+class ParamsError(ValueError):
+    pass
+
+
+@dataclass
+class LoopParams:
+    """One corner's loop parameters in SI units, except the band table in GHz.
+
+    f_ghz[i][j] is the ring's frequency at code codes[i] and control voltage vctrl_points[j].
+    c2_f is the filter's own C2 with the pump's output, vctrl_cap_f the ring's varactors on
+    vctrl, so the loop sees C2 = c2_f + vctrl_cap_f.
+    """
+
+    corner: str
+    codes: list
+    vctrl_points: list
+    f_ghz: list
+    vctrl_cap_f: float
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+    icp_unit_a: float
+    pump_low_v: float
+    pump_high_v: float
+    pfd_overlap_s: float
+    latency_s: float
+    window_threshold_s: float = 300e-12
+    hold_v: float = 0.6
+    edge_low_v: float = 0.3
+    edge_high_v: float = 0.9
+    hold_tau_s: float = 16e-9
+    extra_pole_s: float = 0.0
+    gain_sign: int = 1
+    noise: dict = field(default_factory=dict)
+    source: str = ""
+
+    def __post_init__(self):
+        self.validate()
+
+    @property
+    def c2_total_f(self):
+        return self.c2_f + self.vctrl_cap_f
+
+    def validate(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParamsError("corner must be a name")
+        codes = _integers(self.codes, "codes")
+        if len(codes) < 2 or codes != sorted(set(codes)) or codes[0] < 0 or codes[-1] >= CODES:
+            raise ParamsError(f"codes must rise strictly within 0 to {CODES - 1}, got {self.codes}")
+        if codes[0] != 0 or codes[-1] != CODES - 1:
+            raise ParamsError("the band table must include codes 0 and 31, so that no code is extrapolated")
+        points = _reals(self.vctrl_points, "vctrl_points")
+        if len(points) < 2 or np.any(np.diff(points) <= 0):
+            raise ParamsError(f"vctrl_points must rise strictly, got {self.vctrl_points}")
+        table = np.asarray(self.f_ghz, dtype=float) if _nested(self.f_ghz) else None
+        if table is None or table.shape != (len(codes), len(points)):
+            raise ParamsError(f"f_ghz must be {len(codes)} rows of {len(points)} frequencies")
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ParamsError("f_ghz holds a frequency that is not a positive number")
+        for name in ("vctrl_cap_f", "r1_ohm", "c1_f", "c2_f", "icp_unit_a", "pfd_overlap_s", "window_threshold_s",
+                     "hold_tau_s"):
+            if not _real(getattr(self, name)) or getattr(self, name) <= 0:
+                raise ParamsError(f"{name} must be a positive number, got {getattr(self, name)!r}")
+        for name in ("pump_low_v", "pump_high_v", "latency_s", "hold_v", "edge_low_v", "edge_high_v", "extra_pole_s"):
+            if not _real(getattr(self, name)) or getattr(self, name) < 0:
+                raise ParamsError(f"{name} must be a number of at least 0, got {getattr(self, name)!r}")
+        if not self.pump_low_v < self.pump_high_v:
+            raise ParamsError("the pump's compliance range is empty")
+        if self.gain_sign not in (1, -1):
+            raise ParamsError("gain_sign must be +1 or -1")
+        slopes = np.sign(table[:, -1] - table[:, 0])
+        if np.any(slopes != self.gain_sign):
+            raise ParamsError("the band table's slope over vctrl disagrees with gain_sign")
+        if not isinstance(self.noise, dict) or not isinstance(self.source, str):
+            raise ParamsError("noise must be a mapping and source a string")
+
+    # band law
+
+    def band_law(self):
+        return BandLaw(self.codes, self.vctrl_points, self.f_ghz)
+
+    # files
+
+    def to_dict(self):
+        return {"format": FORMAT} | dataclasses.asdict(self)
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1, default=_plain) + "\n")
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict) or data.get("format") != FORMAT:
+            raise ParamsError(f"not a {FORMAT} record")
+        names = {item.name for item in dataclasses.fields(cls)}
+        unknown = set(data) - names - {"format"}
+        if unknown:
+            raise ParamsError(f"unknown fields: {', '.join(sorted(unknown))}")
+        missing = {item.name for item in dataclasses.fields(cls)
+                   if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING} - set(data)
+        if missing:
+            raise ParamsError(f"missing fields: {', '.join(sorted(missing))}")
+        return cls(**{name: value for name, value in data.items() if name != "format"})
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as error:
+            raise ParamsError(f"can't read {path}: {error}") from None
+        return cls.from_dict(data)
+
+    # synthetic laws
+
+    @classmethod
+    def from_law(cls, alpha, f0_ghz, span, gain_sign=1, corner="law", **values):
+        """Parameters of a ring whose period is linear in code, T(code) = (alpha + code) / (alpha f0).
+
+        span is the fractional frequency range over the control window, (f(0.9) - f(0.3)) / f(0.6),
+        and the gain is flat over the window. Every other parameter takes the planned value unless given.
+        """
+        if not (_real(alpha) and alpha > 0 and _real(f0_ghz) and f0_ghz > 0 and _real(span) and 0 < span < 1):
+            raise ParamsError("a band law needs alpha > 0, f0_ghz > 0 and 0 < span < 1")
+        if gain_sign not in (1, -1):
+            raise ParamsError("gain_sign must be +1 or -1")
+        points = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+        codes = list(range(CODES))
+        table = [[f0_ghz * alpha / (alpha + code) * (1 + gain_sign * span * (volts - 0.6) / 0.6) for volts in points]
+                 for code in codes]
+        planned = dict(vctrl_cap_f=0.4e-12, r1_ohm=17e3, c1_f=12.5e-12, c2_f=0.12e-12, icp_unit_a=2.5e-6,
+                       pump_low_v=0.25, pump_high_v=0.95, pfd_overlap_s=0.8e-9, latency_s=1e-9,
+                       source=f"band law alpha={alpha:g} f0={f0_ghz:g} GHz span={span:g} sign={gain_sign:+d}")
+        return cls(corner=corner, codes=codes, vctrl_points=points, f_ghz=table, gain_sign=gain_sign,
+                   **(planned | values))
+
+
+class BandLaw:
+    """The ring's frequency at any code and control voltage.
+
+    Between fitted codes the period is interpolated (monotone cubic in code), since the period is close
+    to linear in code. Along vctrl each code is a cubic spline through its points, extended by straight
+    lines with the end slopes outside them.
+    """
+
+    def __init__(self, codes, points, f_ghz):
+        codes = np.asarray(codes, dtype=float)
+        self.points = np.asarray(points, dtype=float)
+        periods = 1 / np.asarray(f_ghz, dtype=float)
+        if len(codes) == CODES:
+            full = periods
+        else:
+            full = PchipInterpolator(codes, periods, axis=0)(np.arange(CODES))
+        self.table = 1 / full
+        self.splines = []
+        for row in self.table:
+            if len(self.points) >= 4:
+                spline = CubicSpline(self.points, row, bc_type="not-a-knot")
+                coefficients = spline.c.T.tolist()
+            elif len(self.points) == 3:
+                quadratic = np.polyfit(self.points - self.points[0], row, 2)
+                coefficients = [[0.0, quadratic[0], quadratic[1], quadratic[2]],
+                                [0.0, quadratic[0], 2 * quadratic[0] * (self.points[1] - self.points[0]) + quadratic[1],
+                                 np.polyval(quadratic, self.points[1] - self.points[0])]]
+            else:
+                slope = (row[1] - row[0]) / (self.points[1] - self.points[0])
+                coefficients = [[0.0, 0.0, slope, row[0]]]
+            self.splines.append([[float(value) for value in piece] for piece in coefficients])
+        self.knots = [float(value) for value in self.points]
+        self.ends = [(self._inner(code, self.knots[0]), self._inner_slope(code, self.knots[0]),
+                      self._inner(code, self.knots[-1]), self._inner_slope(code, self.knots[-1])) for code in range(CODES)]
+
+    def _piece(self, code, volts):
+        index = min(max(bisect.bisect_right(self.knots, volts) - 1, 0), len(self.splines[code]) - 1)
+        return self.splines[code][index], volts - self.knots[index]
+
+    def _inner(self, code, volts):
+        (a, b, c, d), x = self._piece(code, volts)
+        return ((a * x + b) * x + c) * x + d
+
+    def _inner_slope(self, code, volts):
+        (a, b, c, _), x = self._piece(code, volts)
+        return (3 * a * x + 2 * b) * x + c
+
+    def ghz(self, code, volts):
+        """Frequency in GHz; scalar and fast, for the time-step plant."""
+        low, low_slope, high, high_slope = self.ends[code]
+        if volts < self.knots[0]:
+            value = low + low_slope * (volts - self.knots[0])
+        elif volts > self.knots[-1]:
+            value = high + high_slope * (volts - self.knots[-1])
+        else:
+            value = self._inner(code, volts)
+        # a straight extension can't stop the ring
+        return max(value, 0.05 * min(low, high))
+
+    def kvco_mhz_v(self, code, volts):
+        """Gain df/dvctrl in MHz/V, signed."""
+        if volts < self.knots[0]:
+            return self.ends[code][1] * 1e3
+        if volts > self.knots[-1]:
+            return self.ends[code][3] * 1e3
+        return self._inner_slope(code, volts) * 1e3
+
+    def vctrl_for(self, code, ghz, start=0.6):
+        """Control voltage at which the code runs at ghz, by Newton's method from start."""
+        volts = start
+        for _ in range(60):
+            slope = self.kvco_mhz_v(code, volts) / 1e3
+            if slope == 0:
+                break
+            step = (self.ghz(code, volts) - ghz) / slope
+            volts -= max(min(step, 0.5), -0.5)
+            if abs(step) < 1e-9 and -0.5 < volts < 2.0:
+                return volts
+        raise ParamsError(f"code {code} never reaches {ghz:.4f} GHz")
+
+
+def _real(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _reals(values, name):
+    if not isinstance(values, (list, tuple)) or not all(_real(value) for value in values):
+        raise ParamsError(f"{name} must be a list of numbers")
+    return np.asarray(values, dtype=float)
+
+
+def _integers(values, name):
+    if not isinstance(values, (list, tuple)) or not all(isinstance(value, int) and not isinstance(value, bool)
+                                                       for value in values):
+        raise ParamsError(f"{name} must be a list of integers")
+    return list(values)
+
+
+def _nested(rows):
+    return isinstance(rows, (list, tuple)) and all(isinstance(row, (list, tuple)) and all(_real(value) for value in row)
+                                                   for row in rows)
+
+
+def _plain(value):
+    if isinstance(value, np.generic):
+        return value.item()
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} can't be written as JSON")
