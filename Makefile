@@ -26,7 +26,7 @@ clean:
 
 # calibration logic as a d_cosim library
 # vlnggen names its output after the first .v argument, so .sv sources give a bare .so
-LOGIC_SOURCES := logic/calibration.sv logic/loop_logic.sv
+LOGIC_SOURCES := logic/calibration.sv logic/lock_detector.sv logic/registers.sv logic/sequencer.sv logic/blequa_logic.sv logic/loop_logic.sv
 
 logic: build/logic/loop_logic.so
 

@@ -16,14 +16,13 @@ xref refsource clk pin
 
 * the short high at start gives the verilated flops a reset edge, because
 * they power up at zero and would otherwise wait for a clock edge
-vreset resetsource 0 pwl(0 {vdd} 100p {vdd} 120p 0 32n 0 32.02n {vdd}
-+ 1600n {vdd} 1600.02n 0 1702n 0 1702.02n {vdd})
+vreset resetsource 0 pwl(0 {vdd} 100p {vdd} 120p 0 32n 0 32.02n {vdd})
 xreset resetsource rst_n pin
 
-* ratio 20, then 16 for the edge case
+* ratio 20, then 16 from 2 us, which the logic takes as a write of N
 vn4 n4source 0 {vdd}
 vn3 n3source 0 0
-vn2 n2source 0 pwl(0 {vdd} 1650n {vdd} 1650.02n 0)
+vn2 n2source 0 pwl(0 {vdd} 2000n {vdd} 2000.02n 0)
 vn1 n1source 0 0
 vn0 n0source 0 0
 xn4 n4source n4 pin
@@ -32,8 +31,8 @@ xn2 n2source n2 pin
 xn1 n1source n1 pin
 xn0 n0source n0 pin
 
-* start code 15, then 31
-vstart4 start4source 0 pwl(0 0 1650n 0 1650.02n {vdd})
+* start code 15, then 31 with the second ratio
+vstart4 start4source 0 pwl(0 0 2000n 0 2000.02n {vdd})
 vstart3 start3source 0 {vdd}
 vstart2 start2source 0 {vdd}
 vstart1 start1source 0 {vdd}
@@ -44,21 +43,23 @@ xstart2 start2source start2 pin
 xstart1 start1source start1 pin
 xstart0 start0source start0 pin
 
+* every comparison quiet, so lock follows 16 cycles after release
 vwindow windowsource 0 0
 xwindow windowsource window pin
 
 * scripted counter, as the residue 4N - M that {borrow, q} holds: preset
 * after each load, a partial count inside the gate, and the final count
-* 15 ns after the gate closes, so a read one cycle early sees the partial one
+* 15 ns after the gate closes, so a read one cycle early sees the partial one.
+* the first count starts 20 cycles after the write of N that follows reset
 vresidue residue 0 pwl(0 165
-+ 40n 165 40.02n 80   215n 80 215.02n 50   390n 50 390.02n 20
-+ 400n 20 400.02n 80   575n 80 575.02n 45   750n 45 750.02n -6
-+ 760n -6 760.02n 80   935n 80 935.02n 50   1110n 50 1110.02n -2
-+ 1120n -2 1120.02n 80   1295n 80 1295.02n 40   1470n 40 1470.02n 3
-+ 1480n 3 1480.02n 80
-+ 1710n 80 1710.02n 64   1885n 64 1885.02n 20   2060n 20 2060.02n -3
-+ 2070n -3 2070.02n 64   2245n 64 2245.02n 10   2420n 10 2420.02n -2
-+ 2430n -2 2430.02n 64)
++ 250n 165 250.02n 80   420n 80 420.02n 50   600n 50 600.02n 20
++ 610n 20 610.02n 80   780n 80 780.02n 45   960n 45 960.02n -6
++ 970n -6 970.02n 80   1140n 80 1140.02n 50   1320n 50 1320.02n -2
++ 1330n -2 1330.02n 80   1500n 80 1500.02n 40   1680n 40 1680.02n 3
++ 1690n 3 1690.02n 80
++ 2220n 80 2220.02n 64   2400n 64 2400.02n 20   2570n 20 2570.02n -3
++ 2580n -3 2580.02n 64   2850n 64 2850.02n 10   3030n 10 3030.02n -2
++ 3040n -2 3040.02n 64)
 bword word 0 v = v(residue) + 256 * (v(residue) < 0)
 bborrow borrowsource 0 v = {vdd} * (v(residue) < 0)
 bq7 q7source 0 v = {vdd} * (floor(v(word) / 128) - 2 * floor(v(word) / 256))
@@ -87,13 +88,13 @@ ainputs [window borrow q7 q6 q5 q4 q3 q2 q1 q0 n4 n3 n2 n1 n0
 alogic [dwindow dborrow dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dn4 dn3 dn2 dn1 dn0
 + dstart4 dstart3 dstart2 dstart1 dstart0 drst_n dclk]
 + [dband4 dband3 dband2 dband1 dband0 ds4 ds3 ds2 ds1 ds0 dp3 dp2 dp1 dp0
-+ dforce2 dhold dload dgate ddone dunreachable dedge_count
++ dforce2 dhold dedge dhigh dload dgate dlock dunreachable
 + dmoves4 dmoves3 dmoves2 dmoves1 dmoves0 dmeasured2 dmeasured1 dmeasured0] logic
 aoutputs [dband4 dband3 dband2 dband1 dband0 ds4 ds3 ds2 ds1 ds0 dp3 dp2 dp1 dp0
-+ dforce2 dhold dload dgate ddone dunreachable dedge_count
++ dforce2 dhold dedge dhigh dload dgate dlock dunreachable
 + dmoves4 dmoves3 dmoves2 dmoves1 dmoves0 dmeasured2 dmeasured1 dmeasured0]
 + [band4 band3 band2 band1 band0 s4 s3 s2 s1 s0 p3 p2 p1 p0
-+ force2 hold load gate done unreachable edge_count
++ force2 hold edge high load gate lock unreachable
 + moves4 moves3 moves2 moves1 moves0 measured2 measured1 measured0] dac
 
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
@@ -110,7 +111,7 @@ bmoves moves 0 v = (v(moves0) > {vdd/2}) + 2 * (v(moves1) > {vdd/2}) + 4 * (v(mo
 + + 8 * (v(moves3) > {vdd/2}) + 16 * (v(moves4) > {vdd/2})
 bmeasured measured 0 v = (v(measured0) > {vdd/2}) + 2 * (v(measured1) > {vdd/2}) + 4 * (v(measured2) > {vdd/2})
 
-.tran 50p 2.5u 0 200p
+.tran 50p 3.3u 0 200p
 
 .control
 set num_threads=1
@@ -129,14 +130,16 @@ let scale_code = -1
 let ratio_code = -1
 let hold_level = -1
 let force2_level = -1
-let done_level = -1
+let lock_level = -1
 let unreachable_level = -1
-let edge_count_level = -1
+let restart_time = -1
+let edge_level = -1
+let high_level = -1
 let edge_band_code = -1
 let edge_moves_count = -1
 let edge_measured_count = -1
 let edge_unreachable_level = -1
-let edge_done_level = -1
+let edge_hold_level = -1
 
 * hold is high from the reset edge on, unless the library failed to load,
 * which d_cosim reports without stopping the run
@@ -146,31 +149,35 @@ meas tran hold_reset find v(hold) at=3n
 meas tran gate_width trig v(gate) val=$&half rise=1 targ v(gate) val=$&half fall=1
 meas tran load_width trig v(load) val=$&half rise=1 targ v(load) val=$&half fall=1
 meas tran read_delay trig v(gate) val=$&half fall=1 targ v(load) val=$&half rise=2
-meas tran release_time when v(done)=$&half rise=1
-meas tran band_code find v(bandcode) at=1.55u
-meas tran moves_count find v(moves) at=1.55u
-meas tran measured_count find v(measured) at=1.55u
-meas tran scale_code find v(scale) at=1.55u
-meas tran ratio_code find v(ratio) at=1.55u
-meas tran hold_level find v(hold) at=1.55u
-meas tran force2_level find v(force2) at=1.55u
-meas tran done_level find v(done) at=1.55u
-meas tran unreachable_level find v(unreachable) at=1.55u
+meas tran release_time when v(hold)=$&half fall=1
+meas tran band_code find v(bandcode) at=1.95u
+meas tran moves_count find v(moves) at=1.95u
+meas tran measured_count find v(measured) at=1.95u
+meas tran scale_code find v(scale) at=1.95u
+meas tran ratio_code find v(ratio) at=1.95u
+meas tran hold_level find v(hold) at=1.95u
+meas tran force2_level find v(force2) at=1.95u
+meas tran lock_level find v(lock) at=1.95u
+meas tran unreachable_level find v(unreachable) at=1.95u
 
-* case 2, ratio 16 from code 31, residue negative at both counts
-meas tran edge_count_level find v(edge_count) at=2.2u
-meas tran edge_band_code find v(bandcode) at=2.48u
-meas tran edge_moves_count find v(moves) at=2.48u
-meas tran edge_measured_count find v(measured) at=2.48u
-meas tran edge_unreachable_level find v(unreachable) at=2.48u
-meas tran edge_done_level find v(done) at=2.48u
+* case 2, the tie cells change to ratio 16 from code 31, residue negative at both counts.
+* the first rise of hold is the reset edge
+meas tran restart_time when v(hold)=$&half rise=2
+meas tran edge_level find v(edge) at=2.8u
+meas tran high_level find v(high) at=2.8u
+meas tran edge_band_code find v(bandcode) at=3.25u
+meas tran edge_moves_count find v(moves) at=3.25u
+meas tran edge_measured_count find v(measured) at=3.25u
+meas tran edge_unreachable_level find v(unreachable) at=3.25u
+meas tran edge_hold_level find v(hold) at=3.25u
 
 let failed = (hold_reset lt 0) + (gate_width lt 0) + (load_width lt 0) + (read_delay lt 0)
 let failed = failed + (release_time lt 0) + (band_code lt 0) + (moves_count lt 0)
 let failed = failed + (measured_count lt 0) + (scale_code lt 0) + (ratio_code lt 0) + (hold_level lt 0)
-let failed = failed + (force2_level lt 0) + (done_level lt 0) + (unreachable_level lt 0)
-let failed = failed + (edge_count_level lt 0) + (edge_band_code lt 0) + (edge_moves_count lt 0)
-let failed = failed + (edge_measured_count lt 0) + (edge_unreachable_level lt 0) + (edge_done_level lt 0)
+let failed = failed + (force2_level lt 0) + (lock_level lt 0) + (unreachable_level lt 0)
+let failed = failed + (restart_time lt 0) + (edge_level lt 0) + (high_level lt 0) + (edge_band_code lt 0)
+let failed = failed + (edge_moves_count lt 0) + (edge_measured_count lt 0) + (edge_unreachable_level lt 0)
+let failed = failed + (edge_hold_level lt 0)
 if failed > 0
   echo "error: $&failed measures failed"
   quit 1
@@ -184,13 +191,15 @@ let gate_ns = gate_width * 1e9
 let load_ns = load_width * 1e9
 let read_ns = read_delay * 1e9
 let release_ns = release_time * 1e9
+let restart_ns = restart_time * 1e9
 let hold_final = hold_level gt half
 let force2_final = force2_level gt half
-let done_final = done_level gt half
+let lock_final = lock_level gt half
 let unreachable_final = unreachable_level gt half
-let edge_count_high = edge_count_level gt half
+let edge_high = edge_level gt half
+let edge_side_high = high_level gt half
 let edge_unreachable = edge_unreachable_level gt half
-let edge_done = edge_done_level gt half
+let edge_hold_final = edge_hold_level gt half
 echo "gate_ns = $&gate_ns"
 echo "load_ns = $&load_ns"
 echo "read_ns = $&read_ns"
@@ -202,14 +211,16 @@ echo "s_final = $&scale_code"
 echo "p_final = $&ratio_code"
 echo "hold_final = $&hold_final"
 echo "force2_final = $&force2_final"
-echo "done_final = $&done_final"
+echo "lock_final = $&lock_final"
 echo "unreachable_final = $&unreachable_final"
-echo "edge_count_high = $&edge_count_high"
+echo "restart_ns = $&restart_ns"
+echo "edge_high = $&edge_high"
+echo "edge_side_high = $&edge_side_high"
 echo "edge_band_final = $&edge_band_code"
 echo "edge_band_moves = $&edge_moves_count"
 echo "edge_measurements = $&edge_measured_count"
 echo "edge_unreachable = $&edge_unreachable"
-echo "edge_done = $&edge_done"
+echo "edge_hold_final = $&edge_hold_final"
 quit 0
 .endc
 .end

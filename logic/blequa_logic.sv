@@ -124,10 +124,11 @@ module blequa_logic #(
         .band_moves   (band_moves)
     );
 
+    // a restart clears lock on its own edge, so that lock never shows with hold high
     lock_detector lock_detector_unit (
         .clk    (clk),
         .rst_n  (rst_n),
-        .enable (released),
+        .enable (released && !restart),
         .window (window),
         .lock   (lock),
         .lost   (lost)

@@ -1,13 +1,19 @@
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "logic/calibration.sv"]
-WRAPPER = ROOT / "logic/loop_logic.sv"
+SOURCES = sorted((ROOT / "logic").glob("*.sv"))
 BENCH = ROOT / "tests/calibration_tb.sv"
+CASES = 779
+
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests/logic")]
+import logic_bench  # noqa: E402
+from harness import LOCK_CYCLES, LOCK_TIMEOUT, LOSS_CYCLES, STARTUP_CYCLES, Loop, SequenceModel  # noqa: E402
 
 
 def figures(text):
@@ -23,35 +29,157 @@ def check(result):
     values = figures(text)
     assert values["failures"] == 0, text[-4000:]
     assert result.returncode == 0, text[-4000:]
-    assert values["cases"] == 251
+    assert values["cases"] == CASES
     assert values["most_measurements"] <= 5
     assert values["worst_margin_mhz"] < 0
 
 
-def test_lint():
-    result = subprocess.run(
-        ["verilator", "--lint-only", "-Wall", "--top-module", "loop_logic", *map(str, SOURCES), str(WRAPPER)],
-        capture_output=True, text=True)
+@pytest.mark.parametrize("top", ["loop_logic", "blequa_logic"])
+def test_lint(top):
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top, *map(str, SOURCES)],
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
 
-def test_bench_verilator(tmp_path):
+@pytest.mark.parametrize("rising", [1, 0])
+def test_bench_verilator(tmp_path, rising):
     build = subprocess.run(
-        ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "calibration_tb",
-         "--Mdir", str(tmp_path / "obj"), "-o", "calibration_tb", str(BENCH), *map(str, SOURCES)],
+        ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "calibration_tb", f"-GGAIN_RISING={rising}",
+         "--Mdir", str(tmp_path / "obj"), "-o", "calibration_tb", str(BENCH), str(ROOT / "logic/calibration.sv")],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr[-4000:]
     check(subprocess.run([str(tmp_path / "obj/calibration_tb")], capture_output=True, text=True, timeout=300))
 
 
-def test_bench_icarus(tmp_path):
+@pytest.mark.parametrize("rising", [1, 0])
+def test_bench_icarus(tmp_path, rising):
     image = tmp_path / "calibration_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), *map(str, SOURCES)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
+    build = subprocess.run(["iverilog", "-g2012", f"-Pcalibration_tb.GAIN_RISING={rising}", "-o", str(image), str(BENCH),
+                            str(ROOT / "logic/calibration.sv")], capture_output=True, text=True)
+    assert build.returncode == 0 and not build.stderr, build.stderr
     check(subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300))
 
 
 def test_figures_missing():
     with pytest.raises(pytest.fail.Exception):
         figures("cases = 251\nfailures = 0\n")
+
+
+# reset test
+
+def test_reset_clean(tmp_path):
+    assert logic_bench.reset_test(tmp_path) == 0
+
+
+def test_reset_finds_a_flop_without_reset(tmp_path, monkeypatch):
+    copy = tmp_path / "logic"
+    shutil.copytree(ROOT / "logic", copy)
+    source = copy / "calibration.sv"
+    text = source.read_text()
+    line = "\n            measurements <= '0;\n"
+    assert text.count(line) == 1
+    source.write_text(text.replace(line, "\n", 1))
+    monkeypatch.setattr(logic_bench, "SOURCES", sorted(copy.glob("*.sv")))
+    # the three measurement bits stay unknown in reset, on both the core and the wrapper
+    assert logic_bench.reset_test(tmp_path) >= 6
+
+
+# the bench's readers
+
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="scenarios.a" classname="scenarios"/>
+<testcase name="scenarios.b" classname="scenarios"><failure message="x"/></testcase>
+<testcase name="scenarios.c" classname="scenarios"><skipped/></testcase>
+</testsuite></testsuites>"""
+
+
+def test_results_read(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert logic_bench.read_results(path) == {"scenarios.a": "pass", "scenarios.b": "fail", "scenarios.c": "skip"}
+
+
+@pytest.mark.parametrize("text", [None, "<testsuites>", "<testsuites></testsuites>"])
+def test_results_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "results.xml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_results(path)
+
+
+def test_summary_garbled(tmp_path):
+    path = tmp_path / "summary.jsonl"
+    path.write_text('{"case": "a", "failures": []}\n{"case": \n')
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.read_summary(path)
+
+
+def test_lock_time_of_entry():
+    assert logic_bench.lock_time({"lock_ns": 1945}) == pytest.approx(1.945)
+    assert logic_bench.lock_time({"lock_ns": None}) is None
+
+
+# the bench's sequence model against the numbers of the architecture
+
+def run_model(windows, calibrated_at=None):
+    model = SequenceModel()
+    starts, restarts, locks = [], [], []
+    for edge, window in enumerate(windows):
+        starting, restart = model.edge(False, window, int(edge == calibrated_at))
+        if starting:
+            starts.append(edge)
+        if restart:
+            restarts.append(edge)
+        locks.append(model.lock)
+    return starts, restarts, locks
+
+
+def test_model_start_and_lock():
+    quiet = [0] * 60
+    starts, restarts, locks = run_model(quiet, calibrated_at=30)
+    assert starts == [STARTUP_CYCLES - 1]
+    # released on edge 30, 16 quiet comparisons on edges 31 to 46
+    assert locks.index(1) == 30 + LOCK_CYCLES
+    assert not restarts
+
+
+def test_model_wide_comparison_restarts_the_count():
+    windows = [0] * 40 + [1] + [0] * 40
+    _, _, locks = run_model(windows, calibrated_at=30)
+    assert locks.index(1) == 40 + LOCK_CYCLES
+
+
+@pytest.mark.parametrize("count, lost", [(LOSS_CYCLES - 1, False), (LOSS_CYCLES, True)])
+def test_model_loss_of_lock(count, lost):
+    windows = [0] * 60 + [1] * count + [0] * 10
+    _, restarts, _ = run_model(windows, calibrated_at=30)
+    assert bool(restarts) == lost
+    if lost:
+        assert restarts == [60 + LOSS_CYCLES]
+
+
+def test_model_lock_timeout():
+    _, restarts, _ = run_model([1] * 500, calibrated_at=30)
+    assert restarts == [30 + LOCK_TIMEOUT]
+
+
+# the bench's bound against a hand-worked law
+
+class LawStub:
+    def __init__(self, frequencies):
+        self.frequencies = frequencies
+
+    def ghz(self, code, volts):
+        return self.frequencies[code]
+
+
+def test_bound_margin():
+    loop = Loop.__new__(Loop)
+    loop.params = type("Params", (), {"hold_v": 0.6})()
+    frequencies = [3.0 - 0.1 * code for code in range(32)]
+    loop.law = LawStub(frequencies)
+    # target 2.46 GHz between codes 5 (2.5) and 6 (2.4): step 100 MHz, so 75 MHz is the bound
+    assert loop.bound_margin_mhz(24.6, 5) == pytest.approx(1000 * (0.04 - 0.075))
+    assert loop.bound_margin_mhz(24.6, 6) == pytest.approx(1000 * (0.06 - 0.075))
+    assert loop.bound_margin_mhz(24.6, 8) == pytest.approx(1000 * (0.26 - 0.075))

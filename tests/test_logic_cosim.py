@@ -8,27 +8,30 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/logic_cosim.sp"
 
 EXPECTED = {
-    "band_final": 9,
+    "band_final": 10,
     "band_moves": 4,
     "measurements": 4,
     "s_final": 15,
     "p_final": 4,
     "hold_final": 0,
     "force2_final": 0,
-    "done_final": 1,
+    "lock_final": 1,
     "unreachable_final": 0,
-    "edge_count_high": 1,
+    "edge_high": 1,
+    "edge_side_high": 0,
     "edge_band_final": 31,
     "edge_band_moves": 0,
     "edge_measurements": 2,
     "edge_unreachable": 1,
-    "edge_done": 1,
+    "edge_hold_final": 0,
 }
 
-# first clock edge after reset release at 35 ns, four counts of 36 cycles,
-# then the bridges' and the logic's own delays
+# first clock edge after reset release at 35 ns, the write of N on it, the
+# restart one edge later and 20 cycles of start-up, four counts of 36 cycles,
+# the fold and the release; then the bridges' and the logic's own delays.
+# the tie cells change at 2 us, so the write is at 2005 ns and the restart at 2015 ns
 TIMES_NS = {"gate_ns": (319.5, 320.5), "load_ns": (19.5, 20.5), "read_ns": (19.5, 20.5),
-            "release_ns": (1485.0, 1486.0)}
+            "release_ns": (1705.0, 1706.0), "restart_ns": (2015.0, 2016.0)}
 
 
 def run(deck):

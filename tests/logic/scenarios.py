@@ -1,0 +1,374 @@
+"""Scenarios of the logic bench, each a cocotb test against the plant."""
+
+import math
+import os
+
+import cocotb
+
+from harness import (ALPHA, ALPHA_RESET, BAND, DUTY_I, DUTY_Q, LOCK_TIMEOUT, PUMP, RATIO, RESIDUE, SKEW_Q, STATUS,
+                     TYPICAL, Loop, pump_default, typical_params)
+from model.params import LoopParams
+
+LOCK_LIMIT_NS = 5000
+# after lock the ring must sit on N x 100 MHz within this share
+FREQUENCY_TOLERANCE = 1e-3
+
+
+def law(alpha_scale=1.0, **values):
+    settings = dict(TYPICAL) | values
+    settings["alpha"] = settings["alpha"] * alpha_scale
+    settings["gain_sign"] = typical_params().gain_sign
+    return LoopParams.from_law(**settings)
+
+
+async def until_lock(loop, cycles=800):
+    return await loop.run(cycles, until=lambda out: out.lock)
+
+
+def lock_time_ns(loop):
+    if not loop.lock_edges:
+        return None
+    return 10 * (loop.lock_edges[0] - loop.release_edge) + 5
+
+
+async def hold_lock(loop, ratio, cycles=100):
+    """Lock stays set and the ring runs at the target."""
+    for _ in range(cycles):
+        out = await loop.step()
+        if not loop.check(out.lock, "lock lost without a cause"):
+            return
+    loop.check(abs(loop.last["f_ghz"] / (ratio / 10) - 1) < FREQUENCY_TOLERANCE,
+               f"ring at {loop.last['f_ghz']:.4f} GHz in lock, target {ratio / 10:.1f} GHz")
+
+
+async def lock_case(loop, ratio, **begin):
+    await loop.begin(ratio=ratio, **begin)
+    await until_lock(loop)
+    if loop.check(loop.lock_edges, f"no lock at N = {ratio}"):
+        took = lock_time_ns(loop)
+        loop.check(took <= LOCK_LIMIT_NS, f"lock after {took} ns")
+        loop.judge(loop.calibrations[-1])
+        await hold_lock(loop, ratio)
+
+
+def finish(loop):
+    entry = loop.record()
+    assert not loop.failures, "\n".join(loop.failures[:20])
+    return entry
+
+
+def single_edge(loop, seconds):
+    """Displace one reference edge, so that exactly one comparison is off."""
+    loop.plant.phase_step(seconds)
+    return -seconds
+
+
+# pull-in from reset at every N, from the register's start band
+
+@cocotb.test()
+@cocotb.parametrize(ratio=list(range(16, 32)))
+async def lock_from_reset(dut, ratio):
+    loop = Loop(dut, f"lock_from_reset_n{ratio}")
+    await lock_case(loop, ratio)
+    finish(loop)
+
+
+@cocotb.test()
+@cocotb.parametrize(case=[(20, 0), (31, 0), (16, 31), (24, 31)])
+async def start_band(dut, case):
+    ratio, band = case
+    loop = Loop(dut, f"start_band_{band}_n{ratio}")
+    await lock_case(loop, ratio, band=band)
+    finish(loop)
+
+
+# band laws with alpha 0.6 to 1.4 of the register's
+
+@cocotb.test()
+@cocotb.parametrize(scale=[0.6, 0.8, 1.2, 1.4], case=[(16, 0), (24, 15), (31, 31)])
+async def band_law(dut, scale, case):
+    ratio, band = case
+    loop = Loop(dut, f"band_law_alpha{scale:g}_n{ratio}_from{band}", law(scale))
+    await lock_case(loop, ratio, band=band)
+    finish(loop)
+
+
+@cocotb.test()
+async def alpha_register(dut):
+    # the register a quarter below the ring's alpha, the law 1.33 times the register
+    loop = Loop(dut, "alpha_register")
+    await lock_case(loop, 29, band=31, alpha=round(ALPHA_RESET * 0.75))
+    finish(loop)
+
+
+# pull-in from a band either side of the best one
+
+@cocotb.test()
+@cocotb.parametrize(side=["above", "below"])
+async def pull_in(dut, side):
+    ratio = 24
+    loop = Loop(dut, f"pull_in_from_{side}")
+    best = min(range(32), key=lambda code: abs(loop.band_ghz(code) - ratio / 10))
+    band = best - 1 if side == "above" else best + 1
+    loop.check((loop.band_ghz(band) > ratio / 10) == (side == "above"), "band on the wrong side of the target")
+    await loop.begin(ratio=ratio, band=band, manual=True)
+    await until_lock(loop)
+    if loop.check(loop.lock_edges, "no lock"):
+        loop.check(loop.calibrations[-1].kept == band, "manual band not kept")
+        await hold_lock(loop, ratio)
+    finish(loop)
+
+
+@cocotb.test()
+async def manual_band(dut):
+    ratio = 22
+    loop = Loop(dut, "manual_band")
+    best = min(range(32), key=lambda code: abs(loop.band_ghz(code) - ratio / 10))
+    await loop.begin(ratio=ratio, band=best, manual=True)
+    await until_lock(loop)
+    if loop.check(loop.lock_edges, "no lock"):
+        calibration = loop.calibrations[-1]
+        loop.check(calibration.kept == best and calibration.gates == 0, "manual band counted or moved")
+        await hold_lock(loop, ratio)
+    finish(loop)
+
+
+# targets beyond the bands, and reached only towards a window edge (DR-4)
+
+@cocotb.test()
+@cocotb.parametrize(case=[("above", 31, 2.6), ("below", 16, 9.0)])
+async def unreachable(dut, case):
+    side, ratio, f0_ghz = case
+    loop = Loop(dut, f"unreachable_{side}", law(f0_ghz=f0_ghz))
+    loop.check(loop.reach(ratio) == "out", "the law reaches the target")
+    await loop.begin(ratio=ratio)
+    await loop.run(1300)
+    loop.check(not loop.lock_edges, "lock flagged for a target no band reaches")
+    finished = [calibration for calibration in loop.calibrations if calibration.kept is not None]
+    loop.check(len(finished) >= 2, f"{len(finished)} calibrations, the lock timeout should have restarted one")
+    for calibration in finished:
+        loop.judge(calibration)
+    loop.check(loop.read_signal("unreachable") == 1, "unreachable flag dropped")
+    finish(loop)
+
+
+@cocotb.test()
+@cocotb.parametrize(case=[("above", 31, 3.0), ("below", 16, 7.34)])
+async def edge_reach(dut, case):
+    side, ratio, f0_ghz = case
+    loop = Loop(dut, f"edge_reach_{side}", law(f0_ghz=f0_ghz))
+    loop.check(loop.reach(ratio) == "edge", "the law does not put the target between mid window and its edge")
+    await lock_case(loop, ratio)
+    finish(loop)
+
+
+# writes of N and resets
+
+@cocotb.test()
+async def ratio_before_lock(dut):
+    loop = Loop(dut, "ratio_before_lock")
+    await loop.begin(ratio=20)
+    await loop.run(600, until=lambda out: not out.hold)
+    await loop.run(30)
+    loop.check(not loop.lock_edges, "locked before the write")
+    loop.write(RATIO, 27)
+    await until_lock(loop)
+    await after_rewrite(loop, 27)
+    finish(loop)
+
+
+@cocotb.test()
+async def ratio_in_lock(dut):
+    loop = Loop(dut, "ratio_in_lock")
+    await loop.begin(ratio=22)
+    await until_lock(loop)
+    loop.check(loop.lock_edges, "no first lock")
+    await loop.run(20)
+    loop.write(RATIO, 29)
+    await loop.run(3)
+    loop.check(loop.read_signal("lock") == 0, "lock kept after a write of N")
+    await until_lock(loop)
+    await after_rewrite(loop, 29)
+    finish(loop)
+
+
+@cocotb.test()
+async def ratio_in_count(dut):
+    loop = Loop(dut, "ratio_in_count")
+    await loop.begin(ratio=25)
+    # second gate of the calibration
+    await loop.run(600, until=lambda out: loop.calibration is not None and loop.calibration.gates == 2)
+    await loop.run(7)
+    loop.write(RATIO, 17)
+    await until_lock(loop)
+    await after_rewrite(loop, 17)
+    finish(loop)
+
+
+async def after_rewrite(loop, ratio):
+    finished = [calibration for calibration in loop.calibrations if calibration.kept is not None]
+    if loop.check(loop.lock_edges and finished and finished[-1].ratio == ratio, f"no lock at the new N = {ratio}"):
+        loop.judge(finished[-1])
+        await hold_lock(loop, ratio)
+
+
+@cocotb.test()
+async def reset_in_count(dut):
+    loop = Loop(dut, "reset_in_count")
+    await loop.begin(ratio=23)
+    await loop.run(600, until=lambda out: out.gate)
+    await loop.run(12)
+    await loop.reset(2)
+    loop.write(RATIO, 23)
+    await until_lock(loop)
+    if loop.check(loop.lock_edges, "no lock after the reset"):
+        took = lock_time_ns(loop)
+        loop.check(took <= LOCK_LIMIT_NS, f"lock {took} ns after the reset")
+        loop.judge(loop.calibrations[-1])
+        await hold_lock(loop, 23)
+    finish(loop)
+
+
+# loss of lock, the lock timeout and the window as single wide comparisons
+
+@cocotb.test()
+async def loss_and_recovery(dut):
+    loop = Loop(dut, "loss_and_recovery")
+    await loop.begin(ratio=25)
+    await until_lock(loop)
+    loop.check(loop.lock_edges, "no first lock")
+    await loop.run(30)
+    locks = len(loop.lock_edges)
+    # a reference phase jump of 5 ns keeps the window high for many comparisons
+    await loop.step(step_s=5e-9)
+    out = await loop.run(40, until=lambda out: out.hold)
+    loop.check(out is not None and out.hold, "no restart after the loss of lock")
+    await until_lock(loop)
+    if loop.check(len(loop.lock_edges) > locks, "no lock after the loss"):
+        loop.judge(loop.calibrations[-1])
+        await hold_lock(loop, 25)
+    finish(loop)
+
+
+@cocotb.test()
+async def lock_timeout(dut):
+    ratio = 31
+    loop = Loop(dut, "lock_timeout")
+    # code 31 runs far below 3.1 GHz at every vctrl, so the loop can't lock on it
+    await loop.begin(ratio=ratio, band=31, manual=True)
+    await loop.run(1000)
+    loop.check(not loop.lock_edges, "lock on a band that can't reach the target")
+    releases = [calibration.release_edge for calibration in loop.calibrations if calibration.release_edge]
+    loop.check(len(releases) >= 2, f"{len(releases)} releases in 10 us")
+    for release in releases[:-1]:
+        loop.check(release + LOCK_TIMEOUT in loop.restart_edges, f"no restart {LOCK_TIMEOUT} cycles after release")
+    finish(loop)
+
+
+@cocotb.test()
+@cocotb.parametrize(offset_ns=[2.0, -2.0])
+async def wide_before_lock(dut, offset_ns):
+    loop = Loop(dut, f"wide_before_lock_{offset_ns:+g}ns")
+    await loop.begin(ratio=21)
+    await loop.run(700, until=lambda out: loop.model.quiet >= 10)
+    loop.check(loop.model.quiet >= 10 and not loop.lock_edges, "no run of quiet comparisons before lock")
+    glitch = loop.edge
+    back = single_edge(loop, offset_ns * 1e-9)
+    windows = []
+    for index in range(5):
+        await loop.step(step_s=back if index == 1 else 0.0)
+        windows.append(loop.window_next)
+    loop.check(any(windows), "the plant showed no wide comparison")
+    await until_lock(loop)
+    if loop.check(loop.lock_edges, "no lock"):
+        loop.check(loop.lock_edges[0] >= glitch + 16, "lock within 16 cycles of a wide comparison")
+        await hold_lock(loop, 21)
+    finish(loop)
+
+
+# 2 ns off for one comparison; 0.6 ns for three and four in a row, because the loop's own response
+# to 2 ns keeps the window high for several more comparisons
+@cocotb.test()
+@cocotb.parametrize(case=[(2.0, 1), (-2.0, 1), (0.6, 3), (-0.6, 3), (0.6, 4), (-0.6, 4)])
+async def wide_in_lock(dut, case):
+    offset_ns, count = case
+    loop = Loop(dut, f"wide_in_lock_{offset_ns:+g}ns_x{count}")
+    await loop.begin(ratio=26)
+    await until_lock(loop)
+    loop.check(loop.lock_edges, "no first lock")
+    await loop.run(60)
+    restarts = len(loop.restart_edges)
+    wide, counted = [], 0
+    back = single_edge(loop, offset_ns * 1e-9)
+    for index in range(count + 4):
+        await loop.step(step_s=back if index == count else 0.0)
+        wide.append(loop.window_next)
+        counted = max(counted, loop.read_internal("lock_detector_unit.wide"))
+    await loop.run(10)
+    runs = [len(text) for text in "".join(map(str, wide)).split("0") if text]
+    loop.check(counted >= 1, "the lock detector never counted a wide comparison")
+    if count < 4:
+        loop.check(runs and runs[0] == count and max(runs) < 4, f"windows {wide} after {count} displaced edges")
+        loop.check(len(loop.restart_edges) == restarts, f"restart after {count} wide comparisons")
+    else:
+        loop.check(runs and runs[0] >= 4, f"windows {wide} after {count} displaced edges")
+        loop.check(len(loop.restart_edges) > restarts, "no restart after 4 wide comparisons")
+    finish(loop)
+
+
+# registers
+
+@cocotb.test()
+async def registers(dut):
+    loop = Loop(dut, "registers")
+    await loop.begin()
+    expected = {RATIO: 20, BAND: 15, ALPHA: ALPHA_RESET, DUTY_I: 16, DUTY_Q: 16, SKEW_Q: 16}
+    expected |= {PUMP + code: pump_default(code) for code in range(32)}
+    for address, value in expected.items():
+        got = await read_register(loop, address)
+        loop.check(got == value, f"register {address:#x} reads {got} after reset, not {value}")
+    writes = {RATIO: 0x1B, BAND: 0x107, ALPHA: 0x2A5, DUTY_I: 3, DUTY_Q: 29, SKEW_Q: 0x11, PUMP + 7: 25}
+    for address, value in writes.items():
+        loop.write(address, value)
+    # the last write takes effect on the edge after its step
+    await loop.run(len(writes) + 1)
+    for address, value in writes.items():
+        got = await read_register(loop, address)
+        loop.check(got == value, f"register {address:#x} reads {got} after writing {value}")
+    loop.check(loop.read_signal("duty_i") == 3 and loop.read_signal("duty_q") == 29 and loop.read_signal("skew_q") == 17,
+               "trim outputs differ from their registers")
+    # the manual band 7 is released with the written pump entry
+    await loop.run(40, until=lambda out: not out.hold)
+    loop.check(loop.read_signal("band") == 7 and loop.read_signal("s") == 25, "band 7 released without its pump entry")
+    status = await read_register(loop, STATUS)
+    loop.check((status >> 8) & 31 == 7 and status & 6 == 0, f"status {status:#06x} after a manual release")
+    residue = await read_register(loop, RESIDUE)
+    last = loop.read_signal("residue")
+    loop.check(residue == last & 0xFFFF, f"residue register {residue:#06x}, last residue {last}")
+    # N reads 16 to 31 whatever bit 4 was written as
+    loop.write(RATIO, 0x05)
+    await loop.run(1)
+    loop.check(await read_register(loop, RATIO) == 21, "N below 16")
+    finish(loop)
+
+
+async def read_register(loop, address):
+    loop.dut.address.value = address
+    await loop.step()
+    await loop.step()
+    return loop.read_signal("read_data")
+
+
+# lock time over every N, for the model bench; not one of the bench's cases
+
+@cocotb.test(skip=os.environ.get("LOGIC_BENCH_LOCK_TIME") is None)
+async def lock_time(dut):
+    times = {}
+    for ratio in range(16, 32):
+        loop = Loop(dut, f"lock_time_n{ratio}")
+        await loop.begin(ratio=ratio)
+        await until_lock(loop, 1000)
+        times[ratio] = lock_time_ns(loop)
+        loop.record(os.environ["LOGIC_BENCH_LOCK_TIME"])
+        assert not loop.failures, f"N = {ratio}: " + "; ".join(loop.failures[:5])
+    assert all(value is not None for value in times.values()), f"no lock at N = {[n for n, t in times.items() if t is None]}"
