@@ -24,12 +24,12 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "ring", "phase_buffer", "divider_buffer", "divider", "counter", "pfd", "pump", "loop_filter")
 REFERENCE_PERIOD = 10e-9
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2", "s3", "s4", "n0", "n1", "n2", "n3", "n4",
-            "p0", "p1", "p2", "p3", "force2", "hold", "load", "gate"]
+            "p0", "p1", "p2", "p3", "force2", "hold", "edge", "high", "load", "gate"]
 STATUS = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "borrow", "window"]
 SAVED = ["ref", "fb", "vctrl", "b0", "b1", "b2", "b3", "b4", "hold", "force2", "gate", *STATUS[:9]]
-DRIVEN = ["b4", "b3", "b2", "b1", "b0", "s4", "s3", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "force2", "hold", "load", "gate"]
-MONITORS = ["done", "unreachable", "edge_count", "moves4", "moves3", "moves2", "moves1", "moves0",
-            "measured2", "measured1", "measured0"]
+DRIVEN = ["b4", "b3", "b2", "b1", "b0", "s4", "s3", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "force2", "hold",
+          "edge", "high", "load", "gate"]
+MONITORS = ["lock", "unreachable", "moves4", "moves3", "moves2", "moves1", "moves0", "measured2", "measured1", "measured0"]
 SUPPLY_RAMP = 5e-9
 RESET_RELEASE = 50e-9
 FIT_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
@@ -172,7 +172,7 @@ def top_instance():
 
 
 def logic(ratio, band):
-    """The calibration logic through d_cosim, its outputs through bridges and kit buffers."""
+    """The logic through d_cosim, its outputs through bridges and kit buffers; it takes the tie cells' n as a write of N."""
     library = ROOT / "build/logic/loop_logic.so"
     if not library.is_file():
         raise SystemExit(f"{library} is missing: run make logic")

@@ -47,10 +47,16 @@ module blequa_logic #(
     logic       restart;
     logic       clear;
     logic       calibrated;
+    logic       finishing;
+    logic       done;
     logic       released;
     logic       lost;
 
     assign p = released ? n[3:0] : 4'd0;
+
+    // released on the edge that ends the last count's fold, so that the filter goes from the
+    // edge hold straight to the loop; a manual band has no fold and comes one edge after the start
+    assign calibrated = finishing || done;
 
     registers #(
         .ALPHA_RESET (ALPHA_RESET)
@@ -117,7 +123,8 @@ module blequa_logic #(
         .edge_hold    (edge_hold),
         .edge_high    (edge_high),
         .busy         (busy),
-        .done         (calibrated),
+        .done         (done),
+        .finishing    (finishing),
         .unreachable  (unreachable),
         .residue      (residue),
         .measurements (measurements),

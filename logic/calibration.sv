@@ -21,6 +21,7 @@ module calibration #(
     output logic              edge_high,
     output logic              busy,
     output logic              done,
+    output logic              finishing,
     output logic              unreachable,
     output logic signed [8:0] residue,
     output logic [2:0]        measurements,
@@ -209,6 +210,7 @@ module calibration #(
     logic [4:0] target_code;
 
     assign middle = 5'(7'(low + high) >> 1);
+    assign finishing = state == FOLD && finish && !restart;
     assign low_code = low[4:0];
     assign high_code = high[4:0];
     assign target_code = target[4:0];

@@ -26,6 +26,7 @@ module calibration_tb #(
     logic              edge_high;
     logic              busy;
     logic              done;
+    logic              finishing;
     logic              unreachable;
     logic signed [8:0] residue;
     logic [2:0]        measurements;
@@ -53,6 +54,7 @@ module calibration_tb #(
         .edge_high    (edge_high),
         .busy         (busy),
         .done         (done),
+        .finishing    (finishing),
         .unreachable  (unreachable),
         .residue      (residue),
         .measurements (measurements),
@@ -92,6 +94,7 @@ module calibration_tb #(
     real  gate_shift = 0.0;
     logic [31:0] counted = 32'd0;
     logic cut = 1'b0;
+    logic finishing_last = 1'b0;
 
     function automatic real band_ghz(input int code, input real shift = 0.0);
         real x;
@@ -129,6 +132,13 @@ module calibration_tb #(
         end else begin
             if (busy)
                 busy_cycles = busy_cycles + 1;
+
+            // the sequencer releases on finishing, one edge ahead of done
+            if (done && !manual && !finishing_last)
+                fail("done without finishing on the edge before");
+            if (finishing && (done || !busy))
+                fail("finishing outside a fold");
+            finishing_last = finishing;
 
             if (load) begin
                 load_cycles = load_cycles + 1;

@@ -28,10 +28,10 @@ EXPECTED = {
 
 # first clock edge after reset release at 35 ns, the write of N on it, the
 # restart one edge later and 20 cycles of start-up, four counts of 36 cycles,
-# the fold and the release; then the bridges' and the logic's own delays.
+# and the release on the last fold; then the bridges' and the logic's own delays.
 # the tie cells change at 2 us, so the write is at 2005 ns and the restart at 2015 ns
 TIMES_NS = {"gate_ns": (319.5, 320.5), "load_ns": (19.5, 20.5), "read_ns": (19.5, 20.5),
-            "release_ns": (1705.0, 1706.0), "restart_ns": (2015.0, 2016.0)}
+            "release_ns": (1695.0, 1696.0), "restart_ns": (2015.0, 2016.0)}
 
 
 def run(deck):
