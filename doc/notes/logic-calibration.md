@@ -1,93 +1,103 @@
-# Band calibration logic
+# Logic
 
-The module `calibration` (logic/calibration.sv) chooses the ring's bank code before the loop closes. It runs on the 100 MHz reference with an asynchronous active-low reset. While it works, vctrl is held at mid window and divider cells 0 to 2 are forced to divide by 2, so the transistor counter sees the ring at f/8. Each count presets the counter to 4N, opens its gate for 32 reference cycles and reads the signed residue. The residue is folded into a new code until two adjacent codes bracket the target, and the code with the smaller residue is kept. The loop is then released. The start-up sequencer, the lock detector and the register block will be added around this module later.
+The logic runs on the 100 MHz reference with an asynchronous active-low reset. It starts the loop, chooses the ring's bank code, releases the loop and watches lock. It is written in SystemVerilog and is lint-clean under `verilator --lint-only -Wall`.
 
-## Ports
+| module | file | function |
+|---|---|---|
+| blequa_logic | logic/blequa_logic.sv | top of the logic, with the register port |
+| sequencer | logic/sequencer.sv | start-up, release, restarts and the lock timeout |
+| calibration | logic/calibration.sv | counts, the fold and the edge count |
+| lock_detector | logic/lock_detector.sv | lock and loss of lock from the PFD's window |
+| registers | logic/registers.sv | register block (logic-registers.md) |
+| loop_logic | logic/loop_logic.sv | d_cosim wrapper for the loop decks (logic-cosim.md) |
+
+## Ports of blequa_logic
 
 | port | direction | width | function |
 |---|---|---|---|
-| clk | in | 1 | reference clock, 100 MHz |
+| clk | in | 1 | reference clock |
 | rst_n | in | 1 | asynchronous reset, active low |
-| n | in | 5 | divide ratio N, 16 to 31 |
-| start_band | in | 5 | code used in reset and for the first count (15 in a part) |
-| q | in | 8 | counter value |
-| borrow | in | 1 | sticky borrow of the counter |
-| band | out | 5 | bank code, b4 is the MSB |
-| s | out | 5 | pump scale from the table below |
-| p | out | 4 | divider program, 0 until release, then N − 16 |
-| force2 | out | 1 | high until release |
-| hold | out | 1 | high until release |
-| load | out | 1 | counter preset |
-| gate | out | 1 | counter enable, exactly 32 cycles a count |
-| done | out | 1 | set at release and kept until reset |
-| unreachable | out | 1 | set at release when an edge code failed its second count |
-| edge_count | out | 1 | high from the decision to the end of the second count at an edge code |
-| band_moves | out | 5 | number of changes of band since reset |
-| measurements | out | 3 | number of counts since reset, the edge count included |
+| write, address, write_data | in | 1, 6, 16 | register port, written on the rising edge |
+| read_data | out | 16 | register at address, one cycle after the address |
+| q, borrow | in | 8, 1 | counter outputs |
+| window | in | 1 | PFD's latched window, one comparison a cycle |
+| band | out | 5 | bank code |
+| s | out | 5 | pump scale, from the pump table at band |
+| p | out | 4 | divider program, 0 while held, N − 16 once released |
+| force2, hold | out | 1 | high from reset until release |
+| edge_hold, edge_high | out | 1 | filter's edge hold and its side, the filter's `edge` and `high` |
+| load, gate | out | 1 | counter preset and enable |
+| duty_i, duty_q, skew_q | out | 5 | trim registers |
+| lock, unreachable, busy | out | 1 | status |
 | residue | out | 9 | last residue R, two's complement |
-
-The counter preset is not an output because it is 4N, wired as preset[6:2] = n and preset[1:0] = 0.
+| measurements, band_moves | out | 3, 5 | counts and band changes of the current calibration |
 
 ## Parameters
 
 | parameter | default | meaning |
 |---|---|---|
-| ALPHA_Q4 | 192 | α = C(code 0)/C(LSB) of the bank in sixteenths (192 is α = 12.0), at most 1551 |
-| MAX_MEASUREMENTS | 5 | counts before the logic releases without a bracket, the edge count not included |
-
-The default α is a placeholder until the ring bench reports the bank ratio.
+| GAIN_RISING | 1 | the ring's frequency rises with vctrl (today's ring) |
+| ALPHA_RESET | 147 | reset value of the α register in sixteenths, 9.19 from the ring bench's fit of 9.2 at typical |
+| STARTUP_CYCLES | 20 | cycles from reset release or a restart to the first count |
+| EDGE_SETTLE | 10 | extra load cycles while vctrl moves to the window edge |
+| LOCK_TIMEOUT | 400 | cycles from release without lock before a restart (4 µs) |
 
 ## Sequence
 
-In reset, band follows start_band, hold and force2 are high, and every other output is low. The first clock edge after reset release takes start_band into the code register and raises load. Every count then runs on the edges below, counted from the edge that raises load.
+In reset, hold and force2 are high, vctrl is held at mid window (0.6 V) and the cells 0 to 2 divide by 2. band follows the BAND register (code 15 after reset). The sequencer waits 20 cycles for the bias and the hold level and then starts the calibration. Every count presets the counter to 4N, opens the gate for 32 cycles and reads {borrow, q} two cycles after the gate closes. load rises on the reading edge for the next count, and the band moves one edge later, one cycle before the gate opens.
 
-| edge | action |
+| edge of a count | action |
 |---|---|
 | 0 | load rises (the counter presets on its own clock) |
 | 1 | band takes the new code, except on the first count |
 | 2 | load falls, gate rises |
 | 34 | gate falls |
-| 36 | {borrow, q} is read into residue and load rises for the next count |
-| 37 | the fold either moves band (edge 1 of the next count) or releases |
+| 36 | {borrow, q} is read into residue, load rises for the next count |
+| 37 | the fold moves band, or the loop is released |
 
-A count takes 36 reference cycles, so K counts release at 36K + 1 cycles after the first edge that follows reset release. At release, hold and force2 fall, p takes N − 16, done rises and load falls after its single cycle. band stays at the kept code, and nothing changes until the next reset.
+The loop is released on the edge that ends the last fold: hold, force2 and the edge hold fall together and p takes N − 16. A manual band (BAND bit 8) skips the counts and is released two edges after the start.
+
+After release the lock detector samples window on every edge. Lock is set after 16 consecutive samples with window low, and any sample with window high starts the 16 again. Once lock is set, 4 consecutive samples with window high are a loss of lock. The sequencer restarts (hold high, start-up wait, a new calibration) on a loss of lock, on every write of N in any state, and when lock is not set within 400 cycles of release. lock falls on the restart edge itself. unreachable is cleared by a write of N and otherwise keeps the result of the last calibration.
 
 ## Residue
 
-The residue is R = 4N − M, where M is the number of f/8 edges in the gate. One count is 25 MHz at the ring. {borrow, q} is read as a 9-bit two's complement number, so a set borrow gives R = q − 256. M never exceeds 4N + 256, so the counter wraps at most once. A positive R means the ring is slow.
+R = 4N − M, where M is the number of f/8 edges in the gate, and one count is 25 MHz at the ring. {borrow, q} is read as a 9-bit two's complement number, so a set borrow gives R = q − 256. M never exceeds 4N + 256, so the counter wraps at most once. A positive R means the ring is slow.
 
-## Fold
+## Search
 
-The bank is close to linear in period, T(code) ∝ α + code, so the code that would meet the target is
+The bank is close to linear in period, T(code) ∝ α + code, so the code that meets the target is
 
   code' = code − (α + code) · R / (4N).
 
-The ratio (α + code)/(4N) is computed in Q12 by a 13-step restoring division while the gate is open, so only one 13 × 9 multiplication remains for the fold cycle. The step is the rounded product, at least one code when R is not 0 and at most 31. The new code is clamped to 0 to 31, and a positive R moves towards code 0.
+The step is the rounded value, at least one code when R ≠ 0 and at most 31. The ratio (α + code)/(4N) is formed in Q12 by a restoring divider, one step a cycle, while the gate is open, so the fold after the count needs one 13 × 9 multiplication.
 
-## Decisions
+α is the register's until two counts are known. From then on the divider first computes α from the last two counts, α = (M_b c_b − M_a c_a)/(M_a − M_b), and limits it to 0.5 to 1.5 times the register. It does this during the next gate, so the fold after the third count is the first to use the slope, and every count still takes 36 cycles. Note that with the exact band law this α makes the fold land on the target from any counted code.
 
-After each count the first matching row applies.
+The counted codes with R < 0 (fast) and R > 0 (slow) that lie closest to the target form a bracket, and the next code is always strictly between them, so no code is counted twice and the kept code is always a counted one. After each count the first matching row applies.
 
 | condition | action |
 |---|---|
-| this was the edge count | release at this code, unreachable set when R is not 0 and has the sign of the first count |
+| this was the edge count | release at this code, unreachable set when R ≠ 0 and has the sign of the first count |
 | R = 0 | release at this code |
-| sign of R differs from the previous count, codes adjacent | release at the code with the smaller \|R\|, the newer one on a tie |
-| sign of R differs, codes further apart | keep the previous count as the far bracket and step one code towards it |
-| walking back, the next code is the far bracket | release at the smaller \|R\| of this code and the far bracket |
-| walking back | step one code towards the far bracket |
-| code 0 with R > 0, or code 31 with R < 0 | count again at the same code with edge_count high |
-| otherwise | fold |
+| code 0 with R > 0, or code 31 with R < 0 | edge count at the same code |
+| the bracket's codes are adjacent | release at the code of smaller \|R\|, this one on a tie |
+| 5 counts made | release at the bracket code of smaller \|R\| |
+| the fold lands outside a two-sided bracket | next code in the middle of the bracket |
+| otherwise | next code from the fold, kept inside the bracket |
 
-A code with the smaller |R| is kept only between adjacent codes, because the step in MHz grows with frequency. When MAX_MEASUREMENTS counts have been made without a release, the logic moves to the code that the next count would have used and releases without counting it. The edge count comes on top, so there are at most six counts, which take 2.17 µs.
+Since each residue is off by less than one count, keeping the smaller |R| of two adjacent codes leaves the kept band within step/2 + 25 MHz of the target, and R = 0 leaves it within 25 MHz. The release after 5 counts without an adjacent bracket is a fallback that no case of the benches below has reached.
 
-## Edge codes
+## Edge count
 
-The second count at an edge code is meant to run with vctrl held at the window edge on the target's side (the fast end at code 0, the slow end at code 31). The analog hook for that does not exist yet, so the second count is taken at mid window and repeats the first. A band that truly misses the target is flagged correctly. A band that reaches the target only away from mid window (N = 16 at the fast corner, N = 31 at the slow corner) is flagged falsely until the hook lands. edge_count is there to drive the hook. The hook will also need a settling time for C1 before the gate opens, which the two load cycles do not give.
+At code 0 with R > 0, or code 31 with R < 0, the target may still lie between mid window and the window edge (DR-4). The logic then raises edge_hold with edge_high on the target's side: the fast edge at code 0 and the slow edge at code 31, which is 0.9 V and 0.3 V respectively when GAIN_RISING is 1 and the other way round when it is 0. load stays high for EDGE_SETTLE more cycles while the filter moves vctrl, and the count then runs as any other. unreachable is set only if the sign stays. The edge count comes on top of the 5 counts.
 
-## Pump scale table
+## Timing
 
-s = 12 + round(10 · code / 31), from 12 at code 0 to 22 at code 31.
+A count takes 36 cycles and the edge count 46. From reset release the first count starts after 20 cycles, so 5 counts and an edge count release after at most 20 + 5 × 36 + 46 + 1 = 247 cycles (2.47 µs), against 0.2 µs plus 2.2 µs in the lock-time budget. The 100 ns of edge settling are the difference. Without an edge count the release comes at most 201 cycles after reset release.
+
+## Pump table
+
+s = 12 + round(10 · code / 31), from 12 at code 0 to 22 at code 31, is the reset content of the PUMP registers (logic-registers.md).
 
 | code | s |
 |---|---|
@@ -103,34 +113,29 @@ s = 12 + round(10 · code / 31), from 12 at code 0 to 22 at code 31.
 | 27 to 29 | 21 |
 | 30 to 31 | 22 |
 
-Note that with α near 12 and code 0 near 4.2 GHz, the range 1.6 to 3.1 GHz falls on codes 4 to 20, where this table gives s = 13 to 18. A table for a constant loop bandwidth would be proportional to α + code and run from about 12 at 3.1 GHz to 22 at 1.6 GHz. The table will be refitted once the ring bench gives α and Kvco per band.
+The table will be rewritten once the model reports the scale that holds the bandwidth at each band.
 
 ## Verification
 
-tests/calibration_tb.sv is a self-checking bench, built by tests/test_logic.py with Verilator (`--binary --timing`) and with Icarus (`-g2012`). It models the counter on the falling clock edge. A partial count stands in {borrow, q} until one cycle after the gate closes, and the preset appears one cycle after load, so a read one cycle early or late takes a wrong residue. Every case checks the gate width, two load cycles ahead of each gate, no load during the gate, no band change inside the gate, hold, force2 and p before and after release, and no activity for 40 cycles after release.
+### Fold bench
 
-| case | expected | result |
-|---|---|---|
-| N = 20, code 15, M = 79 (R = 1) | residue 1, code 14 | pass |
-| N = 20, code 15, M = 80 (R = 0) | release at code 15 after one count | pass |
-| N = 20, code 15, M = 81 (R = −1) | residue −1, code 16 | pass |
-| N = 20, code 15, M = 210 (R = −130) | residue −130, code 31 | pass |
-| N = 16, code 15, M = 79 (q = 241 with borrow) | residue −15, code 21 | pass |
-| f0 = 3.0 GHz, N = 31, from code 15 | unreachable, code 0 | pass |
-| f0 = 6.0 GHz, N = 16, from code 15 | unreachable, code 31 | pass |
-| N = 31 at code 0, R = 3 then −2 | reachable, code 0 | pass |
-| N = 16 at code 31, R = −2 then 2 | reachable, code 31 | pass |
-| reset inside a gate | reset outputs, new start code | pass |
-| band law sweep | kept band within step/2 + 25 MHz of N × 100 MHz, at most 5 counts | pass, 240 cases |
+tests/calibration_tb.sv drives the calibration module alone against a counter model and a band law, f(code) = f0 α_law/(α_law + code), with a count phase that changes from count to count. At the window edge the law runs 9% faster or slower. tests/test_logic.py builds it with Verilator (`--binary --timing`) and with Icarus (`-g2012`), for both values of GAIN_RISING. Every case checks the gate width, two load cycles ahead of each gate, no load in the gate, no band change in the gate, at least EDGE_SETTLE cycles of edge hold before the edge count's gate, the edge's side, that the kept code was counted, and no activity for 40 cycles after release.
 
-The sweep runs N = 16 to 31 from codes 0, 15 and 31 against f(code) = f0/(1 + code/α_true), with a count phase that changes from count to count. The design keeps α = 12.
+| case | expected |
+|---|---|
+| N = 20 from code 15, M = 79, 80, 81, 210 | R = 1, 0, −1, −130; code 14, release at 15, code 16, code 31 |
+| N = 16 from code 15, M = 79 (q = 241 with borrow) | R = −15, code 21 |
+| f0 = 2.7 GHz, N = 31 | unreachable, code 0 |
+| f0 = 8.0 GHz, N = 16 | unreachable, code 31 |
+| f0 = 2.95 GHz, N = 31 (reached towards 0.9 V) | not flagged, code 0 |
+| f0 = 7.2 GHz, N = 16 (reached towards 0.3 V) | not flagged, code 31 |
+| restart inside a gate | outputs idle, a new calibration from the new start code |
+| manual band | released at the register's band without a count |
+| α_law = 0.6, 0.8, 1.0, 1.2 and 1.4 times the register, f0 = 3.6, 4.7 and 5.6 GHz, N = 16 to 31, start codes 0, 15 and 31 | within step/2 + 25 MHz in at most 5 counts, or the end code with the flag as the edge reach says |
+| the same at α_law = α, f0 = 4.7 GHz, with the first codes stepping the period by two thirds of the last (the transistor ring's bend) | as above |
 
-| f0 (GHz) | α_true | counts per case | mean counts | worst margin to step/2 + 25 MHz (MHz) |
-|---|---|---|---|---|
-| 4.2 | 12.0 | 2 to 3 | 2.6 | −11.3 |
-| 4.2 | 10.5 | 2 to 5 | 3.2 | −18.6 |
-| 4.2 | 13.5 | 1 to 4 | 2.9 | −23.5 |
-| 3.5 | 12.0 | 2 to 3 | 2.7 | −13.0 |
-| 4.8 | 12.0 | 2 to 3 | 2.6 | −13.6 |
+On commit e010fc3 both simulators and both gain signs print cases = 779, failures = 0, most_measurements = 5, most_cycles = 181 and worst_margin_mhz = −9.7, with 3.43 counts on average over the law cases. A wider sweep of the same bench was run once by hand on a modified copy that is not kept: α_law from 0.6 to 1.4 in steps of 0.1, f0 from 3.2 to 5.9 GHz, the bend at 0, half and full, and every third start code, 33,275 cases with no failure and at most 5 counts.
 
-A negative margin means the kept band is inside the bound. Both simulators print cases = 251, failures = 0, most_measurements = 5 and worst_margin_mhz = −11.3. The false edge flag of the preceding section has no case yet, because the band law has no vctrl in it.
+### Logic bench
+
+The logic bench (`logic`, benches/logic_bench.py) runs blequa_logic under cocotb and Icarus in a closed loop with the model's time-step plant (model/plant.py), one reference period a step, and then the reset test. Its figures and its cases are in logic-bench.md.

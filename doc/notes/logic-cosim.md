@@ -1,6 +1,8 @@
 # Logic co-simulation
 
-The calibration logic runs inside ngspice as an XSPICE d_cosim instance. Verilator compiles the SystemVerilog into a shared library through ngspice's vlnggen script, and `make logic` builds it from logic/calibration.sv and the wrapper logic/loop_logic.sv into build/logic/loop_logic.so. vlnggen reorders separate ports, so the wrapper `loop_logic` has exactly one input vector and one output vector.
+The logic runs inside ngspice as an XSPICE d_cosim instance. Verilator compiles the SystemVerilog into a shared library through ngspice's vlnggen script, and `make logic` builds it from logic/*.sv with the wrapper logic/loop_logic.sv as top into build/logic/loop_logic.so. vlnggen reorders separate ports, so the wrapper `loop_logic` has exactly one input vector and one output vector.
+
+The wrapper has no register port. Its n and start band inputs come from tie cells in a deck, and it turns them into register writes: N on every change of n, the first edge after reset included, and the start band on every change of its inputs. A change of n therefore restarts the calibration as a write of N does, and the first calibration starts on the 22nd reference edge after reset release.
 
 ## Build
 
@@ -22,20 +24,21 @@ d_cosim assigns the nodes of its input and output lists to the vectors from the 
 
 | outputs bit | signal |
 |---|---|
-| 28 to 24 | band[4:0] |
-| 23 to 19 | s[4:0] |
-| 18 to 15 | p[3:0] |
-| 14 | force2 |
-| 13 | hold |
-| 12 | load |
-| 11 | gate |
-| 10 | done |
-| 9 | unreachable |
-| 8 | edge_count |
+| 29 to 25 | band[4:0] |
+| 24 to 20 | s[4:0] |
+| 19 to 16 | p[3:0] |
+| 15 | force2 |
+| 14 | hold |
+| 13 | edge_hold (the filter's edge) |
+| 12 | edge_high (the filter's high) |
+| 11 | load |
+| 10 | gate |
+| 9 | lock |
+| 8 | unreachable |
 | 7 to 3 | band_moves[4:0] |
 | 2 to 0 | measurements[2:0] |
 
-window is not used yet and waits for the lock detector. Both vectors stay below 32 bits, because the shim that vlnggen compiles in addresses each bit with a shift of an int.
+Both vectors stay below 32 bits, because the shim that vlnggen compiles in addresses each bit with a shift of an int.
 
 ## Use in a deck
 
@@ -54,19 +57,19 @@ alogic [logic_window logic_borrow logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 l
 + logic_n4 logic_n3 logic_n2 logic_n1 logic_n0 logic_start4 logic_start3 logic_start2 logic_start1 logic_start0
 + logic_rst_n logic_clk]
 + [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_s4 logic_s3 logic_s2 logic_s1 logic_s0
-+ logic_p3 logic_p2 logic_p1 logic_p0 logic_force2 logic_hold logic_load logic_gate
-+ logic_done logic_unreachable logic_edge_count
++ logic_p3 logic_p2 logic_p1 logic_p0 logic_force2 logic_hold logic_edge logic_high logic_load logic_gate
++ logic_lock logic_unreachable
 + logic_moves4 logic_moves3 logic_moves2 logic_moves1 logic_moves0
 + logic_measured2 logic_measured1 logic_measured0] logic_cosim
 alogic_out [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_s4 logic_s3 logic_s2 logic_s1 logic_s0
-+ logic_p3 logic_p2 logic_p1 logic_p0 logic_force2 logic_hold logic_load logic_gate]
++ logic_p3 logic_p2 logic_p1 logic_p0 logic_force2 logic_hold logic_edge logic_high logic_load logic_gate]
 + [b4_bridge b3_bridge b2_bridge b1_bridge b0_bridge s4_bridge s3_bridge s2_bridge s1_bridge s0_bridge
-+ p3_bridge p2_bridge p1_bridge p0_bridge force2_bridge hold_bridge load_bridge gate_bridge] logic_dac
++ p3_bridge p2_bridge p1_bridge p0_bridge force2_bridge hold_bridge edge_bridge high_bridge load_bridge gate_bridge] logic_dac
 xbuffer_b4 b4 b4_bridge vdd 0 sg13g2_buf_1
-* one kit buffer for each of the 18 bridged outputs, as for b4
+* one kit buffer for each of the 20 bridged outputs, as for b4
 ```
 
-ref is the reference after its kit inverters, n4 to n0 are the nets that also preset the counter, and start4 to start0 come from kit tie cells. Outputs that no analog block uses can stay digital nodes. A 450 ns run of this snippet with kit tie cells, inverters and buffers at mos_tt, and a residue of 0, released after one count as expected.
+ref is the reference after its kit inverters, n4 to n0 are the nets that also preset the counter, and start4 to start0 come from kit tie cells. Outputs that no analog block uses can stay digital nodes. A 600 ns run of this snippet as benches/loop.py writes it (kit tie cells and buffers at typ, reset released at 50 ns) raised load at 265 ns, on the 22nd reference edge after reset release, as expected.
 
 The library path can be given in three ways.
 
@@ -90,29 +93,31 @@ adc_bridge adds up to one time step of jitter to an input edge. The logic acts o
 
 ## Demo deck
 
-benches/logic_cosim.sp runs the library in plain ngspice from the project root, after `make logic`, and tests/test_logic_cosim.py checks its figures. A 100 MHz reference and a reset enter through 1 kΩ and a 2 fF pin estimate. A scripted counter replaces the transistor counter. It is a piecewise-linear residue that is turned into q and borrow, with the preset after each load, a partial count inside the gate and the final count 15 ns after the gate closes.
+benches/logic_cosim.sp runs the library in plain ngspice from the project root, after `make logic`, and tests/test_logic_cosim.py checks its figures. A 100 MHz reference and a reset enter through 1 kΩ and a 2 fF pin estimate, and window is tied low. A scripted counter replaces the transistor counter. It is a piecewise-linear residue that is turned into q and borrow, with the preset after each load, a partial count inside the gate and the final count 15 ns after the gate closes.
 
-The first case runs N = 20 from code 15 with residues 20, −6, −2 and 3. The fold moves to code 8, the sign change over seven codes starts the walk back through codes 9 and 10, and code 9 is kept against code 10. The second case runs N = 16 from code 31 with residues −3 and −2, so the edge count is made and unreachable is set.
+The first case runs N = 20 from code 15 with residues 20, −6, −2 and 3. The fold moves to code 9, then code 10 inside the bracket of codes 9 and 15, then code 11, and code 10 is kept against code 11. At 2 µs the tie cells change to N = 16 and code 31, which restarts the calibration. Residues −3 and −2 at code 31 make the edge count towards 0.3 V and set unreachable.
 
 | figure | value | expected |
 |---|---|---|
 | gate_ns | 320 | 32 cycles |
 | load_ns | 19.994 | 2 cycles |
 | read_ns | 20 | read and the next load 2 cycles after the gate |
-| release_ns | 1485.25 | edge 146 after reset release, plus the bridge and logic delays |
-| band_final | 9 | 9 |
+| release_ns | 1695.25 | the 167th edge after reset release (1695 ns), plus the bridge and logic delays |
+| band_final | 10 | 10 |
 | band_moves | 4 | 4 |
 | measurements | 4 | 4 |
-| s_final | 15 | s(9) |
+| s_final | 15 | s(10) |
 | p_final | 4 | N − 16 |
 | hold_final, force2_final | 0 | 0 |
-| done_final | 1 | 1 |
+| lock_final | 1 | 16 quiet comparisons after release |
 | unreachable_final | 0 | 0 |
-| edge_count_high | 1 | 1 during the second count |
+| restart_ns | 2015.25 | the write at 2005 ns, the restart one edge later |
+| edge_high | 1 | edge hold during the edge count |
+| edge_side_high | 0 | the 0.3 V edge at code 31 |
 | edge_band_final | 31 | 31 |
 | edge_band_moves | 0 | 0 |
 | edge_measurements | 2 | 2 |
 | edge_unreachable | 1 | 1 |
-| edge_done | 1 | 1 |
+| edge_hold_final | 0 | released |
 
-The deck runs in about 1.3 s. A second test points the deck at a missing library and checks that it exits non-zero without printing a figure.
+These are the figures of commit e010fc3. The deck runs in about 2 s. A second test points the deck at a missing library and checks that it exits non-zero without printing a figure.

@@ -7,3 +7,7 @@
 ## Constant selects in always_comb
 
 Icarus 13 printed "sorry: constant selects in always_* processes are not fully supported" for the sign bits of the residues, rounded[4:0] and raised[5], all inside always_comb. The messages are harmless but would bury a real one in the reset test. The fold arithmetic now uses continuous assignments, and Icarus builds the logic without a message.
+
+## Constant selects, again
+
+The search's first always_comb blocks read quotient[10:0], low[4:0], high[4:0] and target[4:0], and Icarus printed the same "sorry: constant selects" messages. Those selects are now continuous assignments (alpha_slope, low_code, high_code, target_code), and tests/test_logic.py fails the Icarus build of the fold bench on any message.

@@ -1,0 +1,69 @@
+# Logic bench
+
+The logic bench closes the logic's loops around the phase-domain model. benches/logic_bench.py builds blequa_logic with Icarus under cocotb and runs the scenarios of tests/logic/scenarios.py. Each scenario steps the RTL and a model.plant.Plant together, one reference period a step: the outputs that the logic's flops took on edge k drive the plant for period k, the plant's q and borrow are set before edge k + 1, and its window one edge later, as the plant's timing asks. A write of N also sets the plant's ratio, since the counter's preset and the divider follow the register. The bench then runs the reset test and prints its figures. `signoff sim signoff/blequa.toml logic --corner typ` runs it as signoff does.
+
+The typical corner is LoopParams.from_law with today's ring fit (α = 9.2, code 0 at 4.72 GHz at 0.6 V), an 18% span, a rising gain and the model's planned filter, pump and PFD (TYPICAL in tests/logic/harness.py). `--params FILE` takes a LoopParams file instead, and the RTL is built with GAIN_RISING from the file's gain sign.
+
+## Checks
+
+Every scenario checks every cycle, against a model of the sequence written from the architecture's numbers (20 cycles of start-up, 16 quiet comparisons for lock, 4 wide ones for a loss, 400 cycles of lock timeout, a restart on every write of N):
+
+- hold and lock equal the model's, every output is known, and lock is never set with hold high;
+- force2 equals hold, p is 0 while held and N − 16 once released, and s is the pump table's entry at band;
+- every calibration starts on the edge the model expects, load is high at least 2 cycles before each gate, the gate lasts 32 cycles unless a restart cuts it, and band holds still from one edge before the gate to its end;
+- the edge hold comes only with hold and only at code 0 or 31, on the target's side, at least 11 cycles before its gate;
+- at release the kept code was counted, there were at most 5 counts and one edge count, and measurements equals the gates seen.
+
+Where a scenario judges a calibration, the kept band must lie within step/2 + 25 MHz of the target on the plant's law at 0.6 V. Beyond the mid-window range it must be the end code with one edge count, flagged when no band reaches the target at the window edge and not flagged when one does. A target within 30 MHz of a window edge is not judged on the flag.
+
+## Scenarios
+
+| scenario | cases | what it does |
+|---|---|---|
+| lock_from_reset | 16 | N = 16 to 31 from reset, start band 15: the band, lock within 5 µs of reset release, lock kept for 1 µs with the ring within 0.1% of N × 100 MHz |
+| start_band | 4 | the same from code 0 (N = 20, 31) and code 31 (N = 16, 24) |
+| band_law | 12 | laws with α of 0.6, 0.8, 1.2 and 1.4 times the register, N = 16 from code 0, 24 from 15 and 31 from 31 |
+| alpha_register | 1 | the register at 0.75 of the law's α, N = 29 from code 31 |
+| pull_in | 2 | manual band one code above and one below the best, locking from above and from below |
+| manual_band | 1 | the best band written as manual, lock without a count |
+| unreachable | 2 | no band reaches the target, above (N = 31, code 0 at 2.6 GHz) and below (N = 16, code 31 at 2.06 GHz): the flag, no lock, and a new calibration after each lock timeout |
+| edge_reach | 2 | targets reached only between mid window and its edge (N = 31 and 16): no flag and lock |
+| ratio_before_lock | 1 | N written 5 cycles after release, before lock: lock at the new N |
+| ratio_in_lock | 1 | N written in lock: lock falls, lock at the new N |
+| ratio_in_count | 1 | N written inside the second gate: the count is cut, lock at the new N |
+| reset_in_count | 1 | reset asserted inside a gate: lock within 5 µs of the second release |
+| loss_and_recovery | 1 | a 5 ns reference phase jump in lock: restart, new calibration, lock again |
+| lock_timeout | 1 | a manual band that can't reach the target: a restart exactly 400 cycles after every release |
+| wide_before_lock | 2 | one reference edge 2 ns early and late while lock is counting: no lock until 16 quiet comparisons after it |
+| wide_in_lock | 6 | in lock, one edge 2 ns early and late (seen by the detector, no restart), 3 edges 0.6 ns off (3 wide comparisons, no restart) and 4 edges (a restart) |
+| registers | 1 | reset values, write and read back of every writable register, the pump entry and trims on the outputs, status and residue |
+
+A lock_time test in the same file runs only for the lock-time entry below and is not one of the cases.
+
+## Reset test
+
+tests/logic/reset_tb.sv holds blequa_logic and the d_cosim wrapper in Icarus with every input unknown while reset is asserted, checks every output bit at the reset edge and three cycles later, then releases reset with known inputs and checks again on each of 400 cycles. unknown_outputs is the number of unknown output bits found. tests/test_logic.py checks that it reads 0 on the design and finds the bits of a counter whose reset assignment was removed.
+
+## Figures
+
+| figure | value | limit |
+|---|---|---|
+| logic.failures | 0 | at most 0 |
+| logic.cases | 55 | at least 40 |
+| logic.unknown_outputs | 0 | at most 0 |
+| lock_time_us, worst of lock_from_reset | 1.985 | |
+| cpu_s | 26 to 36 | |
+
+From the model (the plant with the synthetic typical law, not measured parameters), `signoff sim signoff/blequa.toml logic --corner typ` on commit e010fc3.
+
+## Lock time
+
+`python3 benches/logic_bench.py lock-time --params FILE` runs N = 16 to 31 from reset release with the corner's parameters, with the write of N on the first edge, and prints each N's time from reset release to the lock flag and lock_time_us, the worst. It fails when any N does not lock or any check of the bench fails. With the typical law above written to a file by LoopParams.save it printed, on commit e010fc3 (model):
+
+| N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| µs | 1.43 | 1.78 | 1.15 | 1.94 | 1.77 | 1.74 | 1.84 | 1.90 | 1.53 | 1.60 | 1.89 | 1.92 | 1.64 | 1.87 | 1.69 | 1.82 |
+
+## Fault
+
+tests/faults/logic_lock_count_kept.patch is a planted bug for signoff's fault check: the lock detector keeps its count of quiet comparisons across a wide one. On a copy with it applied, the bench printed failures = 125 (the lock model's checks in most scenarios), so logic_bench fails.
