@@ -52,18 +52,20 @@ tests/logic/reset_tb.sv holds blequa_logic and the d_cosim wrapper in Icarus wit
 | logic.cases | 55 | at least 40 |
 | logic.unknown_outputs | 0 | at most 0 |
 | lock_time_us, worst of lock_from_reset | 1.985 | |
-| cpu_s | 26 to 36 | |
+| cpu_s | 28.4 | |
 
-From the model (the plant with the synthetic typical law, not measured parameters), `signoff sim signoff/blequa.toml logic --corner typ` on commit e010fc3.
+From the model (the plant with the synthetic typical law, not measured parameters), `signoff sim signoff/blequa.toml logic --corner typ` on commit 6aa386f. cpu_s varied from 25 to 36 s between runs of the same commit on this shared machine.
 
 ## Lock time
 
-`python3 benches/logic_bench.py lock-time --params FILE` runs N = 16 to 31 from reset release with the corner's parameters, with the write of N on the first edge, and prints each N's time from reset release to the lock flag and lock_time_us, the worst. It fails when any N does not lock or any check of the bench fails. With the typical law above written to a file by LoopParams.save it printed, on commit e010fc3 (model):
+`python3 benches/logic_bench.py lock-time --params FILE` runs N = 16 to 31 from reset release with the corner's parameters, with the write of N on the first edge, and prints each N's time from reset release to the lock flag and lock_time_us, the worst. It fails when any N does not lock or any check of the bench fails. With the typical law above written to a file by LoopParams.save it printed lock_time_us = 1.985 and cpu_s = 12.5 on commit 6aa386f (model):
 
 | N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| µs | 1.43 | 1.78 | 1.15 | 1.94 | 1.77 | 1.74 | 1.84 | 1.90 | 1.53 | 1.60 | 1.89 | 1.92 | 1.64 | 1.87 | 1.69 | 1.82 |
+| µs | 1.43 | 1.59 | 1.11 | 1.91 | 1.64 | 1.80 | 1.65 | 1.99 | 1.32 | 1.87 | 1.96 | 1.66 | 1.83 | 1.91 | 1.67 | 1.84 |
+
+These times have no edge count, since every typical target lies inside the mid-window range. The band-law scenarios, with up to 5 counts, locked within 2.62 µs of reset release, and the two edge_reach scenarios, with an edge count, within 2.0 µs.
 
 ## Fault
 
-tests/faults/logic_lock_count_kept.patch is a planted bug for signoff's fault check: the lock detector keeps its count of quiet comparisons across a wide one. On a copy with it applied, the bench printed failures = 125 (the lock model's checks in most scenarios), so logic_bench fails.
+tests/faults/logic_lock_count_kept.patch is a planted bug for signoff's fault check: the lock detector keeps its count of quiet comparisons across a wide one. On a copy of commit 6aa386f with it applied, run by hand with the same command, the bench printed failures = 128 (the lock model's checks in most scenarios), so logic_bench fails. signoff's own fault check was not run here.
