@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""The logic's RTL against the phase-domain plant under cocotb and Icarus, and its reset test.
-
-bench (default): every scenario of tests/logic/scenarios.py and the reset test; prints
-failures, cases, unknown_outputs and cpu_s.
-lock-time --params FILE: lock from reset release at N = 16 to 31 with that corner's parameters;
-prints lock_time_us, the worst, and each N's time.
-"""
+"""The logic's RTL against the phase-domain plant under cocotb and Icarus, with its reset test."""
 
 import argparse
 import json
@@ -36,7 +30,8 @@ def children_cpu():
 
 def arguments():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", nargs="?", default="bench", choices=("bench", "lock-time"))
+    parser.add_argument("mode", nargs="?", default="bench", choices=("bench", "lock-time"),
+                        help="bench: every scenario and the reset test; lock-time: N = 16 to 31 from reset with --params")
     parser.add_argument("--params", help="LoopParams file of the corner; the bench's typical law without it")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/logic_bench")))
     parser.add_argument("--case", help="run the scenarios whose names match this pattern")

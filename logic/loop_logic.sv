@@ -42,7 +42,7 @@ module loop_logic (
     assign outputs = {band, s, p, force2, hold, edge_hold, edge_high, load, gate,
                       lock, unreachable, band_moves, measurements};
 
-    // the tie cells act as register writes: N on every change, the start band once
+    // the tie cells act as register writes, N and the start band on every change
     logic       write;
     logic [5:0] address;
     logic [15:0] write_data;

@@ -1,7 +1,6 @@
 """The logic's RTL in a closed loop with the phase-domain plant, one reference period a step."""
 
 import json
-import math
 import os
 
 from cocotb.clock import Clock
@@ -399,7 +398,3 @@ class Loop:
                 summary.write(json.dumps(entry) + "\n")
         return entry
 
-
-def phase_error_ps(result):
-    error = result.get("phase_error_s", math.nan)
-    return error * 1e12 if error == error else math.nan

@@ -1,6 +1,5 @@
 """Scenarios of the logic bench, each a cocotb test against the plant."""
 
-import math
 import os
 
 import cocotb

@@ -11,7 +11,7 @@ Every scenario checks every cycle, against a model of the sequence written from 
 - hold and lock equal the model's, every output is known, and lock is never set with hold high;
 - force2 equals hold, p is 0 while held and N − 16 once released, and s is the pump table's entry at band;
 - every calibration starts on the edge the model expects, load is high at least 2 cycles before each gate, the gate lasts 32 cycles unless a restart cuts it, and band holds still from one edge before the gate to its end;
-- the edge hold comes only with hold and only at code 0 or 31, on the target's side, at least 11 cycles before its gate;
+- the edge hold comes only with hold and only at code 0 or 31, on the target's side, at least 10 cycles before its gate opens;
 - at release the kept code was counted, there were at most 5 counts and one edge count, and measurements equals the gates seen.
 
 Where a scenario judges a calibration, the kept band must lie within step/2 + 25 MHz of the target on the plant's law at 0.6 V. Beyond the mid-window range it must be the end code with one edge count, flagged when no band reaches the target at the window edge and not flagged when one does. A target within 30 MHz of a window edge is not judged on the flag.
