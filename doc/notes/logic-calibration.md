@@ -85,7 +85,7 @@ The counted codes with R < 0 (fast) and R > 0 (slow) that lie closest to the tar
 | the fold lands outside a two-sided bracket | next code in the middle of the bracket |
 | otherwise | next code from the fold, kept inside the bracket |
 
-Since each residue is off by less than one count, keeping the smaller |R| of two adjacent codes leaves the kept band within step/2 + 25 MHz of the target, and R = 0 leaves it within 25 MHz. The release after 5 counts without an adjacent bracket is a fallback that no case of the benches below has reached.
+Since each residue is off by less than one count, keeping the smaller |R| of two adjacent codes leaves the kept band within step/2 + 25 MHz of the target, and R = 0 leaves it within 25 MHz. The release after 5 counts without an adjacent bracket is a fallback that no case of the fold bench, nor of its wider sweep below, reached (checked once with a print in a copy of the module).
 
 ## Edge count
 
