@@ -45,8 +45,8 @@ CAP_STEP = 0.1
 CAP_WINDOW = 6e-9
 TRANSISTOR_RELEASE = 60e-9
 TRANSISTOR_CYCLES = 10
-# reference phase step: the settling run's once locked, the transistor run's error at release
-PHASE_STEP = 300e-12
+# reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the transistor run's error at release
+PHASE_STEP = 200e-12
 SETTLE_STEP_AT = 2.4e-6
 SETTLE_STOP = 3.4e-6
 
@@ -185,16 +185,31 @@ def top_instance():
             + " fb f8 vctrl outip outin outqp outqn blequa_loop")
 
 
-def logic(ratio, band):
-    """The logic through d_cosim, its outputs through bridges and kit buffers; it takes the tie cells' n as a write of N."""
+# logic outputs that reach transistor blocks in every run; the others reach only stand-ins in the settling run
+ANALOG_DRIVEN = ("s4", "s3", "s2", "s1", "s0", "hold", "edge", "high")
+
+
+def logic(ratio, band, stand_ins=False):
+    """The logic through d_cosim, its outputs through bridges and kit buffers; it takes the tie cells' n as a write of N.
+
+    With stand_ins, the static configuration comes from sources and only the outputs that reach transistor
+    blocks get a kit buffer, which saves about a fifth of the settling run's devices.
+    """
     library = ROOT / "build/logic/loop_logic.so"
     if not library.is_file():
         raise SystemExit(f"{library} is missing: run make logic")
     inputs = ["window", "borrow", *[f"q{bit}" for bit in range(7, -1, -1)], *[f"n{bit}" for bit in range(4, -1, -1)],
               *[f"start{bit}" for bit in range(4, -1, -1)], "rst_n", "ref"]
+    levels = bits("n", ratio, 5) | bits("start", band, 5)
+    if stand_ins:
+        static = ["* static configuration, read only by the logic and the stand-ins",
+                  *[f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()], *ties({"en": 1})]
+        buffered = [name for name in DRIVEN if name in ANALOG_DRIVEN]
+    else:
+        static = ["* static configuration from tie cells", *ties(levels | {"en": 1})]
+        buffered = DRIVEN
     return [
-        "* static configuration from tie cells",
-        *ties(bits("n", ratio, 5) | bits("start", band, 5) | {"en": 1}),
+        *static,
         "* reset falls after t = 0 so the verilated flops see the edge",
         f"vrst rst_n 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
         "* calibration logic",
@@ -205,15 +220,15 @@ def logic(ratio, band):
         "alogic [" + " ".join(f"logic_{name}" for name in inputs) + "] ["
         + " ".join(f"logic_{name}" for name in DRIVEN + MONITORS) + "] logic_cosim",
         "alogic_out [" + " ".join(f"logic_{name}" for name in DRIVEN) + "] ["
-        + " ".join(f"{name}_bridge" for name in DRIVEN) + "] logic_dac",
-        *[f"xbuffer_{name} {name} {name}_bridge vdd 0 sg13g2_buf_1" for name in DRIVEN],
+        + " ".join(f"{name}_bridge" if name in buffered else name for name in DRIVEN) + "] logic_dac",
+        *[f"xbuffer_{name} {name} {name}_bridge vdd 0 sg13g2_buf_1" for name in buffered],
     ]
 
 
 def fixed_controls(ratio, band, hold):
     """Controls from tie cells, the loop released; hold comes from a source through a kit buffer where given."""
     levels = bits("b", band, 5) | bits("s", pump_scale(band), 5) | bits("n", ratio, 5) | bits("p", ratio - 16, 4)
-    levels |= {"force2": 0, "load": 0, "gate": 0, "en": 1}
+    levels |= {"force2": 0, "edge": 0, "high": 0, "load": 0, "gate": 0, "en": 1}
     lines = ["* static controls from tie cells"]
     if hold:
         lines += [f"vholdsource holdsource 0 pwl(0 {{vdd}} {hold} {{vdd}} {hold + 50e-12} 0)",
@@ -385,7 +400,7 @@ def settle(folder, table, capacitance, ratio, band):
             *reference(3e-9, step_at=SETTLE_STEP_AT, step=PHASE_STEP, stop=SETTLE_STOP),
             "* the stand-in drives no phase outputs",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
-            *logic(ratio, band), top_instance())
+            *logic(ratio, band, stand_ins=True), top_instance())
     return run.simulate(SETTLE_STOP, 100e-12, SAVED), run.seconds
 
 
@@ -403,7 +418,7 @@ def lock_figures(data, step_at=None):
     counts = measure.bus_codes(data["time"], [data[f"q{bit}"] for bit in range(8)] + [data["borrow"]], level, closes + 15e-9)
     samples = reference_edges[reference_edges > RESET_RELEASE + 20e-9]
     bands = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], level, samples)
-    release = closes[-1] + 20e-9 if len(closes) else None
+    release = closes[-1] + 30e-9 if len(closes) else None
     figures = {f"residue_{index}": count - 512 if count & 256 else count for index, count in enumerate(counts, 1)}
     figures |= {"measurements": len(counts), "band_start": bands[0], "band_moves": measure.code_changes(bands),
                 "band_final": bands[-1], "vctrl_final_v": float(data["vctrl"][-1]), "fb_mhz": measure.frequency(feedback, 10) / 1e6}

@@ -1,7 +1,7 @@
 * blequa loop: every analog block of the synthesizer, logic outside
 
 .subckt blequa_loop vcc vdd gnd en ref
-+ b0 b1 b2 b3 b4 s0 s1 s2 s3 s4 n0 n1 n2 n3 n4 p0 p1 p2 p3 force2 hold load gate
++ b0 b1 b2 b3 b4 s0 s1 s2 s3 s4 n0 n1 n2 n3 n4 p0 p1 p2 p3 force2 hold edge high load gate
 + q0 q1 q2 q3 q4 q5 q6 q7 borrow window fb f8 vctrl
 + outip outin outqp outqn
 
