@@ -13,7 +13,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +42,8 @@ CAP_CODE = 16
 CAP_LEVEL = 0.55
 CAP_STEP = 0.1
 CAP_WINDOW = 6e-9
-TRANSISTOR_RELEASE = 60e-9
+# the ring's frequency creeps for about 20 ns after the start, as its devices warm
+RETIME_AFTER = 25e-9
 TRANSISTOR_CYCLES = 10
 # reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the transistor run's error at release
 PHASE_STEP = 200e-12
@@ -89,11 +89,13 @@ class Run:
     def add(self, *lines):
         self.lines.extend(lines)
 
-    def simulate(self, stop, step, saved, initial="uic", method="trap"):
+    def simulate(self, stop, step, saved, initial="uic", method="trap", pause=None):
+        """Run the transient and read the saved nodes; pause = (time, control lines) runs those lines at that time."""
         data = self.folder / f"{self.name}.data"
+        run = ["run"] if pause is None else [f"stop when time > {pause[0]:.6e}", "run", *pause[1], "delete all", "resume"]
         self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", f".option method={method} xtrtol=7",
                  f".tran {step} {stop} 0 {step} {initial}",
-                 ".control", "set num_threads=1", "run",
+                 ".control", "set num_threads=1", *run,
                  f"wrdata {data} " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
                  "quit", ".endc", ".end")
         self.execute()
@@ -112,19 +114,6 @@ class Run:
             failure = next((line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
             raise SystemExit(f"ngspice failed in the {self.name} run (exit {done.returncode}): {failure.strip()}; see {log}")
         return text
-
-
-def operating_point(run, scope):
-    """Node voltages of a DC operating point, for the nodes whose names start with one of scope."""
-    run.add(".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end")
-    text = run.execute()
-    voltages = {}
-    for name, value in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text):
-        if name.startswith(scope):
-            voltages[name] = float(value)
-    if not voltages:
-        raise measure.MeasureError(f"the {run.name} operating point printed no node of {', '.join(scope)}")
-    return voltages
 
 
 def resources_of_children():
@@ -231,7 +220,7 @@ def fixed_controls(ratio, band, hold):
     levels |= {"force2": 0, "edge": 0, "high": 0, "load": 0, "gate": 0, "en": 1}
     lines = ["* static controls from tie cells"]
     if hold:
-        lines += [f"vholdsource holdsource 0 pwl(0 {{vdd}} {hold} {{vdd}} {hold + 50e-12} 0)",
+        lines += [f"vholdsource holdsource 0 pulse({{vdd}} 0 {hold} 50p 50p 1 2)",
                   "xbufferhold hold holdsource vdd 0 sg13g2_buf_1"]
     else:
         levels["hold"] = 0
@@ -446,109 +435,64 @@ def lock_figures(data, step_at=None):
     return figures
 
 
-# transistor run: every block on transistors, released in frequency lock on the settled band
-
-# the nodes that settle slowly after power-up: the bias outputs, the pump's reference, replica loop and
-# dummy, and the filter
-PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.rep", "xtop.xpump.outf",
-                "xtop.xpump.dummy", "xtop.xfilter.zero", "vctrl")
-PRESET_END = 40e-9
-
-
-def warm_start(folder, ratio, band):
-    """DC operating point of the bias, pump and filter with hold high and the PFD outputs low.
-
-    From a supply ramp the pump's reference node (about 17 pF of gates and decoupling, charged by the
-    10 uA reference) and its replica loop need about 1 us to settle, and the cascode level about
-    100 ns. The transistor run presets its slow nodes to these voltages instead.
-    """
-    def replace(top):
-        top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"))
-        return top.replace("xpump ", "xupoff vdd gnd up tielo\nxdnoff vdd gnd dn tielo\nxpump ", 1)
-
-    run = Run(folder, "warm")
-    run.add(*loop_top(folder, replace), "* the outputs of the blocks left out float; a shunt to ground keeps them defined",
-            ".option rshunt=1e12", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vrefsource ref 0 0",
-            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
-            *fixed_controls(ratio, band, 1e-6), top_instance())
-    voltages = operating_point(run, PRESET_NODES)
-    missing = [name for name in PRESET_NODES if name not in voltages]
-    if missing:
-        raise measure.MeasureError(f"the warm operating point printed no {', '.join(missing)}")
-    return {name: voltages[name] for name in PRESET_NODES}, run.seconds
-
-
-def presets(voltages):
-    """Bench switches that hold each slow node at its operating-point voltage from the end of the supply ramp to PRESET_END."""
-    start = SUPPLY_RAMP + 1e-9
-    lines = ["* presets: once the supplies are up, each slow node is held at its operating-point voltage",
-             "* through 100 Ohm until the switches open",
-             f"vpresetcontrol presetcontrol 0 pwl(0 0 {start} 0 {start + 100e-12} 1 {PRESET_END} 1 {PRESET_END + 100e-12} 0)",
-             ".model presetswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
-    for index, (name, value) in enumerate(sorted(voltages.items())):
-        lines += [f"vpreset{index} preset{index} 0 {value:.6g}",
-                  f"spreset{index} {name} preset{index} presetcontrol 0 presetswitch"]
-    return lines
-
-
-def transistor_deck(folder, name, ratio, band, warm, source):
-    """Every block on transistors but the idle counter, which is reduced to the cells on its clock input."""
-    def replace(top):
-        return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_clock_load", top)
-
-    run = Run(folder, name)
-    run.add(*loop_top(folder, replace), *supplies(), *source, *load_pair("i"), *load_pair("q"),
-            *fixed_controls(ratio, band, TRANSISTOR_RELEASE), *presets(warm), top_instance())
-    return run
-
+# transistor run: every block on transistors but the idle counter, released near lock on the target band
 
 def transistors(folder, table, ratio, band):
     """The loop on transistors, released near lock on the given band with a small phase error.
 
-    The supplies ramp at the start. The bias, pump and filter nodes that would take up to 1 us to
-    settle are held at their operating point with hold high (warm_start) until PRESET_END, and the
-    loop is released at TRANSISTOR_RELEASE, once the ring's frequency has settled. A held run, the same
-    deck with the reference idle, gives the feedback edges; the run proper takes its reference period
-    from them and places its edges PHASE_STEP ahead of them.
+    The run starts from the DC operating point with hold high, so that the bias, pump and filter nodes
+    that would take up to 1 us to settle after a supply ramp start settled, and one stage of the ring
+    is kicked. Once the ring and divider have run for RETIME_AFTER, the run pauses after two feedback
+    edges, takes the reference period from them, moves the reference so that its edges lead the
+    feedback edges by PHASE_STEP, and releases hold two reference periods later, once the detector
+    pairs those edges.
     """
-    warm, warm_seconds = warm_start(folder, ratio, band)
     guess = ratio / table.ghz(band, 0.6) * 1e-9
-    held = transistor_deck(folder, "held", ratio, band, warm, ["* reference idle", "vrefsource ref 0 0"])
-    data = held.simulate(TRANSISTOR_RELEASE + 2.2 * guess, 10e-12, ["fb"], method="gear")
-    edges = measure.rising_edges(data["time"], data["fb"], vdd() / 2)
-    edges = edges[edges > PRESET_END + 5e-9]
-    if len(edges) < 3:
-        raise measure.MeasureError(f"the held run gave {len(edges)} feedback edges after the presets, 3 needed")
-    period, start = np.polyfit(np.arange(len(edges)), edges, 1)
-    if abs(period / guess - 1) > 0.2:
-        raise measure.MeasureError(f"the held feedback period of {period * 1e9:.3f} ns is far from the fitted {guess * 1e9:.3f} ns")
-    first = start - PHASE_STEP
-    first -= np.floor((first - SUPPLY_RAMP) / period) * period
-
-    run = transistor_deck(folder, "transistors", ratio, band, warm, reference(first, period))
-    stop = TRANSISTOR_RELEASE + (TRANSISTOR_CYCLES + 2.5) * period
-    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "xtop.clkp", "xtop.clkn"], method="gear")
+    pause = RETIME_AFTER + 2.1 * guess
     level = vdd() / 2
+    retime = [f"meas tran fbfirst when v(fb)={level} rise=1 from={RETIME_AFTER:.6e}",
+              f"meas tran fbsecond when v(fb)={level} rise=2 from={RETIME_AFTER:.6e}",
+              "let period = fbsecond - fbfirst",
+              f"let first = fbsecond + period * ceil(({pause + 1e-9:.6e} - fbsecond + {PHASE_STEP}) / period) - {PHASE_STEP}",
+              "let high = period / 2 - 30p",
+              "let release = first + 2 * period - 2n",
+              f"alter @vrefsource[pulse] = [ 0 {vdd()} $&first 30p 30p $&high $&period ]",
+              f"alter @vholdsource[pulse] = [ {vdd()} 0 $&release 50p 50p 1 2 ]"]
+    run = Run(folder, "transistors")
+    run.add(*loop_top(folder, lambda top: re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_clock_load", top)),
+            "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", *reference(3e-9, guess), *load_pair("i"), *load_pair("q"),
+            "* hold falls once the reference has been moved",
+            *fixed_controls(ratio, band, 1), top_instance(),
+            "* kick one ring stage out of its balanced operating point",
+            ".ic v(xtop.xring.c0p)={vcc-0.13} v(xtop.xring.c0n)={vcc-0.17}")
+    stop = pause + 3 * guess + (TRANSISTOR_CYCLES + 1.5) * guess
+    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "hold", "xtop.clkp", "xtop.clkn"], initial="", method="gear",
+                        pause=(pause, retime))
+    release = measure.rising_edges(data["time"], -data["hold"], -level)
+    if len(release) != 1:
+        raise measure.MeasureError(f"hold fell {len(release)} times in the transistor run, once expected")
+    release = float(release[0])
     feedback = measure.rising_edges(data["time"], data["fb"], level)
     reference_edges = measure.rising_edges(data["time"], data["ref"], level)
     ring = measure.rising_edges(data["time"], data["xtop.clkp"] - data["xtop.clkn"], 0.0)
-    late = feedback[feedback > TRANSISTOR_RELEASE]
+    late = feedback[feedback > release]
     if len(late) < TRANSISTOR_CYCLES + 1:
         raise measure.MeasureError(f"only {len(late)} feedback edges after release, {TRANSISTOR_CYCLES + 1} needed")
     counts = [int(np.sum((ring > start) & (ring <= end))) for start, end in zip(late, late[1:])]
     # pairs as the detector forms them from the first edges on; those closed after release judge the loop
     paired = measure.detector_errors(reference_edges, feedback)
-    errors = paired[paired[:, 0] + paired[:, 1].clip(min=0) > TRANSISTOR_RELEASE]
+    errors = paired[paired[:, 0] + paired[:, 1].clip(min=0) > release]
     if len(errors) < TRANSISTOR_CYCLES:
         raise measure.MeasureError(f"only {len(errors)} detector pairs after release, {TRANSISTOR_CYCLES} needed")
     errors = errors[:TRANSISTOR_CYCLES]
     mean = float(np.mean(errors[:, 1]))
     if abs(mean) < 20e-12:
         raise measure.MeasureError(f"mean phase error {mean * 1e12:.1f} ps is too small to show the sign of the correction")
-    held_vctrl = float(np.interp(TRANSISTOR_RELEASE - 1e-9, data["time"], data["vctrl"]))
+    held_vctrl = float(np.interp(release - 1e-9, data["time"], data["vctrl"]))
     gain = np.sign(table.ghz(band, held_vctrl + 0.1) - table.ghz(band, held_vctrl - 0.1))
     first, last = errors[0, 0], errors[-1, 0] + max(errors[-1, 1], 0)
     swing = float(np.interp(last, data["time"], data["vctrl"]) - np.interp(first, data["time"], data["vctrl"]))
+    period = measure.frequency(reference_edges[reference_edges > release], TRANSISTOR_CYCLES) ** -1
     return {"transistor_count_errors": sum(count != ratio for count in counts),
             "transistor_periods_counted": len(counts),
             "transistor_cycles_per_fb": float(np.mean(counts)),
@@ -556,9 +500,8 @@ def transistors(folder, table, ratio, band):
             "transistor_error_last_ps": float(errors[-1, 1]) * 1e12,
             "transistor_error_mean_ps": mean * 1e12, "transistor_vctrl_change_mv": swing * 1e3,
             "transistor_correction_ok": int(np.sign(swing) == np.sign(mean) * gain),
-            "transistor_held_vctrl_v": held_vctrl,
-            "transistor_reference_mhz": 1e-6 / period, "transistor_preset_nodes": len(warm),
-            "transistor_held_cpu_s": held.seconds}, run.seconds + held.seconds + warm_seconds
+            "transistor_held_vctrl_v": held_vctrl, "transistor_release_ns": release * 1e9,
+            "transistor_reference_mhz": 1e-6 / period}, run.seconds
 
 
 # full run: every block on transistors, the logic calibrating
