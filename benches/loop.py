@@ -42,8 +42,6 @@ CAP_CODE = 16
 CAP_LEVEL = 0.55
 CAP_STEP = 0.1
 CAP_WINDOW = 6e-9
-# the ring's frequency creeps for about 20 ns after the start, as its devices warm
-RETIME_AFTER = 25e-9
 TRANSISTOR_CYCLES = 10
 # reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the transistor run's error at release
 PHASE_STEP = 200e-12
@@ -114,6 +112,19 @@ class Run:
             failure = next((line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
             raise SystemExit(f"ngspice failed in the {self.name} run (exit {done.returncode}): {failure.strip()}; see {log}")
         return text
+
+
+def operating_point(run, scope):
+    """Node voltages of a DC operating point, for the nodes whose names start with one of scope."""
+    run.add(".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end")
+    text = run.execute()
+    voltages = {}
+    for name, value in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if name.startswith(scope):
+            voltages[name] = float(value)
+    if not voltages:
+        raise measure.MeasureError(f"the {run.name} operating point printed no node of {', '.join(scope)}")
+    return voltages
 
 
 def resources_of_children():
@@ -437,16 +448,62 @@ def lock_figures(data, step_at=None):
 
 # transistor run: every block on transistors but the idle counter, released near lock on the target band
 
+# the nodes that settle slowly after power-up: the bias outputs, the pump's reference, replica loop and
+# dummy, and the filter
+PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.rep", "xtop.xpump.outf",
+                "xtop.xpump.dummy", "xtop.xfilter.zero", "vctrl")
+PRESET_END = 40e-9
+RETIME_AFTER = PRESET_END + 5e-9
+
+
+def warm_start(folder, ratio, band):
+    """DC operating point of the bias, pump and filter with hold high and the PFD outputs low.
+
+    From a supply ramp the pump's reference node (about 17 pF of gates and decoupling, charged by the
+    10 uA reference) and its replica loop need about 1 us to settle, and the cascode level about
+    100 ns. The transistor run presets its slow nodes to these voltages instead.
+    """
+    def replace(top):
+        top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"))
+        return top.replace("xpump ", "xupoff vdd gnd up tielo\nxdnoff vdd gnd dn tielo\nxpump ", 1)
+
+    run = Run(folder, "warm")
+    run.add(*loop_top(folder, replace), "* the outputs of the blocks left out float; a shunt to ground keeps them defined",
+            ".option rshunt=1e12", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vrefsource ref 0 0",
+            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
+            *fixed_controls(ratio, band, 1e-6), top_instance())
+    voltages = operating_point(run, PRESET_NODES)
+    missing = [name for name in PRESET_NODES if name not in voltages]
+    if missing:
+        raise measure.MeasureError(f"the warm operating point printed no {', '.join(missing)}")
+    return {name: voltages[name] for name in PRESET_NODES}, run.seconds
+
+
+def presets(voltages):
+    """Bench switches that hold each slow node at its operating-point voltage from the end of the supply ramp to PRESET_END."""
+    start = SUPPLY_RAMP + 1e-9
+    lines = ["* presets: once the supplies are up, each slow node is held at its operating-point voltage",
+             "* through 100 Ohm until the switches open",
+             f"vpresetcontrol presetcontrol 0 pwl(0 0 {start} 0 {start + 100e-12} 1 {PRESET_END} 1 {PRESET_END + 100e-12} 0)",
+             ".model presetswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+    for index, (name, value) in enumerate(sorted(voltages.items())):
+        lines += [f"vpreset{index} preset{index} 0 {value:.6g}",
+                  f"spreset{index} {name} preset{index} presetcontrol 0 presetswitch"]
+    return lines
+
+
 def transistors(folder, table, ratio, band):
     """The loop on transistors, released near lock on the given band with a small phase error.
 
-    The run starts from the DC operating point with hold high, so that the bias, pump and filter nodes
-    that would take up to 1 us to settle after a supply ramp start settled, and one stage of the ring
-    is kicked. Once the ring and divider have run for RETIME_AFTER, the run pauses after two feedback
-    edges, takes the reference period from them, moves the reference so that its edges lead the
-    feedback edges by PHASE_STEP, and releases hold two reference periods later, once the detector
-    pairs those edges.
+    The supplies ramp at the start, and the bias, pump and filter nodes that would take up to 1 us to
+    settle are held at their operating point with hold high (warm_start) until PRESET_END. The whole
+    loop's own operating point does not converge at the slow and fast corners (the npn13G2 self-heating
+    limiter receives NaN in gmin stepping, with the divider in the circuit), so it is not used. Once the
+    ring and divider have run past RETIME_AFTER, the run pauses after two feedback edges, takes the
+    reference period from them, moves the reference so that its edges lead the feedback edges by
+    PHASE_STEP, and releases hold two reference periods later, once the detector pairs those edges.
     """
+    warm, warm_seconds = warm_start(folder, ratio, band)
     guess = ratio / table.ghz(band, 0.6) * 1e-9
     pause = RETIME_AFTER + 2.1 * guess
     level = vdd() / 2
@@ -460,13 +517,11 @@ def transistors(folder, table, ratio, band):
               f"alter @vholdsource[pulse] = [ {vdd()} 0 $&release 50p 50p 1 2 ]"]
     run = Run(folder, "transistors")
     run.add(*loop_top(folder, lambda top: re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_clock_load", top)),
-            "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", *reference(3e-9, guess), *load_pair("i"), *load_pair("q"),
+            *supplies(), *reference(3e-9, guess), *load_pair("i"), *load_pair("q"),
             "* hold falls once the reference has been moved",
-            *fixed_controls(ratio, band, 1), top_instance(),
-            "* kick one ring stage out of its balanced operating point",
-            ".ic v(xtop.xring.c0p)={vcc-0.13} v(xtop.xring.c0n)={vcc-0.17}")
+            *fixed_controls(ratio, band, 1), *presets(warm), top_instance())
     stop = pause + 3 * guess + (TRANSISTOR_CYCLES + 1.5) * guess
-    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "hold", "xtop.clkp", "xtop.clkn"], initial="", method="gear",
+    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "hold", "xtop.clkp", "xtop.clkn"], method="gear",
                         pause=(pause, retime))
     release = measure.rising_edges(data["time"], -data["hold"], -level)
     if len(release) != 1:
@@ -501,7 +556,7 @@ def transistors(folder, table, ratio, band):
             "transistor_error_mean_ps": mean * 1e12, "transistor_vctrl_change_mv": swing * 1e3,
             "transistor_correction_ok": int(np.sign(swing) == np.sign(mean) * gain),
             "transistor_held_vctrl_v": held_vctrl, "transistor_release_ns": release * 1e9,
-            "transistor_reference_mhz": 1e-6 / period}, run.seconds
+            "transistor_reference_mhz": 1e-6 / period}, run.seconds + warm_seconds
 
 
 # full run: every block on transistors, the logic calibrating
