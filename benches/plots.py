@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -59,11 +60,36 @@ def lock(folder, target):
     figure.savefig(target)
 
 
+def phase_noise(folder, target):
+    """Closed-loop phase noise by source at 3.1 GHz from the model bench's phase_noise.csv."""
+    rows = list(csv.DictReader(open(Path(folder) / "phase_noise.csv")))
+    if not rows:
+        raise SystemExit(f"{folder}/phase_noise.csv is empty")
+    offsets = np.array([float(row["offset_hz"]) for row in rows])
+    sources = [name for name in rows[0] if name != "offset_hz"]
+    densities = {name: np.array([float(row[name]) for row in rows]) for name in sources}
+    if any(np.any(~np.isfinite(values)) or np.any(values <= 0) for values in densities.values()):
+        raise SystemExit(f"{folder}/phase_noise.csv holds a density that is not a positive number")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for name in sources:
+        axes.semilogx(offsets, 10 * np.log10(densities[name] / 2), linewidth=0.9, label=name.replace("_", " "))
+    axes.semilogx(offsets, 10 * np.log10(sum(densities.values()) / 2), color="black", linewidth=1.4, label="total")
+    axes.set_xlabel("offset from 3.1 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.grid(True, which="both", color="0.9")
+    axes.legend(fontsize=8)
+    axes.set_title(f"closed-loop phase noise by source, {Path(folder).name} corner\n"
+                   "model estimate from ISF and .noise of the schematic, not a noise simulation", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("tuning", "lock"):
-        raise SystemExit("usage: plots.py tuning|lock RUN_FOLDER TARGET.png")
+    plots = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
+    if len(sys.argv) != 4 or sys.argv[1] not in plots:
+        raise SystemExit("usage: plots.py tuning|lock|phase_noise RUN_FOLDER TARGET.png")
     try:
-        {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
+        plots[sys.argv[1]](sys.argv[2], sys.argv[3])
     except (OSError, KeyError, ValueError, measure.MeasureError) as error:
         raise SystemExit(f"plot failed: {error}")
 

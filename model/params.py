@@ -4,6 +4,7 @@ import bisect
 import dataclasses
 import json
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,7 +27,10 @@ class LoopParams:
 
     f_ghz[i][j] is the ring's frequency at code codes[i] and control voltage vctrl_points[j].
     c2_f is the filter's own C2 with the pump's output, vctrl_cap_f the ring's varactors on
-    vctrl, so the loop sees C2 = c2_f + vctrl_cap_f.
+    vctrl, so the loop sees C2 = c2_f + vctrl_cap_f. filter_admittance, where given, is the
+    measured admittance of the filter and the idle pump at vctrl (freq_hz, g_s, b_s), without the
+    varactors; the linear loop then takes it in place of R1, C1 and C2. extra_pole_s and extra_zero_s
+    are a lag (1 + s extra_zero_s) / (1 + s extra_pole_s) that the transistor blocks add in the loop.
     """
 
     corner: str
@@ -48,7 +52,9 @@ class LoopParams:
     edge_high_v: float = 0.9
     hold_tau_s: float = 16e-9
     extra_pole_s: float = 0.0
+    extra_zero_s: float = 0.0
     gain_sign: int = 1
+    filter_admittance: dict = field(default_factory=dict)
     noise: dict = field(default_factory=dict)
     source: str = ""
 
@@ -79,9 +85,12 @@ class LoopParams:
                      "hold_tau_s"):
             if not _real(getattr(self, name)) or getattr(self, name) <= 0:
                 raise ParamsError(f"{name} must be a positive number, got {getattr(self, name)!r}")
-        for name in ("pump_low_v", "pump_high_v", "latency_s", "hold_v", "edge_low_v", "edge_high_v", "extra_pole_s"):
+        for name in ("pump_low_v", "pump_high_v", "latency_s", "hold_v", "edge_low_v", "edge_high_v", "extra_pole_s",
+                     "extra_zero_s"):
             if not _real(getattr(self, name)) or getattr(self, name) < 0:
                 raise ParamsError(f"{name} must be a number of at least 0, got {getattr(self, name)!r}")
+        if self.extra_zero_s and not self.extra_pole_s:
+            raise ParamsError("an extra zero needs its extra pole")
         if not self.pump_low_v < self.pump_high_v:
             raise ParamsError("the pump's compliance range is empty")
         if self.gain_sign not in (1, -1):
@@ -91,6 +100,32 @@ class LoopParams:
             raise ParamsError("the band table's slope over vctrl disagrees with gain_sign")
         if not isinstance(self.noise, dict) or not isinstance(self.source, str):
             raise ParamsError("noise must be a mapping and source a string")
+        if self.filter_admittance:
+            record = self.filter_admittance
+            if not isinstance(record, dict) or set(record) != {"freq_hz", "g_s", "b_s"}:
+                raise ParamsError("filter_admittance holds freq_hz, g_s and b_s")
+            columns = [_reals(record[name], name) for name in ("freq_hz", "g_s", "b_s")]
+            if len({column.size for column in columns}) != 1 or columns[0].size < 2:
+                raise ParamsError("filter_admittance's columns differ in length")
+            if np.any(np.diff(columns[0]) <= 0) or columns[0][0] <= 0 or np.any(columns[2] <= 0):
+                raise ParamsError("filter_admittance needs rising frequencies and a capacitive admittance")
+
+    def admittance(self):
+        """Admittance of the filter and idle pump at a frequency, from the table or from R1, C1 and C2."""
+        if not self.filter_admittance:
+            r1, c1, c2 = self.r1_ohm, self.c1_f, self.c2_f
+            return lambda frequency: (1j * 2 * math.pi * frequency * c2
+                                      + 1j * 2 * math.pi * frequency * c1 / (1 + 1j * 2 * math.pi * frequency * r1 * c1))
+        axis = np.log(self.filter_admittance["freq_hz"])
+        conductance = np.asarray(self.filter_admittance["g_s"], dtype=float)
+        capacitance = np.asarray(self.filter_admittance["b_s"], dtype=float) / (2 * np.pi * np.exp(axis))
+
+        def interpolated(frequency):
+            position = math.log(frequency)
+            return complex(np.interp(position, axis, conductance),
+                           2 * math.pi * frequency * np.interp(position, axis, capacitance))
+
+        return interpolated
 
     # band law
 
@@ -103,7 +138,10 @@ class LoopParams:
         return {"format": FORMAT} | dataclasses.asdict(self)
 
     def save(self, path):
-        Path(path).write_text(json.dumps(self.to_dict(), indent=1, default=_plain) + "\n")
+        text = json.dumps(self.to_dict(), indent=1, default=_plain)
+        # lists of plain values on one line each
+        text = re.sub(r"\[\s*([^\[\]{}]*?)\s*\]", lambda match: "[" + re.sub(r"\s*\n\s*", " ", match.group(1)) + "]", text)
+        Path(path).write_text(text + "\n")
 
     @classmethod
     def from_dict(cls, data):

@@ -57,25 +57,30 @@ class Segment:
             rate = 1 / plant.hold_tau
             self.out = Trajectory(level, 0.0, v - level, rate)
             self.zero = Trajectory(level, 0.0, z - level, rate)
-        self.ring = self._lagged(self.out, plant.v_ring, plant.extra_pole)
+        self.ring = self._lagged(self.out, plant.v_lag, plant.extra_pole)
+        self.direct = plant.direct
 
     @staticmethod
     def _lagged(source, start, tau):
-        """Response of tau dy/dt + y = source(t) from y(0) = start."""
+        """Response of tau dy/dt + y = source(t) from y(0) = start, as (forced part, free amplitude, tau)."""
         if tau == 0:
             return None
         if source.c and abs(1 - source.rate * tau) < 1e-6:
             tau *= 1 + 1e-3
         gain = 1 / (1 - source.rate * tau) if source.c else 0.0
-        steady = source.a - source.b * tau
-        lagged = Trajectory(steady, source.b, source.c * gain, source.rate)
-        lagged.tau, lagged.rest = tau, start - (steady + source.c * gain)
-        return lagged
+        forced = Trajectory(source.a - source.b * tau, source.b, source.c * gain, source.rate)
+        return forced, start - forced.at(0.0), tau
+
+    def lag_volts(self, t):
+        if self.ring is None:
+            return self.out.at(t)
+        forced, free, tau = self.ring
+        return forced.at(t) + free * math.exp(-t / tau)
 
     def ring_volts(self, t):
         if self.ring is None:
             return self.out.at(t)
-        return self.ring.at(t) + self.ring.rest * math.exp(-t / self.ring.tau)
+        return self.direct * self.out.at(t) + (1 - self.direct) * self.lag_volts(t)
 
 
 class Plant:
@@ -89,7 +94,8 @@ class Plant:
       ratio ring cycles (16 with force2 high, since the logic keeps p at 0 during calibration) since
       the last one. up and dn rise on their own edges, an edge on a side already high is lost, and
       both fall pfd_overlap_s after the later of the two has risen. The pump follows up and dn
-      latency_s later and stops at its compliance limits.
+      latency_s later and stops at its compliance limits. The ring follows vctrl through the lag
+      (1 + s extra_zero_s) / (1 + s extra_pole_s) where the parameters give one.
     - hold high steers the pump off and pulls out and the C1 node to the hold level (0.6 V, or with
       edge high the window edge chosen by high) with the time constant hold_tau_s.
     - The counter presets to 4N in a period with load high. With gate high and load low it counts
@@ -112,10 +118,12 @@ class Plant:
         self.law = params.band_law()
         self.r1, self.c1, self.c2 = params.r1_ohm, params.c1_f, params.c2_total_f
         self.hold_tau, self.extra_pole = params.hold_tau_s, params.extra_pole_s
+        # the lag (1 + s tz)/(1 + s tp) acts on the ring's control as tz/tp of vctrl plus the rest through tp
+        self.direct = params.extra_zero_s / params.extra_pole_s if params.extra_pole_s else 1.0
         self.time = 0.0
         self.shift = 0.0
         start = params.hold_v if vctrl is None else vctrl
-        self.v_out = self.v_zero = self.v_ring = float(start)
+        self.v_out = self.v_zero = self.v_lag = self.v_ring = float(start)
         # ring cycles since the last feedback edge and since the last f/8 edge
         self.divider = 0.0
         self.prescaler = 0.0
@@ -253,6 +261,7 @@ class Plant:
     def _move(self, segment, span, cycles):
         self.v_out, self.v_zero = segment.out.at(span), segment.zero.at(span)
         self.v_ring = segment.ring_volts(span)
+        self.v_lag = segment.lag_volts(span)
         self.divider += cycles
         self.prescaler += cycles
         edges = math.floor(self.prescaler / PRESCALE)

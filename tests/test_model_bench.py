@@ -1,0 +1,168 @@
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+# the bench script shares its name with the model package, so it is loaded under another name
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+class Folder:
+    """Stands in for a deck whose run left its data files in a folder."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def data(self, name, columns):
+        return bench.measure.read_columns(self.folder / f"{name}.data", columns)
+
+
+def write(path, rows):
+    np.savetxt(path, np.asarray(rows))
+
+
+# values printed by a deck
+
+def test_printed_values_are_read():
+    text = "noise\nvalue up_16 = 4.13e-05\nvalue dn_16 = -4.12e-05\nvalue hold = 0.5954\n"
+    assert bench.printed(text, ["up_16", "dn_16", "hold"]) == {"up_16": 4.13e-05, "dn_16": -4.12e-05, "hold": 0.5954}
+
+
+def test_missing_or_garbled_printed_value_fails():
+    with pytest.raises(bench.BenchError, match="dn_16"):
+        bench.printed("value up_16 = 4.13e-05\n", ["up_16", "dn_16"])
+    with pytest.raises(bench.BenchError):
+        bench.printed("value up_16 = nan\n", ["up_16"])
+    with pytest.raises(bench.BenchError):
+        bench.printed("value up_16 = 4.1.3e-05x\n", ["up_16"])
+
+
+# instances from the netlist's own port lists
+
+def test_instance_follows_the_port_order(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt loop_filter vdd gnd ihold hold edge\n+ high out\nr1 out zero 1k\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    bench.NETLIST_TEXT.clear()
+    line = bench.filter_instance("vctrl")
+    assert line == "xfilter vdd 0 ihold hold edge high vctrl loop_filter"
+    assert bench.has_port("loop_filter", "ihold")
+
+
+def test_unknown_port_or_cell_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt loop_filter vdd gnd hold out zero\nr1 out zero 1k\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    bench.NETLIST_TEXT.clear()
+    with pytest.raises(bench.BenchError, match="zero"):
+        bench.filter_instance("vctrl")
+    with pytest.raises(bench.BenchError, match="nokit_cell"):
+        bench.subckt_ports("nokit_cell")
+
+
+# filter values from the admittance
+
+def admittance_file(folder, r1, c1, c2, conductance=0.0):
+    frequency = np.logspace(3, 9, 61)
+    omega = 2 * np.pi * frequency
+    admittance = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1) + conductance
+    impedance = 1 / admittance
+    write(folder / "impedance.data", np.column_stack([frequency, impedance.real, frequency, impedance.imag]))
+
+
+def test_filter_values_of_a_known_network(tmp_path):
+    admittance_file(tmp_path, 17e3, 12.5e-12, 0.52e-12)
+    r1, c1, c2, misfit, table = bench.fit_impedance(Folder(tmp_path))
+    assert (r1, c1, c2) == pytest.approx((17e3, 12.5e-12, 0.52e-12), rel=1e-6)
+    assert misfit < 1e-6
+    assert len(table["freq_hz"]) == 61
+
+
+def test_filter_values_tell_c1_from_c2(tmp_path):
+    admittance_file(tmp_path, 35e3, 6e-12, 0.14e-12)
+    r1, c1, c2, _, _ = bench.fit_impedance(Folder(tmp_path))
+    assert (r1, c1, c2) == pytest.approx((35e3, 6e-12, 0.14e-12), rel=1e-6)
+
+
+def test_filter_far_from_any_network_fails(tmp_path):
+    admittance_file(tmp_path, 17e3, 12.5e-12, 0.52e-12, conductance=1e-4)
+    with pytest.raises(bench.BenchError, match="poor"):
+        bench.fit_impedance(Folder(tmp_path))
+
+
+def test_missing_impedance_file_fails(tmp_path):
+    with pytest.raises(bench.measure.MeasureError):
+        bench.fit_impedance(Folder(tmp_path))
+
+
+# pump compliance
+
+def compliance_files(folder, low, high, icp=40e-6):
+    volts = np.arange(0, 1.2001, 0.01)
+    # each side keeps its current until out comes within reach of its rail, then falls linearly
+    up = icp * np.clip((1.2 - volts) / (1.2 - high) * 0.9, 0, 1)
+    dn = -icp * np.clip(volts / low * 0.9, 0, 1)
+    write(folder / "compliance_up.data", np.column_stack([volts, up]))
+    write(folder / "compliance_dn.data", np.column_stack([volts, dn]))
+
+
+def test_compliance_limits(tmp_path):
+    compliance_files(tmp_path, 0.2, 1.0)
+    low, high = bench.compliance(Folder(tmp_path))
+    assert low == pytest.approx(0.2, abs=0.011)
+    assert high == pytest.approx(1.0, abs=0.011)
+
+
+def test_compliance_with_a_pump_of_the_wrong_sign_fails(tmp_path):
+    compliance_files(tmp_path, 0.2, 1.0, icp=-40e-6)
+    with pytest.raises(bench.BenchError, match="sign"):
+        bench.compliance(Folder(tmp_path))
+
+
+# lag of the delivered charge
+
+def lagged_charges(gain, direct, tau, count=12, period=10e-9, charge=11e-15):
+    ends = [(k + 1) * period for k in range(count)]
+    cumulative = [sum(gain * charge * (1 - (1 - direct) * math.exp(-(end - j * period) / tau)) for j in range(k + 1))
+                  for k, end in enumerate(ends)]
+    return np.diff(np.concatenate([[0.0], cumulative]))
+
+
+def test_charge_lag_of_a_known_network():
+    tau, direct, gain, residual = bench.charge_lag(lagged_charges(1.0, 0.56, 40e-9), 10e-9, 11e-15)
+    assert (tau, direct, gain) == pytest.approx((40e-9, 0.56, 1.0), rel=1e-4)
+    assert residual < 1e-6
+
+
+def test_charge_without_lag():
+    tau, direct, gain, _ = bench.charge_lag(np.full(12, 11e-15 * 0.8), 10e-9, 11e-15)
+    assert gain == pytest.approx(0.8, rel=1e-3)
+    # no lag: the zero meets the pole, whatever tau came out
+    assert direct == pytest.approx(1.0, abs=0.01) or tau < 0.2e-9
+
+
+def test_too_few_periods_fail():
+    with pytest.raises(bench.BenchError):
+        bench.charge_lag(np.full(5, 11e-15), 10e-9, 11e-15)
+
+
+# pump table file
+
+def test_pump_table_file(tmp_path, monkeypatch):
+    path = tmp_path / "pump_table.json"
+    monkeypatch.setattr(bench, "PUMP_TABLE", path)
+    path.write_text(json.dumps({"s": [18] * 32}))
+    assert bench.read_pump_table() == [18] * 32
+    for broken in ('{"s": [18, 18]}', '{"s": [' + ", ".join(["18"] * 31) + ', 0]}', '{"table": 1}', "{"):
+        path.write_text(broken)
+        with pytest.raises(bench.BenchError):
+            bench.read_pump_table()
+    path.unlink()
+    with pytest.raises(bench.BenchError):
+        bench.read_pump_table()
