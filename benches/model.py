@@ -52,8 +52,9 @@ WHITE_HZ = 200e6
 SHORT_F = 1e-2
 
 NOISE_SCALE = 16
-STEP_LAG = 250e-12
-HOLD_CYCLES, LOCK_CYCLES, LAG_CYCLES = 2, 6, 12
+STEP_LAG = 200e-12
+HOLD_CYCLES, LOCK_CYCLES, LAG_CYCLES = 1, 6, 18
+LAG_BAND = (1e6, 6e6)
 
 OFFSETS = np.logspace(math.log10(10e3), math.log10(50e6), 241)
 
@@ -515,7 +516,7 @@ def pfd_pump_step(folder, scale, unit, vctrl_cap):
              f"xcvaractor vctrl 0 cap_cmim w={side:.3e} l={side:.3e} m=1")
     if not has_port("loop_filter", "ihold"):
         deck.add("rihold ihold 0 12k")
-    deck.run(f"tran 10p {stop:.4e} 0 40p", "wrdata pfd_pump.data v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)")
+    deck.run(f"tran 10p {stop:.4e} 0 100p", "wrdata pfd_pump.data v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)")
     data = deck.data("pfd_pump", ["ref", "fb", "up", "dn", "i", "vctrl"])
     return pfd_pump_figures(data, edges, scale * unit)
 
@@ -538,7 +539,7 @@ def pfd_pump_figures(data, edges, icp):
             raise BenchError(f"no PFD edge within half a period of {instant * 1e9:.2f} ns")
         return float(later[0])
 
-    lock = range(HOLD_CYCLES + 2, HOLD_CYCLES + LOCK_CYCLES)
+    lock = range(HOLD_CYCLES + 4, HOLD_CYCLES + LOCK_CYCLES)
     overlaps, delays = [], []
     for k in lock:
         start = ref[k] - 1e-9
@@ -546,9 +547,9 @@ def pfd_pump_figures(data, edges, icp):
         overlaps.append(both)
         delays.append(after(up_rise, start) - ref[k])
     current = data["i"]
-    # pump delay: up rise to the current reaching half of Icp, in late cycles before dn rises
+    # pump delay: up rise to the current reaching half of Icp, in late periods before dn rises
     pump_delays = []
-    for k in range(HOLD_CYCLES + LOCK_CYCLES + 2, HOLD_CYCLES + LOCK_CYCLES + 6):
+    for k in range(HOLD_CYCLES + LOCK_CYCLES + 4, HOLD_CYCLES + LOCK_CYCLES + 8):
         start = after(up_rise, ref[k] - 1e-9)
         window = (time > start) & (time < start + STEP_LAG + 0.3e-9)
         crossing = measure.rising_edges(time[window], current[window], icp / 2)
@@ -561,40 +562,51 @@ def pfd_pump_figures(data, edges, icp):
         window = (time >= ref[k] - 2e-9) & (time <= ref[k + 1] - 2e-9)
         charges.append(float(np.trapezoid(current[window], time[window])))
     charges = np.array(charges)
-    # the offset charge of the locked periods, still drifting after release, is carried on as a line
+    # the offset charge in lock drifts with vctrl, which the open loop lets wander; the locked periods
+    # after release give it as a line, carried on under the step
     counts = np.arange(charges.size, dtype=float)
     settled = slice(2, LOCK_CYCLES)
     drift = np.polyfit(counts[settled], charges[settled], 1)
-    late = charges[LOCK_CYCLES:] - np.polyval(drift, counts[LOCK_CYCLES:])
-    lag, direct, gain, residual = charge_lag(late, period, icp * STEP_LAG)
+    response = (charges[LOCK_CYCLES:] - np.polyval(drift, counts[LOCK_CYCLES:])) / (icp * STEP_LAG)
+    gain, pole, zero, misfit = lag_from_response(response, period)
     return {"overlap": float(np.mean(overlaps)), "pfd_delay": float(np.mean(delays)),
             "pump_delay": float(np.mean(pump_delays)), "lock_charge": float(np.mean(charges[settled])),
-            "lag": lag, "direct": direct, "gain": gain, "lag_residual": residual, "charges": charges.tolist()}
+            "gain": gain, "pole": pole, "zero": zero, "lag_misfit": misfit, "response": response.tolist()}
 
 
-def charge_lag(charges, period, ideal):
-    """A lag (1 + s a tau)/(1 + s tau) on the delivered charge, fitted to the periods after a step of the error.
+def response_at(response, period, frequencies):
+    """Transfer from the phase error to the delivered charge, from its per-period step response.
 
-    With a charge g q every period from t = 0, the charge delivered by the end of period k is
-    g q sum over j <= k of (1 - (1 - a) exp(-(k + 1 - j) T / tau)). Returns tau, a, g and the fit's rms
-    residual as a share of g q.
+    The last period's value is taken to hold from then on, so the response must have settled.
     """
-    if len(charges) < 8:
-        raise BenchError("too few periods after the step")
-    cumulative = np.cumsum(charges) / ideal
-    ends = np.arange(1, len(charges) + 1, dtype=float)
+    steps = np.diff(np.concatenate([[0.0], response]))
+    tail = np.exp(-2j * np.pi * np.outer(frequencies, np.arange(steps.size)) * period)
+    return tail @ steps
 
-    def model(values):
-        gain, direct, tau = values
-        ages = ends[:, None] - np.arange(len(charges))[None, :]
-        terms = np.where(ages > 0, 1 - (1 - direct) * np.exp(-ages * period / (tau * 1e-9)), 0.0)
-        return gain * terms.sum(axis=1)
 
-    result = least_squares(lambda values: model(values) - cumulative, [1.0, 0.6, 30.0],
-                           bounds=([0.2, 0.0, 0.1], [3.0, 1.5, 500.0]))
-    gain, direct, tau = result.x
-    residual = float(np.sqrt(np.mean(result.fun ** 2)) / gain)
-    return float(tau * 1e-9), float(direct), float(gain), residual
+def lag_from_response(response, period):
+    """Gain, pole and zero of g (1 + s tz)/(1 + s tp) that best match the pump's charge response over LAG_BAND.
+
+    Returns g, tp, tz and the worst misfit over the band in dB and degrees, whichever is larger.
+    """
+    response = np.asarray(response, dtype=float)
+    if response.size < 12 or np.any(~np.isfinite(response)):
+        raise BenchError("too few periods after the step, or a charge that is not a number")
+    if not 0.3 < response[-1] < 3:
+        raise BenchError(f"the pump's charge after the step ends at {response[-1]:.2f} of Icp times the error")
+    frequencies = np.logspace(np.log10(LAG_BAND[0]), np.log10(LAG_BAND[1]), 24)
+    target = response_at(response, period, frequencies)
+    omega = 2 * np.pi * frequencies
+
+    def residual(values):
+        gain, pole, zero = values[0], *(np.exp(values[1:]) * 1e-9)
+        error = gain * (1 + 1j * omega * zero) / (1 + 1j * omega * pole) / target
+        return np.concatenate([20 * np.log10(np.abs(error)), np.degrees(np.angle(error))])
+
+    best = min((least_squares(residual, [1.0, *np.log(start)], bounds=([0.1, np.log(0.01), np.log(0.01)], [10.0, np.log(1000.0), np.log(1000.0)]))
+                for start in ([30.0, 10.0], [10.0, 30.0], [100.0, 20.0])), key=lambda result: result.cost)
+    gain, (pole, zero) = best.x[0], np.exp(best.x[1:]) * 1e-9
+    return float(gain), float(pole), float(zero), float(np.max(np.abs(best.fun)))
 
 
 # ring sensitivity and device noise at the carrier
@@ -825,9 +837,10 @@ def bench():
     step = pfd_pump_step(folder, scale, pump["unit"], capacitance)
     figures |= {"pfd_overlap_ns": step["overlap"] * 1e9, "pfd_delay_ns": step["pfd_delay"] * 1e9,
                 "pump_delay_ns": step["pump_delay"] * 1e9, "lock_charge_fc": step["lock_charge"] * 1e15,
-                "extra_pole_ns": step["lag"] * 1e9, "extra_zero_ns": step["lag"] * step["direct"] * 1e9,
-                "step_charge_ratio": step["gain"],
-                "extra_pole_fit_residual_pct": step["lag_residual"] * 100}
+                "extra_gain": step["gain"], "extra_pole_ns": step["pole"] * 1e9, "extra_zero_ns": step["zero"] * 1e9,
+                "extra_lag_misfit_deg": step["lag_misfit"],
+                "pump_step_first_ratio": step["response"][0], "pump_step_peak_ratio": max(step["response"]),
+                "pump_step_last_ratio": step["response"][-1]}
 
     ratio = round(CARRIER_HZ / REFERENCE_HZ)
     band = loop.calibrated_band(law, ratio, hold)
@@ -849,7 +862,8 @@ def bench():
                         pfd_overlap_s=step["overlap"], latency_s=step["pfd_delay"] + step["pump_delay"],
                         hold_v=hold, edge_low_v=pump["holds"].get("edge_low", hold),
                         edge_high_v=pump["holds"].get("edge_high", hold), hold_tau_s=hold_tau,
-                        extra_pole_s=step["lag"], extra_zero_s=step["lag"] * step["direct"], gain_sign=gain_sign,
+                        extra_gain=step["gain"], extra_pole_s=step["pole"], extra_zero_s=step["zero"],
+                        gain_sign=gain_sign,
                         noise={"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
                                "pump": pump["pump_noise"], "filter": pump["filter_noise"]},
                         source=f"signoff sim signoff/blequa.toml model --corner {corner} at {revision()}")

@@ -22,7 +22,7 @@ class LoopGain:
     Z is the filter with the ring's varactors on vctrl: 1/(Y(s) + s Cvar) with Y the admittance of the
     filter and idle pump, by default (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))) with C2
     counting the varactors. D is half a reference period for the PFD's sampling plus the latency, and
-    tau_p and tau_z a lag that the transistor blocks may add.
+    g, tau_p and tau_z the transistor pump's departure from an ideal one.
     """
 
     icp_a: float
@@ -34,6 +34,7 @@ class LoopGain:
     delay_s: float
     extra_pole_s: float = 0.0
     extra_zero_s: float = 0.0
+    extra_gain: float = 1.0
     admittance: object = None
     varactor_f: float = 0.0
 
@@ -46,7 +47,7 @@ class LoopGain:
 
     def magnitude(self, frequency):
         w = 2 * math.pi * frequency
-        return (abs(self.icp_a * self.kvco_hz_v * self.impedance(frequency)) / (self.ratio * w)
+        return (abs(self.extra_gain * self.icp_a * self.kvco_hz_v * self.impedance(frequency)) / (self.ratio * w)
                 * math.hypot(1, w * self.extra_zero_s) / math.hypot(1, w * self.extra_pole_s))
 
     def phase_deg(self, frequency):
@@ -74,8 +75,8 @@ def loop_gain(params, ratio, band, s, vctrl, icp_a=None):
     current = s * params.icp_unit_a if icp_a is None else icp_a
     table = params.admittance() if params.filter_admittance else None
     return LoopGain(current, kvco, ratio, params.r1_ohm, params.c1_f, params.c2_total_f,
-                    0.5 / REFERENCE_HZ + params.latency_s, params.extra_pole_s, params.extra_zero_s, table,
-                    params.vctrl_cap_f)
+                    0.5 / REFERENCE_HZ + params.latency_s, params.extra_pole_s, params.extra_zero_s,
+                    params.extra_gain, table, params.vctrl_cap_f)
 
 
 def calibrated_band(law, ratio, level):
@@ -106,14 +107,15 @@ def lock_points(params, ratio, drift=DRIFT):
 def pump_table(params, fc_hz=FC_TARGET_HZ, unit_a=NOMINAL_UNIT_A):
     """Pump scale for each band that puts the crossover at fc_hz with the band at its hold level.
 
-    The table is written against the nominal Icp = 20 uA x s/8; the pump's measured unit sets the
-    loop gain in sweep().
+    The table is written against the nominal Icp = 20 uA x s/8 and an ideal pump, so the transistor
+    pump's measured unit and lag act on the loop in sweep() and are not compensated here.
     """
     law = params.band_law()
     table = []
     for code in range(CODES):
         ratio = law.ghz(code, params.hold_v) * 1e9 / REFERENCE_HZ
         gain = loop_gain(params, ratio, code, 0, params.hold_v, icp_a=1.0)
+        gain.extra_gain, gain.extra_pole_s, gain.extra_zero_s = 1.0, 0.0, 0.0
 
         def excess(current):
             gain.icp_a = current

@@ -29,8 +29,9 @@ class LoopParams:
     c2_f is the filter's own C2 with the pump's output, vctrl_cap_f the ring's varactors on
     vctrl, so the loop sees C2 = c2_f + vctrl_cap_f. filter_admittance, where given, is the
     measured admittance of the filter and the idle pump at vctrl (freq_hz, g_s, b_s), without the
-    varactors; the linear loop then takes it in place of R1, C1 and C2. extra_pole_s and extra_zero_s
-    are a lag (1 + s extra_zero_s) / (1 + s extra_pole_s) that the transistor blocks add in the loop.
+    varactors; the linear loop then takes it in place of R1, C1 and C2. extra_gain, extra_pole_s and
+    extra_zero_s describe how the transistor pump's charge follows a phase error, as
+    extra_gain (1 + s extra_zero_s) / (1 + s extra_pole_s) on the ideal Icp times the error.
     """
 
     corner: str
@@ -51,6 +52,7 @@ class LoopParams:
     edge_low_v: float = 0.3
     edge_high_v: float = 0.9
     hold_tau_s: float = 16e-9
+    extra_gain: float = 1.0
     extra_pole_s: float = 0.0
     extra_zero_s: float = 0.0
     gain_sign: int = 1
@@ -82,7 +84,7 @@ class LoopParams:
         if not np.all(np.isfinite(table)) or np.any(table <= 0):
             raise ParamsError("f_ghz holds a frequency that is not a positive number")
         for name in ("vctrl_cap_f", "r1_ohm", "c1_f", "c2_f", "icp_unit_a", "pfd_overlap_s", "window_threshold_s",
-                     "hold_tau_s"):
+                     "hold_tau_s", "extra_gain"):
             if not _real(getattr(self, name)) or getattr(self, name) <= 0:
                 raise ParamsError(f"{name} must be a positive number, got {getattr(self, name)!r}")
         for name in ("pump_low_v", "pump_high_v", "latency_s", "hold_v", "edge_low_v", "edge_high_v", "extra_pole_s",

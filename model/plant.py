@@ -94,8 +94,9 @@ class Plant:
       ratio ring cycles (16 with force2 high, since the logic keeps p at 0 during calibration) since
       the last one. up and dn rise on their own edges, an edge on a side already high is lost, and
       both fall pfd_overlap_s after the later of the two has risen. The pump follows up and dn
-      latency_s later and stops at its compliance limits. The ring follows vctrl through the lag
-      (1 + s extra_zero_s) / (1 + s extra_pole_s) where the parameters give one.
+      latency_s later, at extra_gain times s units, and stops at its compliance limits. The ring
+      follows vctrl through the lag (1 + s extra_zero_s) / (1 + s extra_pole_s) where the
+      parameters give one.
     - hold high steers the pump off and pulls out and the C1 node to the hold level (0.6 V, or with
       edge high the window edge chosen by high) with the time constant hold_tau_s.
     - The counter presets to 4N in a period with load high. With gate high and load low it counts
@@ -151,7 +152,7 @@ class Plant:
         for name, value in flags.items():
             if value not in (0, 1):
                 raise ValueError(f"{name} must be 0 or 1, got {value!r}")
-        self.band, self.current = int(band), s * self.params.icp_unit_a
+        self.band, self.current = int(band), s * self.params.icp_unit_a * self.params.extra_gain
         self.target = FORCED_RATIO if force2 else self.ratio
         self.counting = bool(gate) and not load
         if hold:

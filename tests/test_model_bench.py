@@ -127,29 +127,56 @@ def test_compliance_with_a_pump_of_the_wrong_sign_fails(tmp_path):
 
 # lag of the delivered charge
 
-def lagged_charges(gain, direct, tau, count=12, period=10e-9, charge=11e-15):
+def lagged_response(pole, zero, gain=1.0, count=24, period=10e-9):
+    """Charge per period, over Icp times the error, through g (1 + s zero)/(1 + s pole) after a step of the error."""
+    direct = zero / pole
     ends = [(k + 1) * period for k in range(count)]
-    cumulative = [sum(gain * charge * (1 - (1 - direct) * math.exp(-(end - j * period) / tau)) for j in range(k + 1))
+    cumulative = [sum(gain * (1 - (1 - direct) * math.exp(-(end - j * period) / pole)) for j in range(k + 1))
                   for k, end in enumerate(ends)]
     return np.diff(np.concatenate([[0.0], cumulative]))
 
 
-def test_charge_lag_of_a_known_network():
-    tau, direct, gain, residual = bench.charge_lag(lagged_charges(1.0, 0.56, 40e-9), 10e-9, 11e-15)
-    assert (tau, direct, gain) == pytest.approx((40e-9, 0.56, 1.0), rel=1e-4)
-    assert residual < 1e-6
+def phase_lag(pole, zero, frequency=3e6):
+    omega = 2 * math.pi * frequency
+    return math.degrees(math.atan(omega * pole) - math.atan(omega * zero))
 
 
-def test_charge_without_lag():
-    tau, direct, gain, _ = bench.charge_lag(np.full(12, 11e-15 * 0.8), 10e-9, 11e-15)
-    assert gain == pytest.approx(0.8, rel=1e-3)
-    # no lag: the zero meets the pole, whatever tau came out
-    assert direct == pytest.approx(1.0, abs=0.01) or tau < 0.2e-9
+def test_lag_of_a_known_network():
+    gain, pole, zero, misfit = bench.lag_from_response(lagged_response(40e-9, 20e-9, 1.3), 10e-9)
+    # the slow part lands in the periods after it was asked for, so pole and zero come out a little apart
+    assert gain == pytest.approx(1.3, rel=0.05)
+    assert pole == pytest.approx(40e-9, rel=0.25)
+    assert zero == pytest.approx(20e-9, rel=0.25)
+    assert phase_lag(pole, zero) == pytest.approx(phase_lag(40e-9, 20e-9), abs=3)
+    assert misfit < 3
 
 
-def test_too_few_periods_fail():
+def test_ideal_pump_has_no_lag():
+    gain, pole, zero, misfit = bench.lag_from_response(np.ones(24), 10e-9)
+    assert gain == pytest.approx(1.0, abs=0.01)
+    assert abs(phase_lag(pole, zero)) < 0.5
+    assert misfit < 0.5
+
+
+def test_half_the_charge_is_half_the_gain():
+    gain, _, _, _ = bench.lag_from_response(np.full(24, 0.5), 10e-9)
+    assert gain == pytest.approx(0.5, rel=0.01)
+
+
+def test_response_at_low_frequency_is_the_final_value():
+    response = lagged_response(40e-9, 20e-9)
+    assert abs(bench.response_at(response, 10e-9, np.array([1e3]))[0]) == pytest.approx(response[-1], rel=1e-3)
+
+
+def test_unsettled_or_short_response_fails():
     with pytest.raises(bench.BenchError):
-        bench.charge_lag(np.full(5, 11e-15), 10e-9, 11e-15)
+        bench.lag_from_response(np.ones(8), 10e-9)
+    with pytest.raises(bench.BenchError, match="ends"):
+        bench.lag_from_response(np.linspace(0.2, 4.0, 24), 10e-9)
+    response = np.ones(24)
+    response[5] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.lag_from_response(response, 10e-9)
 
 
 # pump table file
