@@ -53,6 +53,7 @@ lock: setup netlist logic
 plots: setup
 	$(VENV)/bin/python benches/plots.py tuning build/signoff/blequa.sim.ring/spec/ring/typ doc/plots/tuning_curves.png
 	$(VENV)/bin/python benches/plots.py lock build/signoff/blequa/spec/loop/typ doc/plots/lock_transient.png
+	$(VENV)/bin/python benches/plots.py phase_noise build/signoff/blequa.sim.model/spec/model/typ doc/plots/phase_noise.png
 
 # everything CI runs
 test: setup netlist logic
