@@ -6,6 +6,7 @@ signoff runs it as the command bench `model`. By hand:
     model.py table PARAMS TARGET         the pump table derived from a parameter file
 """
 
+import dataclasses
 import json
 import math
 import os
@@ -759,6 +760,10 @@ def model_figures(params, table, folder):
         figures[f"{name}_ratio"] = row["ratio"]
         figures[f"{name}_point_v"] = row["vctrl_v"]
     figures["lock_points_outside_window"] = sum(1 - row["inside"] for row in rows)
+    # the same sweep with an ideal pump, to tell the pump's share of the margin from the rest
+    ideal = loop.extremes(loop.sweep(dataclasses.replace(params, extra_gain=1.0, extra_pole_s=0.0, extra_zero_s=0.0),
+                                     table))
+    figures |= {f"{name}_ideal_pump": ideal[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")}
     (folder / "loop_sweep.csv").write_text(
         "ratio,band,point,ghz,vctrl_v,kvco_mhz_v,s,fc_mhz,pm_deg\n"
         + "".join(f"{r['ratio']},{r['band']},{r['point']},{r['ghz']:.5f},{r['vctrl_v']:.4f},{r['kvco_mhz_v']:.2f},"
@@ -824,7 +829,7 @@ def bench():
     hold = pump["holds"]["hold"]
     hold_tau, hold_settle = hold_settling(folder, hold)
     figures |= {"fit_vctrl_cap_ff": capacitance * 1e15, "r1_kohm": pump["r1"] / 1e3, "c1_pf": pump["c1"] * 1e12,
-                "c2_filter_pf": pump["c2"] * 1e12, "c2_total_pf": (pump["c2"] + capacitance) * 1e12,
+                "c2_filter_pf": pump["c2"] * 1e12, "filter_fit_misfit_pct": pump["misfit"] * 100, "c2_total_pf": (pump["c2"] + capacitance) * 1e12,
                 "icp_unit_ua": pump["unit"] * 1e6, "icp_unit_spread_pct": pump["unit_spread"] * 100,
                 "icp_mismatch_pct": pump["mismatch"] * 100, "pump_low_v": pump["low"], "pump_high_v": pump["high"],
                 "hold_v": hold, "hold_settle_ns": hold_settle * 1e9}
@@ -859,6 +864,7 @@ def bench():
     params = LoopParams(corner=corner, codes=codes, vctrl_points=list(FIT_VCTRL), f_ghz=frequencies,
                         vctrl_cap_f=capacitance, r1_ohm=pump["r1"], c1_f=pump["c1"], c2_f=pump["c2"],
                         icp_unit_a=pump["unit"], pump_low_v=pump["low"], pump_high_v=pump["high"],
+                        filter_admittance=pump["admittance"],
                         pfd_overlap_s=step["overlap"], latency_s=step["pfd_delay"] + step["pump_delay"],
                         hold_v=hold, edge_low_v=pump["holds"].get("edge_low", hold),
                         edge_high_v=pump["holds"].get("edge_high", hold), hold_tau_s=hold_tau,
