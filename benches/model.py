@@ -803,8 +803,13 @@ def lock_time(path):
 
 
 def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty=+changes"], capture_output=True, text=True, cwd=ROOT)
-    return done.stdout.strip() if done.returncode == 0 else "unknown commit"
+    """The commit, marked where the files that make the figures differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
+    if commit.returncode != 0:
+        return "unknown commit"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "model", "signoff"],
+                             capture_output=True, text=True, cwd=ROOT)
+    return commit.stdout.strip() + ("+changes" if changed.returncode != 0 or changed.stdout.strip() else "")
 
 
 def show(figures):
@@ -814,6 +819,7 @@ def show(figures):
 
 def bench():
     started = time.process_time()
+    source = f"signoff sim signoff/blequa.toml model --corner {os.environ.get('SIGNOFF_CORNER', 'typ')} at {revision()}"
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
@@ -872,7 +878,7 @@ def bench():
                         gain_sign=gain_sign,
                         noise={"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
                                "pump": pump["pump_noise"], "filter": pump["filter_noise"]},
-                        source=f"signoff sim signoff/blequa.toml model --corner {corner} at {revision()}")
+                        source=source)
     path = folder / "loop_params.json"
     params.save(path)
     law = params.band_law()

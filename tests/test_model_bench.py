@@ -193,3 +193,31 @@ def test_pump_table_file(tmp_path, monkeypatch):
     path.unlink()
     with pytest.raises(bench.BenchError):
         bench.read_pump_table()
+
+
+# phase noise plot
+
+def plots_module():
+    import sys
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import plots
+
+    return plots
+
+
+def test_phase_noise_plot(tmp_path):
+    offsets = np.logspace(4, np.log10(5e7), 20)
+    rows = ["offset_hz,ring_collector,pump"] + [f"{f:.6e},{1e2 / f ** 2:.6e},{1e-10:.6e}" for f in offsets]
+    (tmp_path / "phase_noise.csv").write_text("\n".join(rows) + "\n")
+    plots_module().phase_noise(tmp_path, tmp_path / "plot.png")
+    assert (tmp_path / "plot.png").stat().st_size > 1000
+
+
+def test_phase_noise_plot_of_a_bad_table_fails(tmp_path):
+    (tmp_path / "phase_noise.csv").write_text("offset_hz,pump\n1e4,-1e-10\n1e5,1e-10\n")
+    with pytest.raises(SystemExit):
+        plots_module().phase_noise(tmp_path, tmp_path / "plot.png")
+    (tmp_path / "phase_noise.csv").write_text("offset_hz,pump\n")
+    with pytest.raises(SystemExit):
+        plots_module().phase_noise(tmp_path, tmp_path / "plot.png")

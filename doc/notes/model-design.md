@@ -21,7 +21,7 @@ The model (model/, NumPy and SciPy) describes the loop at one corner with parame
 | `icp_unit_a` | pump current per unit of s | DC runs with the bias cell at the smallest, middle and largest scale of the pump table, up and dn averaged and fitted through the origin |
 | `pump_low_v`, `pump_high_v` | out range over which each side keeps 90% of its current at 0.6 V | DC sweep of out at the table's largest scale |
 | `pfd_overlap_s`, `latency_s` | up and dn both high in lock; reference edge to up, plus up to the pump's current at half its value | transient of the transistor PFD, pump and filter, reference and feedback through kit inverters |
-| `extra_pole_s`, `extra_zero_s` | lag (1 + s τz)/(1 + s τp) of the delivered charge | same transient: feedback 250 ps late for 12 periods after lock, cumulative charge fitted |
+| `extra_gain`, `extra_pole_s`, `extra_zero_s` | the transistor pump's charge against the ideal Icp times the phase error, as g (1 + s τz)/(1 + s τp) | same transient: feedback 200 ps late for 18 periods after 6 in lock; the charge of each period, less the locked periods' drifting offset, gives the step response, whose transform is fitted from 1 to 6 MHz (model-pump-lag.md) |
 | `hold_v`, `edge_low_v`, `edge_high_v` | held levels of vctrl | DC runs of the filter with hold high; the edge levels only where the filter has edge and high ports, else the hold level |
 | `hold_tau_s` | time constant of the hold | transient of filter and pump released from 0.3 V |
 | `window_threshold_s` | 300 ps | the architecture's window rule, not measured here |
@@ -38,7 +38,7 @@ Between fitted codes the period is interpolated along the code with a monotone c
 
 `Plant(params, ratio)` holds the filter nodes (out and the C1 node), the ring's phase, the divider and prescaler counts, the PFD flops, the pump's delayed inputs and the counter. `cycle()` runs one reference period from event to event: the reference edge that starts the period, feedback edges, the PFD's reset and the pump's switching. Between events the pump current I is constant and the filter is solved exactly. With Ct = C1 + C2 (C2 counting the varactors), the charge C2 v + C1 z grows as I t and the difference v − z relaxes to I R1 C1/Ct with the time constant R1 C1 C2/Ct. When out reaches a compliance limit, it is held there and the C1 node charges towards it through R1 until the pump switches. With hold high the pump is off and both nodes relax to the hold level with `hold_tau_s`.
 
-The ring's phase is the integral of f(band, v) over time, by a six-point Gauss-Legendre rule on stretches of at most 2 ns, and a feedback edge is placed by Newton's method within its bracket to well below a femtosecond. The lag, where the parameters give one, acts on the ring's control voltage as τz/τp of vctrl plus the rest through a first-order pole τp. For small signals this is the same loop as a lag on the pump's current, which is where the bench measures it.
+The ring's phase is the integral of f(band, v) over time, by a six-point Gauss-Legendre rule on stretches of at most 2 ns, and a feedback edge is placed by Newton's method within its bracket to well below a femtosecond. The pump's current is scaled by `extra_gain`, and the lag, where the parameters give one, acts on the ring's control voltage as τz/τp of vctrl plus the rest through a first-order pole τp. For small signals this is the same loop as a lag on the pump's current, which is where the bench measures it.
 
 The timing of every output relative to the reference edge is given in the docstring of `Plant`. In short, the controls act from the edge that starts the period, q and borrow are the counter's outputs at the edge that ends it, and window is the PFD's output from just after that edge until just after the next, where a logic flop reads it. With force2 high the divider counts 16 ring cycles, since the logic keeps p at 0 during calibration. The counter counts every rising edge of the ring divided by 8 in a period with gate high and load low.
 
@@ -46,15 +46,15 @@ The timing of every output relative to the reference edge is given in the docstr
 
 ## Linear loop
 
-G(s) = Icp/(2π) · Z(s) · 2π Kvco/(N s) · exp(−s D) · (1 + s τz)/(1 + s τp)
+G(s) = g · Icp/(2π) · Z(s) · 2π Kvco/(N s) · exp(−s D) · (1 + s τz)/(1 + s τp)
 
-Z = 1/(Y + s Cvar), where Y is the measured admittance of the filter and idle pump at vctrl and Cvar the varactors' capacitance. D is half a reference period for the PFD's sampling plus the latency. The crossover fc solves |G| = 1 (a bracketed root of log |G|), and the margin is 180° plus the phase of G there.
+Z = 1/(Y + s Cvar), where Y is the measured admittance of the filter and idle pump at vctrl and Cvar the varactors' capacitance. D is half a reference period for the PFD's sampling plus the latency, and g, τp and τz the transistor pump's departure from an ideal one. The crossover fc solves |G| = 1 (a bracketed root of log |G|), and the margin is 180° plus the phase of G there.
 
 The idle pump loads vctrl with more than a capacitance. Its off switches couple out to nodes that the dummy buffer drives, which adds conductance near the loop's band and less above it. Three lumped values fit the admittance only within about 5% and 3° (model-filter-admittance.md), so the linear loop takes the measured admittance and the plant the fitted values.
 
 For each N from 16 to 31 the band is the one whose frequency at the hold level lies nearest N × 100 MHz, as calibration keeps it. The loop is evaluated at three lock points on that band: at the hold level, and where the band runs step/2 + 25 MHz + 3% of the target away from that frequency on either side, with Kvco taken from the band law there. The step is the larger distance to a neighbouring band. Lock points outside 0.3 to 0.9 V are counted (`lock_points_outside_window`) and evaluated with the law's straight continuation.
 
-The pump table (model/pump_table.json) gives s for each band code. Each entry is the scale that puts fc at 3.5 MHz with the band at its hold level and N its frequency over 100 MHz, written against the nominal Icp = 20 µA × s/8 and clamped to 1 to 31. The file is generated from the typical corner's parameters by `python3 benches/model.py table PARAMS model/pump_table.json`, and the logic's register default must hold the same table. Every corner is judged with this one table, while each run also prints the table that its own corner would give (`pump_s_cNN`).
+The pump table (model/pump_table.json) gives s for each band code. Each entry is the scale that puts fc at 3.5 MHz with the band at its hold level and N its frequency over 100 MHz, for an ideal pump of the nominal Icp = 20 µA × s/8, clamped to 1 to 31. The transistor pump's unit and lag are left to act on the loop, so that the table does not hide them. The file is generated from the typical corner's parameters by `python3 benches/model.py table PARAMS model/pump_table.json`, and the logic's register default must hold the same table. Every corner is judged with this one table, while each run also prints the table that its own corner would give (`pump_s_cNN`).
 
 ## Phase-step response
 
@@ -81,6 +81,10 @@ The pump and the filter add current noise at vctrl. The filter's is the short-ci
 | figure | meaning |
 |---|---|
 | bw_min_mhz, bw_max_mhz, pm_min_deg | least and largest crossover and least margin over N = 16 to 31 and the three lock points, with the N and vctrl of each |
+| *_ideal_pump | the same with g = 1 and no lag, to separate the pump's share |
+| extra_gain, extra_pole_ns, extra_zero_ns, extra_lag_misfit_deg | the pump's fitted response and the fit's worst misfit over 1 to 6 MHz |
+| pump_step_first_ratio, _peak_, _last_ | the pump's charge in the first, the largest and the last period after the step, over Icp times the error |
+| filter_fit_misfit_pct | worst misfit of the lumped filter to the measured admittance |
 | lock_points_outside_window | lock points that need vctrl outside 0.3 to 0.9 V |
 | jitter_ps, jitter_*_pct | jitter estimate at 3.1 GHz and the share of each source |
 | pn_ring_free_1mhz_dbc, pn_loop_1mhz_dbc | the free-running ring and the locked loop at 1 MHz |
