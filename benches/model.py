@@ -47,14 +47,14 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
 ISF_STEPS_PER_CYCLE = 60
-BIAS_POINTS = 9
-NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 5
+BIAS_POINTS = 7
+NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 4
 WHITE_HZ = 200e6
 SHORT_F = 1e-2
 
 NOISE_SCALE = 16
 STEP_LAG = 200e-12
-HOLD_CYCLES, LOCK_CYCLES, LAG_CYCLES = 1, 6, 18
+HOLD_CYCLES, LOCK_CYCLES, LAG_CYCLES = 1, 4, 16
 LAG_BAND = (1e6, 6e6)
 
 OFFSETS = np.logspace(math.log10(10e3), math.log10(50e6), 241)
@@ -481,12 +481,20 @@ def hold_settling(folder, level):
 # phase detector and pump in one run: overlap, latency and any lag of the delivered charge
 
 def pfd_pump_step(folder, scale, unit, vctrl_cap):
-    """Transistor PFD, pump and filter; fb in lock, then late by STEP_LAG for LAG_CYCLES periods."""
+    """Transistor PFD, pump and filter in two runs: fb in lock, then STEP_LAG late in one run and early in the other.
+
+    Half the difference of the two runs' charge in each period is the response to the step. The offset
+    charge in lock, which drifts while the open loop lets vctrl wander, is common to both runs and drops out.
+    """
+    edges = [5e-9 + k / REFERENCE_HZ for k in range(HOLD_CYCLES + LOCK_CYCLES + LAG_CYCLES + 1)]
+    runs = {name: pfd_pump_run(folder, name, scale, vctrl_cap, edges, sign) for name, sign in (("late", 1), ("early", -1))}
+    return pfd_pump_figures(runs["late"], runs["early"], edges, scale * unit)
+
+
+def pfd_pump_run(folder, name, scale, vctrl_cap, edges, sign):
     period = 1 / REFERENCE_HZ
-    first = 5e-9
-    edges = [first + k * period for k in range(HOLD_CYCLES + LOCK_CYCLES + LAG_CYCLES + 1)]
-    offsets = [0.0] * (HOLD_CYCLES + LOCK_CYCLES) + [STEP_LAG] * (LAG_CYCLES + 1)
-    release = first + (HOLD_CYCLES - 0.5) * period
+    offsets = [0.0] * (HOLD_CYCLES + LOCK_CYCLES) + [sign * STEP_LAG] * (LAG_CYCLES + 1)
+    release = edges[0] + (HOLD_CYCLES - 0.5) * period
     stop = edges[-1] + 2e-9
     side = math.sqrt(vctrl_cap / 1.5e-15) * 1e-6
 
@@ -499,7 +507,7 @@ def pfd_pump_step(folder, scale, unit, vctrl_cap):
         return [f"v{name}src {name}src 0 {pwl(points)}", f"r{name}src {name}src {name}drive 200",
                 f"x{name}a {name}mid {name}drive vdd 0 sg13g2_inv_1", f"x{name}b {name} {name}mid vdd 0 sg13g2_inv_2"]
 
-    deck = Deck(folder, "pfd_pump", "blequa model bench phase detector, pump and filter")
+    deck = Deck(folder, f"pfd_pump_{name}", "blequa model bench phase detector, pump and filter")
     deck.add(*supplies(), bias(),
              "* reference and feedback through a real source impedance and kit inverters",
              *clock("ref", edges), *clock("fb", [edge + offset for edge, offset in zip(edges, offsets)]),
@@ -517,22 +525,22 @@ def pfd_pump_step(folder, scale, unit, vctrl_cap):
              f"xcvaractor vctrl 0 cap_cmim w={side:.3e} l={side:.3e} m=1")
     if not has_port("loop_filter", "ihold"):
         deck.add("rihold ihold 0 12k")
-    deck.run(f"tran 10p {stop:.4e} 0 100p", "wrdata pfd_pump.data v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)")
-    data = deck.data("pfd_pump", ["ref", "fb", "up", "dn", "i", "vctrl"])
-    return pfd_pump_figures(data, edges, scale * unit)
+    deck.run(f"tran 10p {stop:.4e} 0 100p", f"wrdata {deck.name}.data v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)")
+    return deck.data(deck.name, ["ref", "fb", "up", "dn", "i", "vctrl"])
 
 
-def pfd_pump_figures(data, edges, icp):
+def pfd_pump_figures(late, early, edges, icp):
+    """Overlap, delays and lock charge from the late run, and the pump's response from both runs."""
     level = vdd() / 2
-    time = data["time"]
-    ref = measure.rising_edges(time, data["ref"], level)
-    up_rise = measure.rising_edges(time, data["up"], level)
-    dn_rise = measure.rising_edges(time, data["dn"], level)
-    up_fall = measure.rising_edges(time, -data["up"], -level)
-    dn_fall = measure.rising_edges(time, -data["dn"], -level)
+    period = 1 / REFERENCE_HZ
+    time = late["time"]
+    ref = measure.rising_edges(time, late["ref"], level)
+    up_rise = measure.rising_edges(time, late["up"], level)
+    dn_rise = measure.rising_edges(time, late["dn"], level)
+    up_fall = measure.rising_edges(time, -late["up"], -level)
+    dn_fall = measure.rising_edges(time, -late["dn"], -level)
     if len(ref) < len(edges) - 1:
         raise BenchError(f"only {len(ref)} reference edges reached the PFD")
-    period = 1 / REFERENCE_HZ
 
     def after(times, instant):
         later = times[times > instant]
@@ -540,39 +548,41 @@ def pfd_pump_figures(data, edges, icp):
             raise BenchError(f"no PFD edge within half a period of {instant * 1e9:.2f} ns")
         return float(later[0])
 
-    lock = range(HOLD_CYCLES + 4, HOLD_CYCLES + LOCK_CYCLES)
+    lock = range(HOLD_CYCLES + 2, HOLD_CYCLES + LOCK_CYCLES)
     overlaps, delays = [], []
     for k in lock:
         start = ref[k] - 1e-9
         both = min(after(up_fall, start), after(dn_fall, start)) - max(after(up_rise, start), after(dn_rise, start))
         overlaps.append(both)
         delays.append(after(up_rise, start) - ref[k])
-    current = data["i"]
     # pump delay: up rise to the current reaching half of Icp, in late periods before dn rises
     pump_delays = []
     for k in range(HOLD_CYCLES + LOCK_CYCLES + 4, HOLD_CYCLES + LOCK_CYCLES + 8):
         start = after(up_rise, ref[k] - 1e-9)
         window = (time > start) & (time < start + STEP_LAG + 0.3e-9)
-        crossing = measure.rising_edges(time[window], current[window], icp / 2)
+        crossing = measure.rising_edges(time[window], late["i"][window], icp / 2)
         if not crossing.size:
             raise BenchError("the pump current never reached half of Icp after up rose")
         pump_delays.append(crossing[0] - start)
-    # charge delivered in each period, from 2 ns before a reference edge to 2 ns before the next
-    charges = []
-    for k in range(HOLD_CYCLES, len(ref) - 1):
-        window = (time >= ref[k] - 2e-9) & (time <= ref[k + 1] - 2e-9)
-        charges.append(float(np.trapezoid(current[window], time[window])))
-    charges = np.array(charges)
-    # the offset charge in lock drifts with vctrl, which the open loop lets wander; the locked periods
-    # after release give it as a line, carried on under the step
-    counts = np.arange(charges.size, dtype=float)
-    settled = slice(2, LOCK_CYCLES)
-    drift = np.polyfit(counts[settled], charges[settled], 1)
-    response = (charges[LOCK_CYCLES:] - np.polyval(drift, counts[LOCK_CYCLES:])) / (icp * STEP_LAG)
+    charges = {name: period_charges(data, ref, len(edges)) for name, data in (("late", late), ("early", early))}
+    locked = charges["late"][2:LOCK_CYCLES]
+    response = (charges["late"][LOCK_CYCLES:] - charges["early"][LOCK_CYCLES:]) / (2 * icp * STEP_LAG)
     gain, pole, zero, misfit = lag_from_response(response, period)
     return {"overlap": float(np.mean(overlaps)), "pfd_delay": float(np.mean(delays)),
-            "pump_delay": float(np.mean(pump_delays)), "lock_charge": float(np.mean(charges[settled])),
+            "pump_delay": float(np.mean(pump_delays)), "lock_charge": float(np.mean(locked)),
             "gain": gain, "pole": pole, "zero": zero, "lag_misfit": misfit, "response": response.tolist()}
+
+
+def period_charges(data, ref, count):
+    """Charge into vctrl in each period after release, from 2 ns before a reference edge to 2 ns before the next."""
+    time = data["time"]
+    charges = []
+    for k in range(HOLD_CYCLES, count - 1):
+        if k + 1 >= len(ref):
+            raise BenchError("the run ended before its last period")
+        window = (time >= ref[k] - 2e-9) & (time <= ref[k + 1] - 2e-9)
+        charges.append(float(np.trapezoid(data["i"][window], time[window])))
+    return np.array(charges)
 
 
 def response_at(response, period, frequencies):
@@ -761,8 +771,8 @@ def model_figures(params, table, folder):
         figures[f"{name}_point_v"] = row["vctrl_v"]
     figures["lock_points_outside_window"] = sum(1 - row["inside"] for row in rows)
     # the same sweep with an ideal pump, to tell the pump's share of the margin from the rest
-    ideal = loop.extremes(loop.sweep(dataclasses.replace(params, extra_gain=1.0, extra_pole_s=0.0, extra_zero_s=0.0),
-                                     table))
+    ideal = loop.extremes(loop.sweep(dataclasses.replace(params, extra_gain=1.0, extra_pole_s=0.0, extra_zero_s=0.0,
+                                                         pump_response=[]), table))
     figures |= {f"{name}_ideal_pump": ideal[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")}
     (folder / "loop_sweep.csv").write_text(
         "ratio,band,point,ghz,vctrl_v,kvco_mhz_v,s,fc_mhz,pm_deg\n"
@@ -875,6 +885,7 @@ def bench():
                         hold_v=hold, edge_low_v=pump["holds"].get("edge_low", hold),
                         edge_high_v=pump["holds"].get("edge_high", hold), hold_tau_s=hold_tau,
                         extra_gain=step["gain"], extra_pole_s=step["pole"], extra_zero_s=step["zero"],
+                        pump_response=step["response"],
                         gain_sign=gain_sign,
                         noise={"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
                                "pump": pump["pump_noise"], "filter": pump["filter_noise"]},

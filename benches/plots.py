@@ -2,6 +2,7 @@
 """Small PNG plots for the documentation, from a bench's run folder."""
 
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -78,7 +79,12 @@ def phase_noise(folder, target):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", color="0.9")
     axes.legend(fontsize=8)
-    axes.set_title(f"closed-loop phase noise by source, {Path(folder).name} corner\n"
+    corner, run = Path(folder).name, ""
+    params = Path(folder) / "loop_params.json"
+    if params.is_file():
+        record = json.loads(params.read_text())
+        corner, run = record.get("corner", corner), record.get("source", "").split(";")[0].split(" at ")[-1]
+    axes.set_title(f"closed-loop phase noise at 3.1 GHz by source, {corner} corner{', ' + run if run else ''}\n"
                    "model estimate from ISF and .noise of the schematic, not a noise simulation", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)

@@ -22,7 +22,8 @@ class LoopGain:
     Z is the filter with the ring's varactors on vctrl: 1/(Y(s) + s Cvar) with Y the admittance of the
     filter and idle pump, by default (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))) with C2
     counting the varactors. D is half a reference period for the PFD's sampling plus the latency, and
-    g, tau_p and tau_z the transistor pump's departure from an ideal one.
+    g, tau_p and tau_z the transistor pump's departure from an ideal one, or in their place the
+    transform of its measured step response (pump).
     """
 
     icp_a: float
@@ -37,6 +38,7 @@ class LoopGain:
     extra_gain: float = 1.0
     admittance: object = None
     varactor_f: float = 0.0
+    pump: object = None
 
     def impedance(self, frequency):
         s = 2j * math.pi * frequency
@@ -45,15 +47,21 @@ class LoopGain:
             return (1 + s * r1 * c1) / (s * (c1 + c2 + s * r1 * c1 * c2))
         return 1 / (self.admittance(frequency) + s * self.varactor_f)
 
+    def departure(self, frequency):
+        """The transistor pump's charge over the ideal one's at a frequency."""
+        if self.pump is not None:
+            return self.pump(frequency)
+        s = 2j * math.pi * frequency
+        return self.extra_gain * (1 + s * self.extra_zero_s) / (1 + s * self.extra_pole_s)
+
     def magnitude(self, frequency):
         w = 2 * math.pi * frequency
-        return (abs(self.extra_gain * self.icp_a * self.kvco_hz_v * self.impedance(frequency)) / (self.ratio * w)
-                * math.hypot(1, w * self.extra_zero_s) / math.hypot(1, w * self.extra_pole_s))
+        return abs(self.icp_a * self.kvco_hz_v * self.impedance(frequency) * self.departure(frequency)) / (self.ratio * w)
 
     def phase_deg(self, frequency):
         w = 2 * math.pi * frequency
-        return (math.degrees(cmath.phase(self.impedance(frequency))) - 90
-                - math.degrees(w * self.delay_s + math.atan(w * self.extra_pole_s) - math.atan(w * self.extra_zero_s)))
+        return (math.degrees(cmath.phase(self.impedance(frequency)) + cmath.phase(self.departure(frequency))) - 90
+                - math.degrees(w * self.delay_s))
 
     def value(self, frequency):
         return cmath.rect(self.magnitude(frequency), math.radians(self.phase_deg(frequency)))
@@ -76,7 +84,8 @@ def loop_gain(params, ratio, band, s, vctrl, icp_a=None):
     table = params.admittance() if params.filter_admittance else None
     return LoopGain(current, kvco, ratio, params.r1_ohm, params.c1_f, params.c2_total_f,
                     0.5 / REFERENCE_HZ + params.latency_s, params.extra_pole_s, params.extra_zero_s,
-                    params.extra_gain, table, params.vctrl_cap_f)
+                    params.extra_gain, table, params.vctrl_cap_f,
+                    params.pump_transfer() if params.pump_response else None)
 
 
 def calibrated_band(law, ratio, level):
@@ -115,7 +124,7 @@ def pump_table(params, fc_hz=FC_TARGET_HZ, unit_a=NOMINAL_UNIT_A):
     for code in range(CODES):
         ratio = law.ghz(code, params.hold_v) * 1e9 / REFERENCE_HZ
         gain = loop_gain(params, ratio, code, 0, params.hold_v, icp_a=1.0)
-        gain.extra_gain, gain.extra_pole_s, gain.extra_zero_s = 1.0, 0.0, 0.0
+        gain.extra_gain, gain.extra_pole_s, gain.extra_zero_s, gain.pump = 1.0, 0.0, 0.0, None
 
         def excess(current):
             gain.icp_a = current

@@ -32,6 +32,9 @@ class LoopParams:
     varactors; the linear loop then takes it in place of R1, C1 and C2. extra_gain, extra_pole_s and
     extra_zero_s describe how the transistor pump's charge follows a phase error, as
     extra_gain (1 + s extra_zero_s) / (1 + s extra_pole_s) on the ideal Icp times the error.
+    pump_response, where given, is the measured charge of each reference period after a step of the
+    phase error, over the ideal Icp times the error; the linear loop then takes its transform in
+    place of that fit, and the plant keeps the fit.
     """
 
     corner: str
@@ -55,6 +58,7 @@ class LoopParams:
     extra_gain: float = 1.0
     extra_pole_s: float = 0.0
     extra_zero_s: float = 0.0
+    pump_response: list = field(default_factory=list)
     gain_sign: int = 1
     filter_admittance: dict = field(default_factory=dict)
     noise: dict = field(default_factory=dict)
@@ -91,6 +95,10 @@ class LoopParams:
                      "extra_zero_s"):
             if not _real(getattr(self, name)) or getattr(self, name) < 0:
                 raise ParamsError(f"{name} must be a number of at least 0, got {getattr(self, name)!r}")
+        if self.pump_response:
+            response = _reals(self.pump_response, "pump_response")
+            if response.size < 4:
+                raise ParamsError("pump_response needs at least four periods")
         if self.extra_zero_s and not self.extra_pole_s:
             raise ParamsError("an extra zero needs its extra pole")
         if not self.pump_low_v < self.pump_high_v:
@@ -111,6 +119,12 @@ class LoopParams:
                 raise ParamsError("filter_admittance's columns differ in length")
             if np.any(np.diff(columns[0]) <= 0) or columns[0][0] <= 0 or np.any(columns[2] <= 0):
                 raise ParamsError("filter_admittance needs rising frequencies and a capacitive admittance")
+
+    def pump_transfer(self):
+        """Transform of the pump's step response at a frequency, the last period held from then on."""
+        steps = np.diff(np.concatenate([[0.0], np.asarray(self.pump_response, dtype=float)]))
+        counts = np.arange(steps.size)
+        return lambda frequency: complex(np.sum(steps * np.exp(-2j * np.pi * frequency * counts / REFERENCE_HZ)))
 
     def admittance(self):
         """Admittance of the filter and idle pump at a frequency, from the table or from R1, C1 and C2."""

@@ -159,3 +159,32 @@ def test_step_response_follows_the_linear_loop():
     assert np.max(np.abs(errors - linear_step(params, 20, 12, 18, 0.6, 100e-12, 60))) < 10e-12
     doubled = linear_step(params, 20, 12, 18, 0.6, 100e-12, 60, current_scale=2.0)
     assert np.max(np.abs(errors - doubled)) > 20e-12
+
+
+# measured pump response
+
+def test_ideal_pump_response_changes_nothing():
+    plain = loop.loop_gain(LoopParams.from_law(9.2, 4.72, 0.18), 20, 12, 18, 0.6)
+    measured = loop.loop_gain(LoopParams.from_law(9.2, 4.72, 0.18, pump_response=[1.0] * 16), 20, 12, 18, 0.6)
+    assert measured.crossover_hz() == pytest.approx(plain.crossover_hz(), rel=1e-9)
+    assert measured.margin_deg() == pytest.approx(plain.margin_deg(), abs=1e-9)
+
+
+def test_half_the_charge_is_half_the_gain():
+    halved = loop.loop_gain(LoopParams.from_law(9.2, 4.72, 0.18, pump_response=[0.5] * 16), 20, 12, 18, 0.6)
+    scaled = loop.loop_gain(LoopParams.from_law(9.2, 4.72, 0.18, extra_gain=0.5), 20, 12, 18, 0.6)
+    assert halved.crossover_hz() == pytest.approx(scaled.crossover_hz(), rel=1e-9)
+
+
+def test_late_charge_costs_margin():
+    # half the charge one period late: half a period more of delay for that half at low frequency
+    late = loop.loop_gain(LoopParams.from_law(9.2, 4.72, 0.18, pump_response=[0.5] + [1.0] * 15), 20, 12, 18, 0.6)
+    plain = loop.loop_gain(LoopParams.from_law(9.2, 4.72, 0.18), 20, 12, 18, 0.6)
+    fc = plain.crossover_hz()
+    assert plain.margin_deg() - late.margin_deg() == pytest.approx(math.degrees(math.pi * fc * 10e-9), rel=0.1)
+
+
+def test_pump_table_ignores_the_measured_pump():
+    plain = LoopParams.from_law(9.2, 4.72, 0.18)
+    measured = LoopParams.from_law(9.2, 4.72, 0.18, pump_response=[0.5] * 16, extra_gain=0.5)
+    assert loop.pump_table(measured) == loop.pump_table(plain)

@@ -91,6 +91,10 @@ def test_garbled_file_fails(tmp_path):
     {"gain_sign": -1},
     {"gain_sign": 0},
     {"colour": "blue"},
+    {"pump_response": [1.0, "x", 1.0, 1.0]},
+    {"pump_response": [1.0, 1.0]},
+    {"extra_zero_s": 1e-9},
+    {"filter_admittance": {"freq_hz": [1e3, 1e4], "g_s": [0.0, 0.0]}},
 ])
 def test_wrong_values_fail(tmp_path, change):
     record = {"format": "blequa-loop-params-1"} | small_table() | change
