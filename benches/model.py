@@ -91,7 +91,7 @@ class Deck:
             done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
         spent = children_seconds() - started
         Deck.seconds += spent
-        stage = re.sub(r"_c\d+$", "", self.name)
+        stage = re.sub(r"_c?\d+$", "", self.name)
         Deck.by_name[stage] = Deck.by_name.get(stage, 0.0) + spent
         text = log.read_text(errors="replace")
         failure = re.search(r"(?mi)^.*(error|fatal|timestep too small|aborted|failed).*$", text)
@@ -679,34 +679,36 @@ def ring_noise(folder, code, vctrl, sensitivity):
     low, high = sensitivity["drive"]
     levels = np.linspace(low, high, BIAS_POINTS)
     common = sensitivity["common"]
-    deck = Deck(folder, "ring_noise", "blequa model bench ring device noise")
     circuit = [line for line in ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f} ac 0") if not line.startswith(".ic")]
     shorts = (("c0p", "xring.c0p"), ("c0n", "xring.c0n"), ("ph0p", "ph0p"), ("ph0n", "ph0n"), ("ph3p", "ph3p"),
               ("ph3n", "ph3n"))
-    deck.add(*circuit,
-             "* stage 3's collectors held by sources, the nodes around stage 0 shorted for ac",
-             f"vforcep xring.c3p 0 dc {common}", f"vforcen xring.c3n 0 dc {common}",
-             *[f"cshort{name} {node} 0 {SHORT_F}" for name, node in shorts])
-    control = []
-    for index, volts in enumerate(levels):
-        control += [f"alter vforcep dc = {common - volts / 2:.6f}", f"alter vforcen dc = {common + volts / 2:.6f}",
-                    "op", "let input = v(ph3n)-v(ph3p)", "let output = v(xring.c0p)-v(xring.c0n)",
-                    f'echo "value input_{index} = $&input"', f'echo "value output_{index} = $&output"', "destroy all"]
+    values, nodes = {}, {"collector": [None] * BIAS_POINTS, "follower": [None] * BIAS_POINTS}
+    # one deck a point, the middle first, so that a point whose operating point fails stops the bench at once
+    for index in sorted(range(BIAS_POINTS), key=lambda index: abs(index - BIAS_POINTS // 2)):
+        volts = levels[index]
+        deck = Deck(folder, f"ring_noise_{index}", "blequa model bench ring device noise")
+        deck.add(*circuit,
+                 "* stage 3's collectors held by sources, the nodes around stage 0 shorted for ac",
+                 f"vforcep xring.c3p 0 dc {common - volts / 2:.6f}", f"vforcen xring.c3n 0 dc {common + volts / 2:.6f}",
+                 *[f"cshort{name} {node} 0 {SHORT_F}" for name, node in shorts])
+        control = ["op", "let input = v(ph3n)-v(ph3p)", "let output = v(xring.c0p)-v(xring.c0n)",
+                   f'echo "value input_{index} = $&input"', f'echo "value output_{index} = $&output"', "destroy all"]
         for name, node in (("collector", "xring.c0p"), ("follower", "ph0p")):
             control += [f"noise v({node}) vvctrl dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
                         "setplot previous", f"wrdata noise_{name}_{index}.data onoise_spectrum", "destroy all"]
-    text = deck.run(*control)
-    values = printed(text, [f"{kind}_{index}" for kind in ("input", "output") for index in range(BIAS_POINTS)])
-    nodes = {}
-    for name in ("collector", "follower"):
-        spectra = []
-        for index in range(BIAS_POINTS):
+        try:
+            text = deck.run(*control)
+        except BenchError as error:
+            raise BenchError(f"the ring's noise at bias point {index} of {BIAS_POINTS} (stage 3's collectors "
+                             f"{volts * 1e3:+.0f} mV apart) failed: {error}") from None
+        values |= printed(text, [f"input_{index}", f"output_{index}"])
+        for name in nodes:
             data = deck.data(f"noise_{name}_{index}", ["v"])
             density = (data["v"] * 2 * np.pi * data["time"] * SHORT_F) ** 2
             if np.any(~np.isfinite(density)) or np.any(density <= 0):
                 raise BenchError(f"the {name} noise at bias point {index} is not a positive number")
-            spectra.append(density.tolist())
-        nodes[name] = {"freq_hz": data["time"].tolist(), "psd_a2_hz": spectra}
+            nodes[name][index] = density.tolist()
+    nodes = {name: {"freq_hz": data["time"].tolist(), "psd_a2_hz": spectra} for name, spectra in nodes.items()}
     inputs = [values[f"input_{index}"] for index in range(BIAS_POINTS)]
     outputs = [values[f"output_{index}"] for index in range(BIAS_POINTS)]
     if not min(inputs) < min(sensitivity["input"]) * 0.8 or not max(inputs) > max(sensitivity["input"]) * 0.8:

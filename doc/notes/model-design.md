@@ -20,8 +20,9 @@ The model (model/, NumPy and SciPy) describes the loop at one corner with parame
 | `filter_admittance` | the measured admittance itself, 1 kHz to 1 GHz | same ac run |
 | `icp_unit_a` | pump current per unit of s | DC runs with the bias cell at the smallest, middle and largest scale of the pump table, up and dn averaged and fitted through the origin |
 | `pump_low_v`, `pump_high_v` | out range over which each side keeps 90% of its current at 0.6 V | DC sweep of out at the table's largest scale |
-| `pfd_overlap_s`, `latency_s` | up and dn both high in lock; reference edge to up, plus up to the pump's current at half its value | transient of the transistor PFD, pump and filter, reference and feedback through kit inverters |
-| `extra_gain`, `extra_pole_s`, `extra_zero_s` | the transistor pump's charge against the ideal Icp times the phase error, as g (1 + s τz)/(1 + s τp) | same transient: feedback 200 ps late for 18 periods after 6 in lock; the charge of each period, less the locked periods' drifting offset, gives the step response, whose transform is fitted from 1 to 6 MHz (model-pump-lag.md) |
+| `pfd_overlap_s`, `latency_s` | up and dn both high in lock; reference edge to up, plus up to the pump's current at half its value | transient of the transistor PFD, pump and filter, reference and feedback through kit inverters (the run with the feedback late) |
+| `pump_response` | the transistor pump's charge in each period after a step of the phase error, over the ideal Icp times the error | two transients of the PFD, pump and filter: four periods in lock, then sixteen with the feedback 200 ps late in one run and 200 ps early in the other; half the difference of their charges (model-pump-lag.md) |
+| `extra_gain`, `extra_pole_s`, `extra_zero_s` | the same response as g (1 + s τz)/(1 + s τp) | fitted to the transform of `pump_response` from 1 to 6 MHz |
 | `hold_v`, `edge_low_v`, `edge_high_v` | held levels of vctrl | DC runs of the filter with hold high; the edge levels only where the filter has edge and high ports, else the hold level |
 | `hold_tau_s` | time constant of the hold | transient of filter and pump released from 0.3 V |
 | `window_threshold_s` | 300 ps | the architecture's window rule, not measured here |
@@ -48,7 +49,7 @@ The timing of every output relative to the reference edge is given in the docstr
 
 G(s) = g · Icp/(2π) · Z(s) · 2π Kvco/(N s) · exp(−s D) · (1 + s τz)/(1 + s τp)
 
-Z = 1/(Y + s Cvar), where Y is the measured admittance of the filter and idle pump at vctrl and Cvar the varactors' capacitance. D is half a reference period for the PFD's sampling plus the latency, and g, τp and τz the transistor pump's departure from an ideal one. The crossover fc solves |G| = 1 (a bracketed root of log |G|), and the margin is 180° plus the phase of G there.
+Z = 1/(Y + s Cvar), where Y is the measured admittance of the filter and idle pump at vctrl and Cvar the varactors' capacitance. D is half a reference period for the PFD's sampling plus the latency. The last factor is the transistor pump's departure from an ideal one. Where the parameters hold the pump's measured step response r(k), the linear loop takes its transform Σ (r(k) − r(k − 1)) exp(−j ω k Tref) in its place, with the last period's value held from then on. The crossover fc solves |G| = 1 (a bracketed root of log |G|), and the margin is 180° plus the phase of G there.
 
 The idle pump loads vctrl with more than a capacitance. Its off switches couple out to nodes that the dummy buffer drives, which adds conductance near the loop's band and less above it. Three lumped values fit the admittance only within about 5% and 3° (model-filter-admittance.md), so the linear loop takes the measured admittance and the plant the fitted values.
 
@@ -64,7 +65,7 @@ The pump table (model/pump_table.json) gives s for each band code. Each entry is
 
 The ring's sensitivity comes from one transient at the band and control voltage that run at 3.1 GHz. It carries 16 charge kicks of 1 fC into a collector (xring.c0p) and 16 into a follower output (ph0p), four cycles apart, at 60 steps a cycle. Each kick's time shift is the step in a straight line with one common period fitted to the zero crossings of ph0 on both sides of the kick, leaving out one cycle after it. h(φ) = Δt/Δq is fitted with a Fourier series of up to six harmonics.
 
-The device noise comes from .noise with the ring held at nine bias points of stage 0's input, spread over the range that the transient shows. Sources on stage 3's collectors hold the point, since a source on a follower output would force the follower against its own level. The outputs of stage 0 and the follower outputs of stage 3 are shorted for ac by large capacitors, so the density at each node is the short-circuit current of the devices that feed it alone. The transient maps each phase of the cycle to its bias point (stage 0's input for the collector, its output for the follower).
+The device noise comes from .noise, four points a decade from 1 kHz to 1 GHz, with the ring held at seven bias points of stage 0's input, spread over the range that the transient shows, one deck a point. Sources on stage 3's collectors hold the point, since a source on a follower output would force the follower against its own level. The outputs of stage 0 and the follower outputs of stage 3 are shorted for ac by large capacitors, so the density at each node is the short-circuit current of the devices that feed it alone. The transient maps each phase of the cycle to its bias point (stage 0's input for the collector, its output for the follower).
 
 For a node with sensitivity h and noise i(t) = m(t) n(t), the excess time grows as h i, so
 
@@ -76,14 +77,14 @@ The pump and the filter add current noise at vctrl. The filter's is the short-ci
 
 ## Model bench
 
-`signoff sim signoff/blequa.toml model --corner CORNER` runs the decks in this order, one ngspice at a time: the ring fit, the pump and filter DC, ac and noise runs with the hold levels, the hold transient, the PFD and pump transient, the ring's kicks and its .noise runs. It saves the corner's parameters as loop_params.json in the run folder and prints the figures below with their CPU time by deck. A failed ngspice run, a missing or unreadable value and every measure out of its plausible range stop the bench with an error.
+`signoff sim signoff/blequa.toml model --corner CORNER` (with build/venv/bin first on PATH, for SciPy) runs the decks in this order, one ngspice at a time: the ring fit, the pump and filter DC, ac and noise runs with the hold levels, the hold transient, the PFD and pump transient, the ring's kicks and its .noise runs. It saves the corner's parameters as loop_params.json in the run folder and prints the figures below with their CPU time by deck. A failed ngspice run, a missing or unreadable value and every measure out of its plausible range stop the bench with an error.
 
 | figure | meaning |
 |---|---|
 | bw_min_mhz, bw_max_mhz, pm_min_deg | least and largest crossover and least margin over N = 16 to 31 and the three lock points, with the N and vctrl of each |
-| *_ideal_pump | the same with g = 1 and no lag, to separate the pump's share |
+| *_ideal_pump | the same with an ideal pump, to separate the pump's share |
 | extra_gain, extra_pole_ns, extra_zero_ns, extra_lag_misfit_deg | the pump's fitted response and the fit's worst misfit over 1 to 6 MHz |
-| pump_step_first_ratio, _peak_, _last_ | the pump's charge in the first, the largest and the last period after the step, over Icp times the error |
+| pump_step_first_ratio, _peak_, _last_ | the pump's response in the first, the largest and the last period after the step |
 | filter_fit_misfit_pct | worst misfit of the lumped filter to the measured admittance |
 | lock_points_outside_window | lock points that need vctrl outside 0.3 to 0.9 V |
 | jitter_ps, jitter_*_pct | jitter estimate at 3.1 GHz and the share of each source |
@@ -96,3 +97,27 @@ The pump and the filter add current noise at vctrl. The filter's is the short-ci
 The typical corner's parameters are kept in tests/cases/loop_params_typ.json for the logic bench, written by `python3 benches/model.py export RUN_FOLDER tests/cases/loop_params_typ.json` from the run folder of `signoff sim signoff/blequa.toml model --corner typ`. The file names the run in its `source` field.
 
 doc/plots/phase_noise.png is drawn by `make plots` from the typical run's phase_noise.csv.
+
+## Results
+
+Model bench on the schematic with estimated wire loads, commit 5518dc7, the pump table of model/pump_table.json. Every figure is from the model with parameters measured at the corner, and jitter is an estimate from the ring's sensitivity and the devices' noise, not a noise simulation.
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| least crossover (MHz) | 2.52 | 2.21 | not measured | at least 2.5 |
+| largest crossover (MHz) | 3.20 | 3.09 | not measured | at most 6 |
+| least phase margin (deg) | 27.5 | 23.5 | not measured | at least 55 |
+| the same three with an ideal pump | 3.10, 4.11, 51.3 | 2.63, 4.26, 52.8 | not measured | |
+| lock points outside 0.3 to 0.9 V, of 48 | 17 | 21 | not measured | |
+| jitter estimate at 3.1 GHz (ps) | 9.89 | 9.89 | not measured | at most 7 |
+| shares: ring collectors, followers, pump, filter (%) | 47, 26, 26, 0.4 | 18, 24, 57, 0.8 | | |
+| free-running ring at 1 MHz (dBc/Hz) | −79.6 | −82.4 | | |
+| R1, C1, C2 with the idle pump (kΩ, pF, pF) | 27.2, 6.61, 0.26 | 32.6, 7.31, 0.27 | | |
+| varactors on vctrl (fF) | 176 | 152 | | |
+| Icp per unit of s (µA) | 2.575 | 2.289 | | |
+| pump compliance (V) | 0.10 to 1.09 | 0.12 to 1.01 | | |
+| PFD overlap (ns), latency (ns) | 0.80, 0.54 | 1.14, 0.67 | | |
+| cpu_s | 651 | 675 | failed in the ring's noise deck | 720 |
+
+The fast corner stops in the ring's noise deck (model-ring-noise-fast.md). The missed rows and their causes are in model-pump-lag.md and model-jitter.md. The lock time comes from the logic bench's own command, which this bench calls where benches/logic_bench.py is present.
+

@@ -1,0 +1,14 @@
+# Ring device noise fails at the fast corner
+
+At the fast corner (ff, bcs, 1.26 V and 2.625 V, −40 °C) the ring noise deck finds no operating point once stage 3's collectors are held apart. With the collectors held 1.2 mV apart it converges in 8 s. Held 56 mV apart, and at every larger spread, dynamic and true gmin stepping, source stepping and the transient operating point all fail, after the VBIC self-heating limiter has received NaN. The same deck converges at all seven points at typ and at slow.
+
+Four changes were tried on the 56 mV point, run by hand on the deck of commit 5518dc7, and none converged within 100 s of CPU:
+
+| attempt | result |
+|---|---|
+| 300 Ω between each source and its collector, the source spread doubled | no operating point |
+| `.nodeset` of the follower outputs at the held collectors less 0.87 V, then of every node at the solution for the balanced point | no operating point |
+| `.option gmin=1e-10 itl1=500` | no operating point |
+| without the large ac shorts | no operating point |
+
+The bench now runs one deck a bias point, the balanced point first, and stops at the first point that fails, so the fast corner fails within a few minutes with the point named, and prints no figure. The fast corner's bandwidth, margin and jitter are therefore not measured. The cause is not known. Candidates are the conflict between stage 3's pair and the held collectors, which the model's own runs at the other corners survive, and the steep junctions at −40 °C.
