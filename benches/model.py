@@ -311,7 +311,6 @@ def mean_over_cycles(time, value, edges, start, end):
 
 def pump_filter(folder, scales):
     """Icp per unit, compliance, the filter's R1, C1 and C2 (with the pump's output), noise and hold levels."""
-    level = 0.6
     high = max(scales)
     inputs = ["up", "dn", "hold", "s0", "s1", "s2", "s3", "s4", "edge", "high"]
     deck = Deck(folder, "pump", "blequa model bench pump and filter")
@@ -338,7 +337,7 @@ def pump_filter(folder, scales):
         scale_bits = bits("s", scale, 5)
         for side in ("up", "dn"):
             control += set_inputs(**{side: 1}, **scale_bits)
-            control += ["op", f"let current = i(vpin)", f'echo "value {side}_{scale} = $&current"']
+            control += ["op", "let current = i(vpin)", f'echo "value {side}_{scale} = $&current"']
     # compliance at the largest scale
     for side in ("up", "dn"):
         control += set_inputs(**{side: 1}, **bits("s", high, 5))

@@ -100,7 +100,7 @@ doc/plots/phase_noise.png is drawn by `make plots` from the typical run's phase_
 
 ## Results
 
-Model bench on the schematic with estimated wire loads, commit 5518dc7, the pump table of model/pump_table.json. Every figure is from the model with parameters measured at the corner, and jitter is an estimate from the ring's sensitivity and the devices' noise, not a noise simulation.
+Model bench on the schematic with estimated wire loads, commit f615b77 (the same figures as on 5518dc7), the pump table of model/pump_table.json. Every figure is from the model with parameters measured at the corner, and jitter is an estimate from the ring's sensitivity and the devices' noise, not a noise simulation.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
@@ -117,7 +117,9 @@ Model bench on the schematic with estimated wire loads, commit 5518dc7, the pump
 | Icp per unit of s (µA) | 2.575 | 2.289 | | |
 | pump compliance (V) | 0.10 to 1.09 | 0.12 to 1.01 | | |
 | PFD overlap (ns), latency (ns) | 0.80, 0.54 | 1.14, 0.67 | | |
-| cpu_s | 651 | 675 | failed in the ring's noise deck | 720 |
+| cpu_s | 442 | 449 | stopped in the ring's noise deck, about 14 minutes of wall time | 720 |
 
-The fast corner stops in the ring's noise deck (model-ring-noise-fast.md). The missed rows and their causes are in model-pump-lag.md and model-jitter.md. The lock time comes from the logic bench's own command, which this bench calls where benches/logic_bench.py is present.
+The fast corner stops in the ring's noise deck (model-ring-noise-fast.md). The missed rows and their causes are in model-pump-lag.md and model-jitter.md. The CPU time depends on the machine's load: the same runs on 5518dc7 took 651 s at typ and 675 s at slow.
+
+The lock time comes from the logic bench's own command, which this bench calls where benches/logic_bench.py is present. Run by hand from a copy of the logic bench's files at its commit f2313e6, with this model, on tests/cases/loop_params_typ.json, it gave a worst lock time of 1.805 µs over N = 16 to 31 at typ. Slow and fast were not run.
 

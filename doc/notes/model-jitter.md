@@ -1,6 +1,6 @@
 # Jitter estimate above the specification's 7 ps
 
-The model bench's estimate on commit 5518dc7 is 9.89 ps at typ and 9.89 ps at slow, from 10 kHz to 50 MHz at 3.1 GHz, against 7 ps. The fast corner was not measured (model-ring-noise-fast.md). Like every figure of the bench, this is an estimate from the simulated sensitivity of the ring and the devices' noise, not a noise simulation. At typ the shares are the ring's collectors 47%, its follower outputs 26%, the pump 26% and the filter 0.4%. At slow the ring is quieter (−82.4 dBc/Hz at 1 MHz) and the pump takes 57%.
+The model bench's estimate on commit f615b77 is 9.89 ps at typ and 9.89 ps at slow, from 10 kHz to 50 MHz at 3.1 GHz, against 7 ps. The fast corner was not measured (model-ring-noise-fast.md). Like every figure of the bench, this is an estimate from the simulated sensitivity of the ring and the devices' noise, not a noise simulation. At typ the shares are the ring's collectors 47%, its follower outputs 26%, the pump 26% and the filter 0.4%. At slow the ring is quieter (−82.4 dBc/Hz at 1 MHz) and the pump takes 57%.
 
 At typ the free-running ring comes out at −79.6 dBc/Hz at 1 MHz, where the plan counted on −90 dBc/Hz. The collectors alone give −81.4 dBc/Hz and the follower outputs −84.2 dBc/Hz. The white part is already −83 dBc/Hz for the two together. At a collector the short-circuit noise current is 10 pA/√Hz at 100 MHz with its side of the pair on (the shot noise of 0.5 mA is 12.6 pA/√Hz), and it rises to 0.14 nA/√Hz at 1 MHz and 1.5 nA/√Hz at 1 kHz. This flicker is there only while that side of the pair conducts (with it off, 9.8 pA/√Hz at 1 kHz), so it comes through the pair from its MOS tail or from the pair itself. A follower output carries 0.9 nA/√Hz at 1 kHz at every point of the cycle. Through the small mean of the sensitivity the flicker adds about 3.5 dB at 1 MHz.
 

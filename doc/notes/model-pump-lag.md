@@ -2,7 +2,7 @@
 
 The model bench drives the transistor PFD, pump and filter with reference and feedback edges through kit inverters: four periods in lock, then sixteen with the feedback 200 ps late, and the same again with it 200 ps early. Half the difference of the two runs' charge into vctrl in each period, over Icp × 200 ps, is the pump's response to a step of the phase error. An ideal pump gives 1 in every period. The transistor pump gives less than half at first and approaches its final charge over about 100 ns:
 
-| corner (model bench, 5518dc7) | s | first period | largest | last (period 16) | lag at the crossover for N = 20 |
+| corner (model bench, f615b77) | s | first period | largest | last (period 16) | lag at the crossover for N = 20 |
 |---|---|---|---|---|---|
 | typ | 19 | 0.42 | 0.86 | 0.82 | 22° at 2.9 MHz |
 | slow | 16 | 0.48 | 0.98 | 0.98 | 30° at 2.7 MHz |
