@@ -796,14 +796,10 @@ def model_figures(params, table, folder):
     return figures
 
 
-def lock_time(path):
-    """Worst lock time from the logic bench's own command, when the logic bench is there."""
-    if not LOGIC_BENCH.is_file():
-        print(f"note: {LOGIC_BENCH.relative_to(ROOT)} is not on this branch, so lock_time_us is not printed",
-              file=sys.stderr)
-        return {}
+def lock_time(path, folder):
+    """Worst lock time from the logic bench's own command, run in a folder of its own."""
     started = children_seconds()
-    done = subprocess.run([sys.executable, str(LOGIC_BENCH), "lock-time", "--params", str(path)],
+    done = subprocess.run([sys.executable, str(LOGIC_BENCH), "lock-time", "--params", str(path), "--folder", str(folder / "logic")],
                           capture_output=True, text=True, cwd=ROOT)
     Deck.seconds += children_seconds() - started
     found = re.findall(r"(?m)^lock_time_us\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
@@ -897,7 +893,7 @@ def bench():
     figures |= {"f_code00_mid_ghz": law.ghz(0, hold), "f_code31_mid_ghz": law.ghz(31, hold),
                 "kvco_c16_mid_mhz_v": law.kvco_mhz_v(16, hold)}
     figures |= model_figures(params, table, folder)
-    figures |= lock_time(path)
+    figures |= lock_time(path, folder)
     figures |= {f"cpu_{stage}_s": seconds for stage, seconds in Deck.by_name.items()}
     figures["cpu_s"] = Deck.seconds + time.process_time() - started
     show(figures)
