@@ -18,6 +18,8 @@ from pathlib import Path
 import numpy as np
 
 import loop_measure as measure
+import model_bench
+from model import step as model_step
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "ring", "phase_buffer", "divider_buffer", "divider", "counter", "pfd", "pump", "loop_filter")
@@ -25,33 +27,23 @@ REFERENCE_PERIOD = 10e-9
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2", "s3", "s4", "n0", "n1", "n2", "n3", "n4",
             "p0", "p1", "p2", "p3", "force2", "hold", "edge", "high", "load", "gate"]
 STATUS = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "borrow", "window"]
-SAVED = ["ref", "fb", "vctrl", "b0", "b1", "b2", "b3", "b4", "hold", "force2", "gate", *STATUS[:9]]
+SAVED = ["ref", "fb", "vctrl", "b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2", "s3", "s4", "hold", "force2", "gate", *STATUS[:9]]
 DRIVEN = ["b4", "b3", "b2", "b1", "b0", "s4", "s3", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "force2", "hold",
           "edge", "high", "load", "gate"]
 MONITORS = ["lock", "unreachable", "moves4", "moves3", "moves2", "moves1", "moves0", "measured2", "measured1", "measured0"]
 SUPPLY_RAMP = 5e-9
 RESET_RELEASE = 50e-9
-FIT_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-FIT_VCTRL = (0.3, 0.6, 0.9)
-FIT_START = 150e-9
-FIT_WINDOW = 8e-9
-FIT_SETTLE = 10e-9
-# vctrl capacitance: code 16 held at 0.55 V, then a 0.1 V ramp over 6 ns; the mean vctrl current over whole
-# ring cycles, less that of the flat window before, is the capacitance times the ramp's slope
-CAP_CODE = 16
-CAP_LEVEL = 0.55
-CAP_STEP = 0.1
-CAP_WINDOW = 6e-9
 TRANSISTOR_CYCLES = 10
-# reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the transistor run's error at release
+# reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the
+# transistor run's error at release
 PHASE_STEP = 200e-12
 SETTLE_STEP_AT = 2.4e-6
-SETTLE_STOP = 3.4e-6
+SETTLE_STOP = 2.9e-6
 
 
 def pump_scale(band):
     """Pump scale s for a band code, the table the logic holds."""
-    return round(12 + 10 * band / 31)
+    return model_bench.read_pump_table()[band]
 
 
 def arguments():
@@ -259,76 +251,6 @@ def without(top, names):
     return top
 
 
-# ring fit: the transistor ring with its buffers and loads, stepped through bands and control voltages
-
-def fit_ring(folder):
-    run = Run(folder, "ring_fit")
-    points = [(code, volts) for volts in FIT_VCTRL for code in FIT_CODES]
-    starts, instant, vctrl, code_steps = [], FIT_START, [], []
-    for index, (code, volts) in enumerate(points):
-        if index and volts != points[index - 1][1]:
-            instant += FIT_SETTLE
-        starts.append(instant)
-        vctrl.append((instant, volts))
-        code_steps.append((instant, code))
-        instant += FIT_WINDOW
-    flat = instant + 4e-9
-    ramp = flat + CAP_WINDOW
-    stop = ramp + CAP_WINDOW + 1e-9
-    run.add(*supplies(),
-            "* bias, ring and the four buffers as in the loop, each buffer with its real load; the ring's",
-            "* frequency settles for about 100 ns after power-up, so the first window opens later",
-            "xbias vcc vdd 0 vdd vbn vcas ipump vbt ihold bias",
-            "rpump vdd ipump 40k",
-            "xring vcc vdd 0 vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring",
-            "xbufi vcc 0 vbn vcas ph0p ph0n outip outin phase_buffer",
-            "xbufd vcc 0 vbn vcas ph1p ph1n clkp clkn divider_buffer",
-            "xbufq vcc 0 vbn vcas ph2p ph2n outqp outqn phase_buffer",
-            "xbufx vcc 0 vbn vcas ph3p ph3n dummyp dummyn divider_buffer",
-            "xcdummyp dummyp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
-            "xcdummyn dummyn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
-            "xcdivp clkp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
-            "xcdivn clkn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1",
-            *load_pair("i"), *load_pair("q"),
-            "* stepped control voltage and band, bench stimulus",
-            "vvctrl vctrl 0 pwl(" + " ".join(steps(vctrl + [(instant, CAP_LEVEL)], 0.6))
-            + f" {ramp:.4e} {CAP_LEVEL} {ramp + CAP_WINDOW:.4e} {CAP_LEVEL + CAP_STEP})",
-            *[f"vb{bit} b{bit} 0 pwl(" + " ".join(steps([(t, vdd() * (code >> bit & 1)) for t, code in code_steps + [(instant, CAP_CODE)]], 0)) + ")"
-              for bit in range(5)],
-            ".ic v(ph0p)=0.05 v(ph0n)=0")
-    data = run.simulate(stop, 10e-12, ["ph1p", "ph1n", "i(vvctrl)"])
-    edges = measure.rising_edges(data["time"], data["ph1p"] - data["ph1n"], 0.0)
-    delivered = [mean_over_cycles(data["time"], -data["i(vvctrl)"], edges, start, start + CAP_WINDOW) for start in (flat, ramp)]
-    capacitance = (delivered[1] - delivered[0]) / (CAP_STEP / CAP_WINDOW)
-    if not 20e-15 < capacitance < 1e-12:
-        raise measure.MeasureError(f"the vctrl capacitance came out at {capacitance * 1e15:.1f} fF")
-    table = []
-    for (code, volts), start in zip(points, starts):
-        inside = edges[(edges > start + 2e-9) & (edges < start + FIT_WINDOW)]
-        if len(inside) < 4:
-            raise measure.MeasureError(f"the ring gave {len(inside)} edges at code {code}, {volts} V")
-        table.append((code, volts, measure.frequency(inside, len(inside) - 1) / 1e9))
-    return table, capacitance, run.seconds
-
-
-def mean_over_cycles(time, value, edges, start, end):
-    """Mean of value over the whole ring cycles between start and end."""
-    inside = edges[(edges >= start) & (edges <= end)]
-    if len(inside) < 5:
-        raise measure.MeasureError(f"only {len(inside)} ring edges between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
-    fine = np.linspace(inside[0], inside[-1], 4000)
-    return float(np.trapezoid(np.interp(fine, time, value), fine) / (inside[-1] - inside[0]))
-
-
-def steps(points, initial):
-    """PWL pairs holding each value until the next, with 50 ps edges."""
-    pairs = [f"0 {initial}"]
-    for instant, value in points:
-        pairs.append(f"{instant - 50e-12:.4e} {pairs[-1].split()[1]}")
-        pairs.append(f"{instant:.4e} {value}")
-    return pairs
-
-
 class BandTable:
     """The ring fit as a table: the period quadratic in vctrl through the three fitted levels at each
     fitted code, and linear in code between fitted codes, so that every code from 0 to 31 is covered."""
@@ -444,6 +366,25 @@ def lock_figures(data, step_at=None):
         worst = max(worst, end, key=abs)
     figures |= {"phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12}
     return figures
+
+
+def model_agreement(data, params, ratio, figures):
+    """The model's response to the same reference step, from the lock point that the run reached, against
+    the run's own after its static offset is taken out; the largest difference as a share of the step."""
+    level = vdd() / 2
+    errors = measure.edge_errors(measure.rising_edges(data["time"], data["ref"], level),
+                                 measure.rising_edges(data["time"], data["fb"], level), REFERENCE_PERIOD)
+    before = errors[errors[:, 0] < SETTLE_STEP_AT]
+    after = errors[errors[:, 0] >= SETTLE_STEP_AT, 1]
+    if len(before) < 10 or len(after) < 20:
+        raise measure.MeasureError(f"{len(before)} edges before the step and {len(after)} after it, 10 and 20 needed")
+    offset = float(np.mean(before[-10:, 1]))
+    scale = measure.bus_codes(data["time"], [data[f"s{bit}"] for bit in range(5)], level, [SETTLE_STEP_AT])[0]
+    expected = model_step.phase_step(params, ratio, figures["band_final"], scale, figures["vctrl_lock_v"], PHASE_STEP, len(after))
+    difference = np.abs((after - offset) - expected)
+    return {"model_error_pct": 100 * float(np.max(difference)) / PHASE_STEP, "model_step_scale": scale,
+            "model_error_cycle": int(np.argmax(difference)), "step_first_error_ps": (after[0] - offset) * 1e12,
+            "model_first_error_ps": float(expected[0]) * 1e12}
 
 
 # transistor run: every block on transistors but the idle counter, released near lock on the target band
@@ -605,13 +546,16 @@ def main():
             show({"phase_error_ps": abs(measure.worst_of_last(errors, 10)) * 1e12,
                   "vctrl_final_v": float(data["vctrl"][-1]), "cpu_s": seconds})
             return
-        rows, capacitance, fit_seconds = fit_ring(folder)
-        table = BandTable(rows)
+        source = f"signoff sim signoff/blequa.toml loop --corner {os.environ.get('SIGNOFF_CORNER', 'typ')} at {model_bench.revision()}"
+        params, fit_figures, _ = model_bench.parameters(folder, source, with_noise=False)
+        fit_seconds = model_bench.Deck.seconds
+        table = BandTable([(code, volts, ghz) for code, row in zip(params.codes, params.f_ghz)
+                           for volts, ghz in zip(params.vctrl_points, row)])
+        capacitance = params.vctrl_cap_f
         target = table.target_band(options.ratio)
         start = max(target - 1, 0)
-        (folder / "bands.csv").write_text("code,vctrl_v,f_ghz\n" + "".join(f"{c},{v},{f:.5f}\n" for c, v, f in rows))
-        show({"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_vctrl_cap_ff": capacitance * 1e15,
-              "fit_mid_ghz": table.ghz(target, 0.6), "fit_alpha": table.alpha()})
+        show({f"fit_{name}": value for name, value in fit_figures.items()}
+             | {"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": table.ghz(target, 0.6), "fit_alpha": table.alpha()})
         if options.mode == "full":
             data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
             if options.probe:
@@ -621,7 +565,8 @@ def main():
             return
         if options.mode == "settle":
             data, seconds = settle(folder, table, capacitance, options.ratio, start)
-            show(lock_figures(data, SETTLE_STEP_AT) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
+            figures = lock_figures(data, SETTLE_STEP_AT)
+            show(figures | model_agreement(data, params, options.ratio, figures) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
         # the transistor run takes the fitted target band; the settling run prints the band that the calibration keeps
         checks, seconds = transistors(folder, table, options.ratio, target)

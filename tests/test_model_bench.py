@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 # the bench script shares its name with the model package, so it is loaded under another name
-SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model_bench.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 

@@ -2,8 +2,8 @@
 """The loop's parameters measured from the transistor blocks at one corner, and the model's figures.
 
 signoff runs it as the command bench `model`. By hand:
-    model.py export RUN_FOLDER TARGET    the run's parameters, with the run named as their source
-    model.py table PARAMS TARGET         the pump table derived from a parameter file
+    model_bench.py export RUN_FOLDER TARGET    the run's parameters, with the run named as their source
+    model_bench.py table PARAMS TARGET         the pump table derived from a parameter file
 """
 
 import dataclasses
@@ -20,7 +20,6 @@ import numpy as np
 from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
-# the project root goes first, since this script's own name would hide the model package
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
@@ -824,11 +823,11 @@ def show(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def bench():
-    started = time.process_time()
-    source = f"signoff sim signoff/blequa.toml model --corner {os.environ.get('SIGNOFF_CORNER', 'typ')} at {revision()}"
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def parameters(folder, source, with_noise=True):
+    """The corner's LoopParams measured from the blocks, with the figures of the measurements.
+
+    Without with_noise the ISF and .noise runs are left out, and the parameters carry no noise data.
+    """
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
     table = read_pump_table()
     figures = {}
@@ -860,19 +859,23 @@ def bench():
                 "pump_step_first_ratio": step["response"][0], "pump_step_peak_ratio": max(step["response"]),
                 "pump_step_last_ratio": step["response"][-1]}
 
-    ratio = round(CARRIER_HZ / REFERENCE_HZ)
-    band = loop.calibrated_band(law, ratio, hold)
-    vctrl = law.vctrl_for(band, CARRIER_HZ / 1e9, hold)
-    sensitivity = isf(folder, band, vctrl, 1 / CARRIER_HZ)
-    levels, outputs, nodes = ring_noise(folder, band, vctrl, sensitivity)
-    carrier = 1 / sensitivity["period"]
-    figures |= {"isf_band": band, "isf_vctrl_v": vctrl, "isf_ghz": carrier / 1e9,
-                "isf_collector_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "collector"]))) * 1e-3,
-                "isf_follower_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "follower"]))) * 1e-3}
-    temperature = corner_value("TEMP", 27) + 273.15
-    resistor = 4 * noise.BOLTZMANN * temperature / pump["r1"]
-    figures["filter_noise_r1_ratio"] = float(np.interp(10e6, pump["filter_noise"]["freq_hz"],
-                                                       pump["filter_noise"]["psd_a2_hz"]) / resistor)
+    noise_data = {}
+    if with_noise:
+        ratio = round(CARRIER_HZ / REFERENCE_HZ)
+        band = loop.calibrated_band(law, ratio, hold)
+        vctrl = law.vctrl_for(band, CARRIER_HZ / 1e9, hold)
+        sensitivity = isf(folder, band, vctrl, 1 / CARRIER_HZ)
+        levels, outputs, nodes = ring_noise(folder, band, vctrl, sensitivity)
+        carrier = 1 / sensitivity["period"]
+        figures |= {"isf_band": band, "isf_vctrl_v": vctrl, "isf_ghz": carrier / 1e9,
+                    "isf_collector_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "collector"]))) * 1e-3,
+                    "isf_follower_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "follower"]))) * 1e-3}
+        temperature = corner_value("TEMP", 27) + 273.15
+        resistor = 4 * noise.BOLTZMANN * temperature / pump["r1"]
+        figures["filter_noise_r1_ratio"] = float(np.interp(10e6, pump["filter_noise"]["freq_hz"],
+                                                           pump["filter_noise"]["psd_a2_hz"]) / resistor)
+        noise_data = {"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
+                      "pump": pump["pump_noise"], "filter": pump["filter_noise"]}
 
     params = LoopParams(corner=corner, codes=codes, vctrl_points=list(FIT_VCTRL), f_ghz=frequencies,
                         vctrl_cap_f=capacitance, r1_ohm=pump["r1"], c1_f=pump["c1"], c2_f=pump["c2"],
@@ -883,17 +886,23 @@ def bench():
                         edge_high_v=pump["holds"].get("edge_high", hold), hold_tau_s=hold_tau,
                         extra_gain=step["gain"], extra_pole_s=step["pole"], extra_zero_s=step["zero"],
                         pump_response=step["response"],
-                        gain_sign=gain_sign,
-                        noise={"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
-                               "pump": pump["pump_noise"], "filter": pump["filter_noise"]},
-                        source=source)
-    path = folder / "loop_params.json"
-    params.save(path)
+                        gain_sign=gain_sign, noise=noise_data, source=source)
+    params.save(folder / "loop_params.json")
+    return params, figures, table
+
+
+def bench():
+    started = time.process_time()
+    source = f"signoff sim signoff/blequa.toml model --corner {os.environ.get('SIGNOFF_CORNER', 'typ')} at {revision()}"
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/model")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params, figures, table = parameters(folder, source)
+    hold = params.hold_v
     law = params.band_law()
     figures |= {"f_code00_mid_ghz": law.ghz(0, hold), "f_code31_mid_ghz": law.ghz(31, hold),
                 "kvco_c16_mid_mhz_v": law.kvco_mhz_v(16, hold)}
     figures |= model_figures(params, table, folder)
-    figures |= lock_time(path, folder)
+    figures |= lock_time(folder / "loop_params.json", folder)
     figures |= {f"cpu_{stage}_s": seconds for stage, seconds in Deck.by_name.items()}
     figures["cpu_s"] = Deck.seconds + time.process_time() - started
     show(figures)
@@ -903,14 +912,14 @@ def bench():
 
 def export(run_folder, target):
     params = LoopParams.load(Path(run_folder) / "loop_params.json")
-    params.source += f"; written by python3 benches/model.py export {run_folder} {target}"
+    params.source += f"; written by python3 benches/model_bench.py export {run_folder} {target}"
     params.save(target)
 
 
 def write_table(params_path, target):
     params = LoopParams.load(params_path)
     table = loop.pump_table(params)
-    record = {"generator": f"python3 benches/model.py table {params_path} {target}",
+    record = {"generator": f"python3 benches/model_bench.py table {params_path} {target}",
               "about": "pump scale s for each band code, Icp = 20 uA x s/8, crossover near 3.5 MHz at the hold level",
               "params_source": params.source, "s": table}
     text = json.dumps(record, indent=1)
@@ -928,7 +937,7 @@ def main():
         elif arguments[0] == "table" and len(arguments) == 3:
             write_table(*arguments[1:])
         else:
-            raise SystemExit("usage: model.py [export RUN_FOLDER TARGET | table PARAMS TARGET]")
+            raise SystemExit("usage: model_bench.py [export RUN_FOLDER TARGET | table PARAMS TARGET]")
     except (BenchError, ParamsError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"model bench failed: {error}")
 

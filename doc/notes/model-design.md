@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model (model/, NumPy and SciPy) describes the loop at one corner with parameters that the model bench (benches/model.py) measures from the transistor blocks at the same corner. It has three parts: a time-step plant of the analog side that the logic bench closes its loops around, the linear loop that gives bandwidth and phase margin, and an estimate of phase noise and jitter. Every figure it gives is from the model. Phase noise and jitter are estimates from simulated sensitivities and device noise, not a noise simulation, since ngspice has no periodic noise analysis.
+The model (model/, NumPy and SciPy) describes the loop at one corner with parameters that the model bench (benches/model_bench.py) measures from the transistor blocks at the same corner. It has three parts: a time-step plant of the analog side that the logic bench closes its loops around, the linear loop that gives bandwidth and phase margin, and an estimate of phase noise and jitter. Every figure it gives is from the model. Phase noise and jitter are estimates from simulated sensitivities and device noise, not a noise simulation, since ngspice has no periodic noise analysis.
 
 | module | contents |
 |---|---|
@@ -55,7 +55,7 @@ The idle pump loads vctrl with more than a capacitance. Its off switches couple 
 
 For each N from 16 to 31 the band is the one whose frequency at the hold level lies nearest N × 100 MHz, as calibration keeps it. The loop is evaluated at three lock points on that band: at the hold level, and where the band runs step/2 + 25 MHz + 3% of the target away from that frequency on either side, with Kvco taken from the band law there. The step is the larger distance to a neighbouring band. Lock points outside 0.3 to 0.9 V are counted (`lock_points_outside_window`) and evaluated with the law's straight continuation.
 
-The pump table (model/pump_table.json) gives s for each band code. Each entry is the scale that puts fc at 3.5 MHz with the band at its hold level and N its frequency over 100 MHz, for an ideal pump of the nominal Icp = 20 µA × s/8, clamped to 1 to 31. The transistor pump's unit and lag are left to act on the loop, so that the table does not hide them. The file is generated from the typical corner's parameters by `python3 benches/model.py table PARAMS model/pump_table.json`, and the logic's register default must hold the same table. Every corner is judged with this one table, while each run also prints the table that its own corner would give (`pump_s_cNN`).
+The pump table (model/pump_table.json) gives s for each band code. Each entry is the scale that puts fc at 3.5 MHz with the band at its hold level and N its frequency over 100 MHz, for an ideal pump of the nominal Icp = 20 µA × s/8, clamped to 1 to 31. The transistor pump's unit and lag are left to act on the loop, so that the table does not hide them. The file is generated from the typical corner's parameters by `python3 benches/model_bench.py table PARAMS model/pump_table.json`, and the logic's register default must hold the same table. Every corner is judged with this one table, while each run also prints the table that its own corner would give (`pump_s_cNN`).
 
 ## Phase-step response
 
@@ -94,7 +94,7 @@ The pump and the filter add current noise at vctrl. The filter's is the short-ci
 | lock_time_us | from `python3 benches/logic_bench.py lock-time --params FILE`; not printed while that command is missing |
 | cpu_s, cpu_*_s | CPU time of the bench and of each deck |
 
-The typical corner's parameters are kept in tests/cases/loop_params_typ.json for the logic bench, written by `python3 benches/model.py export RUN_FOLDER tests/cases/loop_params_typ.json` from the run folder of `signoff sim signoff/blequa.toml model --corner typ`. The file names the run in its `source` field.
+The typical corner's parameters are kept in tests/cases/loop_params_typ.json for the logic bench, written by `python3 benches/model_bench.py export RUN_FOLDER tests/cases/loop_params_typ.json` from the run folder of `signoff sim signoff/blequa.toml model --corner typ`. The file names the run in its `source` field.
 
 doc/plots/phase_noise.png is drawn by `make plots` from the typical run's phase_noise.csv.
 
