@@ -554,8 +554,7 @@ def main():
         capacitance = params.vctrl_cap_f
         target = table.target_band(options.ratio)
         start = max(target - 1, 0)
-        show({f"fit_{name}": value for name, value in fit_figures.items()}
-             | {"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": table.ghz(target, 0.6), "fit_alpha": table.alpha()})
+        show(fit_figures | {"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": table.ghz(target, 0.6), "fit_alpha": table.alpha()})
         if options.mode == "full":
             data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
             if options.probe:

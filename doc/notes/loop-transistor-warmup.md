@@ -8,6 +8,12 @@ Starting from a DC operating point of the whole loop did not work. With the defa
 
 The fix, in benches/loop.py:
 
-- The run takes the operating point of the bias, pump and filter alone (ring, buffers, divider, counter and PFD left out, hold high, up and dn tied low), which converges in seconds and gives ipump 0.804 V, the pump's dn gate 0.338 V, vbn 0.930 V, vcas 2.294 V and the hold level 0.595 V at typ. Bench switches of 100 Ohm hold those nodes at these voltages from the end of the supply ramp to 40 ns, and the loop is released at 60 ns. Holding them from t = 0 instead drove the CML tails during the supply ramp, and the run stopped at 4.1 ns on a divider npn13G2.
+- The run takes the operating point of the bias, pump and filter alone (ring, buffers, divider, counter and PFD left out, hold high, up and dn tied low), which converges in seconds and gives ipump 0.804 V, the pump's dn gate 0.338 V, vbn 0.930 V, vcas 2.294 V and the hold level 0.595 V at typ. Bench switches of 100 Ohm hold those nodes at these voltages from the end of the supply ramp to 40 ns. Holding them from t = 0 instead drove the CML tails during the supply ramp, and the run stopped at 4.1 ns on a divider npn13G2.
 - The phase error is paired as the tri-state detector pairs its edges (loop_measure.detector_errors), so an error beyond half a period keeps its sign.
 - The run is its own bench (loop_transistors), with its own ring fit, and takes the fitted target band, so that it runs beside the settling run.
+
+## Released near lock
+
+Released with the reference at the fitted frequency, the run still started 1.3 to 6.3 ns off and was 0.2 to 1.1 ns off ten cycles later, so it showed only the sign of the correction. It now takes the reference from the ring itself, in one ngspice run. After the presets, the run pauses (ngspice `stop when`) once two feedback edges have passed 45 ns, measures their period, moves the reference source (`alter` of its pulse) so that its edges lead the next feedback edges by 200 ps, moves the fall of hold to two reference periods later, and resumes. The idle counter is reduced to the three kit flops on its clock input. At typ on the first loop's blocks (development run on commit 2ecab96's code with its presets), the first detector pair after release was 194 ps, every feedback period after release held 20 ring cycles, and vctrl moved the way that corrects the error.
+
+A start from the whole loop's DC operating point was tried again on that code, since it would need no presets. It converged at typ and gave a feedback period within 0.5% of its final value from 25 ns on, but at the slow and fast corners the operating point failed with "the temperature limiting function received NaN" and "timestep too small", as before. Without the divider it converged, so the divider's CML cells are where gmin stepping fails. The presets stay.
