@@ -56,7 +56,8 @@ plots: setup
 	$(VENV)/bin/python benches/plots.py phase_noise build/signoff/blequa.sim.model/spec/model/typ doc/plots/phase_noise.png
 
 # each block's shortest bench at the corner crossings of benches/crossings.toml, outside CI, four benches
-# at a time and their corners in turn, since one bench's runs share a folder; signoff's own report of every run goes into doc/crossings.md with the commit
+# at a time and their corners in turn, since one bench's runs share a folder; signoff's own report of
+# every run goes into doc/crossings.md with the commit
 CROSSING_BENCHES := bias buffer ring divider counter pfd pump spur
 CROSSING_CORNERS := slow_cold fast_hot_low slow_devices_fast_passives fast_devices_slow_passives
 
