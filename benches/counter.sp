@@ -2,8 +2,9 @@ Blequa calibration counter: preset and edge-count cases on transistors
 
 .param vdd=1.2
 
-* highest f8 rate of the corner, told apart by its supply
-.param fclk={vdd > 1.23 ? 620e6 : (vdd < 1.17 ? 440e6 : 520e6)}
+* f/8 of code 0 at the window top of the corner's ring, 5% up, picked by the corner's vcc
+.param f_top={vcc > 2.55 ? 6.93e9 : (vcc < 2.45 ? 4.14e9 : 5.43e9)}
+.param fclk={f_top / 8}
 .param period={1/fclk}
 .param edge=30p
 
@@ -46,9 +47,12 @@ Blequa calibration counter: preset and edge-count cases on transistors
 Vdut vdd_dut 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 
-* clk through a kit inverter
-Vclk clk_source 0 PULSE({vdd} 0 {t0} {edge} {edge} {period / 2 - edge} {period})
-Xclk clk clk_source vdd_bench 0 sg13g2_inv_1
+* clk from a sine through two kit inverters, rising at t0 and once a period after
+* a pulse source would cost four breakpoints a period, each restarting the time step from a small value
+Vclk clk_drive 0 SIN({vdd / 2} {vdd / 2} {fclk} 0 0 {-360 * fclk * t0})
+Rclk clk_drive clk_source 1k
+Xclk_first clk_middle clk_source vdd_bench 0 sg13g2_inv_1
+Xclk clk clk_middle vdd_bench 0 sg13g2_inv_1
 
 * load and gate through kit buffers
 * the third case opens the gate on the same edge that ends load
@@ -93,7 +97,8 @@ Xsense6 sense6 q6 vdd_bench 0 sg13g2_buf_1
 Xsense7 sense7 q7 vdd_bench 0 sg13g2_buf_1
 Xsense8 sense8 borrow vdd_bench 0 sg13g2_buf_1
 
-.tran {period / 50} {stop}
+* kit cells fail to converge with steps of a tenth of a period
+.tran {period / 50} {stop} 0 {period / 20}
 
 .control
 set num_threads=1
@@ -184,6 +189,7 @@ if missing eq 0
   echo "counter_clear_max_ns = $&clear_max_ns"
   echo "counter_errors = $&errors"
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end
