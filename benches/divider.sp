@@ -84,6 +84,9 @@ set failures = 0
 
 * steps above about 10 ps let newton break down at a clock crossing of the cml cells (divider-timestep-abort.md)
 let max_step = period / 25
+if max_step > 8p
+  let max_step = 8p
+end
 tran $&max_step $&t_stop 0 $&max_step uic
 
 let mid = vecmax(v(vdd)) / 2
