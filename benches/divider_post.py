@@ -7,6 +7,9 @@ import numpy as np
 
 WAVES = "divider_waves.txt"
 WINDOWS = "divider_windows.txt"
+# a differential input of 0.6 V peak to peak; a CMOS output between gnd and twice the threshold
+INPUT_HYSTERESIS = 0.05
+OUTPUT_HYSTERESIS = 0.2
 
 
 class MeasureError(Exception):
@@ -61,49 +64,68 @@ def read_windows(path):
     return windows, threshold
 
 
-def rising_crossings(time, signal, level):
-    """Times where the signal rises through level, linearly interpolated."""
+def rising_crossings(time, signal, level, hysteresis=0.0):
+    """Times where the signal rises through level, linearly interpolated.
+
+    A crossing counts only once the signal has been below level - hysteresis since the last one
+    and then reaches level + hysteresis, so that a wiggle at the level is not taken for an edge.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float) - level
-    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    crossings, armed, last = [], False, None
+    for index in range(1, len(signal)):
+        if signal[index - 1] < 0 <= signal[index]:
+            fraction = -signal[index - 1] / (signal[index] - signal[index - 1])
+            last = time[index - 1] + fraction * (time[index] - time[index - 1])
+        if signal[index] < -hysteresis:
+            armed = True
+        elif armed and signal[index] >= hysteresis and last is not None:
+            crossings.append(last)
+            armed = False
+    return np.array(crossings)
 
 
 def count_window(waves, threshold, window):
-    """Input rising edges in each of the first periods of the output inside the window."""
+    """Input periods in each of the first output periods inside the window, and the worst fraction left over.
+
+    Each period is the time between rising output edges over the mean input period in the window,
+    rounded, so that a latency that moves by less than half an input period moves no count.
+    """
     name, start, end, ratio, signal, periods = window
     if signal not in waves:
         raise MeasureError(f"{name}: no column {signal}")
-    edges = rising_crossings(waves["time"], waves[signal], threshold)
+    edges = rising_crossings(waves["time"], waves[signal], threshold, OUTPUT_HYSTERESIS * threshold)
     edges = edges[(edges >= start) & (edges <= end)]
     if len(edges) < periods + 1:
         raise MeasureError(f"{name}: {len(edges)} rising edges of {signal} between {start:.4g} and {end:.4g} s, "
                            f"{periods + 1} needed")
-    inputs = rising_crossings(waves["time"], waves["vin"], 0.0)
-    counts = [int(np.count_nonzero((inputs > first) & (inputs <= second)))
-              for first, second in zip(edges[:periods], edges[1:periods + 1])]
-    span = edges[periods] - edges[0]
-    inside = inputs[(inputs >= edges[0]) & (inputs <= edges[periods])]
+    edges = edges[:periods + 1]
+    inputs = rising_crossings(waves["time"], waves["vin"], 0.0, INPUT_HYSTERESIS)
+    inside = inputs[(inputs >= edges[0]) & (inputs <= edges[-1])]
     if len(inside) < 2:
         raise MeasureError(f"{name}: no input edges inside the window")
     input_period = (inside[-1] - inside[0]) / (len(inside) - 1)
-    return counts, span / (periods * input_period)
+    spans = np.diff(edges) / input_period
+    counts = [int(np.floor(span + 0.5)) for span in spans]
+    drift = float(np.max(np.abs(spans - np.floor(spans + 0.5))))
+    return counts, (edges[-1] - edges[0]) / (periods * input_period), drift
 
 
 def measure(folder):
     waves = read_waves(os.path.join(folder, WAVES))
     windows, threshold = read_windows(os.path.join(folder, WINDOWS))
-    figures, errors, checked = {}, 0, 0
+    figures, errors, checked, worst_drift = {}, 0, 0, 0.0
     for window in windows:
         name, ratio = window[0], window[3]
-        counts, mean_ratio = count_window(waves, threshold, window)
+        counts, mean_ratio, drift = count_window(waves, threshold, window)
+        worst_drift = max(worst_drift, drift)
         for index, count in enumerate(counts, 1):
             if count != ratio:
                 print(f"{name}: period {index} holds {count} input periods, not {ratio}")
                 errors += 1
         checked += len(counts)
         figures[f"div_ratio_{name}"] = mean_ratio
+    figures["edge_drift_periods"] = worst_drift
     figures["periods_checked"] = checked
     figures["count_errors"] = errors
     return figures

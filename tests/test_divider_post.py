@@ -139,3 +139,31 @@ def test_script_prints_figures(tmp_path):
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
     assert done.returncode == 0
     assert "count_errors = 0" in done.stdout
+
+
+# latency drift and the worst of it
+
+def test_latency_drift_below_half_a_period_moves_no_count(tmp_path):
+    write_bench(tmp_path, [16.3, 15.7], [8, 8.2, 7.8])
+    figures = post.measure(tmp_path)
+    assert figures["count_errors"] == 0
+    assert figures["edge_drift_periods"] == pytest.approx(0.3, abs=0.04)
+
+
+def test_latency_drift_beyond_half_a_period_is_an_error(tmp_path):
+    write_bench(tmp_path, [16.7, 15.3], [8, 8, 8])
+    assert post.measure(tmp_path)["count_errors"] == 2
+
+
+@pytest.mark.parametrize("fb_ratios, f8_ratios", [([16.1, 15.9], [8.3, 7.7, 8]), ([16.3, 15.7], [8.1, 7.9, 8])])
+def test_worst_drift_in_either_window(tmp_path, fb_ratios, f8_ratios):
+    write_bench(tmp_path, fb_ratios, f8_ratios)
+    assert post.measure(tmp_path)["edge_drift_periods"] == pytest.approx(0.3, abs=0.04)
+
+
+def test_wiggle_at_the_input_crossing_is_not_an_edge():
+    time = np.linspace(0, 2e-9, 8001)
+    vin = 0.3 * np.sin(2 * np.pi * FIN * time)
+    wiggle = 0.03 * np.sin(2 * np.pi * 20 * FIN * time) * (np.abs(vin) < 0.04)
+    assert len(post.rising_crossings(time, vin + wiggle, 0.0)) > 9
+    assert len(post.rising_crossings(time, vin + wiggle, 0.0, post.INPUT_HYSTERESIS)) == 9
