@@ -17,7 +17,7 @@ Load is inverted by an inv_2 into `clear_n`, which drives RESET_B of all eleven 
 | port | direction | function |
 |---|---|---|
 | vdd, gnd | supply | 1.2 V CMOS supply and ground |
-| clk | in | f/8 from divider cell 3, up to 620 MHz, runs all the time |
+| clk | in | f8 from the divider, up to 866 MHz (f/8 of code 0 at the fast corner's window top plus 5%), runs all the time |
 | load | in | while high, q = {0, preset} and borrow = 0 (asynchronous clear) |
 | gate | in | count window from the logic, reference domain |
 | preset0 to preset6 | in | preset value, 4N in calibration |
@@ -51,7 +51,7 @@ The clk is asynchronous to the reference during calibration, so an edge that lan
 
 ## Testbench
 
-benches/counter.sp drives clk from a pulse source through an inv_1 at the highest f/8 rate of the corner (620 MHz at fast, 520 MHz at typ, 440 MHz at slow), picked from the corner's vdd. load and gate come through buf_1 cells, the preset bits through 2 kΩ, and every output drives one buf_1 input. Each load and gate edge is placed half a clk period away from a clk edge, so every gate window holds exactly the intended number of edges. Load lasts the first whole number of clk periods above 10 ns. In the third case the gate opens on the edge that ends load, as the calibration logic does.
+benches/counter.sp clocks the counter at f/8 of code 0's frequency at the window top of the corner plus 5%, the highest f8 that calibration can see (679 MHz at typ, 518 MHz at slow, 866 MHz at fast, picked from the corner's vcc as in the divider bench). clk comes from a sine through 1 kΩ and two inv_1 cells, which give it the edges of a kit cell. A pulse source would add four breakpoints a period, and ngspice restarts its step from a small value at each, which cost about 28 time points a period. load and gate come through buf_1 cells, the preset bits through 2 kΩ, and every output drives one buf_1 input. Each load and gate edge is placed half a clk period away from a clk edge, so every gate window holds exactly the intended number of edges. Load lasts the first whole number of clk periods above 10 ns. In the third case the gate opens on the edge that ends load, as the calibration logic does. The largest step is a twentieth of a period (counter-runtime.md).
 
 q and borrow are read 20 ns after the gate closes. Every measure is checked, and a failed one prints an error in place of its figure.
 

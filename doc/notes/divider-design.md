@@ -47,6 +47,8 @@ The enable is p and not force2, formed by a kit nor2b_1. While enable is high an
 
 A cell draws 0.8 mA in its latches, 0.4 mA in its clock followers, 0.1 mA for ref and 0.1 mA for enable_n while enabled. The clock input of each cell is the base of one follower a side.
 
+The clock follower and the upper pairs carry the same current, so a clock transistor that is on has its base level with its collector. When ref wins a data stage, that collector sits 150 mV lower, and the clock transistor sees up to 0.19 V of forward Vbc (divider bench at typ). The bench figures below include this. It is not the cause of the whole-loop abort (divider-timestep-abort.md).
+
 ## CML to CMOS converter (cml_to_cmos)
 
 The CML output of cell 2 sits between vcc and vcc - 0.3 V, and a dc level shift into the vdd domain by emitter followers would move by about 0.3 V a Vbe over temperature. The converter is therefore ac coupled. A 13 um cap_cmim couples inp to the gate of an lv inverter (3u/7.5u at minimum length), which is biased at its own trip point by a replica inverter of the same size through a 40 kOhm rppd. The time constant is about 10 ns. A kit inv_4 drives f8, cell 3 and the calibration counter. The converter uses neither vcc nor vbn, and inn carries only its wire estimate.
@@ -87,30 +89,49 @@ The fb edge follows the input edge that launched it by the delays of the three C
 | f8 load in the bench | eight inv_1 inputs, more than the counter's three clock pins |
 | p0 to p3, force2 | static, one kit gate input each |
 
+## Operating range
+
+Calibration can visit code 0 and holds vctrl at the window edge on the target's side for its last count, so the divider must count at code 0's frequency at the top of the control window. The ring bench on commit 7b44109 gives 5.17, 3.94 and 6.60 GHz there at typ, slow and fast. The divider is judged 5% above these, at 5.43, 4.14 and 6.93 GHz, to leave room for the ring's rework. The CML cells see that frequency, and the converter, cell 3 and the counter see an eighth of it with force2 high.
+
 ## Results
 
-Figures from benches/divider.sp on the schematic, with the divider buffer as driver and the stand-in bias (a diode-connected unit at 100 uA, vcas from a source). The supplies ramp from zero in 5 ns and every measure is taken after 50 ns. Each corner was run once at 3.1 GHz and once at the ring's top frequency for the corner, and the table gives both values where they differ. The duty cycles are those at 3.1 GHz.
+Figures from `signoff sim signoff/blequa.toml divider --corner X` on commit 43d7506, schematic with estimated wire loads.
 
-| figure | typ | slow | fast |
+| figure | typ | slow | fast | row |
+|---|---|---|---|---|
+| input frequency (GHz) | 5.43 | 4.14 | 6.93 | |
+| count_errors, of 9 periods | 0 | 0 | 0 | divider_count, at most 0 |
+| div_ratio_n16 | 16.083 | 16.069 | 16.056 | |
+| div_ratio_n20 | 20.007 | 20.005 | 20.003 | |
+| div_ratio_n31 | 30.996 | 30.999 | 30.998 | |
+| div_ratio_force2 | 8.011 | 8.013 | 8.015 | |
+| edge_drift_periods | 0.096 | 0.077 | 0.060 | |
+| fb_delay_ps, input edge to fb | 568 | 747 | 434 | |
+| c2c_delay_ps, worst edge | 228 | 291 | 192 | |
+| icc_ma | 4.44 | 4.41 | 4.50 | |
+| idd_ma | 0.23 | 0.15 | 0.38 | |
+| power_mw | 11.39 | 10.65 | 12.28 | |
+| vce_max_v | 1.169 | 1.132 | 1.235 | divider_vce, at most 1.6 |
+| lv_vmax_v | 1.215 | 1.156 | 1.273 | divider_lv_voltage, at most 1.32 |
+| cpu_s | 167 | 146 | 205 | |
+
+The divider takes 11.4 mW at typ against the 19 mW that the power budget gives the CML cells and converters, so no current was added for the higher input frequency. The ratios are the mean of the counted periods over the input period. They stay within 0.6% of N, and the counts are exact, because the converter's coupling still moves the f8 edges by a few picoseconds after each change of the modulus code.
+
+The highest input frequency at which each part divides correctly was found outside CI with development decks that are not kept, on the circuits of commit 7b44109 at each corner.
+
+| part | typ | slow | fast |
 |---|---|---|---|
-| input frequency (GHz) | 3.1 / 4.2 | 3.1 / 3.5 | 3.1 / 5.0 |
-| div_ratio_n16 | 16.004 / 16.004 | 16.007 / 16.006 | 16.001 / 16.001 |
-| div_ratio_n20 | 19.986 / 19.981 | 19.985 / 19.983 | 19.989 / 19.970 |
-| div_ratio_n31 | 30.996 / 30.992 | 30.990 / 30.993 | 30.997 / 30.992 |
-| div_ratio_force2 | 8.011 / 8.006 | 8.011 / 8.012 | 8.012 / 8.006 |
-| fb duty at N = 16, 20, 31 (%) | 49.4, 39.6, 25.6 | 49.3, 39.5, 25.5 | 49.7, 39.8, 25.7 |
-| fb_delay_ps, input edge to fb | 588 / 593 | 774 / 776 | 445 / 459 |
-| c2c_delay_ps, worst edge | 219 / 221 | 266 / 273 | 175 / 178 |
-| icc_ma | 4.44 / 4.43 | 4.40 / 4.39 | 4.49 / 4.48 |
-| idd_ma | 0.18 / 0.20 | 0.13 / 0.14 | 0.29 / 0.34 |
-| vce_max_v | 1.18 | 1.13 | 1.21 |
+| CML 2/3 cell behind the divider buffer, dividing by 3 (input, GHz) | 14, wrong at 15 | 10, wrong at 11 | 18, the highest tried |
+| the same, dividing by 2 (input, GHz) | 16, the highest tried | 12, no output at 14 | 18, the highest tried |
 
-At the crossing of the slow corner with -40 C, run once outside CI, the chain divides correctly but the converter delay is 365 ps (divider-cold-crossing.md).
+The cell deck held modin active and loaded the cell with the next cell's clock input. Cells 1 and 2 are the same cell clocked from a latch output instead of the buffer. Every part has at least twice the margin that the top frequency needs.
 
-The ratios are the fb period, or four f8 periods, divided by the input period. They differ from N by up to 0.1% because the converter's coupling is still settling after each change of the modulus code. The largest Vce covers every npn13G2 of the three CML cells over the whole run.
+At the crossing of the slow corner with -40 C, run once outside CI at 3.5 GHz on an earlier bench, the chain divides correctly but the converter delay is 365 ps (divider-cold-crossing.md). The crossings were not run at the new input frequencies.
 
 ## Bench
 
-The ring output is emulated by two npn13G2 followers on tail units whose bases carry a 300 mV sine, and the real divider buffer drives the divider from them. p0 to p3 and force2 come through 1 kOhm from PWL sources. One transient per frequency steps the modulus code from N = 16 to 20 and 31 and then sets force2, with three fb periods in each segment. icc_ma and idd_ma are the divider's own supply currents over one fb period at N = 31. c2c_delay_ps is the larger of the rising and falling converter delays at N = 31 and in force2. fb_delay_ps walks back from an fb edge at N = 20 through f8 and the three cell outputs to the launching input edge. Every measure starts from a marker, and a failed measure prints an error and suppresses the figures.
+benches/divider.sp emulates ring stage 1: two 150 mV sines behind rppd resistors the size of the ring's loads (2 um by 4.4 um, about 600 Ohm) with 20 fF, into npn13G2 followers on three tail units a side. The real divider buffer drives the divider from them, so the divider sees a buffer output with a real source impedance and real edges. p0 to p3 and force2 come through 1 kOhm. The bias is a stand-in of four diode-connected tail units at 400 uA with vcas from a source, because the bias cell loaded by the divider buffer has no dc operating point at the fast corner (divider-bias-op.md).
 
-The bias cell is not used because, loaded by the divider buffer, it has no dc operating point at the fast corner (see divider-bias-op.md). A run of both frequencies takes 7 to 12 minutes a corner on one core.
+One transient at the corner's top frequency settles for 25 ns, then runs N = 16 for 72 input periods, N = 20 for 90, N = 31 for 139.5 and force2 with the N = 31 code for 56. The largest step is a twenty-fifth of the input period and at most 8 ps (divider-timestep-abort.md). The deck writes the differential input, fb and f8 and the window of each segment, and benches/divider_post.py takes the last two fb periods that fit in each N segment and three f8 periods in force2. Each period's length over the mean input period, rounded, must be N or 8, and count_errors counts those that are not.
+
+icc_ma and idd_ma are the divider's own supply currents over two fb periods at N = 31. c2c_delay_ps is the larger of the rising and falling converter delays at N = 31 and in force2. fb_delay_ps walks back from an fb edge at N = 20 through f8 and the three cell outputs to the launching input edge. vce_max_v covers every npn13G2 of the three CML cells over the run. lv_vmax_v is the largest voltage across two terminals of the lv devices from 25 ns on, because the 5 ns supply ramp lifts the converter's coupling node above the rating for about 1 ns (divider-startup-kick.md). Every measure of the deck starts from a marker, a failed measure prints an error and suppresses the figures, and the post script fails without a figure on a missing or garbled file or a window with too few edges.
