@@ -29,6 +29,7 @@ from model import step as model_step  # noqa: E402
 from model.params import CODES, REFERENCE_HZ, BandLaw, LoopParams, ParamsError  # noqa: E402
 
 PUMP_TABLE = ROOT / "model/pump_table.json"
+REGISTERS = ROOT / "logic/registers.sv"
 LOGIC_BENCH = ROOT / "benches/logic_bench.py"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -925,6 +926,28 @@ def write_table(params_path, target):
     text = json.dumps(record, indent=1)
     Path(target).write_text(re.sub(r"\[\s*([^\[\]]*?)\s*\]", lambda match: "[" + re.sub(r"\s*\n\s*", " ", match.group(1)) + "]", text)
                             + "\n")
+    write_register_table(table)
+
+
+def write_register_table(table, path=REGISTERS):
+    """The logic's reset table in logic/registers.sv, code 31 first in one packed vector."""
+    text = Path(path).read_text()
+    vector = ", ".join(f"5'd{s}" for s in reversed(table))
+    line = f"    localparam logic [159:0] PUMP_RESET = {{{vector}}};"
+    text, count = re.subn(r"^    localparam logic \[159:0\] PUMP_RESET = \{[^}]*\};$", lambda match: line, text, flags=re.M)
+    if count != 1:
+        raise BenchError(f"{path} must hold exactly one PUMP_RESET line")
+    Path(path).write_text(text)
+
+
+def register_table(path=REGISTERS):
+    match = re.search(r"^    localparam logic \[159:0\] PUMP_RESET = \{([^}]*)\};$", Path(path).read_text(), flags=re.M)
+    if not match:
+        raise BenchError(f"no PUMP_RESET line in {path}")
+    values = [int(item.strip().removeprefix("5'd")) for item in match.group(1).split(",")]
+    if len(values) != CODES:
+        raise BenchError(f"PUMP_RESET in {path} holds {len(values)} scales")
+    return values[::-1]
 
 
 def main():

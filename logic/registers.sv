@@ -44,9 +44,11 @@ module registers #(
     assign n = {1'b1, ratio};
     assign s = pump[band];
 
-    // pump scale from 12 at code 0 to 22 at code 31, round(12 + 10 code / 31)
+    // pump scale a band code, code 31 first, written with model/pump_table.json by benches/model_bench.py table
+    localparam logic [159:0] PUMP_RESET = {5'd28, 5'd28, 5'd27, 5'd27, 5'd26, 5'd25, 5'd25, 5'd24, 5'd23, 5'd23, 5'd22, 5'd21, 5'd21, 5'd20, 5'd19, 5'd19, 5'd18, 5'd18, 5'd17, 5'd16, 5'd16, 5'd15, 5'd15, 5'd14, 5'd14, 5'd13, 5'd13, 5'd13, 5'd12, 5'd12, 5'd12, 5'd12};
+
     function automatic logic [4:0] pump_reset(input int code);
-        return 5'(12 + (20 * code + 31) / 62);
+        return PUMP_RESET[code * 5 +: 5];
     endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -221,3 +221,25 @@ def test_phase_noise_plot_of_a_bad_table_fails(tmp_path):
     (tmp_path / "phase_noise.csv").write_text("offset_hz,pump\n")
     with pytest.raises(SystemExit):
         plots_module().phase_noise(tmp_path, tmp_path / "plot.png")
+
+
+def test_register_table_matches_model_table():
+    assert bench.register_table() == bench.read_pump_table()
+
+
+def test_register_table_written_and_read(tmp_path):
+    path = tmp_path / "registers.sv"
+    path.write_text("module m;\n    localparam logic [159:0] PUMP_RESET = {5'd1};\nendmodule\n")
+    table = [1 + code % 31 for code in range(32)]
+    bench.write_register_table(table, path)
+    assert bench.register_table(path) == table
+    assert "{5'd1, 5'd31, 5'd30" in path.read_text()
+
+
+def test_register_table_missing_fails(tmp_path):
+    path = tmp_path / "registers.sv"
+    path.write_text("module m;\nendmodule\n")
+    with pytest.raises(bench.BenchError):
+        bench.register_table(path)
+    with pytest.raises(bench.BenchError):
+        bench.write_register_table([12] * 32, path)

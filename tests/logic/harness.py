@@ -2,6 +2,7 @@
 
 import json
 import os
+from pathlib import Path
 
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
@@ -23,6 +24,7 @@ RATIO_RESET = 20
 
 RATIO, BAND, ALPHA, DUTY_I, DUTY_Q, SKEW_Q, STATUS, RESIDUE = range(8)
 PUMP = 0x20
+PUMP_TABLE = json.loads((Path(__file__).resolve().parents[2] / "model/pump_table.json").read_text())["s"]
 
 # the typical corner until the model bench measures one: today's ring fit (alpha 9.2, code 0 at
 # 4.72 GHz at 0.6 V) with the planned span, filter and pump
@@ -33,7 +35,7 @@ SIGNALS = ("band", "s", "p", "force2", "hold", "edge_hold", "edge_high", "load",
 
 
 def pump_default(code):
-    return 12 + (20 * code + 31) // 62
+    return PUMP_TABLE[code]
 
 
 def typical_params():

@@ -17,7 +17,7 @@ The register block (logic/registers.sv) sits on a synchronous port of blequa_log
 | | | 6:4 | 0 | counts of the current or last calibration, the edge count included |
 | | | 12:8 | 15 | band now driven |
 | 0x07 | RESIDUE | 15:0 | 0 | last residue R = 4N − M, sign-extended two's complement, read only |
-| 0x20 to 0x3F | PUMP | 4:0 | table | pump scale s for band 0 to 31, 12 + round(10 · band / 31) after reset |
+| 0x20 to 0x3F | PUMP | 4:0 | table | pump scale s for band 0 to 31, reset to model/pump_table.json |
 
 Writes of BAND and ALPHA act at the next calibration. The trim registers drive the duty_i, duty_q and skew_q outputs directly. The trim controller of the corrector is not built yet and will write them.
 
