@@ -506,7 +506,8 @@ def full(folder, ratio, band, stop, probe):
     run = Run(folder, "full")
     run.add(*loop_top(folder), *supplies(), *reference(3e-9), *load_pair("i"), *load_pair("q"),
             *logic(ratio, band), top_instance())
-    return run.simulate(probe or stop, 10e-12, SAVED), run.seconds
+    # the CML cells' clock edges break Newton above about 11.5 ps (divider-timestep-abort.md)
+    return run.simulate(probe or stop, 5e-12, SAVED), run.seconds
 
 
 def preset(folder, options):

@@ -35,6 +35,7 @@ The failure is therefore a matter of the step length at the cells' clock edges, 
 The fix is in the deck, and the circuit is unchanged. Every deck that holds the CML cells must keep its largest step well below the onset near 11.5 ps:
 
 - the divider bench uses a twenty-fifth of the input period and at most 8 ps;
-- the whole-loop run of `make lock` (benches/loop.py, mode full) should run with a largest step of 5 ps. Its CPU time then roughly doubles. The same loop deck with 5 ps, started from the preset state above, is recorded below.
+- the whole-loop run of `make lock` (benches/loop.py, mode full) runs with a largest step of 5 ps, which roughly doubles its CPU time;
+- the ten-cycle transistor run (mode transistors) runs gear with a largest step of 10 ps for about 100 ns, below the onset seen in the whole loop.
 
 Gear alone is not a fix, as it moves the onset by only 2 to 3 ps.
