@@ -394,6 +394,7 @@ def model_agreement(data, params, ratio, figures):
 PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.rep", "xtop.xpump.outf",
                 "xtop.xpump.dummy", "xtop.xfilter.zero", "vctrl")
 PRESET_END = 40e-9
+TRANSISTOR_FIT_CODES = (31, 24, 16, 8, 0)
 RETIME_AFTER = PRESET_END + 5e-9
 
 
@@ -547,6 +548,17 @@ def main():
             show({"phase_error_ps": abs(measure.worst_of_last(errors, 10)) * 1e12,
                   "vctrl_final_v": float(data["vctrl"][-1]), "cpu_s": seconds})
             return
+        if options.mode == "transistors":
+            # the transistor run needs only the target band and the gain's sign, so only the ring is fitted
+            codes, frequencies, _ = model_bench.fit_ring(folder, TRANSISTOR_FIT_CODES)
+            fit_seconds = model_bench.Deck.seconds
+            table = BandTable([(code, volts, ghz) for code, row in zip(codes, frequencies)
+                               for volts, ghz in zip(model_bench.FIT_VCTRL, row)])
+            target = table.target_band(options.ratio)
+            show({"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": table.ghz(target, 0.6)})
+            checks, seconds = transistors(folder, table, options.ratio, target)
+            show(checks | {"transistor_band": target, "transistor_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
+            return
         source = f"signoff sim signoff/blequa.toml loop --corner {os.environ.get('SIGNOFF_CORNER', 'typ')} at {model_bench.revision()}"
         params, fit_figures, _ = model_bench.parameters(folder, source, with_noise=False)
         fit_seconds = model_bench.Deck.seconds
@@ -568,9 +580,6 @@ def main():
             figures = lock_figures(data, SETTLE_STEP_AT)
             show(figures | model_agreement(data, params, options.ratio, figures) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
-        # the transistor run takes the fitted target band; the settling run prints the band that the calibration keeps
-        checks, seconds = transistors(folder, table, options.ratio, target)
-        show(checks | {"transistor_band": target, "transistor_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")
 

@@ -227,14 +227,14 @@ def steps(levels, edge=50e-12):
 
 # ring fit: one transient a code, vctrl stepped inside it
 
-def fit_ring(folder):
+def fit_ring(folder, fit_codes=FIT_CODES):
     """Frequency at every fitted code and control point, and the varactors' capacitance on vctrl.
 
     Codes run from the slowest to the fastest, and each run takes its step and windows from the period
     that the codes before it predict, so that every run has STEPS_PER_CYCLE steps in its fastest cycle.
     """
     table, capacitance, measured = {}, None, []
-    for code in FIT_CODES:
+    for code in fit_codes:
         period = predicted_period(measured, code)
         settle, window = 1.5 * period + 0.3e-9, 3 * period
         levels, windows, instant = [(0.0, FIT_VCTRL[0])], [], 2 * period + 0.3e-9
