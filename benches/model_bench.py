@@ -781,13 +781,14 @@ def model_figures(params, table, folder):
                   f"{r['s']},{r['fc_mhz']:.4f},{r['pm_deg']:.3f}\n" for r in rows))
     derived = loop.pump_table(params)
     figures |= {f"pump_s_c{code:02d}": s for code, s in enumerate(derived)}
-    sources, jitter = jitter_figures(params, table)
-    figures |= jitter
-    names = list(sources)
-    (folder / "phase_noise.csv").write_text(
-        "offset_hz," + ",".join(name.replace(" ", "_") for name in names) + "\n"
-        + "".join(f"{offset:.6e}," + ",".join(f"{sources[name][index]:.6e}" for name in names) + "\n"
-                  for index, offset in enumerate(OFFSETS)))
+    if params.noise:
+        sources, jitter = jitter_figures(params, table)
+        figures |= jitter
+        names = list(sources)
+        (folder / "phase_noise.csv").write_text(
+            "offset_hz," + ",".join(name.replace(" ", "_") for name in names) + "\n"
+            + "".join(f"{offset:.6e}," + ",".join(f"{sources[name][index]:.6e}" for name in names) + "\n"
+                      for index, offset in enumerate(OFFSETS)))
     # a 300 ps reference step at N = 20 on its band, for the overshoot of the model's own response
     law = params.band_law()
     band = loop.calibrated_band(law, 20, params.hold_v)
@@ -862,21 +863,27 @@ def parameters(folder, source, with_noise=True):
 
     noise_data = {}
     if with_noise:
-        ratio = round(CARRIER_HZ / REFERENCE_HZ)
-        band = loop.calibrated_band(law, ratio, hold)
-        vctrl = law.vctrl_for(band, CARRIER_HZ / 1e9, hold)
-        sensitivity = isf(folder, band, vctrl, 1 / CARRIER_HZ)
-        levels, outputs, nodes = ring_noise(folder, band, vctrl, sensitivity)
-        carrier = 1 / sensitivity["period"]
-        figures |= {"isf_band": band, "isf_vctrl_v": vctrl, "isf_ghz": carrier / 1e9,
-                    "isf_collector_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "collector"]))) * 1e-3,
-                    "isf_follower_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "follower"]))) * 1e-3}
-        temperature = corner_value("TEMP", 27) + 273.15
-        resistor = 4 * noise.BOLTZMANN * temperature / pump["r1"]
-        figures["filter_noise_r1_ratio"] = float(np.interp(10e6, pump["filter_noise"]["freq_hz"],
-                                                           pump["filter_noise"]["psd_a2_hz"]) / resistor)
-        noise_data = {"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
-                      "pump": pump["pump_noise"], "filter": pump["filter_noise"]}
+        # the loop's figures other than jitter need no device noise, so they stand when its decks fail
+        try:
+            ratio = round(CARRIER_HZ / REFERENCE_HZ)
+            band = loop.calibrated_band(law, ratio, hold)
+            vctrl = law.vctrl_for(band, CARRIER_HZ / 1e9, hold)
+            sensitivity = isf(folder, band, vctrl, 1 / CARRIER_HZ)
+            levels, outputs, nodes = ring_noise(folder, band, vctrl, sensitivity)
+            carrier = 1 / sensitivity["period"]
+            figures |= {"isf_band": band, "isf_vctrl_v": vctrl, "isf_ghz": carrier / 1e9,
+                        "isf_collector_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "collector"]))) * 1e-3,
+                        "isf_follower_max_ps_fc": float(np.max(np.abs(sensitivity["shifts"][sensitivity["kinds"] == "follower"]))) * 1e-3}
+            temperature = corner_value("TEMP", 27) + 273.15
+            resistor = 4 * noise.BOLTZMANN * temperature / pump["r1"]
+            figures["filter_noise_r1_ratio"] = float(np.interp(10e6, pump["filter_noise"]["freq_hz"],
+                                                               pump["filter_noise"]["psd_a2_hz"]) / resistor)
+            noise_data = {"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
+                          "pump": pump["pump_noise"], "filter": pump["filter_noise"]}
+        except BenchError as error:
+            print(f"model bench: no device noise at this corner, so no jitter: {error}", file=sys.stderr)
+            noise_data = {}
+        figures["noise_measured"] = int(bool(noise_data))
 
     params = LoopParams(corner=corner, codes=codes, vctrl_points=list(FIT_VCTRL), f_ghz=frequencies,
                         vctrl_cap_f=capacitance, r1_ohm=pump["r1"], c1_f=pump["c1"], c2_f=pump["c2"],
