@@ -237,11 +237,7 @@ def loop_top(folder, replace=None):
         top = replace(top)
     path = folder / "loop_top.spice"
     path.write_text(top)
-    counter = ROOT / "build/logic/counter_model.so"
-    if not counter.is_file():
-        raise SystemExit(f"{counter} is missing: run make models")
-    return [f".include {ROOT / 'circuits/divider.spice'}", f".include {ROOT / 'benches/loop_models.spice'}", f".include {path}",
-            f'.model counter_cosim d_cosim(simulation="{counter}" delay=100p)']
+    return [f".include {ROOT / 'circuits/divider.spice'}", f".include {ROOT / 'benches/loop_models.spice'}", f".include {path}"]
 
 
 def without(top, names):
