@@ -226,7 +226,8 @@ class Plant:
         """The segment that starts now, and how long it may run before its mode changes."""
         if self.hold_level is not None:
             return Segment(self, 0.0, "held", self.hold_level), length
-        current = self.current * (self.pump_up - self.pump_dn)
+        # a ring whose frequency falls with vctrl has up and dn crossed into the pump at the loop top
+        current = self.params.gain_sign * self.current * (self.pump_up - self.pump_dn)
         limit = self.params.pump_high_v if current > 0 else self.params.pump_low_v
         if current == 0:
             return Segment(self, 0.0, "free"), length

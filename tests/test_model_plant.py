@@ -132,8 +132,9 @@ def test_hold_pulls_to_the_edge_levels():
         assert out["vctrl_v"] == pytest.approx(level, abs=1e-6)
 
 
-def test_loop_locks_from_hold():
-    params = LoopParams.from_law(10, 4.7, 0.18)
+@pytest.mark.parametrize("gain_sign", [1, -1])
+def test_loop_locks_from_hold(gain_sign):
+    params = LoopParams.from_law(10, 4.7, 0.18, gain_sign=gain_sign)
     plant = Plant(params, 24)
     errors = [plant.cycle(band=10, s=17)["phase_error_s"] for _ in range(300)]
     assert abs(errors[-1]) < 1e-12
