@@ -11,4 +11,4 @@ Four changes were tried on the 56 mV point, run by hand on the deck of commit 55
 | `.option gmin=1e-10 itl1=500` | no operating point |
 | without the large ac shorts | no operating point |
 
-The bench now runs one deck a bias point, the balanced point first, and stops at the first point that fails, so the fast corner fails within a few minutes with the point named, and prints no figure. The fast corner's bandwidth, margin and jitter are therefore not measured. The cause is not known. Candidates are the conflict between stage 3's pair and the held collectors, which the model's own runs at the other corners survive, and the steep junctions at −40 °C.
+The bench runs one deck a bias point, the balanced point first, and stops the noise measurement at the first point that fails, with the point named on stderr. The loop's bandwidth, margin and lock time need no device noise, so the bench still prints them, with noise_measured = 0 and no jitter figure. The fast corner's jitter is therefore not measured. The cause is not known. Candidates are the conflict between stage 3's pair and the held collectors, which the model's own runs at the other corners survive, and the steep junctions at −40 °C.
