@@ -236,7 +236,8 @@ def fit_ring(folder, fit_codes=FIT_CODES):
     table, capacitance, measured = {}, None, []
     for code in fit_codes:
         period = predicted_period(measured, code)
-        settle, window = 1.5 * period + 0.3e-9, 3 * period
+        # three and a half predicted periods hold three whole cycles with the prediction 15% short
+        settle, window = 1.5 * period + 0.3e-9, 3.5 * period
         levels, windows, instant = [(0.0, FIT_VCTRL[0])], [], 2 * period + 0.3e-9
         for index, volts in enumerate(FIT_VCTRL):
             if index:
