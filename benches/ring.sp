@@ -1,4 +1,4 @@
-ring oscillator bands, control gain, vctrl capacitance and device voltages
+ring oscillator bands, control gain, vctrl capacitance, device voltages and hold over temperature
 
 * bias cell with its enable and pump node
 xbias vcc vdd 0 en vbn vcas ipump vbt ihold bias
@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 ren vdd en 1k
 vpump ipump 0 0.5
 
-* band code through kit inverters, set from the control loop
+* band code through kit inverters
 vcode0 a0 0 dc {vdd}
 vcode1 a1 0 dc {vdd}
 vcode2 a2 0 dc {vdd}
@@ -19,12 +19,12 @@ xinv2 b2 a2 vdd 0 sg13g2_inv_1
 xinv3 b3 a3 vdd 0 sg13g2_inv_1
 xinv4 b4 a4 vdd 0 sg13g2_inv_1
 
-* control voltage
-* The loop filter holds vctrl, so a source stands for it. The capacitance
-* run adds a 2 ns ramp of dvc in series.
-.param dvc=0 tramp=1
-vctrl vctrl ramp dc 0.6
-vramp ramp 0 dc 0 pwl(0 0 {tramp} 0 {tramp+2n} {dvc})
+* control voltage stepped within one transient
+* The loop filter holds vctrl, so a source stands for it. Segment lengths are
+* in units of the period at 0.3 V, each step a ramp of a quarter unit.
+.param unit=200p va=0.3 vb=0.4 vc=0.6 vd=0.8 ve=0.9
+vctrl vctrl 0 pwl(0 {va} {6*unit} {va} {6.25*unit} {vb} {11*unit} {vb} {11.25*unit} {vc}
++ {16*unit} {vc} {16.25*unit} {vd} {21*unit} {vd} {21.25*unit} {ve})
 
 vring vcc vcc_ring 0
 xring vcc_ring vdd 0 vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
@@ -47,12 +47,12 @@ xcxp xp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 xcxn xn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 
 * start with every collector at its mean and stage 0 40 mV apart
-* A hard kick leaves the varactor gates and the self-heating of the devices
+* A hard kick leaves the varactor channels and the self-heating of the devices
 * away from their running values, and the frequency then creeps for tens of ns.
+.option noopiter
 .ic v(xring.c0p)={vcc-0.13} v(xring.c0n)={vcc-0.17}
 + v(xring.c1p)={vcc-0.15} v(xring.c1n)={vcc-0.15} v(xring.c2p)={vcc-0.15}
 + v(xring.c2n)={vcc-0.15} v(xring.c3p)={vcc-0.15} v(xring.c3n)={vcc-0.15}
-.option noopiter
 
 .control
 set num_threads=1
@@ -60,26 +60,24 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 
-* vdd as a number for the code sources
+* vdd and the corner's temperature and vcc as numbers
 * Constants live in the const plot, which destroy all keeps.
 op
 let vddop = v(vdd)
+let vccop = v(vcc)
 set vddval = $&vddop
+set vccval = $&vccop
 destroy all
 setplot const
 let vddnom = $vddval
+let vccnom = $vccval
 
-* period guess for code 0 at 0.3 V, widened for the corners on the first run
-* Every later run takes its period from the last measured one, so that it
-* gets 50 steps a cycle and its cycles at any corner.
-let pslow = 240p
+* period at 0.3 V, widened for the corners on the first code
+* Every later code takes its unit from the one measured in the code before.
+let unit = 260p
 let alpha = 9
-let kv = 0.15
-let cycles = 6
-let margin = 1.45
-let stepfactor = 0.8
 
-* bands, 32 codes by five control voltages
+* bands, one transient a code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let code = $code
   let bit0 = vddnom*(1-(code-2*floor(code/2)))
@@ -87,100 +85,92 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let bit2 = vddnom*(1-(floor(code/4)-2*floor(code/8)))
   let bit3 = vddnom*(1-(floor(code/8)-2*floor(code/16)))
   let bit4 = vddnom*(1-floor(code/16))
+  alterparam unit = $&unit
+  reset
   alter vcode0 dc = $&bit0
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
   alter vcode4 dc = $&bit4
-  foreach vc 0.3 0.4 0.6 0.8 0.9
-    alter vctrl dc = $vc
-    let period = pslow*(1-kv*($vc - 0.3))
-    let tmax = period*stepfactor/50
-    let tstart = 2*period
-    let tstop = tstart + (cycles+1)*period*margin
-    set pval = $&pslow
-    tran $&tmax $&tstop $&tstart $&tmax
-    let diff = v(ph0p)-v(ph0n)
-    wrdata ring_c{$code}_v{$vc}.txt diff
-    if $vc = 0.3
-      let ta = -1
-      let tb = -1
-      meas tran ta when diff=0 rise=1 > /dev/null
-      meas tran tb when diff=0 rise=5 > /dev/null
-      if ta > 0 & tb > ta
-        let measured = (tb-ta)/4
-        set pval = $&measured
-      end
-    end
-    if $vc = 0.6
-      if $code = 0
-        set p0val = $&period
-      end
-      if $code = 15
-        set p15val = $&period
-      end
-      if $code = 31
-        set p31val = $&period
-      end
-      if $code = 0 | $code = 31
-        wrdata ring_nodes_c{$code}.txt v(vcc_ring) v(vcas) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(xring.c0p) v(xring.c0n) v(xring.e0p) v(xring.e0n) v(xring.t0) v(ph0p) v(ph0n) v(xring.g0p1) v(xring.g0p2) v(xring.g0p3) v(xring.s0p0) v(xring.s0p1) v(xring.s0p2) v(xring.s0p3) v(xring.s0p4) v(xring.g0n1) v(xring.g0n2) v(xring.g0n3) v(xring.s0n0) v(xring.s0n1) v(xring.s0n2) v(xring.s0n3) v(xring.s0n4) v(xring.c1p) v(xring.c1n) v(xring.e1p) v(xring.e1n) v(xring.t1) v(ph1p) v(ph1n) v(xring.g1p1) v(xring.g1p2) v(xring.g1p3) v(xring.s1p0) v(xring.s1p1) v(xring.s1p2) v(xring.s1p3) v(xring.s1p4) v(xring.g1n1) v(xring.g1n2) v(xring.g1n3) v(xring.s1n0) v(xring.s1n1) v(xring.s1n2) v(xring.s1n3) v(xring.s1n4) v(xring.c2p) v(xring.c2n) v(xring.e2p) v(xring.e2n) v(xring.t2) v(ph2p) v(ph2n) v(xring.g2p1) v(xring.g2p2) v(xring.g2p3) v(xring.s2p0) v(xring.s2p1) v(xring.s2p2) v(xring.s2p3) v(xring.s2p4) v(xring.g2n1) v(xring.g2n2) v(xring.g2n3) v(xring.s2n0) v(xring.s2n1) v(xring.s2n2) v(xring.s2n3) v(xring.s2n4) v(xring.c3p) v(xring.c3n) v(xring.e3p) v(xring.e3n) v(xring.t3) v(ph3p) v(ph3n) v(xring.g3p1) v(xring.g3p2) v(xring.g3p3) v(xring.s3p0) v(xring.s3p1) v(xring.s3p2) v(xring.s3p3) v(xring.s3p4) v(xring.g3n1) v(xring.g3n2) v(xring.g3n3) v(xring.s3n0) v(xring.s3n1) v(xring.s3n2) v(xring.s3n3) v(xring.s3n4)
-        let icc = mean(i(vring))
-        wrdata ring_icc_c{$code}.txt icc
-      end
-    end
-    destroy all
-    let pslow = $pval
-    let margin = 1.1
-    let stepfactor = 1
+  let tmax = unit/50
+  let tstop = 26*unit
+  tran $&tmax $&tstop 0 $&tmax
+  let diff = v(ph0p)-v(ph0n)
+  let ictrl = i(vctrl)
+  wrdata ring_c{$code}.txt diff ictrl v(vctrl)
+  if $code = 0 | $code = 31
+    wrdata ring_nodes_c{$code}.txt v(vcc_ring) v(vdd) v(vcas) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(xring.c0p) v(xring.c0n) v(xring.e0p) v(xring.e0n) v(xring.t0) v(ph0p) v(ph0n) v(xring.c1p) v(xring.c1n) v(xring.e1p) v(xring.e1n) v(xring.t1) v(ph1p) v(ph1n) v(xring.c2p) v(xring.c2n) v(xring.e2p) v(xring.e2n) v(xring.t2) v(ph2p) v(ph2n) v(xring.c3p) v(xring.c3n) v(xring.e3p) v(xring.e3n) v(xring.t3) v(ph3p) v(ph3n) v(xring.s0p0) v(xring.s0p1) v(xring.s0p2) v(xring.s0p3) v(xring.s0p4) v(xring.a0p0) v(xring.a0p1) v(xring.a0p2) v(xring.a0p3) v(xring.a0p4) v(xring.w0p0) v(xring.w0p1) v(xring.w0p2) v(xring.w0p3) v(xring.w0p4) v(xring.w0pf) v(xring.s0n0) v(xring.s0n1) v(xring.s0n2) v(xring.s0n3) v(xring.s0n4) v(xring.a0n0) v(xring.a0n1) v(xring.a0n2) v(xring.a0n3) v(xring.a0n4) v(xring.w0n0) v(xring.w0n1) v(xring.w0n2) v(xring.w0n3) v(xring.w0n4) v(xring.w0nf) v(xring.s1p0) v(xring.s1p1) v(xring.s1p2) v(xring.s1p3) v(xring.s1p4) v(xring.a1p0) v(xring.a1p1) v(xring.a1p2) v(xring.a1p3) v(xring.a1p4) v(xring.w1p0) v(xring.w1p1) v(xring.w1p2) v(xring.w1p3) v(xring.w1p4) v(xring.w1pf) v(xring.s1n0) v(xring.s1n1) v(xring.s1n2) v(xring.s1n3) v(xring.s1n4) v(xring.a1n0) v(xring.a1n1) v(xring.a1n2) v(xring.a1n3) v(xring.a1n4) v(xring.w1n0) v(xring.w1n1) v(xring.w1n2) v(xring.w1n3) v(xring.w1n4) v(xring.w1nf) v(xring.tap1) v(xring.tap2) v(xring.tap3) v(xring.tap4) v(xring.lev1) v(xring.lev2) v(xring.lev3) v(xring.lev4)
+    let icc = mean(i(vring))
+    wrdata ring_icc_c{$code}.txt icc
   end
-  let pslow = pslow*(alpha+code+1)/(alpha+code)
+
+  * next unit from the cycles at 0.3 V
+  let ta = -1
+  let tb = -1
+  meas tran ta when diff=0 rise=2 > /dev/null
+  meas tran tb when diff=0 rise=4 > /dev/null
+  let measured = (tb-ta)/2
+  set measuredval = $&measured
+  destroy all
+  let measured = $measuredval
+  if measured > 0
+    let unit = measured*(alpha+code+1)/(alpha+code)
+  else
+    let unit = unit*(alpha+code+1)/(alpha+code)
+  end
+  if $code = 3
+    let unit3 = unit
+  end
+  if $code = 13
+    let unit13 = unit
+  end
+  if $code = 26
+    let unit26 = unit
+  end
 end
 
-* vctrl capacitance from a 100 mV ramp at code 15
-alterparam dvc=0.1
-alterparam tramp=3n
-reset
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-alter vcode4 dc = $&vddnom
-alter vctrl dc = 0.55
-let period = $p15val
-let tmax = period/50
-tran $&tmax 8n 0 $&tmax
-let diff = v(ph0p)-v(ph0n)
-let ictrl = i(vctrl)
-wrdata ring_vctrl_cap.txt diff ictrl v(vctrl)
-destroy all
-
-* temperature drift of the end bands at mid window
-alterparam dvc=0
-reset
-alter vctrl dc = 0.6
-foreach code 0 31
+* hold runs: three codes at both temperature extremes and both vcc extremes,
+* vctrl at 0.3, 0.6 and 0.9 V
+alterparam vb = 0.6
+alterparam vc = 0.9
+foreach code 4 14 27
   let code = $code
-  let bit = vddnom*(1-floor(code/31))
-  alter vcode0 dc = $&bit
-  alter vcode1 dc = $&bit
-  alter vcode2 dc = $&bit
-  alter vcode3 dc = $&bit
-  alter vcode4 dc = $&bit
+  let bit0 = vddnom*(1-(code-2*floor(code/2)))
+  let bit1 = vddnom*(1-(floor(code/2)-2*floor(code/4)))
+  let bit2 = vddnom*(1-(floor(code/4)-2*floor(code/8)))
+  let bit3 = vddnom*(1-(floor(code/8)-2*floor(code/16)))
+  let bit4 = vddnom*(1-floor(code/16))
+  if $code = 4
+    let base = unit3
+  end
+  if $code = 14
+    let base = unit13
+  end
+  if $code = 27
+    let base = unit26
+  end
   foreach deg -40 125
-    option temp=$deg
-    if $code = 0
-      let period = $p0val
-    else
-      let period = $p31val
+    foreach supply 2.375 2.625
+      * shortened, since a cold run or a high vcc may be faster than the corner
+      let hunit = base*0.9
+      alterparam unit = $&hunit
+      reset
+      option temp=$deg
+      alter vvcc dc = $supply
+      alter vcode0 dc = $&bit0
+      alter vcode1 dc = $&bit1
+      alter vcode2 dc = $&bit2
+      alter vcode3 dc = $&bit3
+      alter vcode4 dc = $&bit4
+      let tmax = hunit/50
+      let tstop = 16*hunit
+      tran $&tmax $&tstop 0 $&tmax
+      let diff = v(ph0p)-v(ph0n)
+      wrdata ring_hold_c{$code}_t{$deg}_v{$supply}.txt diff v(vctrl)
+      destroy all
     end
-    let tmax = period*0.8/50
-    let tstart = 2*period
-    let tstop = tstart + (cycles+1)*period*1.45
-    tran $&tmax $&tstop $&tstart $&tmax
-    let diff = v(ph0p)-v(ph0n)
-    wrdata ring_temp_c{$code}_t{$deg}.txt diff
-    destroy all
   end
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Band table, control gain, vctrl capacitance and device voltages of the ring bench."""
+"""Band table, control gain, vctrl capacitance, device voltages and hold margin of the ring bench."""
 import csv
 import math
 import os
@@ -9,9 +9,22 @@ import numpy as np
 
 CODES = range(32)
 VCTRL = (0.3, 0.4, 0.6, 0.8, 0.9)
-CYCLES = 6
-STEP_MHZ = 25.0
+HOLD_VCTRL = (0.3, 0.6, 0.9)
+HOLD_CODES = (4, 14, 27)
+HOLD_TEMPS = (-40, 125)
+HOLD_SUPPLIES = ("2.375", "2.625")
+RANGE_GHZ = (1.6, 3.1)
+COUNT_MHZ = 25.0
+CAP_CODE = 15
+MIN_CYCLES = 2
+LEVEL_TOLERANCE = 1e-4
 STAGES = range(4)
+BITS = range(5)
+
+# share of a flat control segment skipped before counting
+# The first segment carries the start-up, the others the settling after a step.
+SKIP_FIRST = 0.5
+SKIP_LATER = 0.16
 
 
 class MeasureError(Exception):
@@ -44,16 +57,41 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency(time, signal, cycles=None):
-    """Frequency over the first whole cycles of a differential signal."""
-    cycles = CYCLES if cycles is None else cycles
+def frequency(time, signal, start=None, stop=None, cycles=MIN_CYCLES):
+    """Frequency over every whole cycle between start and stop, at least the given number."""
     crossings = rising_crossings(time, signal)
+    if start is not None:
+        crossings = crossings[crossings >= start]
+    if stop is not None:
+        crossings = crossings[crossings <= stop]
     if len(crossings) < cycles + 1:
         raise MeasureError(f"only {max(len(crossings) - 1, 0)} cycles, {cycles} needed")
-    span = crossings[cycles] - crossings[0]
+    span = crossings[-1] - crossings[0]
     if span <= 0:
         raise MeasureError("crossings out of order")
-    return cycles / span
+    return (len(crossings) - 1) / span
+
+
+def flat_window(time, vctrl, level, first):
+    """Counting window of the flat control segment at one level."""
+    index = np.nonzero(np.abs(vctrl - level) < LEVEL_TOLERANCE)[0]
+    if len(index) < 2:
+        raise MeasureError(f"vctrl never sits at {level} V")
+    if np.any(np.diff(index) != 1):
+        raise MeasureError(f"vctrl visits {level} V twice")
+    begin, end = time[index[0]], time[index[-1]]
+    return begin + (SKIP_FIRST if first else SKIP_LATER) * (end - begin), end
+
+
+def stepped_frequencies(table, levels):
+    """Frequency at every control level of one stepped transient, in GHz."""
+    time = table["time"]
+    vctrl = table["v(vctrl)"]
+    result = []
+    for i, level in enumerate(levels):
+        start, stop = flat_window(time, vctrl, level, i == 0)
+        result.append(frequency(time, table["diff"], start, stop) / 1e9)
+    return result
 
 
 def interval(freqs):
@@ -83,15 +121,25 @@ def least_overlap(bands):
     return min(overlap_pct(bands[a], bands[b]) for a, b in zip(codes, codes[1:]))
 
 
-def least_span_steps(bands):
-    """Smallest ratio of the narrower span of two adjacent bands to their step at mid window."""
+def steps(bands):
+    """Step to the next code at mid window, for every code but the last."""
     mid = VCTRL.index(0.6)
     codes = sorted(bands)
-    ratios = []
+    result = {}
     for a, b in zip(codes, codes[1:]):
         step = bands[a][mid] - bands[b][mid]
         if step <= 0:
             raise MeasureError(f"code {b} is not slower than code {a}")
+        result[a] = step
+    return result
+
+
+def least_span_steps(bands):
+    """Smallest ratio of the narrower span of two adjacent bands to their step at mid window."""
+    codes = sorted(bands)
+    ratios = []
+    for a, step in steps(bands).items():
+        b = codes[codes.index(a) + 1]
         span = min(max(bands[a]) - min(bands[a]), max(bands[b]) - min(bands[b]))
         ratios.append(span / step)
     return min(ratios)
@@ -135,48 +183,137 @@ def charge_step(time, current, signal, start, stop):
     return settled(stop) - settled(start)
 
 
+def vctrl_capacitance(table, low=0.4, high=0.6):
+    """Charge drawn by the step of vctrl from low to high, per volt, at the end of each flat segment."""
+    time, vctrl = table["time"], table["v(vctrl)"]
+    _, before = flat_window(time, vctrl, low, False)
+    _, after = flat_window(time, vctrl, high, False)
+    delivered = -charge_step(time, table["ictrl"], table["diff"], before, after)
+    capacitance = delivered / (high - low)
+    if capacitance <= 0:
+        raise MeasureError("vctrl draws no charge when stepped")
+    return capacitance
+
+
 def load_bands(folder):
     bands = {}
+    tables = {}
     for code in CODES:
-        bands[code] = []
-        for vc in VCTRL:
-            table = read_table(os.path.join(folder, f"ring_c{code}_v{vc:g}.txt"))
-            bands[code].append(frequency(table["time"], table["diff"]) / 1e9)
-    return bands
+        table = read_table(os.path.join(folder, f"ring_c{code}.txt"))
+        bands[code] = stepped_frequencies(table, VCTRL)
+        if code in (0, CAP_CODE, 31):
+            tables[code] = table
+    return bands, tables
 
 
 def device_voltages(folder):
-    """Largest npn13G2 Vce and largest lv MOS terminal voltage over the saved cycles."""
+    """Largest npn13G2 Vce and largest lv MOS terminal voltage over the saved transients."""
     vce = -math.inf
     lv = -math.inf
+
+    def spread(*nodes):
+        stack = np.vstack(nodes)
+        return float(np.max(np.max(stack, axis=0) - np.min(stack, axis=0)))
+
     for code in (0, 31):
         v = read_table(os.path.join(folder, f"ring_nodes_c{code}.txt"))
-        node = lambda name: v[f"v({name})"]
+
+        def node(name):
+            key = f"v({name})"
+            if key not in v:
+                raise MeasureError(f"node {name} not saved")
+            return v[key]
+
+        zero = np.zeros_like(v["time"])
         vcc = node("vcc_ring")
         ctrl = node("vctrl")
         for k in STAGES:
             for side in "pn":
-                collector = node(f"xring.c{k}{side}")
                 emitter = node(f"xring.e{k}{side}")
-                vce = max(vce, np.max(collector - emitter))
+                vce = max(vce, np.max(node(f"xring.c{k}{side}") - emitter))
                 vce = max(vce, np.max(emitter - node(f"xring.t{k}")))
                 vce = max(vce, np.max(vcc - node(f"ph{k}{side}")))
-                for slice_ in (1, 2, 3):
-                    gate = node(f"xring.g{k}{side}{slice_}")
-                    lv = max(lv, np.max(np.abs(gate)), np.max(np.abs(gate - ctrl)))
-                for bit in range(5):
-                    drain = node(f"xring.s{k}{side}{bit}")
+        # stages 2 and 3 repeat the slices of stages 0 and 1 with the sides swapped
+        for k in (0, 1):
+            for side in "pn":
+                for bit in BITS:
                     gate = node(f"b{bit}")
-                    lv = max(lv, np.max(np.abs(drain)), np.max(np.abs(drain - gate)), np.max(np.abs(gate)))
-        lv = max(lv, np.max(np.abs(ctrl)))
+                    bank = node(f"xring.s{k}{side}{bit}")
+                    cap_side = node(f"xring.a{k}{side}{bit}")
+                    channel = node(f"xring.w{k}{side}{bit}")
+                    lv = max(lv, spread(bank, gate, zero))
+                    lv = max(lv, spread(cap_side, gate, channel, zero))
+                    lv = max(lv, spread(channel, ctrl, zero))
+                lv = max(lv, spread(node(f"xring.w{k}{side}f"), ctrl, zero))
+        for level in range(1, 5):
+            lv = max(lv, spread(node("vdd"), node(f"xring.tap{level}"), node(f"xring.lev{level}"), zero))
     return float(vce), float(lv)
+
+
+def load_hold(folder):
+    """Frequencies of the hold runs: {(code, temp, supply): [f at 0.3, 0.6, 0.9 V]}."""
+    result = {}
+    for code in HOLD_CODES:
+        for temp in HOLD_TEMPS:
+            for supply in HOLD_SUPPLIES:
+                table = read_table(os.path.join(folder, f"ring_hold_c{code}_t{temp}_v{supply}.txt"))
+                result[(code, temp, supply)] = stepped_frequencies(table, HOLD_VCTRL)
+    return result
+
+
+def hold_bands(bands, hold, code):
+    """Band of a code at 0.3, 0.6 and 0.9 V in every hold condition.
+
+    A measured code takes its own runs. Any other code takes its band at the corner and the
+    relative change of the nearest measured codes, interpolated linearly in code and held at
+    the end codes."""
+    points = [VCTRL.index(v) for v in HOLD_VCTRL]
+    own = np.array([bands[code][i] for i in points])
+    result = {}
+    for temp in HOLD_TEMPS:
+        for supply in HOLD_SUPPLIES:
+            if code in HOLD_CODES:
+                result[(temp, supply)] = np.array(hold[(code, temp, supply)])
+                continue
+            ratios = np.array([np.array(hold[(c, temp, supply)]) / np.array([bands[c][i] for i in points])
+                               for c in HOLD_CODES])
+            ratio = np.array([np.interp(code, HOLD_CODES, ratios[:, j]) for j in range(len(points))])
+            result[(temp, supply)] = own * ratio
+    return result
+
+
+def hold_margin(band_sets, half_step):
+    """Least margin in GHz of a band left at mid window at one temperature and used at the other.
+
+    Calibration leaves the band within half_step of the target at 0.6 V. At the other
+    temperature, and either supply, the band must still reach the target inside the window."""
+    mid = HOLD_VCTRL.index(0.6)
+    margins = []
+    for (temp_a, supply_a), band_a in band_sets.items():
+        for (temp_b, supply_b), band_b in band_sets.items():
+            if temp_a == temp_b:
+                continue
+            held = band_a[mid]
+            margins.append(max(band_b) - (held + half_step))
+            margins.append((held - half_step) - min(band_b))
+    if not margins:
+        raise MeasureError("no pair of temperatures in the hold runs")
+    return min(margins)
+
+
+def needed_codes(bands):
+    """Codes whose band reaches into the output range."""
+    codes = [c for c in bands if min(bands[c]) <= RANGE_GHZ[1] and max(bands[c]) >= RANGE_GHZ[0]]
+    if not codes:
+        raise MeasureError("no band reaches the output range")
+    return sorted(codes)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
-    bands = load_bands(folder)
+    bands, tables = load_bands(folder)
     mid = VCTRL.index(0.6)
     figures = []
 
@@ -187,32 +324,34 @@ def main():
     figures.append(("f_code31_ghz", bands[31][mid]))
     figures.append(("overlap_min_pct", least_overlap(bands)))
     figures.append(("span_steps_min", least_span_steps(bands)))
+    spans = [100.0 * (max(bands[c]) - min(bands[c])) / bands[c][mid] for c in CODES]
+    figures.append(("span_min_pct", min(spans)))
+    figures.append(("span_max_pct", max(spans)))
 
     alpha, misfit = law_fit(list(CODES), [bands[c][mid] for c in CODES])
     figures.append(("alpha", alpha))
     figures.append(("law_misfit_codes", misfit))
 
     edge_ratios = []
+    signs = set()
     for c in CODES:
         low, centre, high = (1e3 * g for g in kvco(VCTRL, bands[c]))
-        if centre <= 0:
-            raise MeasureError(f"code {c} has no positive gain at 0.6 V")
+        if centre == 0:
+            raise MeasureError(f"code {c} has no gain at 0.6 V")
+        signs.add(1 if centre > 0 else -1)
         figures.append((f"kvco_c{c:02d}_v0p35_mhz_v", low))
         figures.append((f"kvco_c{c:02d}_v0p60_mhz_v", centre))
         figures.append((f"kvco_c{c:02d}_v0p85_mhz_v", high))
         edge_ratios += [low / centre, high / centre]
+    if len(signs) != 1:
+        raise MeasureError("the gain changes sign between codes")
+    figures.append(("kvco_sign", signs.pop()))
     figures.append(("kvco_edge_ratio_min", min(edge_ratios)))
     figures.append(("kvco_edge_ratio_max", max(edge_ratios)))
 
-    cap = read_table(os.path.join(folder, "ring_vctrl_cap.txt"))
-    ctrl = cap["v(vctrl)"]
-    delta_v = ctrl[-1] - ctrl[0]
-    if abs(delta_v) < 1e-3:
-        raise MeasureError("vctrl was not stepped")
-    start = cap["time"][np.argmax(np.abs(ctrl - ctrl[0]) > 1e-4 * abs(delta_v))]
-    stop = cap["time"][-1]
-    delivered = -charge_step(cap["time"], cap["ictrl"], cap["diff"], start, stop)
-    figures.append(("vctrl_cap_ff", 1e15 * delivered / delta_v))
+    for code in (0, CAP_CODE, 31):
+        figures.append((f"vctrl_cap_c{code:02d}_ff", 1e15 * vctrl_capacitance(tables[code])))
+    figures.append(("vctrl_cap_ff", 1e15 * vctrl_capacitance(tables[CAP_CODE])))
 
     vce, lv = device_voltages(folder)
     figures.append(("vce_max_v", vce))
@@ -221,18 +360,35 @@ def main():
     current = [read_table(os.path.join(folder, f"ring_icc_c{c}.txt")) for c in (0, 31)]
     figures.append(("icc_ma", 1e3 * max(float(np.mean(t["icc"])) for t in current)))
 
-    for code in (0, 31):
-        drift = []
-        for deg in (-40, 125):
-            table = read_table(os.path.join(folder, f"ring_temp_c{code}_t{deg}.txt"))
-            drift.append(frequency(table["time"], table["diff"]) / 1e9)
-        change = 1e3 * (drift[1] - drift[0])
-        neighbour = 1 if code == 0 else code - 1
-        step = 1e3 * abs(bands[code][mid] - bands[neighbour][mid])
-        half_span = 500.0 * (max(bands[code]) - min(bands[code]))
-        figures.append((f"drift_c{code:02d}_mhz", change))
-        figures.append((f"drift_c{code:02d}_pct", 100.0 * (drift[1] - drift[0]) / drift[0]))
-        figures.append((f"lock_margin_c{code:02d}_mhz", half_span - step / 2 - STEP_MHZ - abs(change)))
+    # drift at fixed code and vctrl over temperature and vcc
+    hold = load_hold(folder)
+    hold_mid = HOLD_VCTRL.index(0.6)
+    spreads = []
+    for code in HOLD_CODES:
+        runs = [hold[(code, t, s)] for t in HOLD_TEMPS for s in HOLD_SUPPLIES]
+        cold = np.mean([hold[(code, -40, s)][hold_mid] for s in HOLD_SUPPLIES])
+        hot = np.mean([hold[(code, 125, s)][hold_mid] for s in HOLD_SUPPLIES])
+        figures.append((f"drift_c{code:02d}_pct", 100.0 * (hot - cold) / cold))
+        for j in range(len(HOLD_VCTRL)):
+            values = [run[j] for run in runs]
+            spreads.append(100.0 * (max(values) - min(values)) / min(values))
+    figures.append(("drift_max_pct", max(spreads)))
+
+    # hold margin over the codes that the range needs
+    step = steps(bands)
+    margins = {}
+    for code in needed_codes(bands):
+        neighbours = [step[c] for c in (code - 1, code) if c in step]
+        half_step = max(neighbours) / 2 + COUNT_MHZ / 1e3
+        margins[code] = 1e3 * hold_margin(hold_bands(bands, hold, code), half_step)
+    for code in HOLD_CODES:
+        if code in margins:
+            figures.append((f"hold_margin_c{code:02d}_mhz", margins[code]))
+    worst = min(margins, key=margins.get)
+    figures.append(("hold_codes_first", min(margins)))
+    figures.append(("hold_codes_last", max(margins)))
+    figures.append(("hold_worst_code", worst))
+    figures.append(("hold_margin_min_mhz", margins[worst]))
 
     with open(os.path.join(folder, "bands.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)

@@ -20,12 +20,21 @@ def sine(freq, cycles=20, points=50, phase=0.0, amplitude=0.3):
 
 def test_frequency_of_known_sine():
     time, signal = sine(2.5e9, phase=0.3)
-    assert post.frequency(time, signal, cycles=12) == pytest.approx(2.5e9, rel=1e-4)
+    assert post.frequency(time, signal) == pytest.approx(2.5e9, rel=1e-4)
 
 
 def test_frequency_tells_double_rate():
     time, signal = sine(5e9, cycles=30)
-    assert post.frequency(time, signal, cycles=12) == pytest.approx(5e9, rel=1e-4)
+    assert post.frequency(time, signal) == pytest.approx(5e9, rel=1e-4)
+
+
+def test_frequency_counts_only_inside_window():
+    slow_time, slow = sine(1e9, cycles=10)
+    fast_time, fast = sine(2e9, cycles=20)
+    time = np.concatenate((slow_time, slow_time[-1] + fast_time[1:]))
+    signal = np.concatenate((slow, fast[1:]))
+    assert post.frequency(time, signal, stop=9.9e-9) == pytest.approx(1e9, rel=1e-4)
+    assert post.frequency(time, signal, start=10.1e-9) == pytest.approx(2e9, rel=1e-4)
 
 
 def test_only_rising_edges_are_taken():
@@ -40,12 +49,56 @@ def test_too_few_cycles_fail():
     time, signal = sine(1e9, cycles=8)
     with pytest.raises(post.MeasureError):
         post.frequency(time, signal, cycles=12)
+    with pytest.raises(post.MeasureError):
+        post.frequency(time, signal, start=6.5e-9)
 
 
 def test_flat_signal_fails():
     time = np.linspace(0, 1e-8, 500)
     with pytest.raises(post.MeasureError):
         post.frequency(time, np.full_like(time, 0.1), cycles=12)
+
+
+# stepped control segments
+
+def stepped(freqs, levels, unit=1e-9, points=100):
+    """A sine whose frequency follows a stepped vctrl, segments as in the bench."""
+    lengths = [6.0] + [5.0] * (len(levels) - 1)
+    time = np.arange(int(sum(lengths) * points) + 1) * unit / points
+    edges = np.cumsum([0.0] + lengths) * unit
+    vctrl = np.full_like(time, levels[-1])
+    rate = np.full_like(time, freqs[-1])
+    for i, level in enumerate(levels):
+        inside = (time >= edges[i]) & (time < edges[i + 1])
+        vctrl[inside] = level
+        rate[inside] = freqs[i]
+        if i > 0:
+            ramp = inside & (time < edges[i] + 0.25 * unit)
+            share = (time[ramp] - edges[i]) / (0.25 * unit)
+            vctrl[ramp] = levels[i - 1] + share * (level - levels[i - 1])
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(time) * rate[:-1])))
+    return {"time": time, "diff": np.sin(2 * np.pi * phase), "v(vctrl)": vctrl}
+
+
+def test_stepped_frequencies_of_known_segments():
+    freqs = [5.0e9, 4.8e9, 4.5e9, 4.2e9, 4.1e9]
+    table = stepped(freqs, post.VCTRL, unit=0.2e-9)
+    measured = post.stepped_frequencies(table, post.VCTRL)
+    assert measured == pytest.approx([f / 1e9 for f in freqs], rel=2e-3)
+
+
+def test_stepped_frequencies_keep_order_of_levels():
+    freqs = [2.0e9, 2.2e9, 2.5e9, 2.7e9, 2.8e9]
+    table = stepped(freqs, post.VCTRL, unit=0.5e-9)
+    measured = post.stepped_frequencies(table, post.VCTRL)
+    assert measured[0] < measured[-1]
+    assert measured == pytest.approx([f / 1e9 for f in freqs], rel=2e-3)
+
+
+def test_missing_level_fails():
+    table = stepped([2e9, 2.1e9, 2.2e9], (0.3, 0.6, 0.9), unit=0.5e-9)
+    with pytest.raises(post.MeasureError):
+        post.stepped_frequencies(table, post.VCTRL)
 
 
 # overlap and band range
@@ -140,22 +193,79 @@ def test_charge_step_of_known_capacitor():
     assert charge / 0.1 == pytest.approx(cap, rel=0.02)
 
 
+def test_vctrl_capacitance_of_stepped_run():
+    freqs = [2.0e9] * 5
+    table = stepped(freqs, post.VCTRL, unit=0.5e-9, points=200)
+    cap = 400e-15
+    table["ictrl"] = -cap * np.gradient(table["v(vctrl)"], table["time"])
+    assert post.vctrl_capacitance(table) == pytest.approx(cap, rel=0.02)
+    table["ictrl"] = -table["ictrl"]
+    with pytest.raises(post.MeasureError):
+        post.vctrl_capacitance(table)
+
+
+# hold margin
+
+def test_hold_margin_of_known_bands():
+    cold = np.array([2.30, 2.20, 2.10])
+    hot = np.array([2.25, 2.15, 2.05])
+    sets = {(-40, "2.375"): cold, (125, "2.375"): hot}
+    # held hot at 2.15 with 0.05 either side: the cold band reaches 2.30 and 2.10
+    # held cold at 2.20: the hot band reaches 2.25 and 2.05
+    assert post.hold_margin(sets, 0.05) == pytest.approx(0.0, abs=1e-12)
+    assert post.hold_margin(sets, 0.02) == pytest.approx(0.03)
+
+
+def test_hold_margin_in_both_orders():
+    low = np.array([2.30, 2.20, 2.10])
+    shifted = np.array([2.40, 2.30, 2.20])
+    first = {(-40, "2.375"): low, (125, "2.375"): shifted}
+    second = {(-40, "2.375"): shifted, (125, "2.375"): low}
+    assert post.hold_margin(first, 0.02) == pytest.approx(-0.02)
+    assert post.hold_margin(second, 0.02) == pytest.approx(-0.02)
+
+
+def test_hold_margin_needs_two_temperatures():
+    with pytest.raises(post.MeasureError):
+        post.hold_margin({(-40, "2.375"): np.array([2.3, 2.2, 2.1])}, 0.02)
+
+
+def test_hold_bands_interpolate_between_measured_codes():
+    bands = {c: [2.0, 1.9, 1.8, 1.7, 1.6] for c in range(32)}
+    hold = {}
+    for code, ratio in zip(post.HOLD_CODES, (1.00, 1.02, 1.04)):
+        for temp in post.HOLD_TEMPS:
+            for supply in post.HOLD_SUPPLIES:
+                hold[(code, temp, supply)] = [2.0 * ratio, 1.8 * ratio, 1.6 * ratio]
+    middle = (post.HOLD_CODES[0] + post.HOLD_CODES[1]) / 2
+    result = post.hold_bands(bands, hold, int(middle))
+    share = (int(middle) - post.HOLD_CODES[0]) / (post.HOLD_CODES[1] - post.HOLD_CODES[0])
+    assert result[(-40, "2.375")] == pytest.approx(np.array([2.0, 1.8, 1.6]) * (1 + 0.02 * share))
+    assert post.hold_bands(bands, hold, 0)[(125, "2.625")] == pytest.approx([2.0, 1.8, 1.6])
+    assert post.hold_bands(bands, hold, 31)[(125, "2.625")] == pytest.approx(np.array([2.0, 1.8, 1.6]) * 1.04)
+
+
+def test_needed_codes_reach_the_range():
+    bands = {0: [4.0, 3.8], 1: [3.2, 3.0], 2: [2.0, 1.8], 3: [1.7, 1.5], 4: [1.5, 1.3]}
+    assert post.needed_codes(bands) == [1, 2, 3]
+
+
 # inputs
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(post.MeasureError):
-        post.read_table(str(tmp_path / "ring_c0_v0.3.txt"))
+        post.read_table(str(tmp_path / "ring_c0.txt"))
 
 
 def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "ring_c0_v0.3.txt"
+    path = tmp_path / "ring_c0.txt"
     path.write_text("time diff\n1e-12 0.1\n2e-12 nonsense\n")
     with pytest.raises(post.MeasureError):
         post.read_table(str(path))
 
 
 def test_short_row_fails(tmp_path):
-    path = tmp_path / "ring_c0_v0.3.txt"
+    path = tmp_path / "ring_c0.txt"
     path.write_text("time diff\n1e-12\n2e-12\n")
     with pytest.raises(post.MeasureError):
         post.read_table(str(path))
