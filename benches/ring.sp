@@ -23,8 +23,8 @@ xinv4 b4 a4 vdd 0 sg13g2_inv_1
 * The loop filter holds vctrl, so a source stands for it. Segment lengths are
 * in units of the period at 0.3 V, each step a ramp of a quarter unit.
 .param unit=200p va=0.3 vb=0.4 vc=0.6 vd=0.8 ve=0.9
-vctrl vctrl 0 pwl(0 {va} {6*unit} {va} {6.25*unit} {vb} {11*unit} {vb} {11.25*unit} {vc}
-+ {16*unit} {vc} {16.25*unit} {vd} {21*unit} {vd} {21.25*unit} {ve})
+vctrl vctrl 0 pwl(0 {va} {4.5*unit} {va} {4.75*unit} {vb} {8*unit} {vb} {8.25*unit} {vc}
++ {11.5*unit} {vc} {11.75*unit} {vd} {15*unit} {vd} {15.25*unit} {ve})
 
 vring vcc vcc_ring 0
 xring vcc_ring vdd 0 vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
@@ -74,7 +74,7 @@ let vccnom = $vccval
 
 * period at 0.3 V, widened for the corners on the first code
 * Every later code takes its unit from the one measured in the code before.
-let unit = 260p
+let unit = 230p
 let alpha = 9
 
 * bands, one transient a code
@@ -92,8 +92,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
   alter vcode4 dc = $&bit4
-  let tmax = unit/50
-  let tstop = 26*unit
+  * a 55th of the unit keeps 50 steps a cycle where the estimate runs 10% long
+  let tmax = unit/55
+  let tstop = 18.5*unit
   tran $&tmax $&tstop 0 $&tmax
   let diff = v(ph0p)-v(ph0n)
   let ictrl = i(vctrl)
@@ -162,8 +163,8 @@ foreach code 4 14 27
       alter vcode2 dc = $&bit2
       alter vcode3 dc = $&bit3
       alter vcode4 dc = $&bit4
-      let tmax = hunit/50
-      let tstop = 16*hunit
+      let tmax = hunit/55
+      let tstop = 11.5*hunit
       tran $&tmax $&tstop 0 $&tmax
       let diff = v(ph0p)-v(ph0n)
       wrdata ring_hold_c{$code}_t{$deg}_v{$supply}.txt diff v(vctrl)

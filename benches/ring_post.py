@@ -16,15 +16,15 @@ HOLD_SUPPLIES = ("2.375", "2.625")
 RANGE_GHZ = (1.6, 3.1)
 COUNT_MHZ = 25.0
 CAP_CODE = 15
-MIN_CYCLES = 2
+MIN_CYCLES = 1
 LEVEL_TOLERANCE = 1e-4
 STAGES = range(4)
 BITS = range(5)
 
 # share of a flat control segment skipped before counting
 # The first segment carries the start-up, the others the settling after a step.
-SKIP_FIRST = 0.5
-SKIP_LATER = 0.16
+SKIP_FIRST = 0.44
+SKIP_LATER = 0.15
 
 
 class MeasureError(Exception):

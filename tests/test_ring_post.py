@@ -50,7 +50,7 @@ def test_too_few_cycles_fail():
     with pytest.raises(post.MeasureError):
         post.frequency(time, signal, cycles=12)
     with pytest.raises(post.MeasureError):
-        post.frequency(time, signal, start=6.5e-9)
+        post.frequency(time, signal, start=7.5e-9)
 
 
 def test_flat_signal_fails():
@@ -63,7 +63,7 @@ def test_flat_signal_fails():
 
 def stepped(freqs, levels, unit=1e-9, points=100):
     """A sine whose frequency follows a stepped vctrl, segments as in the bench."""
-    lengths = [6.0] + [5.0] * (len(levels) - 1)
+    lengths = [4.5] + [3.5] * (len(levels) - 1)
     time = np.arange(int(sum(lengths) * points) + 1) * unit / points
     edges = np.cumsum([0.0] + lengths) * unit
     vctrl = np.full_like(time, levels[-1])
