@@ -46,13 +46,12 @@ xcdn dn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 xcxp xp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 xcxn xn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 
-* start with every collector at its mean and stage 0 40 mV apart
-* A hard kick leaves the varactor channels and the self-heating of the devices
-* away from their running values, and the frequency then creeps for tens of ns.
+* start from the operating point with a 6 fC kick into one collector
+* Forced initial voltages leave the coupling cap_cmim of the slices charged to
+* the wrong level when vcc or the temperature differs from the nominal one, and the
+* slice channels then take nanoseconds to return.
 .option noopiter
-.ic v(xring.c0p)={vcc-0.13} v(xring.c0n)={vcc-0.17}
-+ v(xring.c1p)={vcc-0.15} v(xring.c1n)={vcc-0.15} v(xring.c2p)={vcc-0.15}
-+ v(xring.c2n)={vcc-0.15} v(xring.c3p)={vcc-0.15} v(xring.c3n)={vcc-0.15}
+ikick 0 xring.c0p pwl(0 0 10p 0.2m 30p 0.2m 40p 0)
 
 .control
 set num_threads=1
