@@ -17,6 +17,11 @@ xunit_lo unit_lo vbn 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
 vunit_hi unit_hi 0 dc 1.3
 xunit_hi unit_hi vbn 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
 
+* ptat unit of the ring's tails and followers, and the filter's hold current
+vunit_ptat unit_ptat 0 dc 0.6
+xunit_ptat unit_ptat vbt 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+vhold ihold 0 dc 0.6
+
 * pump diode node and cascode base current of ring and buffers
 vpump ipump 0 dc 0.5
 iload vcas 0 dc 30u
@@ -101,6 +106,10 @@ alter vpump dc = 0.75
 op
 let icp_r1 = 0.35 * i(vpump) / i(vfilter)
 set icp_r1 = $&icp_r1
+let iptat = -1e6 * i(vunit_ptat)
+set iptat = $&iptat
+let ihold = 1e6 * i(vhold)
+set ihold = $&ihold
 let vdd_level = v(vdd)
 set vdd_level = $&vdd_level
 
@@ -116,10 +125,18 @@ option temp = -40
 op
 let icp_r1_cold = 0.35 * i(vpump) / i(vfilter)
 set icp_r1_cold = $&icp_r1_cold
+let iptat_cold = -1e6 * i(vunit_ptat)
+set iptat_cold = $&iptat_cold
+let ihold_cold = 1e6 * i(vhold)
+set ihold_cold = $&ihold_cold
 option temp = 125
 op
 let icp_r1_hot = 0.35 * i(vpump) / i(vfilter)
 set icp_r1_hot = $&icp_r1_hot
+let iptat_hot = -1e6 * i(vunit_ptat)
+set iptat_hot = $&iptat_hot
+let ihold_hot = 1e6 * i(vhold)
+set ihold_hot = $&ihold_hot
 
 if $failures = 0
   echo "start_supply_ns = $start_supply"
@@ -134,6 +151,12 @@ if $failures = 0
   echo "icp_r1_v = $icp_r1"
   echo "icp_r1_cold_v = $icp_r1_cold"
   echo "icp_r1_hot_v = $icp_r1_hot"
+  echo "i_ptat_ua = $iptat"
+  echo "i_ptat_cold_ua = $iptat_cold"
+  echo "i_ptat_hot_ua = $iptat_hot"
+  echo "ihold_ua = $ihold"
+  echo "ihold_cold_ua = $ihold_cold"
+  echo "ihold_hot_ua = $ihold_hot"
   echo "icc_ua = $icc"
   echo "ioff_ua = $ioff_ua"
   echo "vce_max_v = $vce_bias"
