@@ -94,6 +94,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   * a 55th of the unit keeps 50 steps a cycle where the estimate runs 10% long
   let tmax = unit/55
   let tstop = 18.5*unit
+  let tdelay = 2*unit
+  set tdelayval = $&tdelay
   tran $&tmax $&tstop 0 $&tmax
   let diff = v(ph0p)-v(ph0n)
   let ictrl = i(vctrl)
@@ -104,12 +106,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     wrdata ring_icc_c{$code}.txt icc
   end
 
-  * next unit from the cycles at 0.3 V
+  * next unit from one cycle at 0.3 V after the start-up
+  * The first cycles run short while the swing grows.
   let ta = -1
   let tb = -1
-  meas tran ta when diff=0 rise=2 > /dev/null
-  meas tran tb when diff=0 rise=4 > /dev/null
-  let measured = (tb-ta)/2
+  meas tran ta when diff=0 rise=1 td=$tdelayval > /dev/null
+  meas tran tb when diff=0 rise=2 td=$tdelayval > /dev/null
+  let measured = tb-ta
   set measuredval = $&measured
   destroy all
   let measured = $measuredval
