@@ -1,5 +1,7 @@
 # Ring bench running out of time
 
-The first full deck (reset and a new operating point for each of the 160 runs, 1.5 ns of settling, 12 measured cycles) was stopped by signoff at its 30 minute limit at the typical corner after 112 of the runs. Each time step of the ring with its loads and the bias cell costs about 14 ms on this machine under load, and the operating point needs dynamic gmin stepping (about 600 Newton iterations) every time.
+The first full deck (reset and a new operating point for each of the 160 runs, 1.5 ns of settling, 12 measured cycles) was stopped by signoff at its 30 minute limit at the typical corner after 112 of the runs. The second ran each of the 32 codes by five control voltages as separate transients with six measured cycles, and took about 25 CPU minutes a corner.
 
-The deck now changes the code and control voltage with alter instead of reset, starts the operating point directly with gmin stepping (noopiter), measures 6 cycles after 2 cycles of start-up, and takes the length and step of every run from the period measured in the run before. The bench entry allows 45 minutes. One corner then takes about 25 CPU minutes, still well above the few minutes that were planned for it.
+The present deck runs one transient a code with vctrl stepped inside it (ring-design.md), which saves the operating point and start-up of four runs in five, and counts one to three cycles a point. With the switched slices the ring has about 385 instances, against about 150 before, and a time step costs two to three times as much. One corner now takes 1073 CPU seconds at typ, 1157 at slow and 1271 at fast, including the twelve hold runs (ring bench, commit a463f8d), so the bench entry allows 75 minutes. The budget of 6 CPU minutes a corner is not met.
+
+About a quarter of the time goes to the hold runs and three quarters to the 32 codes. Meeting the budget would need both fewer devices (slices on fewer bits, ring-vctrl-capacitance.md) and fewer measured codes, with the overlap of the unmeasured neighbours inferred, which the locked band_overlap row should not rest on.

@@ -1,7 +1,19 @@
 # Temperature drift of a band
 
-At fixed code and control voltage the ring slows by about 13% at code 31 and 20% at code 0 from -40 C to 125 C (typical process and supplies, with the bias cell). A band chosen at -40 C must hold lock at 125 C, which needs half its span to cover half a step, the 25 MHz count resolution and the drift. At code 31 the half span is about 45 MHz and the drift about 175 MHz, so the lock margin is negative by about 170 MHz, and the same holds at every code.
+With a constant tail current the ring slowed by about 13% at code 31 and 20% at code 0 from -40 C to 125 C at fixed code and control voltage, because the pair needs a fixed number of thermal voltages to switch while the swing stayed at about 0.3 V, and the followers' output resistance grew with temperature. A band chosen at -40 C then lost lock at 125 C by up to 888 MHz (lock_margin_c00_mhz = -888 at fast, ring bench of the first ring).
 
-The cause was found by heating one class of devices at a time in a run at -40 C. Raising only the npn13G2 by 80 K (instance dtemp) slowed code 31 by 86 MHz and code 0 by 460 MHz. Raising only the lv MOS by 165 K sped code 31 up by 20 MHz (the varactor threshold and the switch resistance partly cancel), and raising only the rppd slowed it by 20 MHz. The bias cell is not the cause either, since a constant 100 uA reference gave the same drift. At constant current the HBT stages switch more slowly when hot, because the pair needs several thermal voltages of input to steer its tail and the thermal voltage grows by 70% over the range, while the swing stays at about 0.3 V.
+The tails and followers now run from vbt, a PTAT current (bias-design.md), which keeps the swing and the follower output resistance in proportion to the thermal voltage. The varactor threshold still falls by about 0.8 mV/K, which moves the C-V centres down and slows the ring when hot. The slice levels come from lv followers whose Vgs also falls with temperature, which lifts the levels and takes part of that back.
 
-The varactors cannot take this up. The drift equals about 1 V of control voltage, more than the whole window. It is not fixed in the ring, and this requirement stays unmet. A fix would need a tail current that rises with temperature (swing in proportion to the thermal voltage), which the bias convention of the HBT blocks does not provide, or a larger swing, which the cascode headroom at vcas = vcc - 0.2 V does not allow. Until then the loss-of-lock detector and a new calibration have to carry the PLL across large temperature changes.
+The follower width sets how much. Three widths were run on dev decks at typical (change from -40 C to 125 C at 0.6 V, mean of vcc 2.375 V and 2.625 V):
+
+| follower width | level rise (mV/K) | code 4 | code 14 | code 27 |
+|---|---|---|---|---|
+| 10 um | 0.41 to 0.50 | +0.18% | +2.14% | +2.93% |
+| 2 um | 0.05 to 0.24 | -2.00% | -0.55% | +0.18% |
+| 3 um (schematic) | 0.06 to 0.27 | -1.43% | -0.35% | -0.69% |
+
+The 3 um row is from the ring bench at typical (commit a463f8d). The change with vcc from 2.375 V to 2.625 V is 1.0 to 1.4% at every code and corner.
+
+The target is a drift within 3% at fixed code and vctrl over -40 C to 125 C and vcc +-5%. The ring bench prints the largest spread of one code at one control voltage over the four runs (drift_max_pct): 4.03% at typ, 3.68% at slow and 4.05% at fast, each at code 4 and 0.3 V, where the temperature part is -2.6% and the vcc part 1.4%. At 0.6 V, where calibration holds vctrl, the largest spread is 2.84% (code 4, slow). At 0.3 V the lower-level slices sit on the steep part of their C-V curve, so their centre shift shows most there. This part stays open with its best figure.
+
+What counts for the loop is the hold check (row ring_hold): a band left by calibration at one extreme still reaches its target within the window at the other, with vcc at either extreme. Its least margin is 34.1 MHz at typ, 32.0 MHz at slow and 32.1 MHz at fast (ring bench, commit a463f8d), met at every corner.
