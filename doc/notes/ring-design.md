@@ -26,7 +26,7 @@ The ring (circuits/ring.sch) is four differential ECL stages of npn13G2 in a loo
 
 A pair driven through a follower sees two Vbe across its off device, which exceeds the npn13G2 rating at 27 C and below. The cascode holds the pair collectors at vcas - Vbe. Stage k takes its inputs from stage k - 1, and stage 0 takes ph3n on its positive input. The phases follow their inputs, so phkp is high when the stage's positive input is high.
 
-The tails and followers are copies of the bias cell's diode-connected unit at vbt, which carries 12 PTAT units of the reference (about 91 uA at 27 C, 70 uA at -40 C and 120 uA at 125 C, ratio 1.71 against 1.71 for absolute temperature). With a constant current the stages slowed by 13 to 21% from -40 C to 125 C (ring-temperature-drift.md), because the pair needs a fixed number of thermal voltages to switch and the follower's output resistance grows with temperature. A PTAT current keeps both ratios constant.
+The tails and followers are copies of the bias cell's diode-connected unit at vbt, which carries 12 PTAT units of the reference (about 91 uA at 27 C, 70 uA at -40 C and 120 uA at 125 C, ratio 1.70 against 1.71 for absolute temperature). With a constant current the stages slowed by 13 to 21% from -40 C to 125 C (ring-temperature-drift.md), because the pair needs a fixed number of thermal voltages to switch and the follower's output resistance grows with temperature. A PTAT current keeps both ratios constant.
 
 ## Band bank
 
@@ -36,7 +36,7 @@ Each of the eight collector nodes has its own bank. Bit k is 2^k parallel cap_cm
 
 The fine tune uses sg13_lv_nmos with rfmode=1 (l = 0.5 um, ng = 1) as inversion-mode varactors with the gate on vctrl and source and drain tied together. That channel node is coupled to the collector through a cap_cmim of 3.2 um x 3.2 um and takes its DC level through an rppd of 0.5 um x 40 um from one of four level nodes. A higher vctrl inverts the channel, so the capacitance rises and the frequency falls.
 
-Bit k of every collector has a slice of 2^k varactor units, 2^k coupling units and 2^k feed resistors, connected on the ring side by 2^k lv switch units (w = 0.6 um, l = 0.13 um) driven by bk. An open slice keeps its channel at its level, so vctrl sees the same capacitance at every code, and the ring sees only the open switch through the coupling cap_cmim. The tuning capacitance then grows with the code in step with the bank, which keeps the fractional span nearly equal at every code. This is the switched varactor bank of "A Design of Multi-Band VCO with Low VCO Gain Variation" (section III). The cap side of every slice has its own single rppd to the level, because an open slice otherwise leaves that node floating and the transient cannot start. A fixed slice (9 to 14 units, no switch) on every collector gives code 0 its span.
+Bit k of every collector has a slice of 2^k varactor units, 2^k coupling units and 2^k feed resistors, connected on the ring side by 2^k lv switch units (w = 0.3 um, l = 0.13 um, ng = 1) driven by bk. An open slice keeps its channel at its level, so vctrl sees the same capacitance at every code, and the ring sees only the open switch through the coupling cap_cmim. The tuning capacitance then grows with the code in step with the bank, which keeps the fractional span nearly equal at every code. This is the switched varactor bank of "A Design of Multi-Band VCO with Low VCO Gain Variation" (section III). The cap side of every slice has its own single rppd to the level, because an open slice otherwise leaves that node floating and the transient cannot start. A fixed slice (11 to 17 units, no switch) on every collector gives code 0 its span.
 
 The four levels stagger the C-V centres over the window, the multi-bias varactor of the same paper. Each collector takes one level, and stages k and k+2 carry the same pair of levels with the sides swapped, so that the two halves of the ring, and with them I and Q, see the same capacitance at every vctrl.
 
