@@ -161,4 +161,5 @@ if $failures = 0
   echo "ioff_ua = $ioff_ua"
   echo "vce_max_v = $vce_bias"
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc
