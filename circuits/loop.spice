@@ -26,7 +26,8 @@ xzero0 vdd gnd zero tielo
 xcount vdd gnd f8 load gate zero zero n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 q5 q6 q7 borrow counter
 
 xpfd vdd gnd ref fb up dn window pfd
-xpump vdd gnd ipump up dn s0 s1 s2 s3 s4 hold vctrl pump
+* the ring's frequency falls with vctrl, so up and dn cross into the pump
+xpump vdd gnd ipump dn up s0 s1 s2 s3 s4 hold vctrl pump
 xfilter vdd gnd hold vctrl loop_filter
 .ends
 

@@ -1,6 +1,6 @@
 module blequa_logic #(
-    parameter bit          GAIN_RISING = 1'b1,
-    parameter logic [9:0]  ALPHA_RESET = 10'd147,
+    parameter bit          GAIN_RISING = 1'b0,
+    parameter logic [9:0]  ALPHA_RESET = 10'd158,
     parameter int unsigned STARTUP_CYCLES = 20,
     parameter int unsigned EDGE_SETTLE = 10,
     parameter int unsigned LOCK_TIMEOUT = 400

@@ -1,7 +1,7 @@
 module registers #(
     parameter logic [3:0] RATIO_RESET = 4'd4,
     parameter logic [4:0] BAND_RESET = 5'd15,
-    parameter logic [9:0] ALPHA_RESET = 10'd147,
+    parameter logic [9:0] ALPHA_RESET = 10'd158,
     parameter logic [4:0] TRIM_RESET = 5'd16
 ) (
     input  logic              clk,

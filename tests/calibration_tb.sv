@@ -4,7 +4,7 @@ module calibration_tb #(
     parameter bit GAIN_RISING = 1'b1
 );
 
-    localparam int ALPHA_Q4 = 147;
+    localparam int ALPHA_Q4 = 158;
     localparam int EDGE_SETTLE = 10;
     localparam real SPAN = 0.09;
 

@@ -18,7 +18,7 @@ EXPECTED = {
     "lock_final": 1,
     "unreachable_final": 0,
     "edge_high": 1,
-    "edge_side_high": 0,
+    "edge_side_high": 1,
     "edge_band_final": 31,
     "edge_band_moves": 0,
     "edge_measurements": 2,

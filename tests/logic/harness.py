@@ -18,7 +18,7 @@ LOCK_CYCLES = 16
 LOSS_CYCLES = 4
 MEASUREMENTS = 5
 GATE_CYCLES = 32
-ALPHA_RESET = 147
+ALPHA_RESET = 158
 BAND_RESET = 15
 RATIO_RESET = 20
 
@@ -26,9 +26,9 @@ RATIO, BAND, ALPHA, DUTY_I, DUTY_Q, SKEW_Q, STATUS, RESIDUE = range(8)
 PUMP = 0x20
 PUMP_TABLE = json.loads((Path(__file__).resolve().parents[2] / "model/pump_table.json").read_text())["s"]
 
-# the typical corner until the model bench measures one: today's ring fit (alpha 9.2, code 0 at
-# 4.72 GHz at 0.6 V) with the planned span, filter and pump
-TYPICAL = dict(alpha=9.2, f0_ghz=4.72, span=0.18, gain_sign=1, corner="typ")
+# the typical corner until the model bench measures one: the ring bench at typ (alpha 9.88, code 0 at
+# 4.42 GHz at 0.6 V, the gain falling with vctrl) with the planned span, filter and pump
+TYPICAL = dict(alpha=9.88, f0_ghz=4.42, span=0.18, gain_sign=-1, corner="typ")
 
 SIGNALS = ("band", "s", "p", "force2", "hold", "edge_hold", "edge_high", "load", "gate", "lock", "unreachable",
            "busy", "residue", "measurements", "band_moves", "read_data", "duty_i", "duty_q", "skew_q")

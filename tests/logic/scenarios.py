@@ -152,9 +152,12 @@ async def unreachable(dut, case):
 
 
 @cocotb.test()
-@cocotb.parametrize(case=[("above", 31, 3.0), ("below", 16, 7.34)])
+@cocotb.parametrize(case=[("above", 31, 3.0), ("below", 16, None)])
 async def edge_reach(dut, case):
     side, ratio, f0_ghz = case
+    if f0_ghz is None:
+        # code 31 at mid window 4.5% above 1.6 GHz, so that only the window edge reaches N = 16
+        f0_ghz = 1.6 * 1.045 * (TYPICAL["alpha"] + 31) / TYPICAL["alpha"]
     loop = Loop(dut, f"edge_reach_{side}", law(f0_ghz=f0_ghz))
     loop.check(loop.reach(ratio) == "edge", "the law does not put the target between mid window and its edge")
     await lock_case(loop, ratio)

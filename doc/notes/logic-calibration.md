@@ -37,7 +37,7 @@ The logic runs on the 100 MHz reference with an asynchronous active-low reset. I
 | parameter | default | meaning |
 |---|---|---|
 | GAIN_RISING | 1 | the ring's frequency rises with vctrl (today's ring) |
-| ALPHA_RESET | 147 | reset value of the α register in sixteenths, 9.19 from the ring bench's fit of 9.2 at typical |
+| ALPHA_RESET | 158 | reset value of the α register in sixteenths, 9.88 from the ring bench at typical |
 | STARTUP_CYCLES | 20 | cycles from reset release or a restart to the first count |
 | EDGE_SETTLE | 10 | extra load cycles while vctrl moves to the window edge |
 | LOCK_TIMEOUT | 400 | cycles from release without lock before a restart (4 µs) |

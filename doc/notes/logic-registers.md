@@ -7,7 +7,7 @@ The register block (logic/registers.sv) sits on a synchronous port of blequa_log
 | 0x00 | N | 4:0 | 20 | divide ratio, 16 + bits 3:0, so bit 4 reads as 1 whatever was written. Every write restarts the calibration |
 | 0x01 | BAND | 4:0 | 15 | start band of the calibration, or the band itself when bit 8 is set |
 | 0x01 | BAND | 8 | 0 | manual band: released at bits 4:0 without a count |
-| 0x02 | ALPHA | 9:0 | 147 | α of the fold in sixteenths (147 is 9.19) |
+| 0x02 | ALPHA | 9:0 | 158 | α of the fold in sixteenths (158 is 9.88) |
 | 0x03 | DUTY_I | 4:0 | 16 | duty trim of the I buffer |
 | 0x04 | DUTY_Q | 4:0 | 16 | duty trim of the Q buffer |
 | 0x05 | SKEW_Q | 4:0 | 16 | skew trim of the Q buffer |
