@@ -50,7 +50,8 @@ def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("full", "settle", "transistors", "preset"))
     parser.add_argument("--ratio", type=int, default=20)
-    parser.add_argument("--band", type=int, help="preset run: band at release")
+    parser.add_argument("--band", type=int, help="preset run: band at release; settling run: start band instead of one below the target")
+    parser.add_argument("--settle-step", type=float, default=100e-12, help="settling run: largest time step")
     parser.add_argument("--stop", type=float, default=2.5e-6)
     parser.add_argument("--step", type=float, default=10e-12)
     parser.add_argument("--vctrl", type=float, default=0.6, help="preset run: control voltage at release")
@@ -304,7 +305,7 @@ class BandTable:
 # settling run: ring, divider and counter as stand-ins fitted at the corner, the bias, PFD, pump and filter
 # on transistors, the logic acting; once locked, the reference phase steps
 
-def settle(folder, table, capacitance, ratio, band):
+def settle(folder, table, capacitance, ratio, band, max_step=100e-12):
     stand_in = folder / "ring_divider_table.spice"
     table.stand_in(stand_in, capacitance, ratio)
 
@@ -319,7 +320,7 @@ def settle(folder, table, capacitance, ratio, band):
             "* the stand-in drives no phase outputs",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
             *logic(ratio, band, stand_ins=True), top_instance())
-    return run.simulate(SETTLE_STOP, 100e-12, SAVED), run.seconds
+    return run.simulate(SETTLE_STOP, max_step, SAVED), run.seconds
 
 
 def lock_figures(data, step_at=None):
@@ -562,7 +563,7 @@ def main():
                            for volts, ghz in zip(params.vctrl_points, row)])
         capacitance = params.vctrl_cap_f
         target = table.target_band(options.ratio)
-        start = max(target - 1, 0)
+        start = max(target - 1, 0) if options.band is None else options.band
         show(fit_figures | {"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": table.ghz(target, 0.6), "fit_alpha": table.alpha()})
         if options.mode == "full":
             data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
@@ -572,7 +573,7 @@ def main():
             show(lock_figures(data) | {"cpu_s": seconds})
             return
         if options.mode == "settle":
-            data, seconds = settle(folder, table, capacitance, options.ratio, start)
+            data, seconds = settle(folder, table, capacitance, options.ratio, start, options.settle_step)
             figures = lock_figures(data, SETTLE_STEP_AT)
             show(figures | model_agreement(data, params, options.ratio, figures) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
