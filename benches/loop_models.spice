@@ -60,14 +60,15 @@ bout gnd out i=2.5u*v(scale)*(u(v(up)-0.6)-u(v(dn)-0.6))*(1-u(v(hold)-0.6))
 rpump ipump vdd 50k
 .ends
 
-* filter: ideal parts, hold switch to mid rail
-.subckt loop_filter_model vdd gnd hold out r1=35k c1=6p c2=250f
+* filter: ideal parts, the ihold ladder as one resistor, and the hold level picked by edge and high
+.subckt loop_filter_model vdd gnd ihold hold edge high out r1=17k c1=12.5p c2=120f
 r1 out zero r1
 c1 zero gnd c1
 c2 out gnd c2
-vmid half gnd 0.6
-shold out half hold gnd holdswitch
-shold1 zero half hold gnd holdswitch
+rladder ihold gnd 18k
+blevel level gnd v=0.6+0.3*u(v(edge)-0.6)*(2*u(v(high)-0.6)-1)
+shold out level hold gnd holdswitch
+shold1 zero level hold gnd holdswitch
 .model holdswitch sw vt=0.6 vh=0.05 ron=1k roff=1e12
 .ends
 

@@ -9,7 +9,7 @@ Blequa charge pump into the loop filter: current, mismatch, leakage and hold set
 .func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
 
 * run settings, changed by the control block
-.param scode=8 vstart=0.6 cbig=1n pattern=1 settle=0
+.param scode=8 vstart=0.6 cbig=1n pattern=1 settle=0 edgelevel=0 highlevel=0
 .param active={vdd * (1 - pattern)}
 .param idle={vdd * (1 - settle)}
 
@@ -62,6 +62,10 @@ Vhold_pump hold_pump_source 0 PWL(0 0 55n 0 {55n + edge} {idle})
 Vhold_filter hold_filter_source 0 {idle}
 Xhold_pump hold_pump hold_pump_source vdd_bench 0 sg13g2_inv_1
 Xhold_filter hold_filter hold_filter_source vdd_bench 0 sg13g2_inv_1
+Vedge edge_source 0 {vdd * edgelevel}
+Vhigh high_source 0 {vdd * highlevel}
+Xedge edge edge_source vdd_bench 0 sg13g2_buf_1
+Xhigh high high_source vdd_bench 0 sg13g2_buf_1
 
 * pump scale
 Vs0 s_source0 0 {vdd * bit(scode, 0)}
@@ -77,8 +81,8 @@ Xs4 s4 s_source4 vdd_bench 0 sg13g2_buf_1
 
 * device under test and its loads
 Xpump vdd_dut 0 ipump up dn s0 s1 s2 s3 s4 hold_pump out pump
-Xfilter vdd_dut 0 hold_filter out loop_filter
-Cvar_ring out 0 130f
+Xfilter vdd_dut 0 ihold hold_filter edge high out loop_filter
+Cvar_ring out 0 400f
 
 * level holder, damped so that the ammeter branch is not stiff
 Vsense out sense 0
@@ -187,47 +191,54 @@ foreach code 8 12 22
   end
 end
 
-* hold settling from both rails
+* hold settling from both rails at each hold level: 0.6 V, then the window edges 0.9 V and 0.3 V
 set settle_max = 0
-foreach start 0 1.2
-  alterparam vstart = $start
-  alterparam cbig = 1f
-  alterparam pattern = 0
-  alterparam settle = 1
-  reset
-  tran 100p 600n
+foreach mode 0 1 2
+  foreach start 0 1.2
+    alterparam vstart = $start
+    alterparam cbig = 1f
+    alterparam pattern = 0
+    alterparam settle = 1
+    let edge_on = $mode gt 0
+    let high_on = $mode eq 1
+    alterparam edgelevel = $&edge_on
+    alterparam highlevel = $&high_on
+    reset
+    tran 100p 400n
 
-  let tend = time[length(time) - 1]
-  if tend lt 599.9n
-    echo "error: the settling run from $start V stopped at $&tend s"
-    let missing = missing + 1
-  end
+    let tend = time[length(time) - 1]
+    if tend lt 399.9n
+      echo "error: the settling run from $start V at level $mode stopped at $&tend s"
+      let missing = missing + 1
+    end
 
-  let mid = -1e9
-  meas tran mid avg v(out) from=550n to=600n
-  if mid lt -1e8
-    echo "error: the mid-rail level was not measured from $start V"
-    let missing = missing + 1
-  else
-    let sign = 2 * ($start gt mid) - 1
-    let band = mid + sign * 0.01
-    let t_out = -1e9
-    let t_zero = -1e9
-    meas tran t_out when v(out)=$&band cross=last
-    meas tran t_zero when v(xfilter.zero)=$&band cross=last
-    if (t_out lt -1e8) or (t_zero lt -1e8)
-      echo "error: hold settling was not measured from $start V"
+    let level = -1e9
+    meas tran level avg v(out) from=350n to=400n
+    if level lt -1e8
+      echo "error: the hold level $mode was not measured from $start V"
       let missing = missing + 1
     else
-      let settle_ns = 1e9 * max(t_out, t_zero)
-      let previous = $settle_max
-      if settle_ns gt previous
-        set settle_max = "$&settle_ns"
+      let sign = 2 * ($start gt level) - 1
+      let band = level + sign * 0.01
+      let t_out = -1e9
+      let t_zero = -1e9
+      meas tran t_out when v(out)=$&band cross=last
+      meas tran t_zero when v(xfilter.zero)=$&band cross=last
+      if (t_out lt -1e8) or (t_zero lt -1e8)
+        echo "error: hold settling was not measured from $start V at level $mode"
+        let missing = missing + 1
+      else
+        let settle_ns = 1e9 * max(t_out, t_zero)
+        echo "hold level $mode from $start V: $&level V, settled in $&settle_ns ns"
+        let previous = $settle_max
+        if settle_ns gt previous
+          set settle_max = "$&settle_ns"
+        end
+        set vhold$mode = "$&level"
       end
-      set vmid = "$&mid"
     end
+    destroy all
   end
-  destroy all
 end
 
 if missing gt 0
@@ -249,7 +260,9 @@ echo "ipump_v = $ipump_v"
 echo "iref_ua = $iref_ua"
 echo "idd_s22_ua = $idd_s22"
 echo "hold_settle_ns = $settle_max"
-echo "vmid_v = $vmid"
+echo "hold_mid_v = $vhold0"
+echo "hold_high_v = $vhold1"
+echo "hold_low_v = $vhold2"
 .endc
 
 .end

@@ -27,7 +27,7 @@ xcount vdd gnd f8 load gate zero zero n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 q5 q6 q7 bor
 
 xpfd vdd gnd ref fb up dn window pfd
 xpump vdd gnd ipump up dn s0 s1 s2 s3 s4 hold vctrl pump
-xfilter vdd gnd hold vctrl loop_filter
+xfilter vdd gnd ihold hold edge high vctrl loop_filter
 .ends
 
 .subckt tielo vdd gnd out
