@@ -391,8 +391,8 @@ def model_agreement(data, params, ratio, figures):
 
 # the nodes that settle slowly after power-up: the bias outputs, the pump's reference, replica loop and
 # dummy, and the filter
-PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.rep", "xtop.xpump.outf",
-                "xtop.xpump.dummy", "xtop.xfilter.zero", "vctrl")
+PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.vcasp", "xtop.xpump.vcasn",
+                "xtop.xpump.dummy", "xtop.xpump.vm", "xtop.xfilter.zero", "vctrl")
 PRESET_END = 40e-9
 RETIME_AFTER = PRESET_END + 5e-9
 

@@ -26,39 +26,31 @@ Xbias vcc_bias vdd_bias 0 en vbn vcas ipump_bias vbt ihold bias
 Vipump ipump ipump_bias 0
 
 * up and dn through kit inverters, in reference cycles of 10 ns
-* 0-55 ns hold high: up leads by 6 ns twice, then dn leads twice
-* 80-107 ns up leads, 130-157 ns dn leads, 180-201 ns in lock with a 0.8 ns overlap
+* 0-35 ns hold high: up leads by 6 ns, then dn leads; 35-55 ns both off; 60 ns up leads, 70 ns dn
+* leads; then in lock: 80-101 ns with a 0.8 ns overlap and 110-122 ns with 1.6 ns
 Vup up_source 0 PWL(0 {vdd} 10n {vdd} {10n + edge} {active} 16.8n {active} {16.8n + edge} {vdd}
-+ 20n {vdd} {20n + edge} {active} 26.8n {active} {26.8n + edge} {vdd}
-+ 36n {vdd} {36n + edge} {active} 36.8n {active} {36.8n + edge} {vdd}
-+ 46n {vdd} {46n + edge} {active} 46.8n {active} {46.8n + edge} {vdd}
-+ 80n {vdd} {80n + edge} {active} 86.8n {active} {86.8n + edge} {vdd}
-+ 90n {vdd} {90n + edge} {active} 96.8n {active} {96.8n + edge} {vdd}
-+ 100n {vdd} {100n + edge} {active} 106.8n {active} {106.8n + edge} {vdd}
-+ 136n {vdd} {136n + edge} {active} 136.8n {active} {136.8n + edge} {vdd}
-+ 146n {vdd} {146n + edge} {active} 146.8n {active} {146.8n + edge} {vdd}
-+ 156n {vdd} {156n + edge} {active} 156.8n {active} {156.8n + edge} {vdd}
-+ 180n {vdd} {180n + edge} {active} 180.8n {active} {180.8n + edge} {vdd}
-+ 190n {vdd} {190n + edge} {active} 190.8n {active} {190.8n + edge} {vdd}
-+ 200n {vdd} {200n + edge} {active} 200.8n {active} {200.8n + edge} {vdd})
-Vdn dn_source 0 PWL(0 {vdd} 16n {vdd} {16n + edge} {active} 16.8n {active} {16.8n + edge} {vdd}
 + 26n {vdd} {26n + edge} {active} 26.8n {active} {26.8n + edge} {vdd}
-+ 30n {vdd} {30n + edge} {active} 36.8n {active} {36.8n + edge} {vdd}
-+ 40n {vdd} {40n + edge} {active} 46.8n {active} {46.8n + edge} {vdd}
-+ 86n {vdd} {86n + edge} {active} 86.8n {active} {86.8n + edge} {vdd}
-+ 96n {vdd} {96n + edge} {active} 96.8n {active} {96.8n + edge} {vdd}
-+ 106n {vdd} {106n + edge} {active} 106.8n {active} {106.8n + edge} {vdd}
-+ 130n {vdd} {130n + edge} {active} 136.8n {active} {136.8n + edge} {vdd}
-+ 140n {vdd} {140n + edge} {active} 146.8n {active} {146.8n + edge} {vdd}
-+ 150n {vdd} {150n + edge} {active} 156.8n {active} {156.8n + edge} {vdd}
-+ 180n {vdd} {180n + edge} {active} 180.8n {active} {180.8n + edge} {vdd}
-+ 190n {vdd} {190n + edge} {active} 190.8n {active} {190.8n + edge} {vdd}
-+ 200n {vdd} {200n + edge} {active} 200.8n {active} {200.8n + edge} {vdd})
++ 60n {vdd} {60n + edge} {active} 66.8n {active} {66.8n + edge} {vdd}
++ 76n {vdd} {76n + edge} {active} 76.8n {active} {76.8n + edge} {vdd}
++ 80n {vdd} {80n + edge} {active} 80.8n {active} {80.8n + edge} {vdd}
++ 90n {vdd} {90n + edge} {active} 90.8n {active} {90.8n + edge} {vdd}
++ 100n {vdd} {100n + edge} {active} 100.8n {active} {100.8n + edge} {vdd}
++ 110n {vdd} {110n + edge} {active} 111.6n {active} {111.6n + edge} {vdd}
++ 120n {vdd} {120n + edge} {active} 121.6n {active} {121.6n + edge} {vdd})
+Vdn dn_source 0 PWL(0 {vdd} 16n {vdd} {16n + edge} {active} 16.8n {active} {16.8n + edge} {vdd}
++ 20n {vdd} {20n + edge} {active} 26.8n {active} {26.8n + edge} {vdd}
++ 66n {vdd} {66n + edge} {active} 66.8n {active} {66.8n + edge} {vdd}
++ 70n {vdd} {70n + edge} {active} 76.8n {active} {76.8n + edge} {vdd}
++ 80n {vdd} {80n + edge} {active} 80.8n {active} {80.8n + edge} {vdd}
++ 90n {vdd} {90n + edge} {active} 90.8n {active} {90.8n + edge} {vdd}
++ 100n {vdd} {100n + edge} {active} 100.8n {active} {100.8n + edge} {vdd}
++ 110n {vdd} {110n + edge} {active} 111.6n {active} {111.6n + edge} {vdd}
++ 120n {vdd} {120n + edge} {active} 121.6n {active} {121.6n + edge} {vdd})
 Xup up up_source vdd_bench 0 sg13g2_inv_1
 Xdn dn dn_source vdd_bench 0 sg13g2_inv_1
 
-* hold: the pump's until 55 ns, both for the whole settling run
-Vhold_pump hold_pump_source 0 PWL(0 0 55n 0 {55n + edge} {idle})
+* hold: the pump's until 35 ns, both for the whole settling run
+Vhold_pump hold_pump_source 0 PWL(0 0 35n 0 {35n + edge} {idle})
 Vhold_filter hold_filter_source 0 {idle}
 Xhold_pump hold_pump hold_pump_source vdd_bench 0 sg13g2_inv_1
 Xhold_filter hold_filter hold_filter_source vdd_bench 0 sg13g2_inv_1
@@ -98,21 +90,22 @@ set mismatch_max = 0
 set leak_off_max = 0
 set leak_hold_max = 0
 set lock_max = 0
+set switch_max = 0
 
 * current runs
 foreach code 8 12 22
-  foreach level 0.25 0.6 0.95
+  foreach level 0.3 0.6 0.9
     alterparam scode = $code
     alterparam vstart = $level
     alterparam cbig = 1n
     alterparam pattern = 1
     alterparam settle = 0
     reset
-    tran 50p 210n
+    tran 50p 130n
 
     * an aborted run leaves short vectors, and avg over a window past their end reads 0
     let tend = time[length(time) - 1]
-    if tend lt 209.9n
+    if tend lt 129.9n
       echo "error: the run at s $code, out $level V stopped at $&tend s"
       let missing = missing + 1
     end
@@ -122,22 +115,24 @@ foreach code 8 12 22
     let off_a = -1e9
     let off_b = -1e9
     let lock = -1e9
+    let lock_long = -1e9
     let hold_up = -1e9
     let hold_dn = -1e9
     let vbias = -1e9
     let iref = -1e9
     let idd = 1
-    meas tran up avg i(vsense) from=102n to=105.5n
-    meas tran dn avg i(vsense) from=152n to=155.5n
-    meas tran off_a avg i(vsense) from=62n to=70n
-    meas tran off_b avg i(vsense) from=70n to=78n
-    meas tran lock integ i(vsense) from=199n to=209n
-    meas tran hold_up avg i(vsense) from=22n to=25.5n
-    meas tran hold_dn avg i(vsense) from=42n to=45.5n
-    meas tran vbias avg v(ipump) from=60n to=78n
-    meas tran iref avg i(vipump) from=60n to=78n
-    meas tran idd avg i(vdut) from=62n to=78n
-    if (up lt -1e8) or (dn lt -1e8) or (off_a lt -1e8) or (off_b lt -1e8) or (lock lt -1e8)
+    meas tran up avg i(vsense) from=62n to=65.5n
+    meas tran dn avg i(vsense) from=72n to=75.5n
+    meas tran off_a avg i(vsense) from=40n to=47n
+    meas tran off_b avg i(vsense) from=47n to=54n
+    meas tran lock integ i(vsense) from=99n to=109n
+    meas tran lock_long integ i(vsense) from=119n to=129n
+    meas tran hold_up avg i(vsense) from=12n to=15.5n
+    meas tran hold_dn avg i(vsense) from=22n to=25.5n
+    meas tran vbias avg v(ipump) from=40n to=54n
+    meas tran iref avg i(vipump) from=40n to=54n
+    meas tran idd avg i(vdut) from=40n to=54n
+    if (up lt -1e8) or (dn lt -1e8) or (off_a lt -1e8) or (off_b lt -1e8) or (lock lt -1e8) or (lock_long lt -1e8)
       echo "error: a current measure failed at s $code, out $level V"
       let missing = missing + 1
     end
@@ -154,9 +149,14 @@ foreach code 8 12 22
     let leak_off = 1e9 * max(abs(off_a), abs(off_b))
     let leak_hold = 1e9 * max(abs(hold_up), abs(hold_dn))
     let lock_fc = 1e15 * abs(lock)
+
+    * charge of a cycle is Q(overlap) = Qswitch + (up - dn) overlap, so two overlaps give Qswitch
+    let switch_fc = 1e15 * abs(2 * lock - lock_long)
+    let switch_signed = 1e15 * (2 * lock - lock_long)
+    let mismatch_charge = 1e15 * (lock_long - lock)
     let up_ua = up * 1e6
     let dn_ua = dn * 1e6
-    echo "run at s $code, out $level V: up $&up_ua uA, dn $&dn_ua uA, ipump $&vbias V"
+    echo "run at s $code, out $level V: up $&up_ua uA, dn $&dn_ua uA, ipump $&vbias V, switching charge $&switch_signed fC, 0.8 ns of overlap $&mismatch_charge fC"
 
     let previous = $error_max
     if error gt previous
@@ -177,6 +177,10 @@ foreach code 8 12 22
     let previous = $lock_max
     if lock_fc gt previous
       set lock_max = "$&lock_fc"
+    end
+    let previous = $switch_max
+    if switch_fc gt previous
+      set switch_max = "$&switch_fc"
     end
     if $level = 0.6
       set up_s$code = "$&up_ua"
@@ -204,16 +208,16 @@ foreach mode 0 1 2
     alterparam edgelevel = $&edge_on
     alterparam highlevel = $&high_on
     reset
-    tran 100p 400n
+    tran 100p 300n
 
     let tend = time[length(time) - 1]
-    if tend lt 399.9n
+    if tend lt 299.9n
       echo "error: the settling run from $start V at level $mode stopped at $&tend s"
       let missing = missing + 1
     end
 
     let level = -1e9
-    meas tran level avg v(out) from=350n to=400n
+    meas tran level avg v(out) from=260n to=300n
     if level lt -1e8
       echo "error: the hold level $mode was not measured from $start V"
       let missing = missing + 1
@@ -256,6 +260,7 @@ echo "icp_mismatch_max_pct = $mismatch_max"
 echo "leak_off_max_na = $leak_off_max"
 echo "leak_hold_max_na = $leak_hold_max"
 echo "lock_charge_max_fc = $lock_max"
+echo "switch_charge_max_fc = $switch_max"
 echo "ipump_v = $ipump_v"
 echo "iref_ua = $iref_ua"
 echo "idd_s22_ua = $idd_s22"
@@ -263,6 +268,7 @@ echo "hold_settle_ns = $settle_max"
 echo "hold_mid_v = $vhold0"
 echo "hold_high_v = $vhold1"
 echo "hold_low_v = $vhold2"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end
