@@ -1,31 +1,45 @@
 # Loop filter
 
-The loop filter (circuits/loop_filter.sch) is a passive second-order filter on out, the vctrl node. R1 (rppd, w=1u l=136u, 35 kOhm at typical) in series with C1 (four cap_cmim plates of 31.6 um, 5.97 pF) runs from out to gnd, and C2 runs directly from out to gnd. C2 is built from 20 fF cap_cmim units (w=l=3.6u) whose count m sets its value. With m = 6 it is 120 fF, which together with the ring's varactor load on vctrl (about 100 to 160 fF) and the pump's output gives about 250 fF. If the ring bench reports another varactor capacitance, only m of C2 changes.
-
-With 250 fF in total, the zero is at 0.76 MHz, the pole at 19 MHz and C1/C2 is about 24.
+The loop filter (circuits/loop_filter.sch) is a passive second-order filter on out, the vctrl node, with a hold circuit that sets out to one of three levels. R1 (rppd, w = 1 um, l = 66 um) in series with C1 (eight cap_cmim plates of 32.4 um) runs from out to gnd, and C2 (five 20 fF cap_cmim units) runs from out to gnd. The ring's varactors add about 0.4 pF to C2, so the total is about 0.52 pF and C1/C2 is about 24. With s near 17 to 20 the loop's crossover lies near 3.5 MHz. If the ring reports another vctrl capacitance, only the count of C2 units changes.
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 1.2 V | mid-rail divider and hold switches |
+| vdd | supply | 1.2 V | hold buffer and control inverters |
 | gnd | supply | 0 V | |
-| hold | input | CMOS, high = hold | ties out and the C1 node to mid rail |
+| ihold | bias | about 0.9 V | about 50 uA from the bias cell into the hold ladder |
+| hold | input | CMOS, high = hold | holds out and the R1/C1 node at the selected level |
+| edge | input | CMOS | low: 0.6 V; high: a window edge |
+| high | input | CMOS | with edge high, high selects 0.9 V and low selects 0.3 V |
 | out | in/out | 0.3 to 0.9 V in lock | vctrl |
 
-## Hold
+## Hold levels
 
-While hold is high, an rppd divider of two 3 kOhm halves, switched on at both ends by a pMOS and an nMOS, sets a mid-rail node at about vdd / 2. Two transmission gates tie it to out (4 um nMOS, 8 um pMOS) and to the node between R1 and C1 (12 um and 24 um). The second switch is needed because C1 charged through R1 alone has a time constant of 210 ns. The divider then draws about 190 uA. With hold low it is off and the mid node floats, so the open switches have no path to leak into.
+ihold flows into a ladder of three equal rppd segments (w = 1 um, l = 23.3 um, about 6 kOhm each) to gnd, so the taps sit at one, two and three thirds of ihold times the ladder. The bias cell makes ihold from 3 Vbe/R and 2 PTAT units, with R an rppd resistor, so each level is a resistor ratio times a temperature-flat voltage. The ladder draws ihold at all times. Two levels of transmission gates select the tap (high picks the top or bottom tap, edge picks that or the middle one), and they only carry gate current.
 
-The out switch is kept small because its charge at release lands on the 250 fF of out before R1 spreads it over C1.
+A follower with an nMOS and a pMOS input pair drives a hold bus from the selected tap. Its tails run only while hold is high, at twice a reference current set by a 30 um rppd resistor from vdd, and the filter then draws 0.35 to 0.43 mA from vdd at typical (development deck). The bus is tied to out through a 4 um / 8 um transmission gate and to the R1/C1 node through an 8 um / 16 um gate, so C1 charges without R1 in the way. When hold falls, both gates open and the tails turn off, so the bus floats and there is no path for a leakage current into out.
 
 ## Results
 
-From benches/pump.sp, with the pump (also in hold) and a 130 fF varactor estimate on out, starting with out and the C1 node at 0 V and at 1.2 V. The settling time is the later of the two nodes to stay within 10 mV of the final level.
+From benches/pump.sp on the schematic (the pump in hold, 0.4 pF for the ring on out, and the bias cell as the source of ihold), starting with out and the R1/C1 node at 0 V and at 1.2 V. The settling time is the later of the two nodes to stay within 10 mV of the final level.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| mid-rail level on out (V) | 0.595 | 0.565 | 0.628 |
-| settling from either rail (ns) | 64 | 83 | 50 |
+| hold level, edge low (V) | 0.614 | 0.610 | 0.616 |
+| hold level, edge high and high high (V) | 0.909 | 0.899 | 0.915 |
+| hold level, edge high and high low (V) | 0.319 | 0.319 | 0.319 |
+| settling, worst of six starts (ns) | 81.5 | 126.9 | 50.6 |
 
-The level follows vdd and stays near the middle of the 0.3 to 0.9 V control window. Settling is within the 0.2 us start-up at every corner. Two crossings were run once outside CI. At the slow corner with -40 C settling took 150 ns, which leaves less margin and was not analysed further. At the fast corner with 125 C and 1.14 V it took 50 ns, with the mid level at 0.569 V.
+The run is `signoff sim signoff/blequa.toml pump --corner C` on c2a3596. The levels lie up to 19 mV from 0.3, 0.6 and 0.9 V, from the ladder's current and the follower's offset. The hold levels need not be exact.
+
+The component values were measured on the kit models in a separate AC and DC deck (not a CI bench):
+
+| component | typ | slow | fast |
+|---|---|---|---|
+| R1 (kOhm) | 17.03 | 19.10 | 15.19 |
+| C1 (pF) | 12.64 | 13.90 | 11.38 |
+| C2, own (fF) | 100.1 | 109.8 | 90.3 |
+| ladder segment (kOhm) | 6.06 | 6.78 | 5.41 |
+
+When hold falls, out moves by what the opening gates inject. A development deck with the filter, the bias cell and 0.4 pF on out (no pump) held each level, released it, and compared the average of out from 200 to 300 ns after release with the held level: +0.08 to +0.56 mV over the three levels and corners, already spread over C1. The pump bench reads the released filter and the idle pump together as out current below 0.04 nA at typical (leak_off_max_na).
