@@ -41,4 +41,16 @@ Runs of c2a3596 with `signoff sim signoff/blequa.toml spur --corner C`, schemati
 
 A negative offset means the feedback edge arrives early in lock. The charge per second of delay is well below Icp (about 42 uA at s = 17), the pump's loss of gain for one-sided pulses (pump-charge-sharing.md).
 
+## Time step
+
+Trap rings for a few steps after the pump's current edges, so the offset was checked once with the largest step of the lock runs halved to 10 ps (typ, c2a3596, the same deck through a development script that skips the ring run):
+
+| level | offset, 20 ps (ps) | offset, 10 ps (ps) | ripple, 20 ps (uV) | ripple, 10 ps (uV) |
+|---|---|---|---|---|
+| 0.3 V | −105.3 | −100.2 | 1217 | 1205 |
+| 0.6 V | −44.0 | −43.0 | 1282 | 1279 |
+| 0.9 V | −174.0 | −178.2 | 1998 | 2007 |
+
+The offsets move by up to 5 ps and the ripple by 1%, small against the offsets themselves and the spur margin. The halved step took 341 CPU seconds for the six lock runs, against about 200 with 20 ps.
+
 The tests in tests/test_spur.py check the zero crossing of the charge in both orders of the runs, the harmonic of a known sine with drift and a second harmonic, a known modulation (1 GHz/V and 0.2 mV give −60 dBc), the gain in both directions, and that a swapped sign, a wrong window, a missing number and a plateau without edges fail.
