@@ -2,7 +2,7 @@
 
 The steering switches of the pump connect two nodes, pu (up) and pn (dn), either to out or to the dummy. Each node carries the drains of its cascodes and switches, about 0.3 pF on each side. Whenever a node moves from the dummy to out, it takes C × (V(dummy) − V(out)) from out. In lock both nodes move at once and the dummy sits close to out, so the charge is small. When one side starts first, as after a phase step, its current lifts out by about I t / C2 before the other side switches, and the dummy buffer cannot follow within that time. The late side then takes C × ΔV(out) from out, which is a share C/C2 of the charge that the leading side has just delivered. With 0.3 pF against the filter's 0.52 pF that share is large, and it is not returned later.
 
-The effect was isolated with up and dn driven from kit inverters (PWL sources), s = 17, typ, on the pump of c2a3596 before the reference diode was cascoded:
+The effect was isolated with up and dn driven from kit inverters (PWL sources), s = 17, typ, on the pump of c2a3596 without the cascode of its reference diode:
 
 | drive | out | charge per 100 ps of extra up width |
 |---|---|---|
@@ -18,7 +18,7 @@ A step of the feedback edge by 200 ps (the model bench's method, four periods in
 | pump | first period | fifth | largest | sixteenth |
 |---|---|---|---|---|
 | previous pump (replica loop, 051cc84) | 0.59 | 0.79 | 0.91 | 0.83 |
-| new pump (c2a3596, before the reference diode fix) | 0.50 | 0.59 | 0.60 | 0.60 |
+| new pump (c2a3596 without the reference cascode) | 0.50 | 0.59 | 0.60 | 0.60 |
 
 The previous pump carried its switched current on the large source drains themselves and a replica loop that follows out within 60 to 150 ns, which adds the slow part that the model measured (model-pump-lag.md); with the larger C2 of the new filter its first period is 0.59 where the model bench found 0.42 with the old filter. The new pump has no loop in the current path, and its response is nearly flat after the first period, so what remains is mainly a loss of gain. The new pump's Icp at typical was 0.91 of 2.5 uA × s in that version, so it delivers about 0.55 to 0.66 of its own current for a phase step.
 

@@ -8,7 +8,7 @@ The pump (circuits/pump.sch) is a current-steering charge pump at vdd. Its curre
 |---|---|---|---|
 | vdd | supply | 1.2 V | every device |
 | gnd | supply | 0 V | |
-| ipump | bias | 0.80 to 0.88 V | the bias cell sinks Iref from this node, the gate of the up units |
+| ipump | bias | 0.80 to 0.90 V | the bias cell sinks Iref from this node, the gate of the up units |
 | up, dn | input | CMOS | from the PFD, both high for 0.4 to 1.3 ns in lock |
 | s0 to s4 | input | CMOS, static | pump scale, s0 is the LSB |
 | hold | input | CMOS, high = off | steers both currents to the dummy node |

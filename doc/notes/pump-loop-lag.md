@@ -11,4 +11,4 @@ With an ideal pump (the settling run's current-source model) the overshoot is 21
 
 The runs with the PFD and the filter replaced were not repeated in this work, so their share is not stated here.
 
-The new pump (c2a3596) has no loop in its current path, and its step response is nearly flat from the first period (0.50 of 2.5 uA × s, rising to 0.60 by the sixteenth period at typ, against 0.59 rising to 0.91 and falling back to 0.83 for the previous pump with the same PFD and filter). The slow part is removed, but the charge sharing remains as a loss of about 40% of the pump's gain for a phase step. The same development loop with the new pump (and the previous dummy buffer) showed no overshoot after the step, and it settled at the static offset of that version over about 1 us.
+The new pump (c2a3596, measured without its reference cascode) has no loop in its current path, and its step response is nearly flat from the first period (0.50 of 2.5 uA × s, rising to 0.60 by the sixteenth period at typ, against 0.59 rising to 0.91 and falling back to 0.83 for the previous pump with the same PFD and filter). The slow part is removed, but the charge sharing remains as a loss of about 40% of the pump's gain for a phase step. The same development loop with an earlier version of the new pump (the previous dummy buffer, no reference cascode) showed no overshoot after the step, and it settled at the static offset of that version over about 1 us.
