@@ -28,7 +28,7 @@ C {lab_pin.sym} 280 -600 0 0 {name=l6 lab=ipump}
 C {lab_pin.sym} 320 -570 0 0 {name=l7 lab=srf}
 C {lab_pin.sym} 320 -600 0 0 {name=l8 lab=vdd}
 T {four units carry iref at the units' vds} 340 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=MPREFC l=0.5u w=16u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=MPREFC l=0.5u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l9 lab=ipump}
 C {lab_pin.sym} 580 -600 0 0 {name=l10 lab=vcasp}
 C {lab_pin.sym} 620 -570 0 0 {name=l11 lab=ipx}
@@ -54,7 +54,7 @@ C {sg13g2_pr/rppd.sym} 1800 -600 0 0 {name=RCP w=1u l=38u model=rppd body=gnd sp
 C {lab_pin.sym} 1800 -630 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1800 -570 0 0 {name=l24 lab=xcp}
 T {source drop, 0.1 v at 10 ua} 1840 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -600 0 0 {name=MPCD l=0.5u w=16u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -600 0 0 {name=MPCD l=0.5u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -630 0 0 {name=l25 lab=vcasp}
 C {lab_pin.sym} 2080 -600 0 0 {name=l26 lab=vcasp}
 C {lab_pin.sym} 2120 -570 0 0 {name=l27 lab=xcp}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 580 -440 0 0 {name=l36 lab=ipump}
 C {lab_pin.sym} 620 -410 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 620 -440 0 0 {name=l38 lab=vdd}
 T {10 ua} 640 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -440 0 0 {name=MNCD l=1u w=16u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -440 0 0 {name=MNCD l=1u w=8u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -470 0 0 {name=l39 lab=vcasn}
 C {lab_pin.sym} 880 -440 0 0 {name=l40 lab=vcasn}
 C {lab_pin.sym} 920 -410 0 0 {name=l41 lab=xcn}
@@ -102,13 +102,13 @@ C {lab_pin.sym} 2080 -440 0 0 {name=l52 lab=ipump}
 C {lab_pin.sym} 2120 -410 0 0 {name=l53 lab=srp}
 C {lab_pin.sym} 2120 -440 0 0 {name=l54 lab=vdd}
 T {as four up units} 2140 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=MPRS l=0.5u w=16u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=MPRS l=0.5u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} -20 -280 0 0 {name=l56 lab=vcasp}
 C {lab_pin.sym} 20 -250 0 0 {name=l57 lab=rp}
 C {lab_pin.sym} 20 -280 0 0 {name=l58 lab=vdd}
 T {as the up cascode} 40 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -280 0 0 {name=MNRS l=1u w=16u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -280 0 0 {name=MNRS l=1u w=8u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -310 0 0 {name=l59 lab=vbn}
 C {lab_pin.sym} 280 -280 0 0 {name=l60 lab=vcasn}
 C {lab_pin.sym} 320 -250 0 0 {name=l61 lab=rn}
@@ -190,13 +190,13 @@ C {lab_pin.sym} 1780 -120 0 0 {name=l110 lab=s0}
 C {lab_pin.sym} 1820 -90 0 0 {name=l111 lab=gnd}
 C {lab_pin.sym} 1820 -120 0 0 {name=l112 lab=gnd}
 T {cuts hot leakage when off} 1840 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -120 0 0 {name=MPC0 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -120 0 0 {name=MPC0 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -150 0 0 {name=l113 lab=pu}
 C {lab_pin.sym} 2080 -120 0 0 {name=l114 lab=vcasp}
 C {lab_pin.sym} 2120 -90 0 0 {name=l115 lab=pu0}
 C {lab_pin.sym} 2120 -120 0 0 {name=l116 lab=vdd}
 T {hv cascode, wide for headroom at 0.9 v} 2140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MNC0 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MNC0 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 0 {name=l117 lab=pn}
 C {lab_pin.sym} -20 40 0 0 {name=l118 lab=vcasn}
 C {lab_pin.sym} 20 70 0 0 {name=l119 lab=pn0}
@@ -262,13 +262,13 @@ C {lab_pin.sym} 580 200 0 0 {name=l158 lab=s1}
 C {lab_pin.sym} 620 230 0 0 {name=l159 lab=gnd}
 C {lab_pin.sym} 620 200 0 0 {name=l160 lab=gnd}
 T {cuts hot leakage when off} 640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MPC1 l=0.5u w=16u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MPC1 l=0.5u w=8u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l161 lab=pu}
 C {lab_pin.sym} 880 200 0 0 {name=l162 lab=vcasp}
 C {lab_pin.sym} 920 230 0 0 {name=l163 lab=pu1}
 C {lab_pin.sym} 920 200 0 0 {name=l164 lab=vdd}
 T {hv cascode, wide for headroom at 0.9 v} 940 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MNC1 l=1u w=16u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MNC1 l=1u w=8u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l165 lab=pn}
 C {lab_pin.sym} 1180 200 0 0 {name=l166 lab=vcasn}
 C {lab_pin.sym} 1220 230 0 0 {name=l167 lab=pn1}
@@ -334,13 +334,13 @@ C {lab_pin.sym} 1780 360 0 0 {name=l206 lab=s2}
 C {lab_pin.sym} 1820 390 0 0 {name=l207 lab=gnd}
 C {lab_pin.sym} 1820 360 0 0 {name=l208 lab=gnd}
 T {cuts hot leakage when off} 1840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 360 0 0 {name=MPC2 l=0.5u w=16u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 360 0 0 {name=MPC2 l=0.5u w=8u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 0 {name=l209 lab=pu}
 C {lab_pin.sym} 2080 360 0 0 {name=l210 lab=vcasp}
 C {lab_pin.sym} 2120 390 0 0 {name=l211 lab=pu2}
 C {lab_pin.sym} 2120 360 0 0 {name=l212 lab=vdd}
 T {hv cascode, wide for headroom at 0.9 v} 2140 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MNC2 l=1u w=16u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MNC2 l=1u w=8u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l213 lab=pn}
 C {lab_pin.sym} -20 520 0 0 {name=l214 lab=vcasn}
 C {lab_pin.sym} 20 550 0 0 {name=l215 lab=pn2}
@@ -406,13 +406,13 @@ C {lab_pin.sym} 580 680 0 0 {name=l254 lab=s3}
 C {lab_pin.sym} 620 710 0 0 {name=l255 lab=gnd}
 C {lab_pin.sym} 620 680 0 0 {name=l256 lab=gnd}
 T {cuts hot leakage when off} 640 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 680 0 0 {name=MPC3 l=0.5u w=16u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 680 0 0 {name=MPC3 l=0.5u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 650 0 0 {name=l257 lab=pu}
 C {lab_pin.sym} 880 680 0 0 {name=l258 lab=vcasp}
 C {lab_pin.sym} 920 710 0 0 {name=l259 lab=pu3}
 C {lab_pin.sym} 920 680 0 0 {name=l260 lab=vdd}
 T {hv cascode, wide for headroom at 0.9 v} 940 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 680 0 0 {name=MNC3 l=1u w=16u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 680 0 0 {name=MNC3 l=1u w=8u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 650 0 0 {name=l261 lab=pn}
 C {lab_pin.sym} 1180 680 0 0 {name=l262 lab=vcasn}
 C {lab_pin.sym} 1220 710 0 0 {name=l263 lab=pn3}
@@ -478,13 +478,13 @@ C {lab_pin.sym} 1780 840 0 0 {name=l302 lab=s4}
 C {lab_pin.sym} 1820 870 0 0 {name=l303 lab=gnd}
 C {lab_pin.sym} 1820 840 0 0 {name=l304 lab=gnd}
 T {cuts hot leakage when off} 1840 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 840 0 0 {name=MPC4 l=0.5u w=16u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 840 0 0 {name=MPC4 l=0.5u w=8u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 810 0 0 {name=l305 lab=pu}
 C {lab_pin.sym} 2080 840 0 0 {name=l306 lab=vcasp}
 C {lab_pin.sym} 2120 870 0 0 {name=l307 lab=pu4}
 C {lab_pin.sym} 2120 840 0 0 {name=l308 lab=vdd}
 T {hv cascode, wide for headroom at 0.9 v} 2140 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNC4 l=1u w=16u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNC4 l=1u w=8u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l309 lab=pn}
 C {lab_pin.sym} -20 1000 0 0 {name=l310 lab=vcasn}
 C {lab_pin.sym} 20 1030 0 0 {name=l311 lab=pn4}
@@ -598,49 +598,49 @@ C {lab_pin.sym} 580 1320 0 0 {name=l382 lab=gnd}
 C {lab_pin.sym} 620 1350 0 0 {name=l383 lab=dnn}
 C {lab_pin.sym} 620 1320 0 0 {name=l384 lab=vdd}
 T {matches the inverter} 640 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1320 0 0 {name=MPSO l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1320 0 0 {name=MPSO l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1290 0 0 {name=l385 lab=out}
 C {lab_pin.sym} 880 1320 0 0 {name=l386 lab=upb}
 C {lab_pin.sym} 920 1350 0 0 {name=l387 lab=pu}
 C {lab_pin.sym} 920 1320 0 0 {name=l388 lab=vdd}
 T {full-swing gate, after the cascode} 940 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1320 0 0 {name=MNSO l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1320 0 0 {name=MNSO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1290 0 0 {name=l389 lab=out}
 C {lab_pin.sym} 1180 1320 0 0 {name=l390 lab=upa}
 C {lab_pin.sym} 1220 1350 0 0 {name=l391 lab=pu}
 C {lab_pin.sym} 1220 1320 0 0 {name=l392 lab=gnd}
 T {full-swing gate, after the cascode} 1240 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1320 0 0 {name=MPSD l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1320 0 0 {name=MPSD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1290 0 0 {name=l393 lab=dummy}
 C {lab_pin.sym} 1480 1320 0 0 {name=l394 lab=upa}
 C {lab_pin.sym} 1520 1350 0 0 {name=l395 lab=pu}
 C {lab_pin.sym} 1520 1320 0 0 {name=l396 lab=vdd}
 T {full-swing gate, after the cascode} 1540 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1320 0 0 {name=MNSD l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1320 0 0 {name=MNSD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1290 0 0 {name=l397 lab=dummy}
 C {lab_pin.sym} 1780 1320 0 0 {name=l398 lab=upb}
 C {lab_pin.sym} 1820 1350 0 0 {name=l399 lab=pu}
 C {lab_pin.sym} 1820 1320 0 0 {name=l400 lab=gnd}
 T {full-swing gate, after the cascode} 1840 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1320 0 0 {name=MPDO l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1320 0 0 {name=MPDO l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1290 0 0 {name=l401 lab=out}
 C {lab_pin.sym} 2080 1320 0 0 {name=l402 lab=dnb}
 C {lab_pin.sym} 2120 1350 0 0 {name=l403 lab=pn}
 C {lab_pin.sym} 2120 1320 0 0 {name=l404 lab=vdd}
 T {full-swing gate, after the cascode} 2140 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1480 0 0 {name=MNDO l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1480 0 0 {name=MNDO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 0 {name=l405 lab=out}
 C {lab_pin.sym} -20 1480 0 0 {name=l406 lab=dna}
 C {lab_pin.sym} 20 1510 0 0 {name=l407 lab=pn}
 C {lab_pin.sym} 20 1480 0 0 {name=l408 lab=gnd}
 T {full-swing gate, after the cascode} 40 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1480 0 0 {name=MPDD l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1480 0 0 {name=MPDD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1450 0 0 {name=l409 lab=dummy}
 C {lab_pin.sym} 280 1480 0 0 {name=l410 lab=dna}
 C {lab_pin.sym} 320 1510 0 0 {name=l411 lab=pn}
 C {lab_pin.sym} 320 1480 0 0 {name=l412 lab=vdd}
 T {full-swing gate, after the cascode} 340 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1480 0 0 {name=MNDD l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1480 0 0 {name=MNDD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1450 0 0 {name=l413 lab=dummy}
 C {lab_pin.sym} 580 1480 0 0 {name=l414 lab=dnb}
 C {lab_pin.sym} 620 1510 0 0 {name=l415 lab=pn}
