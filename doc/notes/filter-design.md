@@ -29,9 +29,9 @@ From benches/pump.sp on the schematic (the pump in hold, 0.4 pF for the ring on 
 | hold level, edge low (V) | 0.614 | 0.610 | 0.616 |
 | hold level, edge high and high high (V) | 0.909 | 0.899 | 0.915 |
 | hold level, edge high and high low (V) | 0.319 | 0.319 | 0.319 |
-| settling, worst of six starts (ns) | 81.5 | 126.9 | 50.6 |
+| settling, worst of six starts (ns) | 81.5 | 126.8 | 50.6 |
 
-The run is `signoff sim signoff/blequa.toml pump --corner C` on c2a3596. The levels lie up to 19 mV from 0.3, 0.6 and 0.9 V, from the ladder's current and the follower's offset. The hold levels need not be exact.
+The run is `signoff sim signoff/blequa.toml pump --corner C` on 44bfedb. The levels lie up to 19 mV from 0.3, 0.6 and 0.9 V, from the ladder's current and the follower's offset. The hold levels need not be exact.
 
 The component values were measured on the kit models in a separate AC and DC deck (not a CI bench):
 
@@ -42,4 +42,4 @@ The component values were measured on the kit models in a separate AC and DC dec
 | C2, own (fF) | 100.1 | 109.8 | 90.3 |
 | ladder segment (kOhm) | 6.06 | 6.78 | 5.41 |
 
-When hold falls, out moves by what the opening gates inject. A development deck with the filter, the bias cell and 0.4 pF on out (no pump) held each level, released it, and compared the average of out from 200 to 300 ns after release with the held level: +0.08 to +0.56 mV over the three levels and corners, already spread over C1. The pump bench reads the released filter and the idle pump together as out current below 0.04 nA at typical (leak_off_max_na).
+When hold falls, out moves by what the opening gates inject. A development deck with the filter, the bias cell and 0.4 pF on out (no pump) held each level, released it, and compared the average of out from 200 to 300 ns after release with the held level: +0.08 to +0.56 mV over the three levels and corners, already spread over C1. The pump bench reads the released filter and the idle pump together as out current of 0.055 nA at typical, 1.5 nA at slow (125 C) and 0.059 nA at fast (leak_off_max_na, 44bfedb).

@@ -8,7 +8,7 @@ The deck first carried its own `.param vdd=1.2`. In the deck that signoff builds
 
 A check of the failure path showed that `meas avg` over a window past the end of the vectors, as after a run that stops early, does not fail. It prints 0 with the window reversed, so the sentinel value that catches other failed measures stays hidden and the bench printed a dn current of 0. The deck now checks the last time point of every run and prints an error and no figures when a run stops early.
 
-The bench was shortened from 230 ns to 130 ns a run. Each current is now read in the first 6.8 ns single-sided pulse instead of the third of three, since the pump has no loop that must settle first. During such a pulse the other side's current flows into the dummy, which the follower cannot hold, and the dummy drops by up to 0.1 V. The pulsed mismatch (2.4% at typical, 4.0% at slow, 2.1% at fast on c2a3596) is then well above the DC mismatch of the same pump with one side on (at most 0.3% at typical and 0.9% at slow). The bench keeps the pulsed reading, which is the harder case, for pump_match.
+The bench was shortened from 230 ns to 130 ns a run. Each current is now read in the first 6.8 ns single-sided pulse instead of the third of three, since the pump has no loop that must settle first. During such a pulse the other side's current flows into the dummy, which the follower cannot hold, and the dummy drops by up to 0.1 V. The pulsed mismatch (2.6% at typical, 5.1% at slow, 2.4% at fast on 44bfedb) is then well above the DC mismatch of the same pump with one side on (at most 0.36% at typical, 2.03% at slow and 0.26% at fast over 0.3 to 0.9 V, development deck). The bench keeps the pulsed reading, which is the harder case, for pump_match.
 
 Two lock overlaps (three cycles at 0.8 ns, then two at 1.6 ns) separate the switching charge from the mismatch: the charge of a cycle is Qswitch + (up − dn) × overlap, so Qswitch = 2 Q(0.8 ns) − Q(1.6 ns).
 

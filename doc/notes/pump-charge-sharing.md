@@ -27,5 +27,6 @@ The previous pump carried its switched current on the large source drains themse
 1. Saturated steering, the cascode gate switched between its bias and vdd, so that no node moves between out and the dummy. The gate charge of the steering devices is dumped into the bias node at every edge (about 2 C_gate ΔV per cycle, far more than the 10 uA bias can return), and the bias rose until the up current collapsed to 1.6 uA.
 2. Cascodes at fixed gates with full-swing transmission gates after them (the present pump). The switched node is then the cascode drains, still about 0.3 pF because the hv cascodes are wide for headroom at 0.9 V and 1.14 V.
 3. Finger count 4 on the cascodes (drain sharing) raised the charge of the ideal-dummy case from 1.6 to 2.1 fC at 0.3 V and was dropped.
+4. Cascodes of half the width (8 um per unit on both sides) and transmission gates of 4 um / 1.5 um, kept in 44bfedb. At typical the charge per 100 ps of early up width with the filter rose from 2.2 to 3.2 fC (32 uA of 40.5 uA), and the spur bench's lock offsets fell from −105, −44 and −174 ps to −42, +39 and −45 ps at 0.3, 0.6 and 0.9 V (development runs of the same decks). The price is headroom at the slow corner: the DC mismatch with one side on rose from 0.86% to 2.0% at 0.9 V.
 
-The loss shrinks with C/C2. Narrower cascodes reduce C but cost headroom at the slow corner, where the up current already falls by 0.9% at 0.9 V. Until that is resolved the model should take the pump's measured step response from its own bench.
+The loss shrinks with C/C2, and the remaining 20% still sets most of the offset. A further step needs either less capacitance on the switched nodes at the same headroom or a larger C2 with C1 and Icp scaled to keep the loop, and the model should take the pump's measured step response from its own bench.

@@ -18,15 +18,15 @@ The pump (circuits/pump.sch) is a current-steering charge pump at vdd. Its curre
 
 The up unit is an lv pMOS of w = 40 um, l = 2 um (eight fingers), whose W/L of 20 keeps it saturated with about 0.1 V across it. Binary groups of 1 to 16 units are enabled by passing ipump to their gates and by a series pMOS at their sources, which also cuts the leakage of a disabled group when hot. The reference is four units with the same series device, whose drain is held at the units' level by a cascode, so that the units carry Iref / 4 each.
 
-The dn unit is an hv nMOS of w = 16 um, l = 2 um. The lv nMOS has a low output resistance at every length (the pocket implants), and an lv sink behind an lv cascode still changed by about 2% over the out range. The hv sink and cascode change by less than 0.4% at typical.
+The dn unit is an hv nMOS of w = 16 um, l = 2 um. The lv nMOS has a low output resistance at every length (the pocket implants), and an lv sink behind an lv cascode still changed by about 2% over the out range. In a single-unit test an hv sink behind an hv cascode changed by 0.36% at typical.
 
-Each group's source or sink has its own hv cascode (pMOS 16 um / 0.5 um and nMOS 16 um / 1 um per unit), whose gate sits one rppd drop below vdd or above gnd: a cascode diode at unit density on top of 10 uA in a 38 um (pMOS side) or 60 um (nMOS side) rppd resistor. The sources then see about 0.1 V and the sinks about 0.15 V whatever the level of out, and the product of the reference current and the rppd drop holds over the corners.
+Each group's source or sink has its own hv cascode (pMOS 8 um / 0.5 um and nMOS 8 um / 1 um per unit), whose gate sits one rppd drop below vdd or above gnd: a cascode diode at unit density on top of 10 uA in a 38 um (pMOS side) or 60 um (nMOS side) rppd resistor. The sources then see about 0.1 V and the sinks about 0.15 V whatever the level of out, and the product of the reference current and the rppd drop holds over the corners.
 
 The dn bias vbn comes from a copy of the up path (four up units, their cascode) into four dn units with their cascode, connected as a cascoded diode. Every device of the copy runs at the pump's own density and voltages, so the dn units match the up units without feedback from out.
 
 ## Steering and dummy
 
-The cascodes of all groups meet at one node per side (pu and pn). Each node goes through a transmission gate (8 um pMOS, 3 um nMOS) to out and through an equal gate to the dummy. Each input goes through a NAND with the inverted hold, and the NAND output drives one gate of a pair through an inverter and the other through an always-on pass gate of matching delay.
+The cascodes of all groups meet at one node per side (pu and pn). Each node goes through a transmission gate (4 um pMOS, 1.5 um nMOS) to out and through an equal gate to the dummy. The cascodes and gates are kept narrow because their capacitance on pu and pn takes charge from out whenever one side switches after the other (pump-charge-sharing.md). Each input goes through a NAND with the inverted hold, and the NAND output drives one gate of a pair through an inverter and the other through an always-on pass gate of matching delay.
 
 The dummy follower has an nMOS and a pMOS input pair, each with a tail of 24 bias units, whose mirror outputs meet at the dummy, and 1.2 pF on the dummy. Its feedback comes from an rppd tap between the dummy and a vdd/2 node, which cancels most of the follower's gain error (pump-dummy-offset.md).
 
@@ -34,38 +34,38 @@ The dummy follower has an nMOS and a pMOS input pair, each with a tail of 24 bia
 
 From benches/pump.sp on the schematic with the bias cell as reference. out is held at each level by a 1 nF bench capacitor behind an ammeter, with the loop filter and 0.4 pF for the ring connected. Up and dn are averaged over 3.5 ns of a 6.8 ns single-sided pulse (up leading, then dn leading). The error is relative to s x Iref / 4, and the mismatch is |up − dn| over their mean, both the worst over s = 8, 12, 22 and out = 0.3, 0.6, 0.9 V. The switching charge is the net charge of a lock cycle at zero overlap, 2 Q(0.8 ns) − Q(1.6 ns).
 
-Runs of c2a3596 with `signoff sim signoff/blequa.toml pump --corner C`, schematic:
+Runs of 44bfedb with `signoff sim signoff/blequa.toml pump --corner C`, schematic:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | Iref from the bias cell (uA) | 10.25 | 9.16 | 11.49 |
 | ipump node (V) | 0.833 | 0.803 | 0.902 |
-| up / dn at s = 8, out = 0.6 V (uA) | 20.28 / 20.35 | 18.15 / 18.25 | 22.82 / 22.91 |
-| up / dn at s = 12, out = 0.6 V (uA) | 30.41 / 30.54 | 27.18 / 27.38 | 34.22 / 34.36 |
-| up / dn at s = 22, out = 0.6 V (uA) | 55.73 / 56.01 | 49.74 / 50.10 | 62.69 / 63.01 |
-| largest error against s x Iref / 4 (%) | 1.27 | 4.36 | 1.26 |
-| largest up/dn mismatch, pulsed (%) | 2.42 | 4.01 | 2.05 |
-| switching charge, worst level (fC) | 1.05 | 4.01 | 3.83 |
-| net charge of a cycle with 0.8 ns overlap, worst level (fC) | 1.38 | 5.57 | 3.90 |
-| out current, both off (nA) | 0.038 | 2.17 | 0.071 |
-| out current, hold high with pulses (nA) | 0.24 | 2.37 | 0.17 |
+| up / dn at s = 8, out = 0.6 V (uA) | 20.29 / 20.36 | 18.14 / 18.20 | 22.85 / 22.92 |
+| up / dn at s = 12, out = 0.6 V (uA) | 30.42 / 30.54 | 27.16 / 27.25 | 34.27 / 34.38 |
+| up / dn at s = 22, out = 0.6 V (uA) | 55.73 / 56.00 | 49.69 / 49.90 | 62.77 / 63.03 |
+| largest error against s x Iref / 4 (%) | 1.53 | 5.32 | 1.41 |
+| largest up/dn mismatch, pulsed (%) | 2.64 | 5.06 | 2.41 |
+| switching charge, worst level (fC) | 1.40 | 3.09 | 1.85 |
+| net charge of a cycle with 0.8 ns overlap, worst level (fC) | 1.67 | 5.15 | 1.86 |
+| out current, both off (nA) | 0.055 | 1.520 | 0.059 |
+| out current, hold high with pulses (nA) | 0.18 | 1.82 | 0.26 |
 | supply current at s = 22 (uA) | 241 | 216 | 274 |
-| cpu_s | 276 | 350 | 350 |
+| cpu_s | 270 | 278 | 297 |
 
 Every s and level:
 
 | s | out (V) | up / dn, typ (uA) | up / dn, slow (uA) | up / dn, fast (uA) | switching charge typ / slow / fast (fC) |
 |---|---|---|---|---|---|
-| 8 | 0.3 | 20.27 / 20.73 | 18.19 / 18.67 | 22.74 / 23.12 | +0.74 / +2.73 / -0.41 |
-| 8 | 0.6 | 20.28 / 20.35 | 18.15 / 18.25 | 22.82 / 22.91 | -0.03 / +0.01 / +0.64 |
-| 8 | 0.9 | 20.35 / 20.40 | 17.52 / 18.24 | 22.83 / 22.93 | +0.96 / -3.59 / +3.79 |
-| 12 | 0.3 | 30.39 / 31.13 | 27.25 / 28.02 | 34.09 / 34.80 | +0.78 / +2.94 / -0.46 |
-| 12 | 0.6 | 30.41 / 30.54 | 27.18 / 27.38 | 34.22 / 34.36 | -0.13 / +0.06 / +0.58 |
-| 12 | 0.9 | 30.52 / 30.61 | 26.57 / 27.37 | 34.25 / 34.42 | +0.96 / -3.55 / +3.80 |
-| 22 | 0.3 | 55.67 / 56.68 | 49.88 / 50.84 | 62.42 / 63.65 | +0.91 / +3.47 / -0.54 |
-| 22 | 0.6 | 55.73 / 56.01 | 49.74 / 50.10 | 62.69 / 63.01 | -0.87 / -0.60 / +0.14 |
-| 22 | 0.9 | 55.97 / 56.15 | 49.20 / 50.22 | 62.76 / 63.16 | +1.05 / -4.01 / +3.83 |
+| 8 | 0.3 | 20.28 / 20.82 | 18.20 / 18.68 | 22.76 / 23.31 | +0.78 / +1.45 / -0.35 |
+| 8 | 0.6 | 20.29 / 20.36 | 18.14 / 18.20 | 22.85 / 22.92 | +0.16 / -0.04 / +0.18 |
+| 8 | 0.9 | 20.34 / 20.41 | 17.34 / 18.25 | 22.85 / 22.94 | +0.61 / -2.23 / +1.85 |
+| 12 | 0.3 | 30.40 / 31.10 | 27.26 / 27.94 | 34.11 / 34.86 | +0.91 / +1.74 / -0.36 |
+| 12 | 0.6 | 30.42 / 30.54 | 27.16 / 27.25 | 34.27 / 34.38 | -0.15 / -0.25 / +0.04 |
+| 12 | 0.9 | 30.51 / 30.62 | 26.30 / 27.38 | 34.27 / 34.44 | +0.68 / -2.40 / +1.85 |
+| 22 | 0.3 | 55.67 / 56.53 | 49.90 / 50.69 | 62.41 / 63.54 | +1.40 / +2.21 / -0.46 |
+| 22 | 0.6 | 55.73 / 56.00 | 49.69 / 49.90 | 62.77 / 63.03 | -1.37 / -1.46 / -0.63 |
+| 22 | 0.9 | 55.92 / 56.19 | 48.47 / 50.24 | 62.78 / 63.19 | +0.89 / -3.09 / +1.84 |
 
-The pulsed mismatch is largest at 0.3 V (dn high) and at 0.9 V at the slow corner (up low). A DC sweep of the same pump with one side on (development deck, not a CI bench) gives at most 0.3% at typical and 0.9% at slow over 0.3 to 0.9 V (fast was not run), so most of the pulsed figure comes from the dummy's droop during the bench's single-sided pulses (pump-bench.md). The switching charge follows the dummy follower's residual offset at the slow and fast corners (pump-dummy-offset.md).
+The pulsed mismatch is largest at 0.3 V (dn high) and at 0.9 V at the slow corner (up low). A DC sweep of the same pump with one side on (development deck, not a CI bench) gives at most 0.36% at typical, 2.03% at slow (at 0.9 V, where the up side runs short of headroom) and 0.26% at fast over 0.3 to 0.9 V, so at typical and fast most of the pulsed figure comes from the dummy's droop during the bench's single-sided pulses (pump-bench.md). The switching charge follows the dummy follower's residual offset at the slow and fast corners (pump-dummy-offset.md).
 
-The net charge and the offset come from the charge shared between the switched nodes and out (pump-charge-sharing.md, pump-dummy-offset.md). The bench takes 4.6 to 5.8 CPU minutes a corner.
+The net charge and the offset come from the charge shared between the switched nodes and out (pump-charge-sharing.md, pump-dummy-offset.md). The bench takes 4.5 to 5.0 CPU minutes a corner.

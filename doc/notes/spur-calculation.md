@@ -24,7 +24,7 @@ This holds at the oscillator's output for an index well below one. Division by N
 
 ## Results
 
-Runs of c2a3596 with `signoff sim signoff/blequa.toml spur --corner C`, schematic, the ring of that commit on code 0 and 0.40 pF of cap_cmim for its varactors on vctrl. The ripple is a simulated waveform; the spur is the calculation above.
+Runs of 44bfedb with `signoff sim signoff/blequa.toml spur --corner C`, schematic, the ring of that commit on code 0 and 0.40 pF of cap_cmim for its varactors on vctrl. The ripple is a simulated waveform; the spur is the calculation above.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -32,18 +32,18 @@ Runs of c2a3596 with `signoff sim signoff/blequa.toml spur --corner C`, schemati
 | gain, 0.3 to 0.4 V (MHz/V) | 1380 | 1174 | 959 |
 | gain, 0.55 to 0.65 V (MHz/V) | 1079 | 937 | 1915 |
 | gain, 0.8 to 0.9 V (MHz/V) | 759 | 343 | 2435 |
-| static offset at 0.3 / 0.6 / 0.9 V (ps) | −105 / −44 / −174 | −167 / −0.03 / −0.7 | −64 / −91 / −229 |
-| charge per second of delay at 0.3 / 0.6 / 0.9 V (uA) | 24.8 / 29.8 / 25.5 | 22.3 / 29.5 / 20.7 | 28.0 / 30.9 / 28.3 |
-| ripple, first harmonic, at 0.3 / 0.6 / 0.9 V (uV) | 1217 / 1282 / 1998 | 1683 / 1321 / 2244 | 907 / 1220 / 1580 |
-| spur at 0.3 / 0.6 / 0.9 V (dBc) | −41.5 / −41.1 / −37.2 | −40.1 / −42.2 / −37.6 | −39.1 / −36.6 / −34.3 |
-| ref_spur_dbc | −37.2 | −37.6 | −34.3 |
-| cpu_s | 266 | 274 | 231 |
+| static offset at 0.3 / 0.6 / 0.9 V (ps) | -42.0 / 38.9 / -45.3 | -111.0 / 78.4 / 84.1 | -14.2 / 0.9 / -74.2 |
+| charge per second of delay at 0.3 / 0.6 / 0.9 V (uA) | 31.2 / 38.9 / 32.7 | 25.6 / 35.3 / 24.4 | 35.5 / 37.6 / 36.3 |
+| ripple, first harmonic, at 0.3 / 0.6 / 0.9 V (uV) | 705 / 384 / 1078 | 1164 / 192 / 980 | 511 / 536 / 884 |
+| spur at 0.3 / 0.6 / 0.9 V (dBc) | -46.3 / -51.5 / -42.6 | -43.3 / -59.0 / -44.8 | -44.1 / -43.7 / -39.4 |
+| ref_spur_dbc | -42.6 | -43.3 | -39.4 |
+| cpu_s | 259 | 265 | 276 |
 
 A negative offset means the feedback edge arrives early in lock. The charge per second of delay is well below Icp (about 42 uA at s = 17), the pump's loss of gain for one-sided pulses (pump-charge-sharing.md).
 
 ## Time step
 
-Trap rings for a few steps after the pump's current edges, so the offset was checked once with the largest step of the lock runs halved to 10 ps (typ, c2a3596, the same deck through a development script that skips the ring run):
+Trap rings for a few steps after the pump's current edges, so the offset was checked once with the largest step of the lock runs halved to 10 ps (typ, on c2a3596 with its 16 um cascodes, the same deck through a development script that skips the ring run):
 
 | level | offset, 20 ps (ps) | offset, 10 ps (ps) | ripple, 20 ps (uV) | ripple, 10 ps (uV) |
 |---|---|---|---|---|
