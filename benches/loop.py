@@ -386,8 +386,8 @@ def model_agreement(data, params, ratio, figures):
 
 # transistor run: every block on transistors but the idle counter, released near lock on the target band
 
-# the nodes that settle slowly after power-up: the bias outputs, the pump's reference, replica loop and
-# dummy, and the filter
+# the nodes that settle slowly after power-up: the bias outputs, the pump's reference, cascode levels
+# and dummy, and the filter
 PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.vcasp", "xtop.xpump.vcasn",
                 "xtop.xpump.dummy", "xtop.xpump.vm", "xtop.xfilter.zero", "vctrl")
 PRESET_END = 40e-9
@@ -398,9 +398,8 @@ RETIME_AFTER = PRESET_END + 5e-9
 def warm_start(folder, ratio, band):
     """DC operating point of the bias, pump and filter with hold high and the PFD outputs low.
 
-    From a supply ramp the pump's reference node (about 17 pF of gates and decoupling, charged by the
-    10 uA reference) and its replica loop need about 1 us to settle, and the cascode level about
-    100 ns. The transistor run presets its slow nodes to these voltages instead.
+    From a supply ramp the pump's decoupled reference and cascode levels and the filter's C1 take up to
+    1 us to settle. The transistor run presets its slow nodes to these voltages instead.
     """
     def replace(top):
         top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"))

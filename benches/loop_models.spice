@@ -73,10 +73,12 @@ shold1 zero level hold gnd holdswitch
 .ends
 
 * bias: fixed levels
-.subckt bias_model vcc vdd gnd en vbn vcas ipump
+.subckt bias_model vcc vdd gnd en vbn vcas ipump vbt ihold
 vvbn vbn gnd 1.0
+vvbt vbt gnd 1.0
 bcas vcas gnd v=v(vcc)-0.2
 iref ipump gnd 10u
+ihold gnd ihold 50u
 .ends
 
 * buffer: limiting differential stage with an rc output
