@@ -74,7 +74,7 @@ Xs4 s4 s_source4 vdd_bench 0 sg13g2_buf_1
 * device under test and its loads
 Xpump vdd_dut 0 ipump up dn s0 s1 s2 s3 s4 hold_pump out pump
 Xfilter vdd_dut 0 ihold hold_filter edge high out loop_filter
-Cvar_ring out 0 400f
+XCvar_ring out 0 cap_cmim w=24.5e-6 l=24.5e-6 m=1
 
 * level holder, damped so that the ammeter branch is not stiff
 Vsense out sense 0

@@ -26,8 +26,8 @@ DELAYS = (-60e-12, 60e-12)
 CYCLES = 5
 LOCK_STEP = 20e-12
 
-# the ring's varactor load on vctrl until its own figure replaces it: 0.40 pF of cap_cmim
-VCTRL_CAP = "cap_cmim w=16.3e-6 l=16.3e-6 m=1"
+# the ring's varactor load on vctrl, 0.8 to 1.0 pF in the ring bench and the ring fit: 0.9 pF of cap_cmim
+VCTRL_CAP = "cap_cmim w=24.5e-6 l=24.5e-6 m=1"
 
 # ring run: code 0 is the fastest band and has the largest gain; vctrl steps through three pairs of levels
 RING_CODE = 0

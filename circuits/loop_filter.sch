@@ -11,18 +11,18 @@ C {ipin.sym} -800 -540 0 0 {name=p4 lab=hold}
 C {ipin.sym} -800 -520 0 0 {name=p5 lab=edge}
 C {ipin.sym} -800 -500 0 0 {name=p6 lab=high}
 C {iopin.sym} -800 -480 0 0 {name=p7 lab=out}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R1 w=1u l=66u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R1 w=1u l=55u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 0 {name=l1 lab=out}
 C {lab_pin.sym} 0 -570 0 0 {name=l2 lab=zero}
-T {17 kohm} 40 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1 model=cap_cmim w=32.4u l=32.4u m=8 spiceprefix=X}
+T {14 kohm, zero near 0.45 mhz with c1} 40 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C1 model=cap_cmim w=32.4u l=32.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 300 -630 0 0 {name=l3 lab=zero}
 C {lab_pin.sym} 300 -570 0 0 {name=l4 lab=gnd}
-T {12.5 pf} 340 -620 0 0 0.2 0.2 {}
+T {25 pf, about 24 times the ring's 0.9 to 1 pf on out} 340 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=C2 model=cap_cmim w=3.6u l=3.6u m=5 spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l5 lab=out}
 C {lab_pin.sym} 600 -570 0 0 {name=l6 lab=gnd}
-T {100 ff, with the ring's 0.4 pf about 0.52 pf} 640 -620 0 0 0.2 0.2 {}
+T {100 ff, the ring adds 0.8 to 1 pf} 640 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -600 0 0 {name=RL3 w=1u l=23.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -630 0 0 {name=l7 lab=ihold}
 C {lab_pin.sym} 900 -570 0 0 {name=l8 lab=tap6}
@@ -171,12 +171,12 @@ C {lab_pin.sym} 1180 -120 0 0 {name=l100 lab=bus}
 C {lab_pin.sym} 1220 -90 0 0 {name=l101 lab=ntail}
 C {lab_pin.sym} 1220 -120 0 0 {name=l102 lab=gnd}
 T {n pair, follower input} 1240 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -120 0 0 {name=MNAT l=1u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -120 0 0 {name=MNAT l=1u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -150 0 0 {name=l103 lab=ntail}
 C {lab_pin.sym} 1480 -120 0 0 {name=l104 lab=nb}
 C {lab_pin.sym} 1520 -90 0 0 {name=l105 lab=gnd}
 C {lab_pin.sym} 1520 -120 0 0 {name=l106 lab=gnd}
-T {slew current for c1} 1540 -140 0 0 0.2 0.2 {}
+T {slew current for 25 pf of c1} 1540 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -120 0 0 {name=MPA3 l=0.5u w=20u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -150 0 0 {name=l107 lab=na}
 C {lab_pin.sym} 1780 -120 0 0 {name=l108 lab=na}
@@ -201,12 +201,12 @@ C {lab_pin.sym} 280 40 0 0 {name=l120 lab=bus}
 C {lab_pin.sym} 320 70 0 0 {name=l121 lab=ptail}
 C {lab_pin.sym} 320 40 0 0 {name=l122 lab=vdd}
 T {p pair, follower input} 340 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=MPAT l=1u w=8u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=MPAT l=1u w=8u ng=2 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 10 0 0 {name=l123 lab=ptail}
 C {lab_pin.sym} 580 40 0 0 {name=l124 lab=pb}
 C {lab_pin.sym} 620 70 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 620 40 0 0 {name=l126 lab=vdd}
-T {slew current for c1} 640 20 0 0 0.2 0.2 {}
+T {slew current for 25 pf of c1} 640 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=MNA3 l=0.5u w=8u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 10 0 0 {name=l127 lab=pa}
 C {lab_pin.sym} 880 40 0 0 {name=l128 lab=pa}

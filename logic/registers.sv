@@ -45,7 +45,7 @@ module registers #(
     assign s = pump[band];
 
     // pump scale a band code, code 31 first, written with model/pump_table.json by benches/model_bench.py table
-    localparam logic [159:0] PUMP_RESET = {5'd28, 5'd28, 5'd27, 5'd27, 5'd26, 5'd25, 5'd25, 5'd24, 5'd23, 5'd23, 5'd22, 5'd21, 5'd21, 5'd20, 5'd19, 5'd19, 5'd18, 5'd18, 5'd17, 5'd16, 5'd16, 5'd15, 5'd15, 5'd14, 5'd14, 5'd13, 5'd13, 5'd13, 5'd12, 5'd12, 5'd12, 5'd12};
+    localparam logic [159:0] PUMP_RESET = {5'd23, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd22, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21, 5'd21, 5'd22, 5'd22};
 
     function automatic logic [4:0] pump_reset(input int code);
         return PUMP_RESET[code * 5 +: 5];
