@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 from pathlib import Path
@@ -11,7 +12,7 @@ EXPECTED = {
     "band_final": 10,
     "band_moves": 4,
     "measurements": 4,
-    "s_final": 15,
+    "s_final": json.loads((ROOT / "model/pump_table.json").read_text())["s"][10],
     "p_final": 4,
     "hold_final": 0,
     "force2_final": 0,
