@@ -34,12 +34,12 @@ First review
      - End codes judged at mid window raise false flags (N = 16 at fast, N = 31 at slow).
      - false status
      - One more count at the window edge on the target's side before the flag is set.
-     - Open: the second count runs at mid window until the filter has an edge hold. Cases with a truly unreachable target are in ``tests/calibration_tb.sv``.
+     - The filter holds 0.3 and 0.9 V as well as 0.6 V (``pump`` bench, ``filter_hold``); the logic bench runs the edge count against the model with targets reached only at a window edge, and cases with a truly unreachable target are in ``tests/calibration_tb.sv``. The loop benches run N = 20, which never needs the edge count.
    * - DR-5
      - Loop-gain spread exceeds the 55° window: a beta-multiplier pump gives Icp·R1 ×1.5 at slow and ×0.7 at fast, an S-shaped varactor gives Kvco 0.35 to 0.6 of its mid value, and the varactors load vctrl by their capacitance.
      - blocks bandwidth and margin rows
-     - Pump and tails from a Vbe/rppd reference, staggered varactor slices, R1 ≈ 35 kΩ, C1 ≈ 6 pF, C2 ≈ 250 fF with the varactors, s ≈ 12 to 22.
-     - ``bias`` bench prints Icp·R1 at each corner; ``ring`` bench prints Kvco at 0.35, 0.6 and 0.85 V and the vctrl capacitance. The model's bandwidth and margin rows are open.
+     - Pump from a Vbe/rppd reference, staggered varactor slices switched with the bank bits (R3-1), R1 ≈ 14 kΩ, C1 ≈ 25 pF and about 1 pF on vctrl (R3-7), s ≈ 21 to 23.
+     - ``bias`` bench prints Icp·R1 at each corner; ``ring`` bench prints Kvco at 0.35, 0.6 and 0.85 V and the vctrl capacitance; ``model`` bench bandwidth and margin rows.
    * - DR-6
      - A pair driven through a follower has 2 Vbe across its off transistor (1.84 V at −40 °C), above the npn13G2's 1.6 V.
      - exceeds a kit rating
@@ -92,9 +92,99 @@ Second review
      - A band chosen at −40 °C loses lock at 125 °C, because the ring drifts by more than the margin left in the band.
      - loss of lock in use
      - Half-span sized for step/2 + 25 MHz plus the drift over temperature and supply.
-     - Open: the ring bench reports the drift of one band; a case keeping the code chosen at one extreme comes with the corner crossings.
+     - ``ring`` bench row ``ring_hold`` at every corner (R3-1).
    * - R2-5
      - Icp·R1 proportional to Vbe falls 1.46× from −40 to 125 °C, so with the Kvco spread the bandwidth ratio reaches 2.19 against 2.0.
      - blocks margin row
      - A PTAT term in the pump reference so that Icp·R1 is nearly flat over temperature.
      - ``bias`` bench prints Icp·R1; the model's bandwidth rows are open.
+
+Review of the first loop
+------------------------
+
+The first loop was reviewed as built, with its CI run, a whole-loop run on transistors at typical and the fold bench run with band laws outside its own range. R3-7 to R3-11 come from a second reading of the revised plan. "Open" marks a finding whose row is not met yet; it stands in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3-1
+     - At fixed code and vctrl the ring slowed by 13% (code 31) to 21% (code 0) from −40 to 125 °C, so a band chosen cold was 807 to 888 MHz out of reach hot.
+     - loses lock in use
+     - PTAT tails and followers from the bias cell's vbt line, and a varactor slice switched with each bank bit on the ring side, every varactor gate on vctrl.
+     - ``ring`` bench row ``ring_hold``: a band left step/2 + 25 MHz off at one temperature extreme still reaches the target at the other, both ways, at vcc ±5%, at every corner. Drift at the window edges (4.05% worst) and Kvco flatness are open.
+   * - R3-2
+     - The settling run locked 38 ps off at typ and 82 ps at fast, from the pump driven by the PFD.
+     - fails lock_corners
+     - Pump with hv cascodes between the current sources and the switches and a static cascode replica for dn.
+     - ``spur`` bench row ``pump_offset`` at 0.3, 0.6 and 0.9 V, and ``lock_corners``. Open: the offset is still above 20 ps.
+   * - R3-3
+     - The transistor run started half a reference period off, so it could not be compared with the model.
+     - model_agreement unmeasured
+     - The transistor run pauses after two feedback edges, moves the reference to lead them by 200 ps and releases hold two periods later.
+     - ``loop_transistors`` bench (count and correction rows).
+   * - R3-4
+     - The fold trusted α and could keep a code it never counted.
+     - no lock at some N
+     - α a register, only counted codes kept, slope from two counts and a halved bracket.
+     - Fold bench (``tests/calibration_tb.sv``) over α ±40% with starts at both ends of the range; logic bench cases.
+   * - R3-5
+     - ``.ci/run`` took 72 minutes on 8 cores, and the divider bench had no row.
+     - CI fails at landing
+     - Each bench prints cpu_s; the divider bench has rows at N = 16, 20, 31 and force2.
+     - The README gives each bench's cpu_s. Open: the ring and loop benches exceed their budgets.
+   * - R3-6
+     - ``make lock`` aborted at 1.30 µs with a time step too small in CML cell 2.
+     - the main job fails
+     - Newton breaks down at the CML clock edges above about 11.5 ps of step; the whole-loop run keeps its largest step at 5 ps (``doc/notes/divider-timestep-abort.md``).
+     - ``make lock``, recorded in the README.
+   * - R3-7
+     - Switched varactor slices load vctrl, so with C1 = 6 pF no bandwidth reaches 55°.
+     - fails phase_margin
+     - The ring puts 0.8 to 1.0 pF on vctrl at every code; C1 is 25 pF and R1 14 kΩ.
+     - ``model`` bench margin per band at every corner.
+   * - R3-8
+     - The hold sat at vdd/2 and the gain fell to a third of mid at the window's top.
+     - loses lock in use
+     - Hold levels from ihold into an rppd ladder (0.3, 0.6 and 0.9 V), with a follower that runs only in hold.
+     - ``pump`` bench row ``filter_hold`` and the ring's ``ring_hold`` row.
+   * - R3-9
+     - The transistor run could not carry the comparison with the model.
+     - model_agreement blind
+     - The settling run steps the reference by 200 ps after lock, and the model takes the same step with the parameters that the same bench measured.
+     - ``loop.model_error_pct`` at every corner. Open while it exceeds 20%.
+   * - R3-10
+     - The pump rows allowed 5% mismatch and 6 fC of charge, far above what a 20 ps offset needs.
+     - fails lock_corners
+     - Offset budget as mismatch × overlap + charge/Icp; pump_match at 1% and a switched-charge row at 0.3 fC.
+     - ``pump`` bench rows ``pump_match`` and ``pump_switch_charge``. Open.
+   * - R3-11
+     - The CI budget did not close.
+     - misses the CI aim
+     - Ring fits of five codes in the transistor run, the counter as a stand-in in the settling run, circuit faults aimed at short benches.
+     - Each bench's cpu_s in the README.
+   * - R3-12
+     - The settling run rang at 3.3 MHz with a damping near 0.35, where the linear loop had no complex pole.
+     - fails phase_margin in fact
+     - The old pump's switched node took back a share of each pulse and its replica loop returned it over about 100 ns. The new pump has no loop on its current (``doc/notes/pump-loop-lag.md``), and the model takes the pump's measured step response.
+     - ``model`` bench pump step, and ``model_agreement``.
+   * - R3-13
+     - The offset put a 20 mV spike on vctrl every reference cycle, about −38 dBc of spur.
+     - threatens ref_spur
+     - As R3-2.
+     - ``spur`` bench at every corner (row ``ref_spur``).
+   * - R3-14
+     - The divider and counter were judged below the frequency that calibration can visit.
+     - wrong band at the top codes
+     - Both benches run at code 0's window top plus 5% at each corner.
+     - ``divider`` and ``counter`` benches.
+   * - R3-15
+     - The settling run's ring stand-in missed the transistor ring by up to 1.4 codes.
+     - wrong settling figures
+     - The stand-in interpolates the ring fit's measured table (nine codes, three control levels).
+     - Settling runs from both ends of the code range, outside CI, recorded in ``doc/notes/loop-far-starts.md``.
