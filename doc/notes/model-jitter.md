@@ -7,3 +7,7 @@ At typ the free-running ring comes out at −79.6 dBc/Hz at 1 MHz, where the pla
 The loop then adds two things. The pump's lag (model-pump-lag.md) leaves a margin of 27.5°, which raises the ring's noise by 6 to 7 dB near the 3 MHz crossover (doc/plots/phase_noise.png). With an ideal pump the same noise gives 7.7 ps at typ, of which the pump's own noise is 43%. The pump's on-state noise is 4.5 pA/√Hz per unit of s at 1 MHz, and it reaches the output in the loop's band.
 
 So the row needs both a pump that delivers its charge promptly and less noise at the ring's nodes, most simply a tail with less flicker (longer, wider tail devices). The ring's PTAT rework changes the tails, and the bench measures whatever they become.
+
+## With the switched-slice ring
+
+On the ring with switched varactor slices, `signoff sim signoff/blequa.toml model --corner typ` on commit c2d4480 gives jitter_ps = 1.4e13 and a free-running ring phase noise of +168 dBc/Hz at 1 MHz, which are not physical. The seven bias points converge at typ, and their collector noise densities are of the usual size (5e-18 A²/Hz at 1 kHz falling to 1.2e-22 A²/Hz of white noise at 1 GHz), so the fault lies in how the model combines them with the ring's sensitivity for this ring, which has not been traced. The jitter row stays open without a figure that can be trusted.
