@@ -89,7 +89,7 @@ class Run:
                  ".control", "set num_threads=1", *run,
                  f"wrdata {data} " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
                  "quit", ".endc", ".end")
-        self.execute()
+        self.text = self.execute()
         return measure.read_columns(data, saved)
 
     def execute(self):
@@ -314,13 +314,31 @@ def settle(folder, table, capacitance, ratio, band, max_step=100e-12):
         top = top.replace("xcount ", "xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8 ring_divider_table\nxcount ", 1)
         return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_model", top)
 
+    # the run pauses inside the reference cycle before the step and moves the reference against the static
+    # offset that it reads there, so that offset and step don't add up to the detector's 300 ps window
+    delay, level = 3e-9, vdd()
+    first = delay + REFERENCE_PERIOD * np.ceil((SETTLE_STEP_AT - delay) / REFERENCE_PERIOD)
+    pause = first - REFERENCE_PERIOD + 2.5e-9
+    move = [f"meas tran reflast when v(ref)={level / 2} rise=last",
+            f"meas tran fblast when v(fb)={level / 2} rise=last",
+            "let offset = fblast - reflast",
+            f"let step = {PHASE_STEP}",
+            "if offset < 0",
+            f"  let step = -{PHASE_STEP}",
+            "end",
+            f"let moved = {delay} + step",
+            f"alter @vrefsource[pulse] = [ 0 {level} $&moved 30p 30p {REFERENCE_PERIOD / 2 - 30e-12} {REFERENCE_PERIOD} ]",
+            'echo "settle_step_s = $&step"']
     run = Run(folder, "settle")
-    run.add(f".include {stand_in}", *loop_top(folder, replace), *supplies(),
-            *reference(3e-9, step_at=SETTLE_STEP_AT, step=PHASE_STEP, stop=SETTLE_STOP),
+    run.add(f".include {stand_in}", *loop_top(folder, replace), *supplies(), *reference(delay),
             "* the stand-in drives no phase outputs",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
             *logic(ratio, band, stand_ins=True), top_instance())
-    return run.simulate(SETTLE_STOP, max_step, SAVED), run.seconds
+    data = run.simulate(SETTLE_STOP, max_step, SAVED, pause=(pause, move))
+    step = re.findall(r"(?m)^settle_step_s = (\S+)\s*$", run.text)
+    if len(step) != 1:
+        raise measure.MeasureError("the settling run printed no reference step")
+    return data, run.seconds, float(step[0]), first - 1e-9
 
 
 def lock_figures(data, step_at=None):
@@ -365,21 +383,21 @@ def lock_figures(data, step_at=None):
     return figures
 
 
-def model_agreement(data, params, ratio, figures):
+def model_agreement(data, params, ratio, figures, step_at, step):
     """The model's response to the same reference step, from the lock point that the run reached, against
     the run's own after its static offset is taken out; the largest difference as a share of the step."""
     level = vdd() / 2
     errors = measure.edge_errors(measure.rising_edges(data["time"], data["ref"], level),
                                  measure.rising_edges(data["time"], data["fb"], level), REFERENCE_PERIOD)
-    before = errors[errors[:, 0] < SETTLE_STEP_AT]
-    after = errors[errors[:, 0] >= SETTLE_STEP_AT, 1]
+    before = errors[errors[:, 0] < step_at]
+    after = errors[errors[:, 0] >= step_at, 1]
     if len(before) < 10 or len(after) < 20:
         raise measure.MeasureError(f"{len(before)} edges before the step and {len(after)} after it, 10 and 20 needed")
     offset = float(np.mean(before[-10:, 1]))
-    scale = measure.bus_codes(data["time"], [data[f"s{bit}"] for bit in range(5)], level, [SETTLE_STEP_AT])[0]
-    expected = model_step.phase_step(params, ratio, figures["band_final"], scale, figures["vctrl_lock_v"], PHASE_STEP, len(after))
+    scale = measure.bus_codes(data["time"], [data[f"s{bit}"] for bit in range(5)], level, [step_at])[0]
+    expected = model_step.phase_step(params, ratio, figures["band_final"], scale, figures["vctrl_lock_v"], step, len(after))
     difference = np.abs((after - offset) - expected)
-    return {"model_error_pct": 100 * float(np.max(difference)) / PHASE_STEP, "model_step_scale": scale,
+    return {"model_error_pct": 100 * float(np.max(difference)) / abs(step), "model_step_scale": scale,
             "model_error_cycle": int(np.argmax(difference)), "step_first_error_ps": (after[0] - offset) * 1e12,
             "model_first_error_ps": float(expected[0]) * 1e12}
 
@@ -572,9 +590,10 @@ def main():
             show(lock_figures(data) | {"cpu_s": seconds})
             return
         if options.mode == "settle":
-            data, seconds = settle(folder, table, capacitance, options.ratio, start, options.settle_step)
-            figures = lock_figures(data, SETTLE_STEP_AT)
-            show(figures | model_agreement(data, params, options.ratio, figures) | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
+            data, seconds, step, step_at = settle(folder, table, capacitance, options.ratio, start, options.settle_step)
+            figures = lock_figures(data, step_at) | {"step_ps": step * 1e12}
+            show(figures | model_agreement(data, params, options.ratio, figures, step_at, step)
+                 | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")
