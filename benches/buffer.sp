@@ -203,4 +203,5 @@ foreach freq 3.1e9 4.5e9 5e9
     echo "vce_max_v = $&vce"
   end
 end
+shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -178,6 +178,7 @@ end
 echo "window_errors = $&errors"
 echo "window_rise_ns = $&rise_delay"
 echo "window_fall_ns = $&fall_delay"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end
