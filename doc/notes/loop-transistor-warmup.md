@@ -17,3 +17,7 @@ The fix, in benches/loop.py:
 Released with the reference at the fitted frequency, the run still started 1.3 to 6.3 ns off and was 0.2 to 1.1 ns off ten cycles later, so it showed only the sign of the correction. It now takes the reference from the ring itself, in one ngspice run. After the presets, the run pauses (ngspice `stop when`) once two feedback edges have passed 45 ns, measures their period, moves the reference source (`alter` of its pulse) so that its edges lead the next feedback edges by 200 ps, moves the fall of hold to two reference periods later, and resumes. The idle counter is reduced to the three kit flops on its clock input. At typ on the first loop's blocks (development run on commit 2ecab96's code with its presets), the first detector pair after release was 194 ps, every feedback period after release held 20 ring cycles, and vctrl moved the way that corrects the error.
 
 A start from the whole loop's DC operating point was tried again on that code, since it would need no presets. It converged at typ and gave a feedback period within 0.5% of its final value from 25 ns on, but at the slow and fast corners the operating point failed with "the temperature limiting function received NaN" and "timestep too small", as before. Without the divider it converged, so the divider's CML cells are where gmin stepping fails. The presets stay.
+
+## With the switched-slice ring
+
+On commit c2d4480 (switched-slice ring, cascoded pump, 25 pF filter), `signoff sim signoff/blequa.toml loop_transistors --corner typ` held 20 ring cycles in every one of the 13 feedback periods after release, and vctrl moved by −388 mV over the ten detector pairs, the way that corrects the error. The run did not start near lock, however. The feedback period measured at the pause gave a reference of 117.9 MHz, and the first pair after release was 994 ps off, growing to 5.7 ns after ten pairs. The ring's frequency falls for some tens of nanoseconds after its start, while the slice channels and their coupling capacitors return to their levels through the feed resistors, so the two feedback edges after 45 ns are faster than the ring in lock. The count and correction rows hold, and a start nearer lock needs the slice channels preset as well.
