@@ -14,13 +14,14 @@ ref ──► PFD ──up/dn──► pump ──► filter ──vctrl──�
          │            counter ◄── f8 ──┐            │
          └── fb ◄── cell 3 (CMOS) ◄── CML to CMOS ◄── cells 2, 1, 0 (CML 2/3) ◄┘
               logic: calibration, band[4:0], s[4:0], p[3:0], hold, force2, load, gate
-bias: beta multiplier with start-up, Vbe/rppd reference with a PTAT term, for the pump and the CML tails
+bias: beta multiplier with start-up, Vbe/rppd reference with a PTAT term for the pump and the CML tails,
+      a PTAT line for the ring's tails and followers, and a flat current for the filter's hold levels
 ```
 
 | block | source | devices |
 |---|---|---|
 | bias | circuits/bias.sch | npn13G2, sg13_lv/hv MOS, rppd |
-| ring | circuits/ring.sch | npn13G2, rppd, cap_cmim bank, sg13_lv_nmos switches and varactors |
+| ring | circuits/ring.sch | npn13G2, rppd, cap_cmim bank, sg13_lv_nmos switches and varactor slices switched with the bank bits |
 | phase buffer (I, Q) | circuits/phase_buffer.sch | npn13G2, rppd |
 | divider and dummy buffer | circuits/divider_buffer.sch | npn13G2, rppd |
 | CML 2/3 cells 0 to 2 | circuits/cml_div23.sch | npn13G2, rppd |
@@ -29,56 +30,129 @@ bias: beta multiplier with start-up, Vbe/rppd reference with a PTAT term, for th
 | divider chain | circuits/divider.spice | the four cells and converters |
 | counter | circuits/counter.sch | kit standard cells |
 | PFD | circuits/pfd.sch | kit standard cells |
-| charge pump | circuits/pump.sch | sg13_lv MOS |
-| loop filter | circuits/loop_filter.sch | rppd, cap_cmim, hold switch |
-| loop top | circuits/loop.spice | all of the above |
-| calibration logic | logic/calibration.sv, logic/loop_logic.sv | SystemVerilog, co-simulated through d_cosim and Verilator |
+| charge pump | circuits/pump.sch | sg13_lv MOS, sg13_hv MOS cascodes |
+| loop filter | circuits/loop_filter.sch | rppd, cap_cmim, hold ladder and follower |
+| loop top | circuits/loop.spice | all of the above, up and dn crossed into the pump because the ring's frequency falls with vctrl |
+| calibration logic | logic/*.sv | SystemVerilog: calibration, lock detector, registers, sequencer; co-simulated through d_cosim and Verilator |
+| phase-domain model | model/*.py | the loop's plant one reference period a step, the linear loop, the pump table and the phase noise |
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with estimated wire loads) in ngspice 45 on the IHP SG13G2 models, at the corners of signoff/blequa.limits.toml: typ (tt, 1.2 V and 2.5 V, 27 °C), slow (ss, wcs, 1.14 V and 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V and 2.625 V, −40 °C). No figure comes from the model yet, and none from an extracted layout. The run that made each figure is named in the last column.
+Every figure below is from the schematic (transistor level, with estimated wire loads) in ngspice 45 on the IHP SG13G2 models, or from the phase-domain model where it says so, at the corners of signoff/blequa.limits.toml: typ (tt, 1.2 V and 2.5 V, 27 °C), slow (ss, wcs, 1.14 V and 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V and 2.625 V, −40 °C). None comes from an extracted layout. Each table names the runs that made it, as `signoff sim signoff/blequa.toml BENCH --corner X` on the commit given. `.ci/run` runs every bench at every corner, and build/signoff/blequa/report.json of any run holds its figures.
 
-| figure | typ | slow | fast | limit | run |
-|---|---|---|---|---|---|
-| lowest frequency, code 31 at 0.3 V (GHz) | 1.198 | 0.936 | 1.530 | at most 1.6 | `ring` bench |
-| highest frequency, code 0 at 0.9 V (GHz) | 5.17 | 3.94 | 6.60 | at least 3.1 | `ring` bench |
-| least overlap of adjacent bands (%) | 66.6 | 60.1 | 71.5 | at least 20 | `ring` bench |
-| vctrl capacitance of the varactors (fF) | 157 | 139 | 192 | | `ring` bench |
-| largest npn13G2 Vce in the ring (V) | 1.13 | 1.04 | 1.19 | 1.6 | `ring` bench |
-| largest lv MOS terminal voltage in the ring (V) | 1.23 | 1.18 | 1.28 | 1.32 | `ring` bench |
-| code 0 frequency change from −40 to 125 °C at 0.6 V (%) | −20.2 | −21.0 | −21.2 | | `ring` bench (second review, case 4: open) |
-| calibration residues, N = 20 | −4, 0 from band 15 | −5, −1, +3 from band 9 | −4, +1, −1 from band 22 | | `loop` bench, settling run |
-| band kept, band moves | 16, 1 | 10, 3 | 23, 2 | at least 1 move | `loop` bench, settling run |
-| varactor capacitance on vctrl in the ring fit, code 16 (fF) | 170 | 149 | 204 | | `loop` bench, ring fit |
-| phase error over the last 10 reference cycles at 2.5 us (ps) | 37.7 | 34.7 | 82.3 | 50 | `loop` bench, settling run; not met at fast (doc/notes/loop-settle-ringing.md) |
-| settled within 50 ps from (us) | 1.70 | 2.33 | not settled | | `loop` bench, settling run |
-| feedback periods after release without N = 20 ring cycles | 0 of 13 | 0 of 13 | 0 of 12 | 0 | `loop_transistors` bench, transistor run |
-| phase error at release and ten detector pairs later (ps) | +5515, +211 | +6259, −1137 | +1336, +209 | | `loop_transistors` bench, transistor run |
-| vctrl change over those ten pairs (mV), right sign | +188, yes | +154, yes | +93, yes | right sign | `loop_transistors` bench, transistor run |
-| up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 | `pfd` bench |
-| window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 | `pfd` bench |
-| counter cases wrong (DR-2) | 0 | 0 | 0 | 0 | `counter` bench, f8 at 520, 440, 620 MHz |
-| pump current error (%) | 2.9 | 4.4 | 2.9 | 10 | `pump` bench, against s × Iref/4 |
-| pump up/dn mismatch (%) | 1.2 | 1.8 | 1.0 | 5 | `pump` bench |
-| vctrl settling under hold (ns) | 64 | 83 | 50 | 200 | `pump` bench |
-| bias start-up from the supply ramp (ns) | 31.6 | 42.0 | 24.1 | 100 | `bias` bench |
-| Icp·R1 proxy (V) | 0.3587 | 0.3595 | 0.3584 | | `bias` bench |
-| phase buffer swing into the load at 3.1 GHz (mV) | 361 | 366 | 360 | 300 | `buffer` bench |
+### Ring
 
-doc/plots/tuning_curves.png shows the 32 bands against vctrl at typical, from the `ring` bench on the schematic (`signoff sim signoff/blequa.toml ring --corner typ` at commit c081af5); the grey band is the 1.6 to 3.1 GHz output range. doc/plots/lock_transient.png shows the settling run at typical from `.ci/run` on commit 5bd1103: vctrl, the band code through calibration, and the phase error with the ±50 ps band in grey. `make plots` redraws both, the lock plot from the settling run of the last `signoff run`.
+`ring` bench on commit a463f8d. The ring's frequency falls with vctrl at every code and corner.
 
-The pump and CML tail currents follow rppd, so that Icp·R1 and the CML swings hold over corners and temperature: the bias bench gives Icp·R1 within 0.3% over the three corners and within 0.2% from −40 to 125 °C. The absolute pump current is therefore about 10% low at slow and 15% high at fast.
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| lowest frequency, code 31 at 0.9 V (GHz) | 1.106 | 0.967 | 1.308 | at most 1.6 |
+| highest frequency, code 0 at 0.3 V (GHz) | 4.800 | 4.033 | 5.676 | at least 3.1 |
+| code 0 at 0.6 V (GHz) | 4.424 | 3.744 | 5.211 | |
+| least overlap of adjacent bands (%) | 71.8 | 72.4 | 71.5 | at least 20 |
+| span over 0.3 to 0.9 V, least and most (% of mid) | 17.8, 19.0 | 15.9, 18.1 | 17.8, 18.9 | |
+| α of 1/f = k (α + code) at 0.6 V | 9.88 | 9.94 | 10.03 | |
+| Kvco at 0.6 V, code 0 and code 31 (MHz/V) | −1377, −347 | −1136, −288 | −1579, −404 | |
+| Kvco at the window edges over Kvco at mid, least and most | 0.64, 1.41 | 0.38, 1.28 | 0.82, 1.53 | |
+| vctrl capacitance, codes 0, 15, 31 (fF) | 794, 816, 815 | 772, 787, 804 | 837, 877, 884 | |
+| drift over −40 to 125 °C and vcc ±5%, worst code and level (%) | 4.03 | 3.68 | 4.05 | |
+| hold margin, least over the codes that the range needs (MHz) | 34.1 | 32.0 | 32.1 | at least 0 (ring_hold) |
+| largest npn13G2 Vce (V) | 1.107 | 1.115 | 1.095 | 1.6 |
+| largest lv MOS terminal voltage (V) | 1.225 | 1.172 | 1.273 | 1.32 |
 
-The whole loop on transistors takes about 6.5 s of CPU for each simulated nanosecond, and a calibrating run needs about 2.5 us, so it is far over the specification's 30 minutes a corner (doc/notes/loop-cpu-time.md). CI therefore runs the specification's two-run form at every corner, as two benches that run side by side (benches/loop.py):
+The hold margin is the least margin by which a band left step/2 + 25 MHz from its hold frequency at one temperature extreme still reaches the target within 0.3 to 0.9 V at the other, both ways, at vcc ±5% (doc/notes/ring-design.md). The drift at 0.6 V, where calibration holds vctrl, stays within 2.84%, and the 3% aim is missed only towards the window edges.
 
-1. Both start with a ring fit: the transistor ring with its bias, buffers and loads, stepped through nine bands at 0.3, 0.6 and 0.9 V, gives a band law 1/f = a(v) + b(v)·code at that corner.
-2. `loop` (benches/loop.py settle), the settling run: ring and divider as stand-ins fitted to that law (benches/loop_models.spice), and the bias, counter, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency, calibrates, releases and runs to 2.5 us. It gives the residues, band moves and phase error.
-3. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band. The bias, pump and filter nodes that take up to 1 us to settle after power-up are held at their operating point with hold high until 40 ns, and the loop is released at 60 ns with the reference at the fitted frequency divided by N, for twelve reference cycles. It gives the count of ring cycles in each feedback period and whether vctrl moves the way that corrects the phase error, with the error paired as the phase detector pairs its edges (doc/notes/loop-transistor-warmup.md).
+The plots in doc/plots/ come from earlier designs and have not been redrawn for this one: tuning_curves.png from the ring of commit c081af5, lock_transient.png from the settling run of commit 5bd1103, and phase_noise.png from the model on commit f615b77.
 
-The `ring` and loop figures above come from `.ci/run` on a fresh clone of commit 5bd1103 (all on the schematic, the settling run with the fitted ring and divider stand-ins); the ring figures are the same as those of `signoff sim signoff/blequa.toml ring` at each corner at commit c081af5. The loop locks with a static phase offset, the feedback edge early, which the transistor pump causes when the PFD drives it and which grows as C2 shrinks (doc/notes/loop-settle-ringing.md). Until the ring fit measured the varactors' capacitance on vctrl and the stand-in carried it, the offset was 135 ps at typ, 236 ps at slow and 88 ps at fast. build/signoff/blequa/report.json of any later run holds the figures of both runs.
+### Divider and counter
 
-`make lock` runs the whole loop on transistors at typical, calibrating (the `loop_full` bench). It was started once and stopped after an hour of CPU, short of its end, so no figure of it is given here.
+`divider` and `counter` benches on commit 43d7506, at code 0's window top plus 5% of the ring before its rework (5.43, 4.14 and 6.93 GHz), which lies above the reworked ring's 4.80, 4.03 and 5.68 GHz.
 
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| periods without exactly N or 8 input periods, N = 16, 20, 31 and force2 | 0 | 0 | 0 | 0 |
+| largest npn13G2 Vce in the CML cells (V) | 1.169 | 1.132 | 1.235 | 1.6 |
+| largest lv MOS terminal voltage (V) | 1.215 | 1.156 | 1.273 | 1.32 |
+| counter cases wrong (DR-2) | 0 | 0 | 0 | 0 |
+
+### Phase detector, pump, filter and spur
+
+`pfd` bench from `.ci/run` on commit 5bd1103 (the PFD has not changed since). `pump` bench on commit c2d4480 at typ and slow, and on commit 44bfedb at fast with the earlier filter (C1 12.5 pF). `spur` bench on commit 44bfedb with the earlier filter and 0.4 pF for the ring.
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 |
+| window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 |
+| pump current error against s × Iref/4 (%) | 1.47 | 5.39 | 1.41 | 10 |
+| up/dn mismatch in single-sided pulses (%) | 2.65 | 5.07 | 2.41 | 1 (open) |
+| net switching charge (fC) | 1.50 | 2.99 | 1.85 | 0.3 (open) |
+| vctrl settling under hold, from either rail (ns) | 111.9 | 175.8 | 50.6 | 200 |
+| static phase offset in lock, worst of 0.3, 0.6, 0.9 V (ps) | 45.3 | 111.0 | 74.2 | 20 (open) |
+| reference spur (dBc) | −42.6 | −43.3 | −39.4 | −32 |
+
+The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md); its mismatch, switching charge and static offset are open (doc/notes/pump-design.md).
+
+### Model
+
+`model` bench on commit c2d4480 at typ, from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
+
+| figure | typ | limit |
+|---|---|---|
+| lock time, worst over N = 16 to 31, from the logic bench on these parameters (µs) | 2.08 | 5 |
+| least crossover over N and the lock points within the window (MHz) | 1.68 | at least 2.5 (open) |
+| largest crossover (MHz) | 4.16 | at most 6 |
+| least phase margin (°) | 54.9 | at least 55 (open) |
+| pump scale s over the 32 bands | 21 to 23 | |
+
+The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The jitter estimate on this ring is not physical and the jitter row is open (doc/notes/model-jitter.md). The model's fast corner now gives its loop figures even where the ring noise decks find no operating point. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
+
+### Loop
+
+The whole loop on transistors takes about 7.6 s of CPU for each simulated nanosecond, so CI runs the specification's two-run form at every corner (benches/loop.py):
+
+1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency for N = 20, calibrates, releases, locks, and then steps the reference by 200 ps against the static offset that it reads in the cycle before. The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
+2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes are preset from an operating point, the run pauses after two feedback edges, moves the reference to lead them by 200 ps, and releases hold two periods later for ten reference cycles.
+
+`loop` bench and `loop_transistors` bench on commit c2d4480 (the settling run with the step against the offset, commit 5446c97's benches/loop.py), at typ:
+
+| figure | typ | limit | run |
+|---|---|---|---|
+| calibration residues and band, N = 20 from band 15 | −2, +1, band 16, one move | at least 1 move | settling run |
+| release (µs) | 0.99 | | settling run |
+| phase error before the step, worst of the last 10 cycles (ps) | −66.6 | | settling run |
+| phase error at the end, worst of the last 10 cycles (ps) | −79.4 | 50 (missed) | settling run |
+| reference step, against the offset (ps) | −200 | | settling run |
+| largest difference from the model's response over the settling, share of the step (%) | 12.9 | 20 | settling run and model |
+| feedback periods after release without N = 20 ring cycles | 0 of 13 | 0 | transistor run |
+| vctrl change over ten detector pairs after release, right sign | −388 mV, yes | right sign | transistor run |
+| error of the first and tenth detector pair after release (ps) | +994, +5737 | | transistor run |
+
+The loop locks with the feedback edge 50 to 80 ps early, the pump's static offset, so lock_typ, which the first loop met at 37.7 ps, is missed on this pump (doc/notes/pump-design.md). The transistor run holds its count and correction rows but releases about 1 ns off, because the ring's frequency still falls while its slice channels settle after start-up (doc/notes/loop-transistor-warmup.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
+
+`make lock` runs the whole loop on transistors at typical, calibrating, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md). It was started once on commit c2d4480 and stopped after 34 CPU minutes of the whole-loop transient, far short of its end (about 2.5 µs at an estimated 15 CPU s a simulated nanosecond with the 5 ps step, some 10 CPU hours), so no figure of it is given here. The earlier run on commit 051cc84, which aborted at 1.30 µs, is the case of doc/notes/divider-timestep-abort.md.
+
+### CPU time
+
+cpu_s as each bench prints it at typ, on commit c2d4480 or 5446c97 unless another is named; the architecture's budget is given a corner.
+
+| bench | typ (CPU s) | budget (CPU min) |
+|---|---|---|
+| ring | 1073 (a463f8d) | 6 |
+| model | 801 | 12 |
+| loop: ring fit, pump and filter 591 s, settling run 1181 s | 1772 | 16 |
+| loop_transistors: ring fit of five codes 206 s, transistor run 1609 s | 1815 | 12 |
+| pump | 273 | |
+| spur | 259 (44bfedb) | |
+| divider | 167 (43d7506) | |
+| counter | 330 | |
+| pfd | 141 | |
+| buffer | 26 | |
+| bias | 7 | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 1203 | 10 |
+| logic (RTL, no corner) | 32 | |
+| ring_top (signoff/ring.toml) | 47 (a463f8d) | |
+
+`.ci/run` runs each bench at three corners on 8 cores; the ring, loop and transistor-run benches exceed their budgets, so CI takes longer than its 45-minute aim (R3-5 in doc/design_review.rst).
 
 ## Commands
 
@@ -86,10 +160,10 @@ Two commands do all the set-up on a fresh machine of this kind (IHP SG13G2 kit, 
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: netlists the schematics, builds the logic, and runs the whole loop on transistors at the typical corner, calibrating from one band above the target; prints its figures and writes doc/plots/lock_transient.png |
+| `make lock` | the main job: netlists the schematics, builds the logic, and runs the whole loop on transistors at the typical corner, calibrating from one band above the target frequency; prints its figures and writes doc/plots/lock_transient.png |
 | `make test` | everything CI runs: installs the Python packages into build/venv, netlists the schematics, builds the logic, runs pytest, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. `make plots` redraws the plots from the last runs.
+`.ci/run` installs the Debian packages it uses and calls `make test`. `make plots` redraws the plots from the last runs, and `make crossings` runs each block's shortest bench at the corner crossings of benches/crossings.toml outside CI (not run yet).
 
 The sign-off command `signoff` is a tool this project needs and does not contain. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every specification row not yet met and every part not yet built, each with its reason.
 
@@ -100,7 +174,7 @@ The sign-off command `signoff` is a tool this project needs and does not contain
 | circuits/ | one block a file: xschem leaf cells and the SPICE levels above |
 | benches/ | ngspice decks, the loop runner and the measurement code |
 | logic/ | SystemVerilog |
-| model/ | the phase-domain model (not written yet) |
+| model/ | the phase-domain model and the pump table |
 | tests/ | pytest tests, tests/cases/, tests/fixtures/, tests/faults/ |
 | doc/ | the design review (doc/design_review.rst), design notes (doc/notes/) and plots (doc/plots/) |
 | signoff/ | the configuration, the locked rows and the pending list |
