@@ -127,7 +127,7 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 | vctrl change over ten detector pairs after release, right sign | −388 mV, yes | right sign | transistor run |
 | error of the first and tenth detector pair after release (ps) | +994, +5737 | | transistor run |
 
-The loop locks with the feedback edge 50 to 80 ps early, the pump's static offset, so lock_typ, which the first loop met at 37.7 ps, is missed on this pump (doc/notes/pump-design.md). The transistor run holds its count and correction rows but releases about 1 ns off, because the ring's frequency still falls while its slice channels settle after start-up (doc/notes/loop-transistor-warmup.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
+The loop locks with the feedback edge 50 to 80 ps early, the pump's static offset, so lock_typ, which the first loop met at 37.7 ps, is missed on this pump (doc/notes/pump-design.md). In the clean-clone `.ci/run` of commit 5446c97 the settling run gave 114.8 ps and a model difference of 16.3% at slow, and at fast it locked 12 to 14 ps early and then stopped 158 ns after its step on a numerical failure in the bias cell (doc/notes/loop-ci-fast-corner.md). The transistor run at slow released 7.9 ns off and its correction row failed there. The transistor run holds its count and correction rows but releases about 1 ns off, because the ring's frequency still falls while its slice channels settle after start-up (doc/notes/loop-transistor-warmup.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 
 `make lock` runs the whole loop on transistors at typical, calibrating, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md). It was started once on commit c2d4480 and stopped after 34 CPU minutes of the whole-loop transient, far short of its end (about 2.5 µs at an estimated 15 CPU s a simulated nanosecond with the 5 ps step, some 10 CPU hours), so no figure of it is given here. The earlier run on commit 051cc84, which aborted at 1.30 µs, is the case of doc/notes/divider-timestep-abort.md.
 
