@@ -27,8 +27,10 @@ PUMP = 0x20
 PUMP_TABLE = json.loads((Path(__file__).resolve().parents[2] / "model/pump_table.json").read_text())["s"]
 
 # the typical corner until the model bench measures one: the ring bench at typ (alpha 9.88, code 0 at
-# 4.42 GHz at 0.6 V, the gain falling with vctrl) with the planned span, filter and pump
-TYPICAL = dict(alpha=9.88, f0_ghz=4.42, span=0.18, gain_sign=-1, corner="typ")
+# 4.42 GHz at 0.6 V, the gain falling with vctrl) with the planned span, and the filter and pump of the
+# model bench at typ
+TYPICAL = dict(alpha=9.88, f0_ghz=4.42, span=0.18, gain_sign=-1, corner="typ", vctrl_cap_f=1.04e-12, r1_ohm=14.3e3,
+               c1_f=25.3e-12, c2_f=0.19e-12, icp_unit_a=2.56e-6, pump_low_v=0.14, pump_high_v=1.06)
 
 SIGNALS = ("band", "s", "p", "force2", "hold", "edge_hold", "edge_high", "load", "gate", "lock", "unreachable",
            "busy", "residue", "measurements", "band_moves", "read_data", "duty_i", "duty_q", "skew_q")

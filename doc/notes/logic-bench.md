@@ -2,7 +2,7 @@
 
 The logic bench closes the logic's loops around the phase-domain model. benches/logic_bench.py builds blequa_logic with Icarus under cocotb and runs the scenarios of tests/logic/scenarios.py. Each scenario steps the RTL and a model.plant.Plant together, one reference period a step: the outputs that the logic's flops took on edge k drive the plant for period k, the plant's q and borrow are set before edge k + 1, and its window one edge later, as the plant's timing asks. A write of N also sets the plant's ratio, since the counter's preset and the divider follow the register. The bench then runs the reset test and prints its figures. `signoff sim signoff/blequa.toml logic --corner typ` runs it as signoff does.
 
-The typical corner is LoopParams.from_law with the ring bench at typical (α = 9.88, code 0 at 4.42 GHz at 0.6 V), an 18% span, a gain falling with vctrl and the model's planned filter, pump and PFD (TYPICAL in tests/logic/harness.py). `--params FILE` takes a LoopParams file instead, and the RTL is built with GAIN_RISING from the file's gain sign.
+The typical corner is LoopParams.from_law with the ring bench at typical (α = 9.88, code 0 at 4.42 GHz at 0.6 V), an 18% span, a gain falling with vctrl, the filter and pump of the model bench at typical (R1 14.3 kΩ, C1 25.3 pF, 1.23 pF on vctrl) and the planned PFD (TYPICAL in tests/logic/harness.py). `--params FILE` takes a LoopParams file instead, and the RTL is built with GAIN_RISING from the file's gain sign.
 
 ## Checks
 
@@ -69,3 +69,5 @@ These times have no edge count, since every typical target lies inside the mid-w
 ## Fault
 
 tests/faults/logic_lock_count_kept.patch is a planted bug for signoff's fault check: the lock detector keeps its count of quiet comparisons across a wide one. On a copy of commit 6aa386f with it applied, run by hand with the same command, the bench printed failures = 128 (the lock model's checks in most scenarios), so logic_bench fails. signoff's own fault check was not run here.
+
+With the pump table of the switched-slice ring (s = 21 to 23) and the earlier planned filter (C1 12.5 pF, 0.4 pF on vctrl) in its typical law, the clean-clone run of commit 5446c97 failed the six wide_in_lock cases twelve times: after one to four displaced comparisons the window stayed high for four or more cycles, because the loop then had about twice the gain that the table was set for. The typical law now takes the model bench's filter and pump at typ, and the bench gives 0 failures of 55 cases (run by hand with `python3 benches/logic_bench.py`).
