@@ -133,26 +133,26 @@ The loop locks with the feedback edge 50 to 80 ps early, the pump's static offse
 
 ### CPU time
 
-cpu_s as each bench prints it at typ, on commit c2d4480 or 5446c97 unless another is named; the architecture's budget is given a corner.
+cpu_s as each bench printed it at typ in the clean-clone `.ci/run` of commit 5446c97, which ran on this machine beside other runs; the architecture's budget is given a corner.
 
 | bench | typ (CPU s) | budget (CPU min) |
 |---|---|---|
-| ring | 1073 (a463f8d) | 6 |
-| model | 801 | 12 |
-| loop: ring fit, pump and filter 591 s, settling run 1181 s | 1772 | 16 |
-| loop_transistors: ring fit of five codes 206 s, transistor run 1609 s | 1815 | 12 |
-| pump | 273 | |
-| spur | 259 (44bfedb) | |
-| divider | 167 (43d7506) | |
-| counter | 330 | |
-| pfd | 141 | |
-| buffer | 26 | |
+| ring | 1184 | 6 |
+| model | 968 | 12 |
+| loop: ring fit, pump and filter 626 s, settling run 1117 s | 1743 | 16 |
+| loop_transistors: ring fit of five codes 214 s, transistor run 1651 s | 1865 | 12 |
+| pump | 350 | |
+| spur | 356 | |
+| divider | 203 | |
+| counter | 339 | |
+| pfd | 137 | |
+| buffer | 31 | |
 | bias | 7 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 1203 | 10 |
+| spur, pfd, counter, pump, bias, buffer and divider together | 1423 | 10 |
 | logic (RTL, no corner) | 32 | |
-| ring_top (signoff/ring.toml) | 47 (a463f8d) | |
+| ring_top (signoff/ring.toml) | 36 | |
 
-`.ci/run` runs each bench at three corners on 8 cores; the ring, loop and transistor-run benches exceed their budgets, so CI takes longer than its 45-minute aim (R3-5 in doc/design_review.rst).
+`.ci/run` runs each bench at three corners on 8 cores. The ring, loop and transistor-run benches exceed their budgets, and that run took 92 minutes of wall time, against the 45-minute aim (R3-5 in doc/design_review.rst).
 
 ## Commands
 
