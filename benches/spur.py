@@ -1,8 +1,6 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_measure as measure  # noqa: E402
+from model_bench import BenchError, Deck, printed  # noqa: E402
 
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 30e-12
@@ -36,55 +34,6 @@ RING_START = 3e-9
 PLATEAU = 3e-9
 RING_SETTLE = 1.2e-9
 RING_STEP = 6e-12
-
-
-class BenchError(Exception):
-    pass
-
-
-def children_seconds():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
-class Deck:
-    seconds = 0.0
-
-    def __init__(self, folder, name, title):
-        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells' netlist")
-        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
-        self.folder, self.name = folder, name
-        self.lines = [title, f".include {header}", f".include {netlist}", f".include {library}"]
-
-    def add(self, *lines):
-        self.lines.extend(lines)
-
-    def run(self, *control):
-        deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
-        deck.write_text("\n".join([*self.lines, ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]) + "\n")
-        started = children_seconds()
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
-        Deck.seconds += children_seconds() - started
-        text = log.read_text(errors="replace")
-        failure = re.search(r"(?mi)^.*(error|fatal|timestep too small|aborted|failed).*$", text)
-        if done.returncode != 0 or failure:
-            line = failure.group(0).strip() if failure else "no message"
-            raise BenchError(f"ngspice failed in the {self.name} run (exit {done.returncode}): {line}; see {log}")
-        return text
-
-
-def printed(text, names):
-    found = {name: float(value) for name, value in re.findall(r"(?m)^value (\S+) = ([-+0-9.eE]+)\s*$", text)}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the deck printed no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise BenchError(f"the deck printed {', '.join(bad)} as not a number")
-    return found
 
 
 # measurements
