@@ -101,8 +101,10 @@ class Run:
             done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
         self.seconds = resources_of_children() - started
         text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", text):
-            failure = next((line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
+        trigger = re.search(r"(?mi)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted).*$", text)
+        if done.returncode != 0 or trigger:
+            failure = trigger.group(0) if trigger else next(
+                (line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
             raise SystemExit(f"ngspice failed in the {self.name} run (exit {done.returncode}): {failure.strip()}; see {log}")
         return text
 
@@ -406,21 +408,25 @@ def model_agreement(data, params, ratio, figures, step_at, step):
 
 # the nodes that settle slowly after power-up: the bias outputs, the pump's reference, cascode levels
 # and dummy, and the filter
-PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.vcasp", "xtop.xpump.vcasn",
+PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.vbt", "xtop.ihold", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.vcasp", "xtop.xpump.vcasn",
                 "xtop.xpump.dummy", "xtop.xpump.vm", "xtop.xfilter.zero", "vctrl")
+# the ring's slice nodes and their feed levels, which reach their levels through the feed resistors within tens
+# of nanoseconds after the supplies ramp and pull the ring's frequency down meanwhile
+RING_PRESET = re.compile(r"xtop\.xring\.([asw][0-3][pn]\w+|lev[1-4]|tap[1-4])$")
 PRESET_END = 40e-9
 TRANSISTOR_FIT_CODES = (31, 24, 16, 8, 0)
 RETIME_AFTER = PRESET_END + 5e-9
 
 
 def warm_start(folder, ratio, band):
-    """DC operating point of the bias, pump and filter with hold high and the PFD outputs low.
+    """DC operating point of the bias, ring, pump and filter with hold high and the PFD outputs low.
 
     From a supply ramp the pump's decoupled reference and cascode levels and the filter's C1 take up to
-    1 us to settle. The transistor run presets its slow nodes to these voltages instead.
+    1 us to settle, and the ring's slice nodes some tens of nanoseconds. The transistor run presets these
+    slow nodes to their operating-point voltages instead.
     """
     def replace(top):
-        top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"))
+        top = without(top, ("xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv", "xcount", "xpfd"))
         return top.replace("xpump ", "xupoff vdd gnd up tielo\nxdnoff vdd gnd dn tielo\nxpump ", 1)
 
     run = Run(folder, "warm")
@@ -428,11 +434,14 @@ def warm_start(folder, ratio, band):
             ".option rshunt=1e12", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vrefsource ref 0 0",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
             *fixed_controls(ratio, band, 1e-6), top_instance())
-    voltages = operating_point(run, PRESET_NODES)
+    voltages = operating_point(run, ("xtop.", "vctrl"))
     missing = [name for name in PRESET_NODES if name not in voltages]
     if missing:
         raise measure.MeasureError(f"the warm operating point printed no {', '.join(missing)}")
-    return {name: voltages[name] for name in PRESET_NODES}, run.seconds
+    ring = [name for name in voltages if RING_PRESET.match(name)]
+    if len(ring) < 128:
+        raise measure.MeasureError(f"the warm operating point printed {len(ring)} ring slice nodes, at least 128 expected")
+    return {name: voltages[name] for name in (*PRESET_NODES, *ring)}, run.seconds
 
 
 def presets(voltages):
@@ -451,20 +460,21 @@ def presets(voltages):
 def transistors(folder, table, ratio, band):
     """The loop on transistors, released near lock on the given band with a small phase error.
 
-    The supplies ramp at the start, and the bias, pump and filter nodes that would take up to 1 us to
+    The supplies ramp at the start, and the bias, ring, pump and filter nodes that would take up to 1 us to
     settle are held at their operating point with hold high (warm_start) until PRESET_END. The whole
     loop's own operating point does not converge at the slow and fast corners (the npn13G2 self-heating
     limiter receives NaN in gmin stepping, with the divider in the circuit), so it is not used. Once the
-    ring and divider have run past RETIME_AFTER, the run pauses after two feedback edges, takes the
-    reference period from them, moves the reference so that its edges lead the feedback edges by
+    ring and divider have run past RETIME_AFTER, the run pauses after three feedback edges, takes the
+    reference period from the second and third, moves the reference so that its edges lead the feedback edges by
     PHASE_STEP, and releases hold two reference periods later, once the detector pairs those edges.
     """
     warm, warm_seconds = warm_start(folder, ratio, band)
     guess = ratio / table.ghz(band, 0.6) * 1e-9
-    pause = RETIME_AFTER + 2.1 * guess
+    pause = RETIME_AFTER + 3.1 * guess
     level = vdd() / 2
-    retime = [f"meas tran fbfirst when v(fb)={level} rise=1 from={RETIME_AFTER:.6e}",
-              f"meas tran fbsecond when v(fb)={level} rise=2 from={RETIME_AFTER:.6e}",
+    # the divider's first edge after the presets comes from its start-up state, so the period is read after it
+    retime = [f"meas tran fbfirst when v(fb)={level} rise=2 from={RETIME_AFTER:.6e}",
+              f"meas tran fbsecond when v(fb)={level} rise=3 from={RETIME_AFTER:.6e}",
               "let period = fbsecond - fbfirst",
               f"let first = fbsecond + period * ceil(({pause + 1e-9:.6e} - fbsecond + {PHASE_STEP}) / period) - {PHASE_STEP}",
               "let high = period / 2 - 30p",

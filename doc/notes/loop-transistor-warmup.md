@@ -21,3 +21,9 @@ A start from the whole loop's DC operating point was tried again on that code, s
 ## With the switched-slice ring
 
 On commit c2d4480 (switched-slice ring, cascoded pump, 25 pF filter), `signoff sim signoff/blequa.toml loop_transistors --corner typ` held 20 ring cycles in every one of the 13 feedback periods after release, and vctrl moved by −388 mV over the ten detector pairs, the way that corrects the error. The run did not start near lock, however. The feedback period measured at the pause gave a reference of 117.9 MHz, and the first pair after release was 994 ps off, growing to 5.7 ns after ten pairs. The ring's frequency falls for some tens of nanoseconds after its start, while the slice channels and their coupling capacitors return to their levels through the feed resistors, so the two feedback edges after 45 ns are faster than the ring in lock. The count and correction rows hold, and a start nearer lock needs the slice channels preset as well.
+
+## Presets for the ring and the period after the divider's first edge
+
+In the clean-clone run of 5446c97 the slow corner's transistor run was released 7.9 ns off and the correction was judged wrong. A rerun at slow (`signoff sim signoff/blequa.toml loop_transistors --corner slow`, working tree on c333b55) read a reference of 116.2 MHz at the pause where the ring ran near 1.91 GHz. The feedback edges after 45 ns were 46.4, 55.0, 65.8 and 76.1 ns apart by 8.6 and 10.8 ns: the divider's first edge after the presets comes from its start-up state, and only 15 ring cycles lay between the two edges that the retime read. The ring's slice nodes had been given presets in that run as well, and they alone did not move the start.
+
+The run now reads the period from the second and third feedback edges after 45 ns and pauses one period later. The bias cell's ring and hold outputs (vbt, ihold) and the ring's slice nodes and feed levels are preset with the others, from an operating point that now includes the ring. At slow the reference then read 100.67 MHz, the first detector pair after release was 15 ps and the last of ten −502 ps, every feedback period held 20 ring cycles, and the correction sign held. The ring's period still falls by about 1% over the next 40 ns, which is why the pairs drift towards the feedback side after release.
