@@ -137,23 +137,24 @@ def supplies():
             f"vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})"]
 
 
-def reference(delay, period=REFERENCE_PERIOD, step_at=None, step=0.0, stop=None):
-    """The reference through a kit inverter pair, with real edges; after step_at its edges move by step."""
-    if step_at is None:
-        high = period / 2 - 30e-12
-        source = f"vrefsource refsource 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})"
+def reference(delay, period=REFERENCE_PERIOD, step=0.0):
+    """The reference through a kit inverter pair, with real edges; with a step, vrefselect at -1 or +1 picks
+    a copy of it whose edges come that much earlier or later."""
+    high = period / 2 - 30e-12
+    lines = ["* reference through a kit inverter pair, real edges"]
+    if step:
+        # altering a running pulse source broke the fast corner's settling run in trap 160 ns later, so the
+        # moved copies run from the start and a DC level picks one
+        lines += [f"vrefnominal refnominal 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})",
+                  f"vrefearly refearly 0 pulse(0 {{vdd}} {delay - step} 30p 30p {high} {period})",
+                  f"vreflate reflate 0 pulse(0 {{vdd}} {delay + step} 30p 30p {high} {period})",
+                  "vrefselect refselect 0 0",
+                  "brefsource refsource 0 v=v(refselect) < -0.5 ? v(refearly) : (v(refselect) > 0.5 ? v(reflate) : v(refnominal))"]
     else:
-        points = ["0 0"]
-        for k in range(int((stop - delay) / period) + 1):
-            rise = delay + k * period
-            rise += step if rise >= step_at else 0.0
-            fall = rise + period / 2
-            points += [f"{rise:.6e} 0", f"{rise + 30e-12:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + 30e-12:.6e} 0"]
-        source = "vrefsource refsource 0 pwl(" + " ".join(points) + ")"
-    return ["* reference through a kit inverter pair, real edges", source,
-            "rrefsource refsource refdrive 200",
-            "xrefa refmid refdrive vdd 0 sg13g2_inv_1",
-            "xrefb ref refmid vdd 0 sg13g2_inv_2"]
+        lines += [f"vrefsource refsource 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})"]
+    return lines + ["rrefsource refsource refdrive 200",
+                    "xrefa refmid refdrive vdd 0 sg13g2_inv_1",
+                    "xrefb ref refmid vdd 0 sg13g2_inv_2"]
 
 
 def load_pair(name):
@@ -324,15 +325,15 @@ def settle(folder, table, capacitance, ratio, band, max_step=100e-12):
     move = [f"meas tran reflast when v(ref)={level / 2} rise=last",
             f"meas tran fblast when v(fb)={level / 2} rise=last",
             "let offset = fblast - reflast",
-            f"let step = {PHASE_STEP}",
+            "let select = 1",
             "if offset < 0",
-            f"  let step = -{PHASE_STEP}",
+            "  let select = -1",
             "end",
-            f"let moved = {delay} + step",
-            f"alter @vrefsource[pulse] = [ 0 {level} $&moved 30p 30p {REFERENCE_PERIOD / 2 - 30e-12} {REFERENCE_PERIOD} ]",
+            f"let step = select * {PHASE_STEP}",
+            "alter vrefselect dc = $&select",
             'echo "settle_step_s = $&step"']
     run = Run(folder, "settle")
-    run.add(f".include {stand_in}", *loop_top(folder, replace), *supplies(), *reference(delay),
+    run.add(f".include {stand_in}", *loop_top(folder, replace), *supplies(), *reference(delay, step=PHASE_STEP),
             "* the stand-in drives no phase outputs",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
             *logic(ratio, band, stand_ins=True), top_instance())
