@@ -8,6 +8,6 @@ The `model` bench at fast wrote no figure. Its ring noise decks fail to find an 
 
 ## Cause and fix of the settling run's abort
 
-Three development runs of the fast corner's settling deck from the clean clone of c333b55 (the deck of `signoff sim signoff/blequa.toml loop --corner fast`, run to 2.75 us) separated the causes. With the pause but without the `alter` of the reference pulse, trap ran to the end (lock at −12 to −14 ps). With the `alter` in gear, the run also ended, but gear moved the lock offset to −29 ps. With trap and the reference taken instead from three pulse sources that run from t = 0 (nominal, 200 ps early and 200 ps late), of which a B source passes the one that a DC source selects, and that DC source altered at the pause, trap ran to the end. The fault therefore lies in altering a running pulse source, whose edges then fall off the breakpoints that ngspice had set for them.
+Three development runs of the fast corner's settling deck from the clean clone of c333b55 (the deck of `signoff sim signoff/blequa.toml loop --corner fast`, run to 2.75 us) separated the causes. With the pause but without the `alter` of the reference pulse, trap ran to the end (lock at −12 to −14 ps). With the `alter` in gear, the run also ended, but gear moved the lock offset to −29 ps. With trap and the reference taken instead from three pulse sources that run from t = 0 (nominal, 200 ps early and 200 ps late), of which a B source passes the one that a DC source selects, and that DC source altered at the pause, trap ran to the end. The abort therefore follows from altering the running pulse source; what goes wrong inside ngspice was not traced.
 
 The settling run now takes its step that way. `signoff sim signoff/blequa.toml loop --corner fast` on the working tree after efb2eb5 ran to the end: lock_typ 27.3 ps, fold 3, model_agreement 7.5%.
