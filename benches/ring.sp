@@ -20,11 +20,15 @@ xinv3 b3 a3 vdd 0 sg13g2_inv_1
 xinv4 b4 a4 vdd 0 sg13g2_inv_1
 
 * control voltage stepped within one transient
-* The loop filter holds vctrl, so a source stands for it. Segment lengths are
-* in units of the period at 0.3 V, each step a ramp of a quarter unit.
-.param unit=200p va=0.3 vb=0.4 vc=0.6 vd=0.8 ve=0.9
-vctrl vctrl 0 pwl(0 {va} {4.5*unit} {va} {4.75*unit} {vb} {8*unit} {vb} {8.25*unit} {vc}
-+ {11.5*unit} {vc} {11.75*unit} {vd} {15*unit} {vd} {15.25*unit} {ve})
+* The loop filter holds vctrl, so a source stands for it. Lengths are in units of
+* the period at 0.3 V: a first segment that carries the start-up, then for every
+* later level a ramp and a flat part.
+.param unit=200p first=3.4 ramp=0.25 flat=2.5 va=0.3 vb=0.4 vc=0.6 vd=0.8 ve=0.9
+vctrl vctrl 0 pwl(0 {va} {first*unit} {va}
++ {(first+ramp)*unit} {vb} {(first+ramp+flat)*unit} {vb}
++ {(first+2*ramp+flat)*unit} {vc} {(first+2*ramp+2*flat)*unit} {vc}
++ {(first+3*ramp+2*flat)*unit} {vd} {(first+3*ramp+3*flat)*unit} {vd}
++ {(first+4*ramp+3*flat)*unit} {ve})
 
 vring vcc vcc_ring 0
 xring vcc_ring vdd 0 vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
@@ -46,12 +50,14 @@ xcdn dn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 xcxp xp 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 xcxn xn 0 cap_cmim w=3.2e-6 l=3.2e-6 m=1
 
-* start from the operating point with a 6 fC kick into one collector
+* start from the operating point with a kick into one collector
 * Forced initial voltages leave the coupling cap_cmim of the slices charged to
 * the wrong level when vcc or the temperature differs from the nominal one, and the
-* slice channels then take nanoseconds to return.
+* slice channels then take nanoseconds to return. The kick is 6 fC at code 0 and
+* grows with the collector capacitance, so that every code is full after two cycles.
 .option noopiter
-ikick 0 xring.c0p pwl(0 0 10p 0.2m 30p 0.2m 40p 0)
+.param kick=0.2m
+ikick 0 xring.c0p pwl(0 0 10p {kick} 30p {kick} 40p 0)
 
 .control
 set num_threads=1
@@ -71,10 +77,19 @@ setplot const
 let vddnom = $vddval
 let vccnom = $vccval
 
-* period at 0.3 V, widened for the corners on the first code
-* Every later code takes its unit from the one measured in the code before.
-let unit = 230p
+* period at 0.3 V of the first code, and its segment unit widened for the slow corner
+* Every later code takes both from the period measured in the code before.
+let period = 210p
+let unit = 260p
 let alpha = 9
+
+* segment lengths in units, for the source and the stop time alike
+let first = 3.4
+let ramp = 0.25
+let flat = 2.5
+alterparam first = $&first
+alterparam ramp = $&ramp
+alterparam flat = $&flat
 
 * bands, one transient a code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -84,22 +99,27 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let bit2 = vddnom*(1-(floor(code/4)-2*floor(code/8)))
   let bit3 = vddnom*(1-(floor(code/8)-2*floor(code/16)))
   let bit4 = vddnom*(1-floor(code/16))
+  let kick = 0.2m*(alpha+code)/alpha
   alterparam unit = $&unit
+  alterparam kick = $&kick
   reset
   alter vcode0 dc = $&bit0
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
   alter vcode4 dc = $&bit4
-  * a 55th of the unit keeps 50 steps a cycle where the estimate runs 10% long
-  let tmax = unit/55
-  let tstop = 18.5*unit
-  let tdelay = 2*unit
+  * trap at a 40th of the period reads every frequency about 0.2% lower than at a 55th
+  let tmax = period/40
+  let tstop = (first+4*(ramp+flat))*unit
+  let tdelay = 1.5*unit
   set tdelayval = $&tdelay
   tran $&tmax $&tstop 0 $&tmax
   let diff = v(ph0p)-v(ph0n)
+  let diff1 = v(ph1p)-v(ph1n)
+  let diff2 = v(ph2p)-v(ph2n)
+  let diff3 = v(ph3p)-v(ph3n)
   let ictrl = i(vctrl)
-  wrdata ring_c{$code}.txt diff ictrl v(vctrl)
+  wrdata ring_c{$code}.txt diff diff1 diff2 diff3 ictrl v(vctrl)
   if $code = 0 | $code = 31
     wrdata ring_nodes_c{$code}.txt v(vcc_ring) v(vdd) v(vcas) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(xring.c0p) v(xring.c0n) v(xring.e0p) v(xring.e0n) v(xring.t0) v(ph0p) v(ph0n) v(xring.c1p) v(xring.c1n) v(xring.e1p) v(xring.e1n) v(xring.t1) v(ph1p) v(ph1n) v(xring.c2p) v(xring.c2n) v(xring.e2p) v(xring.e2n) v(xring.t2) v(ph2p) v(ph2n) v(xring.c3p) v(xring.c3n) v(xring.e3p) v(xring.e3n) v(xring.t3) v(ph3p) v(ph3n) v(xring.s0p0) v(xring.s0p1) v(xring.s0p2) v(xring.s0p3) v(xring.s0p4) v(xring.a0p0) v(xring.a0p1) v(xring.a0p2) v(xring.a0p3) v(xring.a0p4) v(xring.w0p0) v(xring.w0p1) v(xring.w0p2) v(xring.w0p3) v(xring.w0p4) v(xring.w0pf) v(xring.s0n0) v(xring.s0n1) v(xring.s0n2) v(xring.s0n3) v(xring.s0n4) v(xring.a0n0) v(xring.a0n1) v(xring.a0n2) v(xring.a0n3) v(xring.a0n4) v(xring.w0n0) v(xring.w0n1) v(xring.w0n2) v(xring.w0n3) v(xring.w0n4) v(xring.w0nf) v(xring.s1p0) v(xring.s1p1) v(xring.s1p2) v(xring.s1p3) v(xring.s1p4) v(xring.a1p0) v(xring.a1p1) v(xring.a1p2) v(xring.a1p3) v(xring.a1p4) v(xring.w1p0) v(xring.w1p1) v(xring.w1p2) v(xring.w1p3) v(xring.w1p4) v(xring.w1pf) v(xring.s1n0) v(xring.s1n1) v(xring.s1n2) v(xring.s1n3) v(xring.s1n4) v(xring.a1n0) v(xring.a1n1) v(xring.a1n2) v(xring.a1n3) v(xring.a1n4) v(xring.w1n0) v(xring.w1n1) v(xring.w1n2) v(xring.w1n3) v(xring.w1n4) v(xring.w1nf) v(xring.tap1) v(xring.tap2) v(xring.tap3) v(xring.tap4) v(xring.lev1) v(xring.lev2) v(xring.lev3) v(xring.lev4)
     let icc = mean(i(vring))
@@ -117,10 +137,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   destroy all
   let measured = $measuredval
   if measured > 0
-    let unit = measured*(alpha+code+1)/(alpha+code)
+    let period = measured*(alpha+code+1)/(alpha+code)
   else
-    let unit = unit*(alpha+code+1)/(alpha+code)
+    let period = period*(alpha+code+1)/(alpha+code)
   end
+  let unit = period
   if $code = 3
     let unit3 = unit
   end
@@ -152,10 +173,12 @@ foreach code 4 14 27
   if $code = 27
     let base = unit26
   end
+  let kick = 0.2m*(alpha+code)/alpha
+  alterparam kick = $&kick
   foreach deg -40 125
     foreach supply 2.375 2.625
-      * shortened, since a cold run or a high vcc may be faster than the corner
-      let hunit = base*0.9
+      * segments widened for a hot run or a low vcc, steps shortened for a cold one
+      let hunit = base*1.05
       alterparam unit = $&hunit
       reset
       option temp=$deg
@@ -165,11 +188,14 @@ foreach code 4 14 27
       alter vcode2 dc = $&bit2
       alter vcode3 dc = $&bit3
       alter vcode4 dc = $&bit4
-      let tmax = hunit/55
-      let tstop = 11.5*hunit
+      let tmax = base*0.9/40
+      let tstop = (first+2*(ramp+flat))*hunit
       tran $&tmax $&tstop 0 $&tmax
       let diff = v(ph0p)-v(ph0n)
-      wrdata ring_hold_c{$code}_t{$deg}_v{$supply}.txt diff v(vctrl)
+      let diff1 = v(ph1p)-v(ph1n)
+      let diff2 = v(ph2p)-v(ph2n)
+      let diff3 = v(ph3p)-v(ph3n)
+      wrdata ring_hold_c{$code}_t{$deg}_v{$supply}.txt diff diff1 diff2 diff3 v(vctrl)
       destroy all
     end
   end

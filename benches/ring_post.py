@@ -23,8 +23,11 @@ BITS = range(5)
 
 # share of a flat control segment skipped before counting
 # The first segment carries the start-up, the others the settling after a step.
-SKIP_FIRST = 0.44
-SKIP_LATER = 0.15
+SKIP_FIRST = 0.59
+SKIP_LATER = 0.4
+
+# differential phases of the four stages
+PHASES = ("diff", "diff1", "diff2", "diff3")
 
 
 class MeasureError(Exception):
@@ -57,19 +60,37 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency(time, signal, start=None, stop=None, cycles=MIN_CYCLES):
-    """Frequency over every whole cycle between start and stop, at least the given number."""
-    crossings = rising_crossings(time, signal)
-    if start is not None:
-        crossings = crossings[crossings >= start]
-    if stop is not None:
-        crossings = crossings[crossings <= stop]
-    if len(crossings) < cycles + 1:
-        raise MeasureError(f"only {max(len(crossings) - 1, 0)} cycles, {cycles} needed")
-    span = crossings[-1] - crossings[0]
-    if span <= 0:
-        raise MeasureError("crossings out of order")
-    return (len(crossings) - 1) / span
+def phase_columns(table):
+    missing = [name for name in PHASES if name not in table]
+    if missing:
+        raise MeasureError(f"phases {', '.join(missing)} not saved")
+    return [table[name] for name in PHASES]
+
+
+def frequency(time, signals, start=None, stop=None, cycles=MIN_CYCLES):
+    """Frequency over the whole cycles between start and stop.
+
+    Every phase gives two crossings a cycle, rising and falling, and each of these eight
+    counts its own whole cycles, so that a window of a little over one period is enough.
+    The cycles are summed over all eight, and at least the given number must fit."""
+    counted = 0
+    span = 0.0
+    for signal in signals:
+        for sign in (1, -1):
+            crossings = rising_crossings(time, sign * np.asarray(signal, dtype=float))
+            if start is not None:
+                crossings = crossings[crossings >= start]
+            if stop is not None:
+                crossings = crossings[crossings <= stop]
+            if len(crossings) < 2:
+                continue
+            if crossings[-1] <= crossings[0]:
+                raise MeasureError("crossings out of order")
+            counted += len(crossings) - 1
+            span += crossings[-1] - crossings[0]
+    if counted < cycles or span <= 0:
+        raise MeasureError(f"only {counted} cycles, {cycles} needed")
+    return counted / span
 
 
 def flat_window(time, vctrl, level, first):
@@ -90,7 +111,7 @@ def stepped_frequencies(table, levels):
     result = []
     for i, level in enumerate(levels):
         start, stop = flat_window(time, vctrl, level, i == 0)
-        result.append(frequency(time, table["diff"], start, stop) / 1e9)
+        result.append(frequency(time, phase_columns(table), start, stop) / 1e9)
     return result
 
 
