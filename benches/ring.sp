@@ -126,7 +126,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     wrdata ring_icc_c{$code}.txt icc
   end
 
-  * next unit from one cycle at 0.3 V after the start-up
+  * next period from one cycle at 0.3 V after the start-up
   * The first cycles run short while the swing grows.
   let ta = -1
   let tb = -1

@@ -1,6 +1,14 @@
 # Ring bench CPU time
 
-The ring bench (benches/ring.sp) runs each of the 32 codes as its own transient, with vctrl stepped through 0.3, 0.4, 0.6, 0.8 and 0.9 V, and runs codes 4, 14 and 27 again at -40 °C and 125 °C with vcc at 2.375 V and 2.625 V and vctrl at 0.3, 0.6 and 0.9 V. The architecture gives it 6 CPU minutes a corner. The deck of commit c333b55 (the one of ring-bench-time.md) took 611, 532 and 725 CPU s at typ, slow and fast, and the deck of commit d895123 takes 309, 459 and 615 s, each as printed by the bench (`signoff sim signoff/blequa.toml ring`, one run a corner, on this machine beside other runs). The CPU time of one run moves by about 15% with the load of the machine, so the Newton iterations are the firmer measure. At typ they fell from 183 000 to 122 500, a third, with 42 460 and 25 877 time points (copies of both decks with the same netlist, rusage after every transient).
+The ring bench (benches/ring.sp) runs each of the 32 codes as its own transient, with vctrl stepped through 0.3, 0.4, 0.6, 0.8 and 0.9 V, and runs codes 4, 14 and 27 again at -40 °C and 125 °C with vcc at 2.375 V and 2.625 V and vctrl at 0.3, 0.6 and 0.9 V. The architecture gives it 6 CPU minutes a corner. The deck of commit c333b55 (the one of ring-bench-time.md) was replaced by the deck of commit d895123, which cuts the segments, the count and the time step. The CPU time of one run moves by 15 to 30% with the load of this shared machine, so the Newton iterations are the firmer measure. They were counted on copies of both decks with the same netlist and rusage after every transient, run in the same hour as the bench runs.
+
+| corner | CPU s, ring bench, before and after | CPU s, copies, before and after | Newton iterations, before and after | time points, before and after |
+|---|---|---|---|---|
+| typ | 611, 309 | 639, 407 | 183 000, 122 500 (-33%) | 42 460, 25 877 |
+| slow | 532, 459 | 707, 480 | 189 000, 127 200 (-33%) | 42 460, 25 825 |
+| fast | 725, 615 | 847, 614 | 225 100, 160 900 (-29%) | 42 487, 25 926 |
+
+The ring bench column is `signoff sim signoff/blequa.toml ring --corner X`, one run a corner, with cpu_s as the bench printed it. The operating points take 15 100, 22 700 and 28 200 of the iterations at typ, slow and fast (44 runs), the same in both decks, and the twelve hold runs about a quarter.
 
 ## What each figure needs
 
@@ -82,8 +90,6 @@ The vctrl capacitance averages the charge over the last whole cycle of ph0 befor
 | reltol 2e-3, abstol 1e-10 | 3 to 4% fewer iterations |
 | operating point without noopiter, with and without reset between runs | Newton fails and gmin stepping follows, 409 iterations against 309 |
 
-The operating point costs 309 iterations a run, 15 100 of the 122 500 at typ.
-
 ## Open
 
-The budget of 6 CPU minutes is met only at typ on a quiet machine. In the clean-clone `.ci/run` of commit 5446c97 the old deck took 1184 s at typ, about twice its time alone, so CI should expect about 600 s a corner from this deck. The rest of the time lies in the 160 points themselves, each a settling of about one period and a count of about one period, and in the twelve hold runs (a quarter of the iterations). A further cut needs fewer devices (ring-bench-time.md) or a shorter settling, which the lift of the levels does not allow.
+The budget of 6 CPU minutes is met only at typ, and only in a quiet spell of the machine. In the clean-clone `.ci/run` of commit 5446c97 the old deck took 1184 s at typ, about twice its time alone, so CI should expect 600 to 800 s a corner from this deck. The rest of the time lies in the 160 points themselves, each a settling of about one period and a count of about one period, and in the twelve hold runs (a quarter of the iterations). A further cut needs fewer devices (ring-bench-time.md) or a shorter settling, which the lift of the levels does not allow.
