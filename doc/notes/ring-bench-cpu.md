@@ -24,13 +24,13 @@ The ring bench column is `signoff sim signoff/blequa.toml ring --corner X`, one 
 | drift_* | 4, 14 and 27 | 0.3, 0.6 and 0.9 V | hold |
 | hold_margin_* | 4, 14 and 27 in the four conditions, with the band and step of every code that the range needs | 0.3, 0.6 and 0.9 V | hold and bands |
 
-Every code therefore needs all five levels. The gain ratios are taken over all codes, and the overlap row compares each pair of adjacent bands, for which an interpolated band should not stand in. Codes cannot share one transient either. With the ring running, the RF on the slice feeds lifts the level nodes over tens of nanoseconds (lev1 from 0.024 V to 0.08 V over 40 ns at code 31, typical, dev deck), and the frequency keeps falling by 0.03 to 0.05% a cycle at 0.6 to 0.9 V. A code measured after another one in the same transient would read a few tenths of a percent lower than a code started on its own, and each 0.2% between two adjacent codes moves their overlap by about one point.
+Every code therefore needs all five levels. The gain ratios are taken over all codes, and the overlap row compares each pair of adjacent bands, for which an interpolated band should not stand in. Codes cannot share one transient either. With the ring running, the RF on the slice feeds lifts the level nodes over tens of nanoseconds (lev1 from 0.024 V to 0.08 V over 40 ns at code 31 while vctrl stepped from 0.3 V to 0.9 V, typical, dev deck), and the frequency keeps falling by 0.01 to 0.05% a cycle at 0.6 to 0.9 V. A code measured after another one in the same transient would read a few tenths of a percent lower than a code started on its own, and each 0.2% between two adjacent codes moves their overlap by about one point.
 
 ## Changes
 
 1. Segments. In units of the period at 0.3 V, the first segment is 3.4 units instead of 4.5, and every later level is a ramp of 0.25 units and a flat part of 2.5 units instead of 3.25. The count skips 2.0 units of the first segment and 1.0 unit of every later flat part. A code takes 14.4 units instead of 18.5.
-2. Counting. benches/ring_post.py counts whole cycles on the rising and the falling zero crossings of all four differential phases, eight events a cycle, each against its own earlier crossing. A window of 1.125 periods then always holds a whole cycle, against two periods for the rising crossings of one phase. The window of 1.5 units covers the period at 0.9 V, which is at most 1.21 units.
-3. Time step. Trap takes at most a 40th of the unit instead of a 55th. Every frequency then reads about 0.2% lower (code 0 at 0.3 V, 4.8004 and 4.7899 GHz; code 31, 1.3156 and 1.3129 GHz; dev decks, typical). The error is nearly the same share at every level, so gains, ratios and overlaps move far less.
+2. Counting. benches/ring_post.py counts whole cycles on the rising and the falling zero crossings of all four differential phases, eight events a cycle, each against its own earlier crossing. A window of 1.125 periods then always holds a whole cycle, against two periods for the rising crossings of one phase. The window of 1.5 units covers the period at 0.9 V, which is at most about 1.2 units.
+3. Time step. Trap takes at most a 40th of the unit instead of a 55th. Every frequency then reads about 0.2% lower (4.8004 and 4.7899 GHz for code 0 at 0.3 V, 1.3156 and 1.3129 GHz for code 31, dev decks, typical). The error is nearly the same share at every level, so gains, ratios and overlaps move far less.
 4. Kick. The 6 fC kick into c0p grows with alpha + code, to 24 fC at code 31, whose collectors carry about four times the capacitance of code 0. The third cycle of code 31 then lies 0.03% from the settled value, against 0.6% with 6 fC (dev decks, typical), so two cycles of start-up are enough at every code.
 5. Hold runs. They take the same segments in units of 1.05 times the code's period at the corner, because a hot run or a low vcc is slower, and a step of 0.9 times that period over 40 for a cold run. A hold run has 463 time points instead of 678, and a code 635 instead of 1073.
 
@@ -76,7 +76,7 @@ Ring bench at every corner, the deck of commit c333b55 before and that of commit
 
 Every row that reads a ring figure (range_low, range_high, band_overlap, ring_vce, ring_lv_voltage, ring_hold) is met at every corner with either deck. Frequencies moved by -0.02 to -0.2%, mostly from the time step, and the hold margins by -0.6 to -1.1 MHz with them.
 
-The least gain ratio at fast fell from 0.82 to 0.78 (code 16 at 0.85 V). The shorter segments read 0.8 V and 0.9 V earlier after the start, with less lift of the levels, and the top slope is the difference of two frequencies 2.5% apart, so 0.1% between them moves the ratio by 0.04. Code 16 at fast with segments of 8 units reads 0.84 to 0.85 (dev deck), so neither deck gives the ratio to better than a few hundredths.
+The least gain ratio at fast fell from 0.82 to 0.78 (code 16 at 0.85 V). The shorter segments read 0.8 V and 0.9 V earlier after the start, with less lift of the levels, and the top slope is the difference of two frequencies 2.5% apart, so 0.1% between them moves the ratio by about 0.03. Code 16 at fast with segments of 8 units reads 0.84 to 0.85 (dev deck), so neither deck gives the ratio to better than a few hundredths.
 
 The vctrl capacitance averages the charge over the last whole cycle of ph0 before the end of each segment. When the end moves by an eighth of a period, the cycle that it picks changes and the figure moves by 20 to 40 fF in either deck (code 0 at typ: 794, 802 and 782 fF from the old run, 823 and 780 fF from the new one), so it carries about 3% from that choice alone.
 
@@ -84,8 +84,8 @@ The vctrl capacitance averages the charge over the last whole cycle of ph0 befor
 
 | trial | result (dev decks, typical) |
 |---|---|
-| a 30th and a 25th of the period a step | code 0 at 0.3 V reads 0.6% and 1.0% low |
-| steps set by the truncation error, trtol 1 to 3, at most a 20th of the period | 766 points at trtol 1 reading 0.38% low, 495 at trtol 3 reading 1.4% low, more CPU than a fixed 40th |
+| a 30th and a 25th of the unit a step | code 0 at 0.3 V reads 0.6% and 1.0% low |
+| steps set by the truncation error, trtol 1 to 3, at most a 20th of the unit | 766 points at trtol 1 reading 0.38% low, 495 at trtol 3 reading 1.4% low, more CPU than a fixed 40th |
 | KLU | the operating point ends in NaN in the bias cell |
 | reltol 2e-3, abstol 1e-10 | 3 to 4% fewer iterations |
 | operating point without noopiter, with and without reset between runs | Newton fails and gmin stepping follows, 409 iterations against 309 |
