@@ -137,7 +137,7 @@ cpu_s as each bench printed it at typ in the clean-clone `.ci/run` of commit 544
 
 | bench | typ (CPU s) | budget (CPU min) |
 |---|---|---|
-| ring: commit d895123 run alone, against 611 for the deck before it run the same way (slow 459, fast 615; doc/notes/ring-bench-cpu.md) | 309 | 6 |
+| ring: commit d895123 run alone, 309 and 438 in two runs, against 611 for the deck before it run the same way (slow 459, fast 615; doc/notes/ring-bench-cpu.md) | 309 to 438 | 6 |
 | model | 968 | 12 |
 | loop: ring fit, pump and filter 626 s, settling run 1117 s | 1743 | 16 |
 | loop_transistors: ring fit of five codes 214 s, transistor run 1651 s | 1865 | 12 |

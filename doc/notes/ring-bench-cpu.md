@@ -4,11 +4,11 @@ The ring bench (benches/ring.sp) runs each of the 32 codes as its own transient,
 
 | corner | CPU s, ring bench, before and after | CPU s, copies, before and after | Newton iterations, before and after | time points, before and after |
 |---|---|---|---|---|
-| typ | 611, 309 | 639, 407 | 183 000, 122 500 (-33%) | 42 460, 25 877 |
+| typ | 611, 309 and 438 | 639, 407 | 183 000, 122 500 (-33%) | 42 460, 25 877 |
 | slow | 532, 459 | 707, 480 | 189 000, 127 200 (-33%) | 42 460, 25 825 |
 | fast | 725, 615 | 847, 614 | 225 100, 160 900 (-29%) | 42 487, 25 926 |
 
-The ring bench column is `signoff sim signoff/blequa.toml ring --corner X`, one run a corner, with cpu_s as the bench printed it. The operating points take 15 100, 22 700 and 28 200 of the iterations at typ, slow and fast (44 runs), the same in both decks, and the twelve hold runs about a quarter.
+The ring bench column is `signoff sim signoff/blequa.toml ring --corner X`, one run a corner, with cpu_s as the bench printed it. The second typ run of the new deck (commit a8d913c, the same deck with one comment changed) gave the same figures and 438 s. The operating points take 15 100, 22 700 and 28 200 of the iterations at typ, slow and fast (44 runs), the same in both decks, and the twelve hold runs about a quarter.
 
 ## What each figure needs
 
@@ -92,4 +92,4 @@ The vctrl capacitance averages the charge over the last whole cycle of ph0 befor
 
 ## Open
 
-The budget of 6 CPU minutes is met only at typ, and only in a quiet spell of the machine. In the clean-clone `.ci/run` of commit 5446c97 the old deck took 1184 s at typ, about twice its time alone, so CI should expect 600 to 800 s a corner from this deck. The rest of the time lies in the 160 points themselves, each a settling of about one period and a count of about one period, and in the twelve hold runs (a quarter of the iterations). A further cut needs fewer devices (ring-bench-time.md) or a shorter settling, which the lift of the levels does not allow.
+The budget of 6 CPU minutes is met only at typ, and only in a quiet spell of the machine (309 s in one run, 438 s in the next). In the clean-clone `.ci/run` of commit 5446c97 the old deck took 1184 s at typ, about twice its time alone, so CI should expect 600 to 800 s a corner from this deck. The rest of the time lies in the 160 points themselves, each a settling of about one period and a count of about one period, and in the twelve hold runs (a quarter of the iterations). A further cut needs fewer devices (ring-bench-time.md) or a shorter settling, which the lift of the levels does not allow.

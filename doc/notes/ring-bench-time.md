@@ -6,4 +6,4 @@ The deck of commit a463f8d runs one transient a code with vctrl stepped inside i
 
 About a quarter of the time goes to the hold runs and three quarters to the 32 codes. Meeting the budget would need both fewer devices (slices on fewer bits, ring-vctrl-capacitance.md) and fewer measured codes, with the overlap of the unmeasured neighbours inferred, which the locked band_overlap row should not rest on.
 
-The deck of commit d895123 keeps one transient a code and cuts the segments, the count and the time step, which takes a third of the Newton iterations off (309, 459 and 615 CPU s at typ, slow and fast in single runs, ring-bench-cpu.md). The 6 minutes are still met only at typ on a quiet machine.
+The deck of commit d895123 keeps one transient a code and cuts the segments, the count and the time step, which takes a third of the Newton iterations off (309 and 438 CPU s at typ in two runs, 459 at slow and 615 at fast, ring-bench-cpu.md). The 6 minutes are still met only at typ on a quiet machine.
