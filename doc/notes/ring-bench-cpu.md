@@ -89,6 +89,7 @@ The vctrl capacitance averages the charge over the last whole cycle of ph0 befor
 | KLU | the operating point ends in NaN in the bias cell |
 | reltol 2e-3, abstol 1e-10 | 3 to 4% fewer iterations |
 | operating point without noopiter, with and without reset between runs | Newton fails and gmin stepping follows, 409 iterations against 309 |
+| gminsteps of 0, 3 or 100 instead of the dynamic stepping, typ and fast | no operating point after about 35 000 iterations, against 309 (typ) and 676 (fast) |
 
 ## Open
 
