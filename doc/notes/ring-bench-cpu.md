@@ -1,6 +1,6 @@
 # Ring bench CPU time
 
-The ring bench (benches/ring.sp) runs each of the 32 codes as its own transient, with vctrl stepped through 0.3, 0.4, 0.6, 0.8 and 0.9 V, and runs codes 4, 14 and 27 again at -40 °C and 125 °C with vcc at 2.375 V and 2.625 V and vctrl at 0.3, 0.6 and 0.9 V. The architecture gives it 6 CPU minutes a corner. The deck of commit c333b55 (the one of ring-bench-time.md) was replaced by the deck of commit d895123, which cuts the segments, the count and the time step. The CPU time of one run moves by 15 to 30% with the load of this shared machine, so the Newton iterations are the firmer measure. They were counted on copies of both decks with the same netlist and rusage after every transient, run in the same hour as the bench runs.
+The ring bench (benches/ring.sp) runs each of the 32 codes as its own transient, with vctrl stepped through 0.3, 0.4, 0.6, 0.8 and 0.9 V, and runs codes 4, 14 and 27 again at -40 °C and 125 °C with vcc at 2.375 V and 2.625 V and vctrl at 0.3, 0.6 and 0.9 V. The architecture gives it 6 CPU minutes a corner. The deck of commit c333b55 (the one of ring-bench-time.md) was replaced by the deck of commit d895123, which cuts the segments, the count and the time step. The CPU time of one run moves by up to 40% with the load of this shared machine, so the Newton iterations are the firmer measure. They were counted on copies of both decks with the same netlist and rusage after every transient, run in the same hour as the bench runs.
 
 | corner | CPU s, ring bench, before and after | CPU s, copies, before and after | Newton iterations, before and after | time points, before and after |
 |---|---|---|---|---|
