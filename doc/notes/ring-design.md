@@ -55,7 +55,7 @@ The floorplan guess is a row of four stage tiles, with the bank and slices of ea
 
 ## Testbench
 
-benches/ring.sp runs the ring with the bias cell and with the four buffers of the loop on its phases (phase_buffer on ph0 and ph2 with 20 fF a side, divider_buffer on ph1 and ph3 with the divider clock input size). The code bits come through kit inverters and vctrl from a source. Each of the 32 codes is one transient in which vctrl steps through 0.3, 0.4, 0.6, 0.8 and 0.9 V, with quarter-period ramps. The first segment is 4.5 periods long (at 0.3 V) and the others 3.5. A point is counted over every whole cycle after the first 44% of its first segment or the first 15% of a later one, at least one cycle. Trap takes at most a 55th of the period a step. The period of each code comes from the code before, so the same deck serves every corner.
+benches/ring.sp runs the ring with the bias cell and with the four buffers of the loop on its phases (phase_buffer on ph0 and ph2 with 20 fF a side, divider_buffer on ph1 and ph3 with the divider clock input size). The code bits come through kit inverters and vctrl from a source. Each of the 32 codes is one transient in which vctrl steps through 0.3, 0.4, 0.6, 0.8 and 0.9 V, with quarter-period ramps. In units of the period at 0.3 V, the first segment is 3.4 units long and every later one a ramp of 0.25 units and a flat part of 2.5. A point is counted on the rising and falling crossings of all four phases after the first 2.0 units of the first segment or 1.0 unit of a later flat part. Trap takes at most a 40th of the period a step (ring-bench-cpu.md). The period of each code comes from the code before, so the same deck serves every corner.
 
 Codes 4, 14 and 27 are run again at -40 C and 125 C, each with vcc at 2.375 V and 2.625 V, with vctrl at 0.3, 0.6 and 0.9 V. benches/ring_post.py reads the waveforms, prints the figures and writes bands.csv (code, the five frequencies and the span). Every figure is from the schematic with estimated wire loads.
 
