@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from ring_post import MeasureError, read_table
+
 WAVES = "divider_waves.txt"
 WINDOWS = "divider_windows.txt"
 # a differential input of 0.6 V peak to peak; a CMOS output between gnd and twice the threshold
@@ -12,25 +14,9 @@ INPUT_HYSTERESIS = 0.05
 OUTPUT_HYSTERESIS = 0.2
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waves(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"garbled file {path}: {error}") from error
-    if not names or data.size == 0 or data.shape[1] != len(names):
-        raise MeasureError(f"garbled file {path}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"non-finite values in {path}")
-    waves = {name: data[:, index] for index, name in enumerate(names)}
+    """Columns of the divider bench's wrdata file, checked for the time and input columns."""
+    waves = read_table(path)
     for name in ("time", "vin"):
         if name not in waves:
             raise MeasureError(f"{path} has no column {name}")

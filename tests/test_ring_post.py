@@ -20,12 +20,12 @@ def sine(freq, cycles=20, points=50, phase=0.0, amplitude=0.3):
 
 def test_frequency_of_known_sine():
     time, signal = sine(2.5e9, phase=0.3)
-    assert post.frequency(time, signal) == pytest.approx(2.5e9, rel=1e-4)
+    assert post.frequency(time, [signal]) == pytest.approx(2.5e9, rel=1e-4)
 
 
 def test_frequency_tells_double_rate():
     time, signal = sine(5e9, cycles=30)
-    assert post.frequency(time, signal) == pytest.approx(5e9, rel=1e-4)
+    assert post.frequency(time, [signal]) == pytest.approx(5e9, rel=1e-4)
 
 
 def test_frequency_counts_only_inside_window():
@@ -33,8 +33,8 @@ def test_frequency_counts_only_inside_window():
     fast_time, fast = sine(2e9, cycles=20)
     time = np.concatenate((slow_time, slow_time[-1] + fast_time[1:]))
     signal = np.concatenate((slow, fast[1:]))
-    assert post.frequency(time, signal, stop=9.9e-9) == pytest.approx(1e9, rel=1e-4)
-    assert post.frequency(time, signal, start=10.1e-9) == pytest.approx(2e9, rel=1e-4)
+    assert post.frequency(time, [signal], stop=9.9e-9) == pytest.approx(1e9, rel=1e-4)
+    assert post.frequency(time, [signal], start=10.1e-9) == pytest.approx(2e9, rel=1e-4)
 
 
 def test_only_rising_edges_are_taken():
@@ -48,22 +48,22 @@ def test_only_rising_edges_are_taken():
 def test_too_few_cycles_fail():
     time, signal = sine(1e9, cycles=8)
     with pytest.raises(post.MeasureError):
-        post.frequency(time, signal, cycles=12)
+        post.frequency(time, [signal], cycles=16)
     with pytest.raises(post.MeasureError):
-        post.frequency(time, signal, start=7.5e-9)
+        post.frequency(time, [signal], start=7.5e-9)
 
 
 def test_flat_signal_fails():
     time = np.linspace(0, 1e-8, 500)
     with pytest.raises(post.MeasureError):
-        post.frequency(time, np.full_like(time, 0.1), cycles=12)
+        post.frequency(time, [np.full_like(time, 0.1)], cycles=12)
 
 
 # stepped control segments
 
 def stepped(freqs, levels, unit=1e-9, points=100):
     """A sine whose frequency follows a stepped vctrl, segments as in the bench."""
-    lengths = [4.5] + [3.5] * (len(levels) - 1)
+    lengths = [3.4] + [2.75] * (len(levels) - 1)
     time = np.arange(int(sum(lengths) * points) + 1) * unit / points
     edges = np.cumsum([0.0] + lengths) * unit
     vctrl = np.full_like(time, levels[-1])
@@ -77,7 +77,10 @@ def stepped(freqs, levels, unit=1e-9, points=100):
             share = (time[ramp] - edges[i]) / (0.25 * unit)
             vctrl[ramp] = levels[i - 1] + share * (level - levels[i - 1])
     phase = np.concatenate(([0.0], np.cumsum(np.diff(time) * rate[:-1])))
-    return {"time": time, "diff": np.sin(2 * np.pi * phase), "v(vctrl)": vctrl}
+    table = {"time": time, "v(vctrl)": vctrl}
+    for stage, name in enumerate(post.PHASES):
+        table[name] = np.sin(2 * np.pi * phase - stage * np.pi / 4)
+    return table
 
 
 def test_stepped_frequencies_of_known_segments():
