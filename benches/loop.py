@@ -37,8 +37,9 @@ TRANSISTOR_CYCLES = 10
 # reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the
 # transistor run's error at release
 PHASE_STEP = 200e-12
-SETTLE_STEP_AT = 2.4e-6
-SETTLE_STOP = 2.9e-6
+# a release after five measurements at slow leaves a pull-in tail of about 300 ns, which must be over by the step
+SETTLE_STEP_AT = 3.0e-6
+SETTLE_STOP = 3.5e-6
 
 
 def pump_scale(band):

@@ -3,3 +3,7 @@
 The first settling run at typical stopped at 2.0 us with 359 ps of phase error. Calibration took three counts from band 15 (residues -4, -1 and +2, keeping band 16), so the loop was released only at 1.13 us, with the feedback 4.8 ns behind the reference. Pull-in slewed vctrl between 0.14 and 0.84 V for about 0.5 us before the error fell inside 600 ps, and it then rang down with a period of about 0.3 us.
 
 The stop time was raised to 2.5 us, and the maximum step of the settling run to 100 ps, which cut its CPU time by a fifth over the first 300 ns with no visible change in the edges.
+
+## Step moved to 3.0 us
+
+With the pump of the make-before-break steering pairs, the slow corner's settling run (`signoff sim signoff/blequa.toml loop --corner slow`, working tree of main with that pump merged) calibrated in three measurements, released at 1.35 us and was still in its pull-in tail at 2.39 us: −809 ps at 1.54 us, −236 ps at 1.94 us, −74 ps at 2.34 us, a decay of about 300 ns towards a static offset near −23 ps. The lock error before the step read −82.8 ps and the model comparison 31%, both from the unfinished tail. The step now comes at 3.0 us and the run ends at 3.5 us, which adds about a fifth to the settling run's CPU time.
