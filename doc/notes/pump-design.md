@@ -20,52 +20,54 @@ The up unit is an lv pMOS of w = 40 um, l = 2 um (eight fingers), whose W/L of 2
 
 The dn unit is an hv nMOS of w = 16 um, l = 2 um. The lv nMOS has a low output resistance at every length (the pocket implants), and an lv sink behind an lv cascode still changed by about 2% over the out range. In a single-unit test an hv sink behind an hv cascode changed by 0.36% at typical.
 
-Each group's source or sink has its own hv cascode (pMOS 8 um / 0.5 um and nMOS 8 um / 1 um per unit), whose gate sits one rppd drop below vdd or above gnd: a cascode diode at unit density on top of 10 uA in a 38 um (pMOS side) or 60 um (nMOS side) rppd resistor. The sources then see about 0.1 V and the sinks about 0.15 V whatever the level of out, and the product of the reference current and the rppd drop holds over the corners.
+All groups share one hv cascode a side (pMOS 176 um / 0.5 um, nMOS 176 um / 1 um, each 22 fingers of 8 um), so that the fingers share their drains and the switched node carries about a fifth of the drain junction of the 31 unit cascodes that it replaces. At s = 22 it runs at the unit density of the bias diode, and below that it has more headroom. Its gate sits one rppd drop below vdd or above gnd: a cascode diode at unit density on top of 10 uA in a 38 um (pMOS side) or 60 um (nMOS side) rppd resistor. The sources then see about 0.1 V and the sinks about 0.15 V whatever the level of out, and the product of the reference current and the rppd drop holds over the corners.
 
 The dn bias vbn comes from a copy of the up path (four up units, their cascode) into four dn units with their cascode, connected as a cascoded diode. Every device of the copy runs at the pump's own density and voltages, so the dn units match the up units without feedback from out.
 
 ## Steering and dummy
 
-The cascodes of all groups meet at one node per side (pu and pn). Each node goes through a transmission gate (4 um pMOS, 1.5 um nMOS) to out and through an equal gate to the dummy. The cascodes and gates are kept narrow because their capacitance on pu and pn takes charge from out whenever one side switches after the other (pump-charge-sharing.md). Each input goes through a NAND with the inverted hold, and the NAND output drives one gate of a pair through an inverter and the other through an always-on pass gate of matching delay.
+The cascode drains (pu and pn) each go through a transmission gate (5 um pMOS, 5 um nMOS) to out and through an equal gate to the dummy. The gates are wide so that the 42 uA of s = 17 drops only about 0.05 V across them at 0.6 V, where both devices have the least overdrive, because the up and dn gates otherwise switch at different points of their drive edges (pump-offset.md).
+
+Each input goes through a NAND with the inverted hold. The pairs switch make-before-break: the out pair is on for NAND(upn, one delay) and the dummy pair for NAND(x, two delays), where x is the inverted NAND output and the delays are two small inverters, so the out pair turns on before the dummy pair turns off and the dummy pair turns on before the out pair turns off. Each pair therefore switches while the other holds pu, and its channel charge divides the same way when it turns on and when it turns off. Both n gates come from their NAND through a pass gate and both p gates through an inverter, so that like devices of the two pairs see the same edges.
 
 The dummy follower has an nMOS and a pMOS input pair, each with a tail of 24 bias units, whose mirror outputs meet at the dummy, and 1.2 pF on the dummy. Its feedback comes from an rppd tap between the dummy and a vdd/2 node, which cancels most of the follower's gain error (pump-dummy-offset.md).
 
 ## Results
 
-From benches/pump.sp on the schematic with the bias cell as reference. out is held at each level by a 1 nF bench capacitor behind an ammeter, with the loop filter and 0.4 pF for the ring connected. Up and dn are averaged over 3.5 ns of a 6.8 ns single-sided pulse (up leading, then dn leading). The error is relative to s x Iref / 4, and the mismatch is |up − dn| over their mean, both the worst over s = 8, 12, 22 and out = 0.3, 0.6, 0.9 V. The switching charge is the net charge of a lock cycle at zero overlap, 2 Q(0.8 ns) − Q(1.6 ns).
+From benches/pump.sp on the schematic with the bias cell as reference. out is held at each level by a 1 nF bench capacitor behind an ammeter, with the loop filter and 0.9 pF for the ring connected. Up and dn are averaged over 3.5 ns of a 6.8 ns single-sided pulse (up leading, then dn leading). The error is relative to s x Iref / 4, and the mismatch is |up − dn| over their mean, both the worst over s = 8, 12, 22 and out = 0.3, 0.6, 0.9 V. The switching charge is the net charge of a lock cycle at zero overlap, 2 Q(0.8 ns) − Q(1.6 ns).
 
-Runs of 44bfedb with `signoff sim signoff/blequa.toml pump --corner C`, schematic:
+Runs of bad62b3 with `signoff sim signoff/blequa.toml pump --corner C`, schematic:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| Iref from the bias cell (uA) | 10.25 | 9.16 | 11.49 |
+| Iref from the bias cell (uA) | 10.25 | 9.16 | 11.50 |
 | ipump node (V) | 0.833 | 0.803 | 0.902 |
-| up / dn at s = 8, out = 0.6 V (uA) | 20.29 / 20.36 | 18.14 / 18.20 | 22.85 / 22.92 |
-| up / dn at s = 12, out = 0.6 V (uA) | 30.42 / 30.54 | 27.16 / 27.25 | 34.27 / 34.38 |
-| up / dn at s = 22, out = 0.6 V (uA) | 55.73 / 56.00 | 49.69 / 49.90 | 62.77 / 63.03 |
-| largest error against s x Iref / 4 (%) | 1.53 | 5.32 | 1.41 |
-| largest up/dn mismatch, pulsed (%) | 2.64 | 5.06 | 2.41 |
-| switching charge, worst level (fC) | 1.40 | 3.09 | 1.85 |
-| net charge of a cycle with 0.8 ns overlap, worst level (fC) | 1.67 | 5.15 | 1.86 |
-| out current, both off (nA) | 0.055 | 1.520 | 0.059 |
-| out current, hold high with pulses (nA) | 0.18 | 1.82 | 0.26 |
+| up / dn at s = 8, out = 0.6 V (uA) | 20.56 / 20.51 | 18.62 / 18.30 | 23.07 / 23.09 |
+| up / dn at s = 12, out = 0.6 V (uA) | 30.71 / 30.68 | 27.72 / 27.35 | 34.48 / 34.53 |
+| up / dn at s = 22, out = 0.6 V (uA) | 55.65 / 55.91 | 49.58 / 49.71 | 62.68 / 62.93 |
+| largest error against s x Iref / 4 (%) | 1.57 | 2.98 | 1.56 |
+| largest up/dn mismatch, pulsed (%) | 0.68 | 2.47 | 1.24 |
+| switching charge, worst level (fC) | 1.54 | 2.91 | 1.98 |
+| net charge of a cycle with 0.8 ns overlap, worst level (fC) | 1.46 | 4.26 | 1.87 |
+| out current, both off (nA) | 0.027 | 1.596 | 0.058 |
+| out current, hold high with pulses (nA) | 0.027 | 1.526 | 0.056 |
 | supply current at s = 22 (uA) | 241 | 216 | 274 |
-| cpu_s | 270 | 278 | 297 |
+| hold settling (ns) | 111.9 | 175.8 | 69.4 |
 
 Every s and level:
 
 | s | out (V) | up / dn, typ (uA) | up / dn, slow (uA) | up / dn, fast (uA) | switching charge typ / slow / fast (fC) |
 |---|---|---|---|---|---|
-| 8 | 0.3 | 20.28 / 20.82 | 18.20 / 18.68 | 22.76 / 23.31 | +0.78 / +1.45 / -0.35 |
-| 8 | 0.6 | 20.29 / 20.36 | 18.14 / 18.20 | 22.85 / 22.92 | +0.16 / -0.04 / +0.18 |
-| 8 | 0.9 | 20.34 / 20.41 | 17.34 / 18.25 | 22.85 / 22.94 | +0.61 / -2.23 / +1.85 |
-| 12 | 0.3 | 30.40 / 31.10 | 27.26 / 27.94 | 34.11 / 34.86 | +0.91 / +1.74 / -0.36 |
-| 12 | 0.6 | 30.42 / 30.54 | 27.16 / 27.25 | 34.27 / 34.38 | -0.15 / -0.25 / +0.04 |
-| 12 | 0.9 | 30.51 / 30.62 | 26.30 / 27.38 | 34.27 / 34.44 | +0.68 / -2.40 / +1.85 |
-| 22 | 0.3 | 55.67 / 56.53 | 49.90 / 50.69 | 62.41 / 63.54 | +1.40 / +2.21 / -0.46 |
-| 22 | 0.6 | 55.73 / 56.00 | 49.69 / 49.90 | 62.77 / 63.03 | -1.37 / -1.46 / -0.63 |
-| 22 | 0.9 | 55.92 / 56.19 | 48.47 / 50.24 | 62.78 / 63.19 | +0.89 / -3.09 / +1.84 |
+| 8 | 0.3 | 20.50 / 20.46 | 18.65 / 18.31 | 22.91 / 23.02 | −0.89 / +0.49 / −1.85 |
+| 8 | 0.6 | 20.56 / 20.51 | 18.62 / 18.30 | 23.07 / 23.09 | −1.54 / −0.42 / −0.92 |
+| 8 | 0.9 | 20.65 / 20.57 | 18.44 / 18.43 | 23.08 / 23.12 | −0.94 / −2.64 / +1.54 |
+| 12 | 0.3 | 30.62 / 30.61 | 27.77 / 27.35 | 34.23 / 34.47 | −0.88 / +0.55 / −1.86 |
+| 12 | 0.6 | 30.71 / 30.68 | 27.72 / 27.35 | 34.48 / 34.53 | −1.41 / −0.16 / −0.85 |
+| 12 | 0.9 | 30.85 / 30.77 | 27.54 / 27.55 | 34.49 / 34.60 | −0.89 / −2.59 / +1.58 |
+| 22 | 0.3 | 55.50 / 55.88 | 49.73 / 49.70 | 62.24 / 63.02 | −1.02 / +0.33 / −1.98 |
+| 22 | 0.6 | 55.65 / 55.91 | 49.58 / 49.71 | 62.68 / 62.93 | −0.95 / +0.53 / −0.63 |
+| 22 | 0.9 | 55.88 / 56.08 | 48.88 / 50.10 | 62.71 / 63.10 | −0.76 / −2.91 / +1.68 |
 
-The pulsed mismatch is largest at 0.3 V (dn high) and at 0.9 V at the slow corner (up low). A DC sweep of the same pump with one side on (development deck, not a CI bench) gives at most 0.36% at typical, 2.03% at slow (at 0.9 V, where the up side runs short of headroom) and 0.26% at fast over 0.3 to 0.9 V, so at typical and fast most of the pulsed figure comes from the dummy's droop during the bench's single-sided pulses (pump-bench.md). The switching charge follows the dummy follower's residual offset at the slow and fast corners (pump-dummy-offset.md).
+The pulsed mismatch now meets 1% at typical. At slow it is largest at 0.3 V for s = 8 and 12 (up high by 1.9% and 1.4%) and at 0.9 V for s = 22, where the up side runs short of headroom (up low by 2.5%, and 1.35 fC over 0.8 ns of overlap). The switching charge at typical is about −0.9 fC at every s, and at the slow and fast corners it follows the follower's offset (−10 mV at 0.9 V slow, −3.4 mV at 0.3 V fast). The bench reads it with out on the 10 Ohm holder, which at the switching edges is much stiffer than the filter, and with the holder behind 1 kOhm the same cycle gives −0.27 fC at s = 8, 0.6 V (pump-offset.md).
 
-The net charge and the offset come from the charge shared between the switched nodes and out (pump-charge-sharing.md, pump-dummy-offset.md). The bench takes 4.5 to 5.0 CPU minutes a corner.
+The spur bench on the same commit reads a static offset of +19.4, +4.7 and −1.6 ps at typical, −21.7, −4.7 and +106.7 ps at slow and +70.0, +21.4 and −12.4 ps at fast (0.3, 0.6 and 0.9 V), and a reference spur of −55.2, −56.2 and −49.9 dBc (pump-offset.md). The bench takes about 3.5 CPU minutes a corner (213 s at fast).

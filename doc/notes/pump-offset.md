@@ -16,15 +16,41 @@ The charge was split in a development deck: the spur bench's lock run (transisto
 | ideal sources without capacitance, 100 Ohm switches, ideal dummy | −0.66 | −0.66 | −0.66 |
 | as drawn, s = 0 (no current) | +0.83 | +0.45 | +1.29 |
 
-The last ideal row is the PFD alone. Its dn output rises 19.5 ps before up and falls 4.8 ps before it (up carries the extra input of the window logic), so dn is 14.7 ps wider and −0.66 fC at 42.5 uA is not the pump's. With the ideal pump the spur bench would read about +16 ps at every level.
+The last ideal row is the PFD alone. Its dn output rises 19.5 ps before up and falls 4.8 ps before it (up carries the extra input of the window logic), so dn is 14.7 ps wider and −0.66 fC at 42.5 uA is not the pump's. With an ideal pump the spur bench would read about +16 ps at every level. The loop crosses up and dn into the pump, so there this share acts with the opposite sign to the pump's own charge, and only a pump whose own charge is zero gives the same offset in both.
 
-The transmission gates carry most of the rest. Two effects add:
+The transmission gates carried most of the rest. Two effects added:
 
-- Charge injection that does not depend on the current, +0.45 to +1.29 fC a cycle at s = 0, about half from each side and of the same sign on both, so up and dn do not cancel it.
-- A current-dependent part that is strongest at 0.6 V (about −1.9 fC at s = 17 after the PFD's share), where both devices of a gate have the least overdrive. It is absent with ideal switches of the same resistance, and it hardly changes with the capacitance of pu and pn (0.03 to 0.3 pF with ideal sources) or with the skew between the n and p gate drives.
+- Charge injection that does not depend on the current, +0.45 to +1.29 fC a cycle at s = 0, about half from each side and of the same sign on both, so up and dn do not cancel it. One drive node (the pass gate's) set the out pair's p gate and the dummy pair's n gate and switched 20 ps before the other, and each pair had one gate from an inverter and one from a pass gate, so the two pairs turned off in different states of each other.
+- A current-dependent part that is strongest at 0.6 V (about −1.9 fC at s = 17 after the PFD's share), where both devices of a gate have the least overdrive and the gate drops about 0.1 V at 42.5 uA. It is absent with ideal switches of the same resistance and hardly changes with the capacitance of pu and pn (0.03 to 0.3 pF with ideal sources). Wider gates reduce it.
 
-The dummy follower adds 0.1 to 0.25 fC, and the current sources and cascodes (their DC mismatch at 0.3 V and the capacitance of pu and pn) about as much again.
+The follower's offset against out counts most at the slow and fast corners, where the switched nodes carry it into out at every pulse. A DC run of the same pump with out forced, s = 17 and both pulses off, gives dummy − out of −0.8, −0.6 and −0.6 mV at 0.3, 0.6 and 0.9 V at typical, +2.8, −1.7 and −10.3 mV at slow, and −3.4, +0.3 and +4.4 mV at fast. In the lock deck at zero delay the slow corner reads +2.72, −3.10 and −3.17 fC and the fast corner +0.14, −0.42 and +2.14 fC.
 
 ## Attempts
 
-The follower's offset against out counts most at the slow and fast corners, where the pump's switched nodes carry it into out at every pulse (about 0.57 pF for pu and pn together). A DC run of the same pump with out forced, s = 17 and both pulses off, gives dummy − out of −0.8, −0.6 and −0.6 mV at 0.3, 0.6 and 0.9 V at typical, +2.8, −1.7 and −10.3 mV at slow, and −3.4, +0.3 and +4.4 mV at fast. In the lock deck at zero delay the slow corner reads +2.72, −3.10 and −3.17 fC and the fast corner +0.14, −0.42 and +2.14 fC.
+Figures of attempts 1 to 6 are the lock deck's net charge at zero delay, typical, s = 17, at 0.3, 0.6 and 0.9 V, PFD share included (−0.66 fC for a neutral pump).
+
+1. Gate widths with the old drive. 8 um / 3 um gave +3.17, −0.01 and +3.29 fC, 2 um / 0.75 um +0.88, −2.80 and +0.02 fC, and 4 um / 4 um +1.47, −1.39 and +0.30 fC. Wider gates fill the dip at 0.6 V and raise the injection at the window edges by about as much.
+2. Shorted compensating devices on pu and pn, driven with the out pair's p gate. A 0.5 um pMOS moved the charge by −0.70, −0.80 and −0.99 fC at s = 0, nearly the same at every level, so it cannot remove the level dependence. Dropped.
+3. Make-before-break drive: the out pair turns on before the dummy pair turns off, and the dummy pair turns on before the out pair turns off, so each pair switches while the other holds pu. With a NOR and a NAND and 4 um / 1.5 um gates the charge was −0.23, −2.14 and +0.80 fC, and with 5 um / 5 um gates −0.53, −0.48 and +0.84 fC.
+4. Equal drivers for equal devices. The n gates of both pairs now come through pass gates and the p gates of both through inverters, each pair from one NAND (out on = NAND(upn, upn inverted twice), dummy on = NAND(x, x delayed by two inverters), x being upn inverted). Swapping the drivers of attempt 3 for all four gates gave −2.37, −1.13 and −1.66 fC, and the two NANDs gave −1.95, −0.59 and −0.52 fC. Pass gates of 2 um / 4 um and NANDs of 1 um moved the 0.3 V point to −1.04 fC with 0.9 V at −0.01 fC.
+5. Cascode drains. The ten per-unit cascodes were replaced by one hv cascode a side of 176 um in 22 fingers, unit density at s = 22, whose fingers share their drains. With attempt 4 this gave −0.76, −0.22 and −0.10 fC, and −0.98, −0.18 and −0.33 fC at s = 22 (PFD share −0.86 fC there). Kept in bad62b3.
+6. Follower. Wider or longer mirrors with the tap retuned gave a worst DC offset over the three corners of 6.2 to 10 mV, against 9.2 mV, and moved typical away from zero. A two-stage follower with one gain node for both input pairs does not bias: at 0.9 V the n pair's drain must stay above its tail (about 0.45 V), below the output device's gate level, and the dummy stopped at 0.63 V. Neither was kept.
+
+## Results
+
+Runs of bad62b3 with `signoff sim signoff/blequa.toml spur --corner C` and `... pump --corner C`, schematic. The c333b55 column at slow and fast comes from the same benches on that commit in a separate worktree.
+
+| figure | c333b55 typ | bad62b3 typ | c333b55 slow | bad62b3 slow | c333b55 fast | bad62b3 fast |
+|---|---|---|---|---|---|---|
+| offset at 0.3 V (ps) | −29.9 | +19.4 | | −21.7 | −4.5 | +70.0 |
+| offset at 0.6 V (ps) | +42.7 | +4.7 | | −4.7 | +8.5 | +21.4 |
+| offset at 0.9 V (ps) | −26.0 | −1.6 | | +106.7 | −57.6 | −12.4 |
+| pump gain at 0.3, 0.6, 0.9 V (uA) | 36.0, 42.7, 37.3 | 36.7, 39.5, 36.7 | | 33.6, 38.3, 29.6 | 41.1, 42.7, 41.5 | 39.3, 44.3, 41.1 |
+| reference spur (dBc) | −47.2 | −55.2 | | −56.2 | −46.8 | −49.9 |
+| pump_current (%) | 1.47 | 1.57 | | 2.98 | | 1.56 |
+| pump_match (%) | 2.65 | 0.68 | | 2.47 | | 1.24 |
+| pump_switch_charge (fC) | 1.50 | 1.54 | | 2.91 | | 1.98 |
+
+At typical the offset now stays within 20 ps at every level, and most of what is left is the PFD's 15 ps. At the slow and fast corners the follower's offset sets the worst level (0.9 V at slow, 0.3 V at fast). With an ideal dummy the same pump reads +0.06, +0.43 and −0.22 fC at slow and −0.53, −0.07 and −0.44 fC at fast in the lock deck, against +1.77, +0.22 and −3.42 fC and −2.39, 0.00 and +1.06 fC with its own follower. A follower with about ten times the loop gain, or a switched node that does not carry the follower's offset into out, is the next step.
+
+The pump bench's switching charge did not fall with the offset. Its lock cycles run with out on the 1 nF holder behind 10 Ohm, which at the switching edges is far stiffer than the filter and ring load that the pump drives in the loop. With 1 kOhm in series with the holder (development copy of the bench, s = 8, 0.6 V, typical) the switching charge of bad62b3 is −0.27 fC against −1.54 fC with 10 Ohm, and that of c333b55 +0.18 fC against −0.01 fC. The currents of that copy read low because out moves during the single-sided pulses, so the bench itself was not changed.
