@@ -35,22 +35,23 @@ Figures of attempts 1 to 6 are the lock deck's net charge at zero delay, typical
 4. Equal drivers for equal devices. The n gates of both pairs now come through pass gates and the p gates of both through inverters, each pair from one NAND (out on = NAND(upn, upn inverted twice), dummy on = NAND(x, x delayed by two inverters), x being upn inverted). Swapping the drivers of attempt 3 for all four gates gave −2.37, −1.13 and −1.66 fC, and the two NANDs gave −1.95, −0.59 and −0.52 fC. Pass gates of 2 um / 4 um and NANDs of 1 um moved the 0.3 V point to −1.04 fC with 0.9 V at −0.01 fC.
 5. Cascode drains. The ten per-unit cascodes were replaced by one hv cascode a side of 176 um in 22 fingers, unit density at s = 22, whose fingers share their drains. With attempt 4 this gave −0.76, −0.22 and −0.10 fC, and −0.98, −0.18 and −0.33 fC at s = 22 (PFD share −0.86 fC there). Kept in bad62b3.
 6. Follower. Wider or longer mirrors with the tap retuned gave a worst DC offset over the three corners of 6.2 to 10 mV, against 9.2 mV, and moved typical away from zero. A two-stage follower with one gain node for both input pairs does not bias: at 0.9 V the n pair's drain must stay above its tail (about 0.45 V), below the output device's gate level, and the dummy stopped at 0.63 V. Neither was kept.
+7. A shorter make-before-break overlap (the dummy NAND on x alone, one gate delay at each edge instead of three and one) gave −0.63, −0.41 and −1.06 fC at typical, −1.68 fC at 0.3 V fast (against −2.39 fC) and −3.64 fC at 0.9 V slow (against −3.16 fC). Not kept.
 
 ## Results
 
-Runs of bad62b3 with `signoff sim signoff/blequa.toml spur --corner C` and `... pump --corner C`, schematic. The c333b55 column at slow and fast comes from the same benches on that commit in a separate worktree.
+Runs of bad62b3 with `signoff sim signoff/blequa.toml spur --corner C` and `... pump --corner C`, schematic. The c333b55 columns at slow and fast come from the same benches on that commit, run in a separate worktree.
 
 | figure | c333b55 typ | bad62b3 typ | c333b55 slow | bad62b3 slow | c333b55 fast | bad62b3 fast |
 |---|---|---|---|---|---|---|
-| offset at 0.3 V (ps) | −29.9 | +19.4 | | −21.7 | −4.5 | +70.0 |
-| offset at 0.6 V (ps) | +42.7 | +4.7 | | −4.7 | +8.5 | +21.4 |
-| offset at 0.9 V (ps) | −26.0 | −1.6 | | +106.7 | −57.6 | −12.4 |
-| pump gain at 0.3, 0.6, 0.9 V (uA) | 36.0, 42.7, 37.3 | 36.7, 39.5, 36.7 | | 33.6, 38.3, 29.6 | 41.1, 42.7, 41.5 | 39.3, 44.3, 41.1 |
-| reference spur (dBc) | −47.2 | −55.2 | | −56.2 | −46.8 | −49.9 |
-| pump_current (%) | 1.47 | 1.57 | | 2.98 | | 1.56 |
-| pump_match (%) | 2.65 | 0.68 | | 2.47 | | 1.24 |
-| pump_switch_charge (fC) | 1.50 | 1.54 | | 2.91 | | 1.98 |
+| offset at 0.3 V (ps) | −29.9 | +19.4 | −93.0 | −21.7 | −4.5 | +70.0 |
+| offset at 0.6 V (ps) | +42.7 | +4.7 | +80.5 | −4.7 | +8.5 | +21.4 |
+| offset at 0.9 V (ps) | −26.0 | −1.6 | +110.6 | +106.7 | −57.6 | −12.4 |
+| pump gain at 0.3, 0.6, 0.9 V (uA) | 36.0, 42.7, 37.3 | 36.7, 39.5, 36.7 | 29.7, 37.7, 28.2 | 33.6, 38.3, 29.6 | 41.1, 42.7, 41.5 | 39.3, 44.3, 41.1 |
+| reference spur (dBc) | −47.2 | −55.2 | −48.2 | −56.2 | −46.8 | −49.9 |
+| pump_current (%) | 1.47 | 1.57 | 5.39 | 2.98 | 1.36 | 1.56 |
+| pump_match (%) | 2.65 | 0.68 | 5.07 | 2.47 | 2.42 | 1.24 |
+| pump_switch_charge (fC) | 1.50 | 1.54 | 2.99 | 2.91 | 1.85 | 1.98 |
 
-At typical the offset now stays within 20 ps at every level, and most of what is left is the PFD's 15 ps. At the slow and fast corners the follower's offset sets the worst level (0.9 V at slow, 0.3 V at fast). With an ideal dummy the same pump reads +0.06, +0.43 and −0.22 fC at slow and −0.53, −0.07 and −0.44 fC at fast in the lock deck, against +1.77, +0.22 and −3.42 fC and −2.39, 0.00 and +1.06 fC with its own follower. A follower with about ten times the loop gain, or a switched node that does not carry the follower's offset into out, is the next step.
+At typical the offset now stays within 20 ps at every level, and most of what is left is the PFD's 15 ps. At the slow and fast corners the follower's offset sets the worst level (0.9 V at slow, 0.3 V at fast). At fast the worst level is worse than before (+70.0 ps at 0.3 V against −57.6 ps at 0.9 V), because the old gates' injection happened to offset the follower there. In the lock deck bad62b3 reads +0.69, +0.06 and −3.16 fC at slow and −2.70, −0.94 and +0.29 fC at fast, and with an ideal dummy in place of its follower −0.23, +0.33 and −0.24 fC at slow and −1.41, −0.92 and −0.86 fC at fast. The follower accounts for the slow corner's 0.9 V point and for about half of the fast corner's 0.3 V point, and the rest at fast is the gates' own charge, which the drive sizes balance only at typical. A follower with about ten times the loop gain, or a switched node that does not carry the follower's offset into out, is the next step.
 
 The pump bench's switching charge did not fall with the offset. Its lock cycles run with out on the 1 nF holder behind 10 Ohm, which at the switching edges is far stiffer than the filter and ring load that the pump drives in the loop. With 1 kOhm in series with the holder (development copy of the bench, s = 8, 0.6 V, typical) the switching charge of bad62b3 is −0.27 fC against −1.54 fC with 10 Ohm, and that of c333b55 +0.18 fC against −0.01 fC. The currents of that copy read low because out moves during the single-sided pulses, so the bench itself was not changed.
