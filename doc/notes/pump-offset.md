@@ -56,4 +56,6 @@ At typical the offset now stays within 20 ps at every level, and most of what is
 
 The loop bench's settling run on bad62b3 at typical (`signoff sim signoff/blequa.toml loop --corner typ`, PFD, pump, filter and logic on transistors, ring and divider fitted) locks with the feedback edge 17.0 ps late, and 15.5 ps after the 200 ps step, so lock_typ reads 17.0 ps against 79.4 ps in the README's run on c2d4480. The model difference is 10.1% (12.9% before). In the same run the pump's response to a 200 ps step of the feedback edge is 0.89 of s x Iref / 4 in the first period and 0.97 at its peak, against 0.50 and 0.60 for the pump of c2a3596 (pump-charge-sharing.md), so the smaller switched nodes also remove most of the gain loss.
 
+The same bench at slow and fast (separate run folders) gave a lock error of −100.0 ps before the step and −27.0 ps at its end at slow, where the error had not settled within 50 ps before the step and the model difference is 35.9%, and −13.9 ps before and −14.0 ps after the step at fast with a model difference of 12.8%. The clean-clone run of 5446c97 gave 114.8 ps and 16.3% at slow, and stopped after its step at fast. Whether the slower settling at slow comes from the pump's higher step gain with the pump table of f11293d was not traced.
+
 The pump bench's switching charge did not fall with the offset. Its lock cycles run with out on the 1 nF holder behind 10 Ohm, which at the switching edges is far stiffer than the filter and ring load that the pump drives in the loop. With 1 kOhm in series with the holder (development copy of the bench, s = 8, 0.6 V, typical) the switching charge of bad62b3 is −0.27 fC against −1.54 fC with 10 Ohm, and that of c333b55 +0.18 fC against −0.01 fC. The currents of that copy read low because out moves during the single-sided pulses, so the bench itself was not changed.
