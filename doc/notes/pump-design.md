@@ -70,4 +70,4 @@ Every s and level:
 
 The pulsed mismatch now meets 1% at typical. At slow it is largest at 0.3 V for s = 8 and 12 (up high by 1.9% and 1.4%) and at 0.9 V for s = 22, where the up side runs short of headroom (up low by 2.5%, and 1.35 fC over 0.8 ns of overlap). The switching charge at typical is about −0.9 fC at every s, and at the slow and fast corners it follows the follower's offset (−10 mV at 0.9 V slow, −3.4 mV at 0.3 V fast). The bench reads it with out on the 10 Ohm holder, which at the switching edges is much stiffer than the filter, and with the holder behind 1 kOhm the same cycle gives −0.27 fC at s = 8, 0.6 V (pump-offset.md).
 
-The spur bench on the same commit reads a static offset of +19.4, +4.7 and −1.6 ps at typical, −21.7, −4.7 and +106.7 ps at slow and +70.0, +21.4 and −12.4 ps at fast (0.3, 0.6 and 0.9 V), and a reference spur of −55.2, −56.2 and −49.9 dBc. The loop bench's settling run at typical locks 17.0 ps from the reference edge, and the pump delivers 0.89 of its current for a phase step in the first period and 0.97 at the peak (pump-offset.md). The bench takes about 3.5 CPU minutes a corner (213 s at fast).
+The spur bench on the same commit reads a static offset of +19.4, +4.7 and −1.6 ps at typical, −21.7, −4.7 and +106.7 ps at slow and +70.0, +21.4 and −12.4 ps at fast (0.3, 0.6 and 0.9 V), and a reference spur of −55.2, −56.2 and −49.9 dBc. The loop bench's settling run at typical locks 17.0 ps from the reference edge, and the model bench's least phase margin falls from 54.9° to 48.7° (pump-offset.md). The bench takes about 3.5 CPU minutes a corner (213 s at fast).

@@ -54,8 +54,10 @@ Runs of bad62b3 with `signoff sim signoff/blequa.toml spur --corner C` and `... 
 
 At typical the offset now stays within 20 ps at every level, and most of what is left is the PFD's 15 ps. At the slow and fast corners the follower's offset sets the worst level (0.9 V at slow, 0.3 V at fast). At fast the worst level is worse than before (+70.0 ps at 0.3 V against −57.6 ps at 0.9 V), because the old gates' injection happened to offset the follower there. In the lock deck bad62b3 reads +0.69, +0.06 and −3.16 fC at slow and −2.70, −0.94 and +0.29 fC at fast, and with an ideal dummy in place of its follower −0.23, +0.33 and −0.24 fC at slow and −1.41, −0.92 and −0.86 fC at fast. The follower accounts for the slow corner's 0.9 V point and for about half of the fast corner's 0.3 V point, and the rest at fast is the gates' own charge, which the drive sizes balance only at typical. A follower with about ten times the loop gain, or a switched node that does not carry the follower's offset into out, is the next step.
 
-The loop bench's settling run on bad62b3 at typical (`signoff sim signoff/blequa.toml loop --corner typ`, PFD, pump, filter and logic on transistors, ring and divider fitted) locks with the feedback edge 17.0 ps late, and 15.5 ps after the 200 ps step, so lock_typ reads 17.0 ps against 79.4 ps in the README's run on c2d4480. The model difference is 10.1% (12.9% before). In the same run the pump's response to a 200 ps step of the feedback edge is 0.89 of s x Iref / 4 in the first period and 0.97 at its peak, against 0.50 and 0.60 for the pump of c2a3596 (pump-charge-sharing.md), so the smaller switched nodes also remove most of the gain loss.
+The loop bench's settling run on bad62b3 at typical (`signoff sim signoff/blequa.toml loop --corner typ`, PFD, pump, filter and logic on transistors, ring and divider fitted) locks with the feedback edge 17.0 ps late, and 15.5 ps after the 200 ps step, so lock_typ reads 17.0 ps against 79.4 ps in the README's run on c2d4480. The model difference is 10.1% (12.9% before). In the same run the pump's response to a 200 ps step of the feedback edge is 0.89 of s x Iref / 4 in the first period and 0.97 at its peak, as for c333b55 in its model bench run below.
 
-The same bench at slow and fast (separate run folders) gave a lock error of −100.0 ps before the step and −27.0 ps at its end at slow, where the error had not settled within 50 ps before the step and the model difference is 35.9%, and −13.9 ps before and −14.0 ps after the step at fast with a model difference of 12.8%. The clean-clone run of 5446c97 gave 114.8 ps and 16.3% at slow, and stopped after its step at fast. Whether the slower settling at slow comes from the pump's higher step gain with the pump table of f11293d was not traced.
+The same bench at slow and fast (separate run folders) gave a lock error of −100.0 ps before the step and −27.0 ps at its end at slow, where the error had not settled within 50 ps before the step and the model difference is 35.9%, and −13.9 ps before and −14.0 ps after the step at fast with a model difference of 12.8%. The clean-clone run of 5446c97 gave 114.8 ps and 16.3% at slow, and stopped after its step at fast. The cause of the slower settling at slow was not traced.
+
+The model bench at typical (`signoff sim signoff/blequa.toml model --corner typ`) gives a least phase margin of 48.7° on bad62b3 against 54.9° on c333b55, at N = 18 and 0.44 V in both, with the ideal pump at 49.8° and 50.1°. The pump's fitted delay rose from 0.14 to 0.28 ns (the make-before-break logic), its extra gain from 0.91 to 0.97, and its fitted extra response changed from a zero of 1.16 ns to a pole of 17.5 ns and a zero of 15.9 ns. The crossover is 1.78 to 4.34 MHz against 1.68 to 4.16 MHz, and the lock time 2.06 us against 2.08 us. So phase_margin, already open, moves further from its limit, and the pump table was not regenerated for the new pump.
 
 The pump bench's switching charge did not fall with the offset. Its lock cycles run with out on the 1 nF holder behind 10 Ohm, which at the switching edges is far stiffer than the filter and ring load that the pump drives in the loop. With 1 kOhm in series with the holder (development copy of the bench, s = 8, 0.6 V, typical) the switching charge of bad62b3 is −0.27 fC against −1.54 fC with 10 Ohm, and that of c333b55 +0.18 fC against −0.01 fC. The currents of that copy read low because out moves during the single-sided pulses, so the bench itself was not changed.
