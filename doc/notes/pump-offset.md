@@ -27,13 +27,13 @@ The follower's offset against out counts most at the slow and fast corners, wher
 
 ## Attempts
 
-Figures of attempts 1 to 6 are the lock deck's net charge at zero delay, typical, s = 17, at 0.3, 0.6 and 0.9 V, PFD share included (−0.66 fC for a neutral pump).
+Figures of attempts 1 to 5 and 7 are the lock deck's net charge at zero delay, typical, s = 17, at 0.3, 0.6 and 0.9 V, PFD share included (−0.66 fC for a neutral pump).
 
 1. Gate widths with the old drive. 8 um / 3 um gave +3.17, −0.01 and +3.29 fC, 2 um / 0.75 um +0.88, −2.80 and +0.02 fC, and 4 um / 4 um +1.47, −1.39 and +0.30 fC. Wider gates fill the dip at 0.6 V and raise the injection at the window edges by about as much.
 2. Shorted compensating devices on pu and pn, driven with the out pair's p gate. A 0.5 um pMOS moved the charge by −0.70, −0.80 and −0.99 fC at s = 0, nearly the same at every level, so it cannot remove the level dependence. Dropped.
 3. Make-before-break drive: the out pair turns on before the dummy pair turns off, and the dummy pair turns on before the out pair turns off, so each pair switches while the other holds pu. With a NOR and a NAND and 4 um / 1.5 um gates the charge was −0.23, −2.14 and +0.80 fC, and with 5 um / 5 um gates −0.53, −0.48 and +0.84 fC.
 4. Equal drivers for equal devices. The n gates of both pairs now come through pass gates and the p gates of both through inverters, each pair from one NAND (out on = NAND(upn, upn inverted twice), dummy on = NAND(x, x delayed by two inverters), x being upn inverted). Swapping the drivers of attempt 3 for all four gates gave −2.37, −1.13 and −1.66 fC, and the two NANDs gave −1.95, −0.59 and −0.52 fC. Pass gates of 2 um / 4 um and NANDs of 1 um moved the 0.3 V point to −1.04 fC with 0.9 V at −0.01 fC.
-5. Cascode drains. The ten per-unit cascodes were replaced by one hv cascode a side of 176 um in 22 fingers, unit density at s = 22, whose fingers share their drains. With attempt 4 this gave −0.76, −0.22 and −0.10 fC, and −0.98, −0.18 and −0.33 fC at s = 22 (PFD share −0.86 fC there). Kept in bad62b3.
+5. Cascode drains. The per-group cascodes (31 units of 8 um a side) were replaced by one hv cascode a side of 176 um in 22 fingers, unit density at s = 22, whose fingers share their drains. With attempt 4 this gave −0.76, −0.22 and −0.10 fC, and −0.98, −0.18 and −0.33 fC at s = 22 (PFD share −0.86 fC there). Kept in bad62b3.
 6. Follower. Wider or longer mirrors with the tap retuned gave a worst DC offset over the three corners of 6.2 to 10 mV, against 9.2 mV, and moved typical away from zero. A two-stage follower with one gain node for both input pairs does not bias: at 0.9 V the n pair's drain must stay above its tail (about 0.45 V), below the output device's gate level, and the dummy stopped at 0.63 V. Neither was kept.
 7. A shorter make-before-break overlap (the dummy NAND on x alone, one gate delay at each edge instead of three and one) gave −0.63, −0.41 and −1.06 fC at typical, −1.68 fC at 0.3 V fast (against −2.39 fC) and −3.64 fC at 0.9 V slow (against −3.16 fC). Not kept.
 
