@@ -42,23 +42,25 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 
 ### Ring
 
-`ring` bench on commit a463f8d. The ring's frequency falls with vctrl at every code and corner.
+`ring` bench on commit d895123 (the shortened deck of doc/notes/ring-bench-cpu.md, on the ring of commit a463f8d). The ring's frequency falls with vctrl at every code and corner.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| lowest frequency, code 31 at 0.9 V (GHz) | 1.106 | 0.967 | 1.308 | at most 1.6 |
-| highest frequency, code 0 at 0.3 V (GHz) | 4.800 | 4.033 | 5.676 | at least 3.1 |
-| code 0 at 0.6 V (GHz) | 4.424 | 3.744 | 5.211 | |
-| least overlap of adjacent bands (%) | 71.8 | 72.4 | 71.5 | at least 20 |
-| span over 0.3 to 0.9 V, least and most (% of mid) | 17.8, 19.0 | 15.9, 18.1 | 17.8, 18.9 | |
-| α of 1/f = k (α + code) at 0.6 V | 9.88 | 9.94 | 10.03 | |
-| Kvco at 0.6 V, code 0 and code 31 (MHz/V) | −1377, −347 | −1136, −288 | −1579, −404 | |
-| Kvco at the window edges over Kvco at mid, least and most | 0.64, 1.41 | 0.38, 1.28 | 0.82, 1.53 | |
-| vctrl capacitance, codes 0, 15, 31 (fF) | 794, 816, 815 | 772, 787, 804 | 837, 877, 884 | |
-| drift over −40 to 125 °C and vcc ±5%, worst code and level (%) | 4.03 | 3.68 | 4.05 | |
-| hold margin, least over the codes that the range needs (MHz) | 34.1 | 32.0 | 32.1 | at least 0 (ring_hold) |
-| largest npn13G2 Vce (V) | 1.107 | 1.115 | 1.095 | 1.6 |
-| largest lv MOS terminal voltage (V) | 1.225 | 1.172 | 1.273 | 1.32 |
+| lowest frequency, code 31 at 0.9 V (GHz) | 1.106 | 0.966 | 1.308 | at most 1.6 |
+| highest frequency, code 0 at 0.3 V (GHz) | 4.793 | 4.029 | 5.665 | at least 3.1 |
+| code 0 at 0.6 V (GHz) | 4.418 | 3.744 | 5.211 | |
+| least overlap of adjacent bands (%) | 71.8 | 72.3 | 71.4 | at least 20 |
+| span over 0.3 to 0.9 V, least and most (% of mid) | 17.7, 18.9 | 15.9, 18.1 | 17.8, 18.9 | |
+| α of 1/f = k (α + code) at 0.6 V | 9.87 | 9.94 | 10.03 | |
+| Kvco at 0.6 V, code 0 and code 31 (MHz/V) | −1371, −344 | −1136, −288 | −1579, −404 | |
+| Kvco at the window edges over Kvco at mid, least and most | 0.64, 1.43 | 0.38, 1.27 | 0.78, 1.55 | |
+| vctrl capacitance, codes 0, 15, 31 (fF) | 823, 798, 825 | 767, 781, 794 | 814, 857, 871 | |
+| drift over −40 to 125 °C and vcc ±5%, worst code and level (%) | 4.04 | 3.70 | 4.05 | |
+| hold margin, least over the codes that the range needs (MHz) | 33.5 | 30.9 | 31.5 | at least 0 (ring_hold) |
+| largest npn13G2 Vce (V) | 1.104 | 1.116 | 1.095 | 1.6 |
+| largest lv MOS terminal voltage (V) | 1.226 | 1.172 | 1.272 | 1.32 |
+
+At slow and fast, the rows of code 0 at 0.6 V, span, α and Kvco at 0.6 V are from the deck before it (commit a463f8d), whose frequencies read about 0.2% higher.
 
 The hold margin is the least margin by which a band left step/2 + 25 MHz from its hold frequency at one temperature extreme still reaches the target within 0.3 to 0.9 V at the other, both ways, at vcc ±5% (doc/notes/ring-design.md). The drift at 0.6 V, where calibration holds vctrl, stays within 2.84%, and the 3% aim is missed only towards the window edges.
 
@@ -77,34 +79,35 @@ The plots in doc/plots/ come from earlier designs and have not been redrawn for 
 
 ### Phase detector, pump, filter and spur
 
-`pfd` bench from `.ci/run` on commit 5bd1103 (the PFD has not changed since). `pump` bench on commit c2d4480 at typ and slow, and on commit 44bfedb at fast with the earlier filter (C1 12.5 pF). `spur` bench on commit 44bfedb with the earlier filter and 0.4 pF for the ring.
+`pfd` bench from `.ci/run` on commit 5bd1103 (the PFD has not changed since). `pump` and `spur` benches on commit bad62b3 (the pump with make-before-break steering pairs and one shared cascode a side), with the filter of this design and 0.9 pF for the ring.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
 | up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 |
 | window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 |
-| pump current error against s × Iref/4 (%) | 1.47 | 5.39 | 1.41 | 10 |
-| up/dn mismatch in single-sided pulses (%) | 2.65 | 5.07 | 2.41 | 1 (open) |
-| net switching charge (fC) | 1.50 | 2.99 | 1.85 | 0.3 (open) |
-| vctrl settling under hold, from either rail (ns) | 111.9 | 175.8 | 50.6 | 200 |
-| static phase offset in lock, worst of 0.3, 0.6, 0.9 V (ps) | 45.3 | 111.0 | 74.2 | 20 (open) |
-| reference spur (dBc) | −42.6 | −43.3 | −39.4 | −32 |
+| pump current error against s × Iref/4 (%) | 1.57 | 2.98 | 1.56 | 10 |
+| up/dn mismatch in single-sided pulses (%) | 0.68 | 2.47 | 1.24 | 1 (open) |
+| net switching charge (fC) | 1.54 | 2.91 | 1.98 | 0.3 (open) |
+| vctrl settling under hold, from either rail (ns) | 111.9 | 175.8 | 69.4 | 200 |
+| static phase offset in lock, worst of 0.3, 0.6, 0.9 V (ps) | 19.4 | 106.7 | 70.0 | 20 (open) |
+| reference spur (dBc) | −55.2 | −56.2 | −49.9 | −32 |
 
-The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md); its mismatch, switching charge and static offset are open (doc/notes/pump-design.md).
+The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md). Its steering pairs switch make-before-break from two NANDs with equal drivers, and one shared cascode a side keeps the switched nodes small, which brought the static offset at typ from 42.7 to 19.4 ps. At slow and fast the dummy follower's offset of a few millivolts still reaches out through the switched nodes, so the offset, mismatch and switching charge rows are open there (doc/notes/pump-offset.md). About 15 ps of the remaining offset is the PFD's own: its dn output carries one logic input less than up and is 14.7 ps wider in lock.
 
 ### Model
 
-`model` bench on commit c2d4480 at typ, from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
+`model` bench with the pump of commit bad62b3: at typ on that commit, at slow and fast on a tree whose circuits, benches, model and logic are those of commit 27d2cf0. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
 
-| figure | typ | limit |
-|---|---|---|
-| lock time, worst over N = 16 to 31, from the logic bench on these parameters (µs) | 2.08 | 5 |
-| least crossover over N and the lock points within the window (MHz) | 1.68 | at least 2.5 (open) |
-| largest crossover (MHz) | 4.16 | at most 6 |
-| least phase margin (°) | 54.9 | at least 55 (open) |
-| pump scale s over the 32 bands | 21 to 23 | |
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| lock time, worst over N = 16 to 31 from reset (µs) | 2.06 | 2.25 | 2.39 | 5 |
+| least crossover over N and the lock points within the window (MHz) | 1.78 | 1.66 | 1.69 | at least 2.5 (open) |
+| largest crossover (MHz) | 4.34 | 4.05 | 4.01 | at most 6 |
+| least phase margin (°) | 48.7 | 49.2 | 55.1 | at least 55 (open) |
+| jitter estimate at 3.1 GHz (ps) | not physical | 22.8 | no figure | 7 (open) |
+| pump scale s over the 32 bands | 21 to 23 | | | |
 
-The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The jitter estimate on this ring is not physical and the jitter row is open (doc/notes/model-jitter.md). The model's fast corner now gives its loop figures even where the ring noise decks find no operating point. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
+The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The margin with an ideal pump in the model is 49.8° at typ, so the margin is set by the filter against the ring's gain spread rather than by the pump. The jitter estimate at typ on this ring is not physical (doc/notes/model-jitter.md), and at fast the ring noise decks find no operating point, so the model gives its loop figures there without noise (doc/notes/model-ring-noise-fast.md). The pump table was generated on the pump before bad62b3, whose current the new pump matches within 1.6%. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
 
 ### Loop
 

@@ -7,3 +7,5 @@ The stop time was raised to 2.5 us, and the maximum step of the settling run to 
 ## Step moved to 3.0 us
 
 With the pump of the make-before-break steering pairs, the slow corner's settling run (`signoff sim signoff/blequa.toml loop --corner slow`, working tree of main with that pump merged) calibrated in three measurements, released at 1.35 us and was still in its pull-in tail at 2.39 us: −809 ps at 1.54 us, −236 ps at 1.94 us, −74 ps at 2.34 us, a decay of about 300 ns towards a static offset near −23 ps. The lock error before the step read −82.8 ps and the model comparison 31%, both from the unfinished tail. The step now comes at 3.0 us and the run ends at 3.5 us, which adds about a fifth to the settling run's CPU time.
+
+With the step at 3.0 us, the loop bench on the circuits and benches of commit 27d2cf0 gave a phase error of 16.6, 30.3 and 10.0 ps and a model difference of 6.5%, 22.5% and 5.3% at typ, slow and fast. At slow the error was still −30.3 ps before the step and −19.0 ps at the end, so about 11 ps of the tail was still decaying during the comparison, and the largest difference fell in cycle 12 after the step. The slow corner's model_agreement is open.
