@@ -121,12 +121,12 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
    * - R3-2
      - The settling run locked 38 ps off at typ and 82 ps at fast, from the pump driven by the PFD.
      - fails lock_corners
-     - Pump with hv cascodes between the current sources and the switches and a static cascode replica for dn.
-     - ``spur`` bench row ``pump_offset`` at 0.3, 0.6 and 0.9 V, and ``lock_corners``. Open: the offset is still above 20 ps.
+     - Pump with hv cascodes, one shared cascode a side, and steering pairs switched make-before-break from two NANDs with equal drivers (``doc/notes/pump-offset.md``).
+     - ``spur`` bench row ``pump_offset`` at 0.3, 0.6 and 0.9 V, and ``lock_corners`` (met at every corner). Open: the offset at slow and fast, set by the dummy follower.
    * - R3-3
      - The transistor run started half a reference period off, so it could not be compared with the model.
      - model_agreement unmeasured
-     - The transistor run pauses after two feedback edges, moves the reference to lead them by 200 ps and releases hold two periods later.
+     - The transistor run presets its slow nodes and the ring's slice nodes, reads the period from the second and third feedback edges, moves the reference to lead them by 200 ps and releases hold two periods later.
      - ``loop_transistors`` bench (count and correction rows).
    * - R3-4
      - The fold trusted α and could keep a code it never counted.

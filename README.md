@@ -113,24 +113,24 @@ The least crossover lies at the window edge near 0.89 V, where the ring's gain i
 
 The whole loop on transistors takes about 7.6 s of CPU for each simulated nanosecond, so CI runs the specification's two-run form at every corner (benches/loop.py):
 
-1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band above the target frequency for N = 20, calibrates, releases, locks, and then steps the reference by 200 ps against the static offset that it reads in the cycle before. The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
-2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes are preset from an operating point, the run pauses after two feedback edges, moves the reference to lead them by 200 ps, and releases hold two periods later for ten reference cycles.
+1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band below the target band for N = 20, calibrates, releases, locks, and at 3.0 µs steps the reference by 200 ps against the static offset that it reads in the cycle before. The step selects a moved copy of the reference by a DC level, because altering the running pulse source aborted the fast corner (doc/notes/loop-ci-fast-corner.md). The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
+2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
-`loop` bench and `loop_transistors` bench on commit c2d4480 (the settling run with the step against the offset, commit 5446c97's benches/loop.py), at typ:
+`loop` bench on a tree whose circuits, benches, model and logic are those of commit 27d2cf0; `loop_transistors` bench on commit efb2eb5, with the pump before bad62b3:
 
-| figure | typ | limit | run |
-|---|---|---|---|
-| calibration residues and band, N = 20 from band 15 | −2, +1, band 16, one move | at least 1 move | settling run |
-| release (µs) | 0.99 | | settling run |
-| phase error before the step, worst of the last 10 cycles (ps) | −66.6 | | settling run |
-| phase error at the end, worst of the last 10 cycles (ps) | −79.4 | 50 (missed) | settling run |
-| reference step, against the offset (ps) | −200 | | settling run |
-| largest difference from the model's response over the settling, share of the step (%) | 12.9 | 20 | settling run and model |
-| feedback periods after release without N = 20 ring cycles | 0 of 13 | 0 | transistor run |
-| vctrl change over ten detector pairs after release, right sign | −388 mV, yes | right sign | transistor run |
-| error of the first and tenth detector pair after release (ps) | +994, +5737 | | transistor run |
+| figure | typ | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| calibration residues, N = 20, and final band | −2, +1, band 16 | −5, −1, +2, band 12 | −3, −1, +2, band 20 | at least 1 move | settling run |
+| release (µs) | 0.99 | 1.35 | 1.35 | | settling run |
+| phase error before the step, worst of the last 10 cycles (ps) | +8.4 | −30.3 | −6.6 | | settling run |
+| phase error at the end, worst of the last 10 cycles (ps) | +16.6 | −19.0 | −10.0 | | settling run |
+| phase error, the worse of the two (ps) | 16.6 | 30.3 | 10.0 | 50 | settling run |
+| largest difference from the model's response over the settling, share of the step (%) | 6.5 | 22.5 | 5.3 | 20 (open at slow) | settling run and model |
+| feedback periods after release without N = 20 ring cycles | 0 of 12 | 0 of 11 | 0 | 0 | transistor run |
+| error of the first and tenth detector pair after release (ps) | +196, +147 | +15, −502 | +285, +152 | | transistor run |
+| vctrl moves the way that corrects the mean error | yes | yes | yes | yes | transistor run |
 
-The loop locks with the feedback edge 50 to 80 ps early, the pump's static offset, so lock_typ, which the first loop met at 37.7 ps, is missed on this pump (doc/notes/pump-design.md). In the clean-clone `.ci/run` of commit 5446c97 the settling run gave 114.8 ps and a model difference of 16.3% at slow, and at fast it locked 12 to 14 ps early and then stopped 158 ns after its step on a numerical failure in the bias cell (doc/notes/loop-ci-fast-corner.md). The transistor run at slow released 7.9 ns off and its correction row failed there. The transistor run holds its count and correction rows but releases about 1 ns off, because the ring's frequency still falls while its slice channels settle after start-up (doc/notes/loop-transistor-warmup.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
+At slow the loop is still in its pull-in tail when the step comes, and about 11 ps of it decays during the comparison with the model (doc/notes/loop-settle-stop.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 
 `make lock` runs the whole loop on transistors at typical, calibrating, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md). It was started once on commit c2d4480 and stopped after 34 CPU minutes of the whole-loop transient, far short of its end (about 2.5 µs at an estimated 15 CPU s a simulated nanosecond with the 5 ps step, some 10 CPU hours), so no figure of it is given here. The earlier run on commit 051cc84, which aborted at 1.30 µs, is the case of doc/notes/divider-timestep-abort.md.
 
@@ -155,7 +155,7 @@ cpu_s as each bench printed it at typ in the clean-clone `.ci/run` of commit 544
 | logic (RTL, no corner) | 32 | |
 | ring_top (signoff/ring.toml) | 36 | |
 
-`.ci/run` runs each bench at three corners on 8 cores. The ring, loop and transistor-run benches exceed their budgets, and that run took 92 minutes of wall time, against the 45-minute aim (R3-5 in doc/design_review.rst).
+Run alone on this machine, the loop bench took 1520, 1563 and 1635 CPU s at typ, slow and fast on the circuits and benches of commit 27d2cf0 (settling run to 3.5 µs), and the transistor run 1406, 1239 and 1744 CPU s on commit efb2eb5 with its fit. `.ci/run` runs each bench at three corners on 8 cores. The ring, loop and transistor-run benches exceed their budgets, and that run took 92 minutes of wall time, against the 45-minute aim (R3-5 in doc/design_review.rst).
 
 ## Commands
 
