@@ -136,26 +136,26 @@ At slow the loop is still in its pull-in tail when the step comes, and about 11 
 
 ### CPU time
 
-cpu_s as each bench printed it at typ in the clean-clone `.ci/run` of commit 5446c97, which ran on this machine beside other runs; the architecture's budget is given a corner.
+cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 94d9cd5 on this machine, at typ, slow and fast; the architecture's budget is given a corner.
 
-| bench | typ (CPU s) | budget (CPU min) |
-|---|---|---|
-| ring: commit d895123 run alone, 309 and 438 in two runs, against 611 for the deck before it run the same way (slow 459, fast 615; doc/notes/ring-bench-cpu.md) | 309 to 438 | 6 |
-| model | 968 | 12 |
-| loop: ring fit, pump and filter 626 s, settling run 1117 s | 1743 | 16 |
-| loop_transistors: ring fit of five codes 214 s, transistor run 1651 s | 1865 | 12 |
-| pump | 350 | |
-| spur | 356 | |
-| divider | 203 | |
-| counter | 339 | |
-| pfd | 137 | |
-| buffer | 31 | |
-| bias | 7 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 1423 | 10 |
-| logic (RTL, no corner) | 32 | |
-| ring_top (signoff/ring.toml) | 36 | |
+| bench | typ | slow | fast (CPU s) | budget (CPU min) |
+|---|---|---|---|---|
+| ring | 499 | 537 | 626 | 6 |
+| model | 613 | 676 | 1132 | 12 |
+| loop: ring fit, pump and filter 374 s and settling run 1092 s at typ | 1467 | 1495 | 1531 | 16 |
+| loop_transistors: ring fit of five codes 131 s and transistor run 1255 s at typ | 1385 | 1316 | 1750 | 12 |
+| pump | 244 | 240 | 261 | |
+| spur | 285 | 293 | 263 | |
+| divider | 112 | 111 | 153 | |
+| counter | 211 | 210 | 228 | |
+| pfd | 92 | 91 | 78 | |
+| buffer | 17 | 22 | 20 | |
+| bias | 4 | 5 | 5 | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 966 | 972 | 1008 | 10 |
+| logic (RTL, no corner) | 19 | | | |
+| ring_top (signoff/ring.toml) | 37 | | | |
 
-Run alone on this machine, the loop bench took 1520, 1563 and 1635 CPU s at typ, slow and fast on the circuits and benches of commit 27d2cf0 (settling run to 3.5 µs), and the transistor run 1406, 1239 and 1744 CPU s on commit efb2eb5 with its fit. `.ci/run` runs each bench at three corners on 8 cores. The ring, loop and transistor-run benches exceed their budgets, and that run took 92 minutes of wall time, against the 45-minute aim (R3-5 in doc/design_review.rst).
+That run took 59 minutes of wall time on 8 cores (pytest, 48 minutes of `signoff run signoff/blequa.toml` specification rows, 8 minutes of faults, and the ring configuration), against the 45-minute aim. The loop, transistor-run and model benches exceed their budgets, and the ring bench is near 8 to 10 minutes a corner against 6 (R3-5 in doc/design_review.rst).
 
 ## Commands
 

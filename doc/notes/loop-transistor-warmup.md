@@ -27,3 +27,7 @@ On commit c2d4480 (switched-slice ring, cascoded pump, 25 pF filter), `signoff s
 In the clean-clone run of 5446c97 the slow corner's transistor run was released 7.9 ns off and the correction was judged wrong. A rerun at slow (`signoff sim signoff/blequa.toml loop_transistors --corner slow`, working tree on c333b55) read a reference of 116.2 MHz at the pause where the ring ran near 1.91 GHz. The feedback edges after 45 ns were 46.4, 55.0, 65.8 and 76.1 ns apart by 8.6 and 10.8 ns: the divider's first edge after the presets comes from its start-up state, and only 15 ring cycles lay between the two edges that the retime read. The ring's slice nodes had been given presets in that run as well, and they alone did not move the start.
 
 The run now reads the period from the second and third feedback edges after 45 ns and pauses one period later. The bias cell's ring and hold outputs (vbt, ihold) and the ring's slice nodes and feed levels are preset with the others, from an operating point that now includes the ring. At slow the reference then read 100.67 MHz, the first detector pair after release was 15 ps and the last of ten −502 ps, every feedback period held 20 ring cycles, and the correction sign held. The ring's period still falls by about 1% over the next 40 ns, which is why the pairs drift towards the feedback side after release.
+
+## Correction judged on C1
+
+In the clean-clone `.ci/run` of commit 94d9cd5, with the make-before-break pump, the typical transistor run failed loop_correction: its ten detector pairs averaged +219 ps (the feedback late) while vctrl read 0.7 mV higher at the last pair's edge than at the first. vctrl at a detector edge carries the pump's current through R1 at that instant, and the ring's own drift after the presets holds the error near 200 ps over the ten cycles, so the pump's net charge moves the level by only a few millivolts. vctrl averaged over each reference period of the same run fell from 0.609 V in the first period after release to 0.599 V by the tenth, the direction that speeds up the ring. The check now reads the filter's C1 node (xtop.xfilter.zero), which holds the net charge without the R1 ripple, at the same two instants. The vctrl change stays printed beside it.
