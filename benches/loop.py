@@ -489,7 +489,7 @@ def transistors(folder, table, ratio, band):
             "* hold falls once the reference has been moved",
             *fixed_controls(ratio, band, 1), *presets(warm), top_instance())
     stop = pause + 3 * guess + (TRANSISTOR_CYCLES + 1.5) * guess
-    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "hold", "xtop.clkp", "xtop.clkn", "xtop.xfilter.zero"], method="gear",
+    data = run.simulate(stop, 10e-12, ["ref", "fb", "vctrl", "hold", "xtop.clkp", "xtop.clkn"], method="gear",
                         pause=(pause, retime))
     release = measure.rising_edges(data["time"], -data["hold"], -level)
     if len(release) != 1:
@@ -514,11 +514,7 @@ def transistors(folder, table, ratio, band):
     held_vctrl = float(np.interp(release - 1e-9, data["time"], data["vctrl"]))
     gain = np.sign(table.ghz(band, held_vctrl + 0.1) - table.ghz(band, held_vctrl - 0.1))
     first, last = errors[0, 0], errors[-1, 0] + max(errors[-1, 1], 0)
-    swing = float(np.interp(last, data["time"], data["vctrl"]) - np.interp(first, data["time"], data["vctrl"]))
-    # the correction is judged on C1, which holds the pump's net charge; vctrl at a detector edge carries
-    # the pump's current through R1 and reads a few millivolts either way
-    stored = float(np.interp(last, data["time"], data["xtop.xfilter.zero"])
-                   - np.interp(first, data["time"], data["xtop.xfilter.zero"]))
+    swing = vctrl_change(data, first, last)
     period = measure.frequency(reference_edges[reference_edges > release], TRANSISTOR_CYCLES) ** -1
     return {"transistor_count_errors": sum(count != ratio for count in counts),
             "transistor_periods_counted": len(counts),
@@ -526,10 +522,24 @@ def transistors(folder, table, ratio, band):
             "transistor_error_first_ps": float(errors[0, 1]) * 1e12,
             "transistor_error_last_ps": float(errors[-1, 1]) * 1e12,
             "transistor_error_mean_ps": mean * 1e12, "transistor_vctrl_change_mv": swing * 1e3,
-            "transistor_c1_change_mv": stored * 1e3,
-            "transistor_correction_ok": int(np.sign(stored) == np.sign(mean) * gain),
+            "transistor_correction_ok": int(np.sign(swing) == np.sign(mean) * gain),
             "transistor_held_vctrl_v": held_vctrl, "transistor_release_ns": release * 1e9,
             "transistor_reference_mhz": 1e-6 / period}, run.seconds + warm_seconds
+
+
+def vctrl_change(data, first, last):
+    """Change of vctrl averaged over the reference period that ends at last against the one that starts at first.
+
+    vctrl at a single detector edge carries the pump's current through R1 and reads a few millivolts either way.
+    """
+    def mean(start, end):
+        inside = (data["time"] >= start) & (data["time"] <= end)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no vctrl samples between {start:.4g} and {end:.4g} s")
+        time = data["time"][inside]
+        return float(np.trapezoid(data["vctrl"][inside], time) / (time[-1] - time[0]))
+
+    return mean(last - REFERENCE_PERIOD, last) - mean(first, first + REFERENCE_PERIOD)
 
 
 # full run: every block on transistors, the logic calibrating

@@ -115,3 +115,24 @@ def test_missing_and_garbled_files_fail(tmp_path):
     nan.write_text("0 0.1\n1e-9 nan\n")
     with pytest.raises(measure.MeasureError):
         measure.read_columns(nan, ["ref"])
+
+
+# vctrl change of the transistor run
+
+def test_vctrl_change_averages_out_the_pump_ripple():
+    import loop
+
+    time = np.linspace(0, 120e-9, 12001)
+    level = 0.6 - 0.1 * time / 1e-6
+    ripple = 0.02 * np.sign(np.sin(2 * np.pi * time / 10e-9 + 0.3))
+    data = {"time": time, "vctrl": level + ripple}
+    change = loop.vctrl_change(data, 10e-9, 110e-9)
+    assert change == pytest.approx(-0.1 * 90e-9 / 1e-6, rel=0.05)
+
+
+def test_vctrl_change_needs_samples():
+    import loop
+
+    data = {"time": np.array([0.0, 1e-9]), "vctrl": np.array([0.6, 0.6])}
+    with pytest.raises(measure.MeasureError):
+        loop.vctrl_change(data, 50e-9, 80e-9)

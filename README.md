@@ -116,7 +116,7 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band below the target band for N = 20, calibrates, releases, locks, and at 3.0 µs steps the reference by 200 ps against the static offset that it reads in the cycle before. The step selects a moved copy of the reference by a DC level, because altering the running pulse source aborted the fast corner (doc/notes/loop-ci-fast-corner.md). The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
 2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
-`loop` bench on a tree whose circuits, benches, model and logic are those of commit 27d2cf0; `loop_transistors` bench on commit efb2eb5, with the pump before bad62b3:
+`loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit 94d9cd5 (the settling run's figures are the same as in a run of 27d2cf0's circuits and benches). The vctrl change is the one of the averaged measurement that followed that run, applied to its waveforms (doc/notes/loop-transistor-warmup.md):
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -126,9 +126,9 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 | phase error at the end, worst of the last 10 cycles (ps) | +16.6 | −19.0 | −10.0 | | settling run |
 | phase error, the worse of the two (ps) | 16.6 | 30.3 | 10.0 | 50 | settling run |
 | largest difference from the model's response over the settling, share of the step (%) | 6.5 | 22.5 | 5.3 | 20 (open at slow) | settling run and model |
-| feedback periods after release without N = 20 ring cycles | 0 of 12 | 0 of 11 | 0 | 0 | transistor run |
-| error of the first and tenth detector pair after release (ps) | +196, +147 | +15, −502 | +285, +152 | | transistor run |
-| vctrl moves the way that corrects the mean error | yes | yes | yes | yes | transistor run |
+| feedback periods after release without N = 20 ring cycles | 0 of 12 | 0 of 11 | 0 of 11 | 0 | transistor run |
+| error of the first and tenth detector pair after release, and their mean (ps) | +197, +212, +219 | +15, −436, −257 | +285, +191, +262 | | transistor run |
+| vctrl change, averaged over a period, first pair to tenth (mV) | −8.5 | +16.3 | −9.2 | the sign that corrects | transistor run |
 
 At slow the loop is still in its pull-in tail when the step comes, and about 11 ps of it decays during the comparison with the model (doc/notes/loop-settle-stop.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 

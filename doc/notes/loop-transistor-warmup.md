@@ -28,6 +28,8 @@ In the clean-clone run of 5446c97 the slow corner's transistor run was released 
 
 The run now reads the period from the second and third feedback edges after 45 ns and pauses one period later. The bias cell's ring and hold outputs (vbt, ihold) and the ring's slice nodes and feed levels are preset with the others, from an operating point that now includes the ring. At slow the reference then read 100.67 MHz, the first detector pair after release was 15 ps and the last of ten −502 ps, every feedback period held 20 ring cycles, and the correction sign held. The ring's period still falls by about 1% over the next 40 ns, which is why the pairs drift towards the feedback side after release.
 
-## Correction judged on C1
+## Correction judged on vctrl averaged over a period
 
-In the clean-clone `.ci/run` of commit 94d9cd5, with the make-before-break pump, the typical transistor run failed loop_correction: its ten detector pairs averaged +219 ps (the feedback late) while vctrl read 0.7 mV higher at the last pair's edge than at the first. vctrl at a detector edge carries the pump's current through R1 at that instant, and the ring's own drift after the presets holds the error near 200 ps over the ten cycles, so the pump's net charge moves the level by only a few millivolts. vctrl averaged over each reference period of the same run fell from 0.609 V in the first period after release to 0.599 V by the tenth, the direction that speeds up the ring. The check now reads the filter's C1 node (xtop.xfilter.zero), which holds the net charge without the R1 ripple, at the same two instants. The vctrl change stays printed beside it.
+In the clean-clone `.ci/run` of commit 94d9cd5, with the make-before-break pump, the typical transistor run failed loop_correction: its ten detector pairs averaged +219 ps (the feedback late) while vctrl read 0.7 mV higher at the last pair's edge than at the first. vctrl at a detector edge carries the pump's current through R1 at that instant, and the ring's own drift after the presets holds the error near 200 ps over the ten cycles, so the level moves by only some millivolts and a single sample can read either way. Reading the filter's C1 node at the same two edges instead (a development run of commit f675c64) passed at typ with −2.8 mV but read −0.13 mV at slow against a mean error of −257 ps, so it was dropped.
+
+The check now compares vctrl averaged over the reference period that starts at the first pair with vctrl averaged over the period that ends at the last pair. Applied to the waveforms of the same clean-clone run, it gives −8.5 mV at typ (mean error +219 ps), +16.3 mV at slow (−257 ps) and −9.2 mV at fast (+262 ps), each the direction that corrects the error of a ring whose frequency falls with vctrl. The transistor run itself was not rerun with this measurement.
