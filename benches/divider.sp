@@ -6,7 +6,9 @@ feedback divider at the corner's top frequency, N = 16, 20, 31 and force2
 .param period = {1 / fin}
 
 * segments: N = 16 from power-up, then 20, then 31, then force2 with the N = 31 code
-.param t_settle = 25n
+* the first fb edge comes 22 to 28 ns after the supplies start at the corners and 35 ns at ss, cold and low
+* supply, where the converter's coupling node returns slowest (divider-cold-crossing.md)
+.param t_settle = 40n
 .param t_n20 = {t_settle + 4.5 * 16 * period}
 .param t_n31 = {t_n20 + 4.5 * 20 * period}
 .param t_force2 = {t_n31 + 4.5 * 31 * period}

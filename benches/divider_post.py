@@ -112,6 +112,11 @@ def measure(folder):
         checked += len(counts)
         figures[f"div_ratio_{name}"] = mean_ratio
     figures["edge_drift_periods"] = worst_drift
+    # the divider's first feedback edge after the supplies ramp; the first window opens at the bench's settle time
+    first = rising_crossings(waves["time"], waves["fb_wave"], threshold) if "fb_wave" in waves else []
+    if len(first) == 0:
+        raise MeasureError("fb_wave has no rising edge")
+    figures["fb_start_ns"] = float(first[0]) * 1e9
     figures["periods_checked"] = checked
     figures["count_errors"] = errors
     return figures
