@@ -622,10 +622,39 @@ def lag_from_response(response, period):
 
 # ring sensitivity and device noise at the carrier
 
+def ring_period(folder, code, vctrl, guess):
+    """The ring's period in the sensitivity deck's own circuit, from a short run without kicks.
+
+    The band law interpolates between fitted levels and can miss the period by a percent or two; a kick
+    spacing off by that much walks the kicks' phase back as fast as the schedule steps it forward, and at
+    typical on 94d9cd5 the sixteen collector kicks all landed between 0.20 and 0.24 of the cycle.
+    """
+    deck = Deck(folder, "isf_period", "blequa model bench ring period for the sensitivity kicks")
+    deck.add(*ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f}"))
+    step = guess / ISF_STEPS_PER_CYCLE
+    deck.run(f"tran {step:.4e} {16 * guess:.4e} 0 {step:.4e}", "wrdata isf_period.data v(ph0p)-v(ph0n)")
+    data = deck.data("isf_period", ["diff"])
+    crossings = measure.rising_edges(data["time"], data["diff"], 0.0)
+    crossings = crossings[crossings > 8 * guess]
+    if len(crossings) < 5:
+        raise BenchError(f"the ring gave {len(crossings)} crossings after 8 cycles of its period run, 5 needed")
+    return float(np.median(np.diff(crossings)))
+
+
+def phase_gap(phases):
+    """The largest gap between the kicks' phases around the cycle."""
+    ordered = np.sort(np.asarray(phases) % 1.0)
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))))
+
+
 def isf(folder, code, vctrl, period):
-    """Charge kicks into a collector (xring.c0p) and a follower output (ph0p), KICK_SPACING cycles apart."""
+    """Charge kicks into a collector (xring.c0p) and a follower output (ph0p), KICK_SPACING cycles apart,
+    on the period that a short run of the same circuit measures."""
+    period = ring_period(folder, code, vctrl, period)
     current = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
-    start = 8 * period
+    # the ring's amplitude is still settling from its start 8 cycles in: a collector kick there read
+    # 4.2 ps/fC where its neighbours in phase read 0.8 and 1.0 (typ, development run on ea90a6c)
+    start = 20 * period
     kicks = {"collector": [], "follower": []}
     for index in range(2 * KICKS_PER_NODE):
         node = "collector" if index < KICKS_PER_NODE else "follower"
@@ -655,6 +684,11 @@ def isf(folder, code, vctrl, period):
     phases, shifts = noise.isf_from_kicks(crossings, times, KICK_CHARGE, settle_cycles=1.0)
     order = np.argsort(np.concatenate([kicks["collector"], kicks["follower"]]))
     kinds = np.array(["collector"] * KICKS_PER_NODE + ["follower"] * KICKS_PER_NODE)[order]
+    for kind in ("collector", "follower"):
+        # the sensitivity is a Fourier series over the cycle, which kicks bunched in one part of it can't fix
+        gap = phase_gap(phases[kinds == kind])
+        if gap > 3 / KICKS_PER_NODE:
+            raise BenchError(f"the {kind} kicks leave {gap:.2f} of the cycle without a kick, {3 / KICKS_PER_NODE:.2f} at most")
     measured_period = float(np.median(np.diff(crossings)))
     # one clean cycle before the first kick gives the bias variables over the cycle
     clean = crossings[(crossings > 3 * period) & (crossings < start - period)]

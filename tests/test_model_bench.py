@@ -243,3 +243,17 @@ def test_register_table_missing_fails(tmp_path):
         bench.register_table(path)
     with pytest.raises(bench.BenchError):
         bench.write_register_table([12] * 32, path)
+
+
+# coverage of the cycle by the sensitivity kicks
+
+def test_phase_gap_of_kicks_around_the_cycle():
+    spread = (np.arange(16) + 0.5) / 16
+    assert bench.phase_gap(spread) == pytest.approx(1 / 16)
+    # the gap that wraps from the last kick to the first counts too
+    assert bench.phase_gap([0.2, 0.3, 0.4]) == pytest.approx(0.8)
+
+
+def test_phase_gap_of_kicks_bunched_as_on_94d9cd5():
+    bunched = [0.228, 0.22, 0.214, 0.209, 0.206, 0.204, 0.204, 0.204, 0.206, 0.209, 0.213, 0.217, 0.222, 0.228, 0.234, 0.241]
+    assert bench.phase_gap(bunched) > 3 / bench.KICKS_PER_NODE

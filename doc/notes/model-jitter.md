@@ -11,3 +11,9 @@ So the row needs both a pump that delivers its charge promptly and less noise at
 ## With the switched-slice ring
 
 On the ring with switched varactor slices, `signoff sim signoff/blequa.toml model --corner typ` on commit c2d4480 gives jitter_ps = 1.4e13 and a free-running ring phase noise of +168 dBc/Hz at 1 MHz, which are not physical. The seven bias points converge at typ, and their collector noise densities are of the usual size (5e-18 A²/Hz at 1 kHz falling to 1.2e-22 A²/Hz of white noise at 1 GHz), so the fault lies in how the model combines them with the ring's sensitivity for this ring, which has not been traced. The jitter row stays open without a figure that can be trusted.
+
+## Kicks bunched in one part of the cycle
+
+The non-physical figure came from the sensitivity run. Its kicks were placed on the carrier's period (1/3.1 GHz), stepping 1/16 of a cycle forward every four cycles, while the ring in that deck ran at 3.059 GHz (band 6 at 0.665 V, typ). The 1.3% difference walked each kick back by about as much as the schedule stepped it, so the sixteen collector kicks on 94d9cd5 landed between 0.20 and 0.24 of the cycle, and the follower kicks between 0.26 and 0.42. The sensitivity is fitted as a Fourier series over the cycle, and fitted to points in a twentieth of it, it swung to huge values elsewhere. At slow the ring ran within 0.1% of the carrier and the kicks covered the cycle.
+
+The bench now measures the period in a short run of the same circuit (isf_period, 16 cycles, about 20 CPU s) and places the kicks on it, and it fails if the kicks of either node leave more than 3/16 of the cycle without a kick. The first collector kick, 8 cycles after the ring's start, read 4.2 ps/fC where the kicks nearest it in phase read 0.8 and 1.0, because the ring's amplitude was still settling; the kicks now start 20 cycles in. `signoff sim signoff/blequa.toml model --corner typ` on ea90a6c with these changes gives jitter_ps = 5.60, an estimate from the ring's sensitivity and the devices' .noise, not a noise simulation.
