@@ -6,6 +6,11 @@ Blequa charge pump into the loop filter: current, mismatch, leakage and hold set
 * 1 fF and out starts from .ic.
 
 .param edge=30p
+
+* the charges read here are fractions of a femtocoulomb, and the default charge tolerance of 10 fC lets the
+* time step pass over them: at s 8 and 0.6 V the switching charge read -1.54 fC with the 50 ps step,
+* -0.49 with 25 ps, -0.28 with 12 ps, -0.26 with 6 ps, and -0.25 with this tolerance and 50 ps (pump-bench.md)
+.option chgtol=1e-17
 .func bit(value, index) {floor(value / pow(2, index)) - 2 * floor(value / pow(2, index + 1))}
 
 * run settings, changed by the control block
@@ -208,7 +213,8 @@ foreach mode 0 1 2
     alterparam edgelevel = $&edge_on
     alterparam highlevel = $&high_on
     reset
-    tran 100p 300n
+    * the hold settles over tens of nanoseconds, so the step may grow to 1 ns (same settling time to 0.01 ns at typ)
+    tran 100p 300n 0 1n
 
     let tend = time[length(time) - 1]
     if tend lt 299.9n

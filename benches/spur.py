@@ -119,7 +119,9 @@ def lock_run(folder, level, delay, index):
              "vmeter pumpout vctrl 0",
              "xfilter vdd 0 ihold hold edge high vctrl loop_filter",
              f"xvaractors vctrl 0 {VCTRL_CAP}",
-             f".ic v(vctrl)={level} v(xfilter.zero)={level}")
+             f".ic v(vctrl)={level} v(xfilter.zero)={level}",
+             "* a charge tolerance below the fC charges of a cycle; the default 10 fC lets the step pass over them",
+             ".option chgtol=1e-17")
     start = FIRST_EDGE + (CYCLES - 2) * PERIOD - 1e-9
     stop = start + PERIOD
     text = deck.run(f"tran 1p {stop + 0.1e-9:.6g} 0 {LOCK_STEP:.6g}",

@@ -61,3 +61,18 @@ The same bench at slow and fast (separate run folders) gave a lock error of −1
 The model bench at typical (`signoff sim signoff/blequa.toml model --corner typ`) gives a least phase margin of 48.7° on bad62b3 against 54.9° on c333b55, at N = 18 and 0.44 V in both, with the ideal pump at 49.8° and 50.1°. The pump's fitted delay rose from 0.14 to 0.28 ns (the make-before-break logic), its extra gain from 0.91 to 0.97, and its fitted extra response changed from a zero of 1.16 ns to a pole of 17.5 ns and a zero of 15.9 ns. The crossover is 1.78 to 4.34 MHz against 1.68 to 4.16 MHz, and the lock time 2.06 us against 2.08 us. So phase_margin, already open, moves further from its limit, and the pump table was not regenerated for the new pump.
 
 The pump bench's switching charge did not fall with the offset. Its lock cycles run with out on the 1 nF holder behind 10 Ohm, which at the switching edges is far stiffer than the filter and ring load that the pump drives in the loop. With 1 kOhm in series with the holder (development copy of the bench, s = 8, 0.6 V, typical) the switching charge of bad62b3 is −0.27 fC against −1.54 fC with 10 Ohm, and that of c333b55 +0.18 fC against −0.01 fC. The currents of that copy read low because out moves during the single-sided pulses, so the bench itself was not changed.
+
+## Charge tolerance
+
+The charges that these benches read are fractions of a femtocoulomb, while ngspice's default charge tolerance (chgtol) is 10 fC, so the time step control passed over them. In a copy of the pump bench at s = 8, typ, the switching charge at 0.3, 0.6 and 0.9 V read −0.89, −1.54 and −0.94 fC with the bench's 50 ps largest step, −0.41, −0.16 and +0.79 fC with 100 ps, −0.30, −0.49 and −0.21 fC with 25 ps, −0.12, −0.28 and −0.09 fC with 12 ps, and −0.10 and −0.26 fC (0.3 and 0.6 V) with 6 ps. With chgtol = 1e-17 and the 50 ps step it read −0.08, −0.25 and −0.07 fC, within 0.02 fC of the 6 ps run. The pump bench and the spur bench's lock runs now set that tolerance. The 1 kOhm holder of the previous section read −0.27 fC for the same reason, so the stiff holder was not the cause.
+
+| figure (ea90a6c with the tolerance, `signoff sim ... pump` and `... spur`) | typ | slow | fast |
+|---|---|---|---|
+| pump_switch_charge (fC) | 0.25 | 3.10 | 1.46 |
+| pump_match (%) | 0.69 | 2.46 | 1.24 |
+| offset at 0.3, 0.6, 0.9 V (ps) | +21.6, +7.6, +3.2 | −22.5, −5.5, +107.0 | +55.1, +8.2, −26.5 |
+| reference spur (dBc) | −55.3 | −56.1 | −51.4 |
+
+With the charges resolved, the switching charge at typ meets its row and the offset at typ reads 21.6 ps at 0.3 V against the 19.4 ps of the coarser run, so pump_offset misses at every corner.
+
+8. A dummy load on dn. The PFD's up drives one gate input more than dn (the window logic's or2), so an or2 with one input on dn and the other on gnd was added beside it. The PFD bench at typ read an up/dn skew of −2.5 ps against +2.7 ps and an overlap of 0.792 ns, but the spur bench at typ read +22.0, +6.8 and +3.3 ps, the same as without it. It was not kept.

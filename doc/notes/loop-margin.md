@@ -1,0 +1,29 @@
+# Bandwidth and margin against the ring's gain spread
+
+bandwidth_low (at least 2.5 MHz), bandwidth_high (at most 6 MHz) and phase_margin (at least 55°) are judged by the model over every N from 16 to 31 at three lock points each: the hold level, and step/2 + 25 MHz + 3% drift either side of it on the calibrated band. The model bench on bad62b3 gives 1.78 to 4.34 MHz and 48.7° at typ, and 1.66 to 4.05 MHz and 49.2° at slow (clean-clone run of 94d9cd5). The least crossover is at N = 16 near 0.89 V, the least margin at N = 18 near 0.44 V, where the crossover is largest.
+
+## Cause
+
+Over those lock points the ring's gain runs from 240 MHz/V (band 22 at 0.89 V) to 1139 MHz/V, and within one band from 739 MHz/V at 0.44 V to 240 MHz/V at 0.89 V. The pump table takes out the spread between bands at the hold level, but not the spread within a band, so the crossover spans a ratio of 2.44 at typ and 2.43 at slow. The two bandwidth rows allow 6 / 2.5 = 2.4. No pump table meets both rows with this ring, and a margin of 55° has to hold at the top of a crossover range that wide, where the filter's pole (about 9.4 MHz, from R1 with C2 and the ring's 1.04 pF on vctrl) and the half period of sampling delay take 25° and 9° at 4.3 MHz.
+
+## Attempts
+
+1. The pump's lag (model-pump-lag.md). The first pump delivered its charge for a phase step over about 100 ns, which left 27.5° at typ and 23.5° at slow. The pump without a loop in its current path (pump-loop-lag.md) removed the slow part; on c333b55 the least margin was 54.9° at typ, with 1.68 to 4.16 MHz.
+2. The filter for the varactors' load (R3-7). C1 went from 6 pF to 12.5 pF with R1 17 kOhm for the 0.4 pF that the ring was expected to put on vctrl (393c9b6, filter-design.md), and then to 25 pF with R1 14 kOhm when the ring measured 0.8 to 1 pF (f11293d), so that C1 / C2 stays near 20. With C1 at 6 pF, b was near 11 and no crossover reached 55° (R3-7).
+3. The make-before-break pump (pump-offset.md, bad62b3). It halved the static offset but its fitted response changed from a small lead (a 1.16 ns zero) to a pole of 17.5 ns and a zero of 15.9 ns, and the least margin fell from 54.9° to 48.7° at typ. With an ideal pump in the same model the margin is 49.8°, so what remains is the filter against the gain spread.
+
+## What the model says would help
+
+Model runs only, on the parameters that the clean-clone run of 94d9cd5 measured at typ (the filter as R1, C1 and C2, the pump table regenerated for each case; no circuit was changed and no bench was run):
+
+| case | crossover (MHz) | ratio | least margin (°) |
+|---|---|---|---|
+| as built | 1.79 to 4.36 | 2.44 | 48.6 |
+| pump ideal | 1.85 to 4.55 | 2.46 | 49.7 |
+| table for 2.5 MHz instead of 3.5 | 1.27 to 3.14 | 2.48 | 55.7 |
+| table for 4 MHz | 2.08 to 4.99 | 2.40 | 44.8 |
+| C1 doubled | 1.79 to 4.41 | 2.47 | 50.6 |
+| C1 doubled, R1 × 0.73 | 1.75 to 4.45 | 2.54 | 55.7 |
+| C1 × 1.5, R1 × 0.8 | 1.78 to 4.43 | 2.49 | 53.4 |
+
+A larger C1 with a smaller R1 and a larger pump scale gives the margin, but it doubles the filter's largest capacitor and lengthens the hold settling that filter_hold judges (175.8 ns at slow against 200 ns), and it leaves the bandwidth rows where they are. Both bandwidth rows need the ring's gain to vary less over the window: the ring note's aim of 0.8 to 1.2 of its mid value would bring the ratio near 1.5. That is a change to the varactor slices' bias levels, to be made with the ring before it is drawn. The three rows stay open with the figures above.
