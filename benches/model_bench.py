@@ -94,7 +94,9 @@ class Deck:
         stage = re.sub(r"_c?\d+$", "", self.name)
         Deck.by_name[stage] = Deck.by_name.get(stage, 0.0) + spent
         text = log.read_text(errors="replace")
-        failure = re.search(r"(?mi)^.*(error|fatal|timestep too small|aborted|failed).*$", text)
+        # a homotopy step that fails is followed by the next one, so only the outcome counts
+        settled = re.sub(r"(?i)warning: (dynamic gmin|true gmin|source) stepping failed", "", text)
+        failure = re.search(r"(?mi)^.*(error|fatal|timestep too small|aborted|failed).*$", settled)
         if done.returncode != 0 or failure:
             line = failure.group(0).strip() if failure else "no message"
             raise BenchError(f"ngspice failed in the {self.name} run (exit {done.returncode}): {line}; see {log}")
@@ -703,6 +705,19 @@ def isf(folder, code, vctrl, period):
             "common": float(np.mean(shape["common"])) / 2}
 
 
+def nodesets(voltages):
+    """.nodeset lines from the operating point of the neighbouring bias point.
+
+    At the fast corner the point with stage 3's collectors 90 mV apart found no operating point from scratch,
+    and from the solution of the point at 44 mV it converged at once (model-ring-noise-fast.md).
+    """
+    if not voltages:
+        return []
+    pairs = [f"v({name})={value:.6g}" for name, value in sorted(voltages.items())]
+    return ["* operating point of the neighbouring bias point as a start"] + [
+        ".nodeset " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+
+
 def ring_noise(folder, code, vctrl, sensitivity):
     """Short-circuit noise current of a collector and a follower output of stage 0 at bias points of its input.
 
@@ -717,6 +732,7 @@ def ring_noise(folder, code, vctrl, sensitivity):
     shorts = (("c0p", "xring.c0p"), ("c0n", "xring.c0n"), ("ph0p", "ph0p"), ("ph0n", "ph0n"), ("ph3p", "ph3p"),
               ("ph3n", "ph3n"))
     values, nodes = {}, {"collector": [None] * BIAS_POINTS, "follower": [None] * BIAS_POINTS}
+    solved = {}
     # one deck a point, the middle first, so that a point whose operating point fails stops the bench at once
     for index in sorted(range(BIAS_POINTS), key=lambda index: abs(index - BIAS_POINTS // 2)):
         volts = levels[index]
@@ -724,8 +740,9 @@ def ring_noise(folder, code, vctrl, sensitivity):
         deck.add(*circuit,
                  "* stage 3's collectors held by sources, the nodes around stage 0 shorted for ac",
                  f"vforcep xring.c3p 0 dc {common - volts / 2:.6f}", f"vforcen xring.c3n 0 dc {common + volts / 2:.6f}",
-                 *[f"cshort{name} {node} 0 {SHORT_F}" for name, node in shorts])
-        control = ["op", "let input = v(ph3n)-v(ph3p)", "let output = v(xring.c0p)-v(xring.c0n)",
+                 *[f"cshort{name} {node} 0 {SHORT_F}" for name, node in shorts],
+                 *nodesets(solved.get(index + (1 if index < BIAS_POINTS // 2 else -1))))
+        control = ["op", "print all", "let input = v(ph3n)-v(ph3p)", "let output = v(xring.c0p)-v(xring.c0n)",
                    f'echo "value input_{index} = $&input"', f'echo "value output_{index} = $&output"', "destroy all"]
         for name, node in (("collector", "xring.c0p"), ("follower", "ph0p")):
             control += [f"noise v({node}) vvctrl dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
@@ -736,6 +753,8 @@ def ring_noise(folder, code, vctrl, sensitivity):
             raise BenchError(f"the ring's noise at bias point {index} of {BIAS_POINTS} (stage 3's collectors "
                              f"{volts * 1e3:+.0f} mV apart) failed: {error}") from None
         values |= printed(text, [f"input_{index}", f"output_{index}"])
+        solved[index] = {name: float(value) for name, value in re.findall(r"(?m)^\s*([a-z][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text)
+                         if not name.startswith(("value", "input", "output"))}
         for name in nodes:
             data = deck.data(f"noise_{name}_{index}", ["v"])
             density = (data["v"] * 2 * np.pi * data["time"] * SHORT_F) ** 2

@@ -122,7 +122,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - The settling run locked 38 ps off at typ and 82 ps at fast, from the pump driven by the PFD.
      - fails lock_corners
      - Pump with hv cascodes, one shared cascode a side, and steering pairs switched make-before-break from two NANDs with equal drivers (``doc/notes/pump-offset.md``).
-     - ``spur`` bench row ``pump_offset`` at 0.3, 0.6 and 0.9 V, and ``lock_corners`` (met at every corner). Open: the offset at slow and fast, set by the dummy follower.
+     - ``spur`` bench row ``pump_offset`` at 0.3, 0.6 and 0.9 V, and ``lock_corners`` (met at every corner). Open: the offset at every corner once the bench resolves sub-femtocoulomb charges (21.6 ps at typ), and at slow and fast the dummy follower's share.
    * - R3-3
      - The transistor run started half a reference period off, so it could not be compared with the model.
      - model_agreement unmeasured
@@ -147,7 +147,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - Switched varactor slices load vctrl, so with C1 = 6 pF no bandwidth reaches 55°.
      - fails phase_margin
      - The ring puts 0.8 to 1.0 pF on vctrl at every code; C1 is 25 pF and R1 14 kΩ.
-     - ``model`` bench margin per band at every corner.
+     - ``model`` bench margin per band at every corner. Open: the ring's gain spread over the window sets the margin and the least bandwidth (``doc/notes/loop-margin.md``).
    * - R3-8
      - The hold sat at vdd/2 and the gain fell to a third of mid at the window's top.
      - loses lock in use
@@ -162,11 +162,11 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - The pump rows allowed 5% mismatch and 6 fC of charge, far above what a 20 ps offset needs.
      - fails lock_corners
      - Offset budget as mismatch × overlap + charge/Icp; pump_match at 1% and a switched-charge row at 0.3 fC.
-     - ``pump`` bench rows ``pump_match`` and ``pump_switch_charge``. Open.
+     - ``pump`` bench rows ``pump_match`` and ``pump_switch_charge``, with a charge tolerance below the charges they read. Met at typ, open at slow and fast.
    * - R3-11
      - The CI budget did not close.
      - misses the CI aim
-     - Ring fits of five codes in the transistor run, the counter as a stand-in in the settling run, circuit faults aimed at short benches.
+     - Ring fits of three codes in the transistor run, the counter as a stand-in in the settling run, circuit faults aimed at short benches, the transistor run's rows first so that signoff starts it early.
      - Each bench's cpu_s in the README.
    * - R3-12
      - The settling run rang at 3.3 MHz with a damping near 0.35, where the linear loop had no complex pole.

@@ -12,3 +12,7 @@ Four changes were tried on the 56 mV point, run by hand on the deck of commit 55
 | without the large ac shorts | no operating point |
 
 The bench runs one deck a bias point, the balanced point first, and stops the noise measurement at the first point that fails, with the point named on stderr. The loop's bandwidth, margin and lock time need no device noise, so the bench still prints them, with noise_measured = 0 and no jitter figure. The fast corner's jitter is therefore not measured. The cause is not known. Candidates are the conflict between stage 3's pair and the held collectors, which the model's own runs at the other corners survive, and the steep junctions at −40 °C.
+
+## Two causes, both in the bench
+
+On ea90a6c's circuits the bench stopped at the point with stage 3's collectors 44 mV apart, although its log shows that ngspice had found the operating point: dynamic gmin stepping failed, true gmin stepping completed, and the noise data were written. The bench took the "Dynamic gmin stepping failed" warning for a failed run. It now ignores the warnings of the homotopy steps and fails on the outcome (an error, an abort, a time step too small, or no data). The point 90 mV apart then still found no operating point from scratch, but from the solution of the point at 44 mV, given as .nodeset, it converged without gmin stepping. Each point now starts from the point beside it, the middle one first. `signoff sim signoff/blequa.toml model --corner fast` with both changes measured all seven points and gave jitter_ps = 5.88 (an estimate from the ring's sensitivity and the devices' .noise) in 524 CPU s, against 1132 CPU s for the failing run in the clean-clone run of 94d9cd5.
