@@ -416,7 +416,7 @@ PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.vbt", "xtop.ihold", "xtop.ipump",
 # of nanoseconds after the supplies ramp and pull the ring's frequency down meanwhile
 RING_PRESET = re.compile(r"xtop\.xring\.([asw][0-3][pn]\w+|lev[1-4]|tap[1-4])$")
 PRESET_END = 40e-9
-TRANSISTOR_FIT_CODES = (31, 16, 0)
+TRANSISTOR_FIT_CODES = (31, 24, 16, 8, 0)
 RETIME_AFTER = PRESET_END + 5e-9
 
 
@@ -590,8 +590,7 @@ def main():
                   "vctrl_final_v": float(data["vctrl"][-1]), "cpu_s": seconds})
             return
         if options.mode == "transistors":
-            # the transistor run needs only the target band and the gain's sign, so only the ring is fitted, at three
-            # codes: the period is close to linear in code, and the run takes its reference from the ring itself
+            # the transistor run needs only the target band and the gain's sign, so only the ring is fitted
             codes, frequencies, _ = model_bench.fit_ring(folder, TRANSISTOR_FIT_CODES)
             fit_seconds = model_bench.Deck.seconds
             table = BandTable([(code, volts, ghz) for code, row in zip(codes, frequencies)

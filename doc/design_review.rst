@@ -166,7 +166,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
    * - R3-11
      - The CI budget did not close.
      - misses the CI aim
-     - Ring fits of three codes in the transistor run, the counter as a stand-in in the settling run, circuit faults aimed at short benches, the transistor run's rows first so that signoff starts it early.
+     - Ring fits of five codes in the transistor run, the counter as a stand-in in the settling run, circuit faults aimed at short benches, the transistor run's rows first so that signoff starts it early.
      - Each bench's cpu_s in the README.
    * - R3-12
      - The settling run rang at 3.3 MHz with a damping near 0.35, where the linear loop had no complex pole.
