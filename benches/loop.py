@@ -415,7 +415,7 @@ PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.vbt", "xtop.ihold", "xtop.ipump",
 # the ring's slice nodes and their feed levels, which reach their levels through the feed resistors within tens
 # of nanoseconds after the supplies ramp and pull the ring's frequency down meanwhile
 RING_PRESET = re.compile(r"xtop\.xring\.([asw][0-3][pn]\w+|lev[1-4]|tap[1-4])$")
-PRESET_END = 40e-9
+PRESET_END = 25e-9
 TRANSISTOR_FIT_CODES = (31, 24, 16, 8, 0)
 RETIME_AFTER = PRESET_END + 5e-9
 

@@ -33,3 +33,16 @@ The run now reads the period from the second and third feedback edges after 45 n
 In the clean-clone `.ci/run` of commit 94d9cd5, with the make-before-break pump, the typical transistor run failed loop_correction: its ten detector pairs averaged +219 ps (the feedback late) while vctrl read 0.7 mV higher at the last pair's edge than at the first. vctrl at a detector edge carries the pump's current through R1 at that instant, and the ring's own drift after the presets holds the error near 200 ps over the ten cycles, so the level moves by only some millivolts and a single sample can read either way. Reading the filter's C1 node at the same two edges instead (a development run of commit f675c64) passed at typ with −2.8 mV but read −0.13 mV at slow against a mean error of −257 ps, so it was dropped.
 
 The check now compares vctrl averaged over the reference period that starts at the first pair with vctrl averaged over the period that ends at the last pair. Applied to the waveforms of the same clean-clone run, it gives −8.5 mV at typ (mean error +219 ps), +16.3 mV at slow (−257 ps) and −9.2 mV at fast (+262 ps), each the direction that corrects the error of a ring whose frequency falls with vctrl. The transistor run itself was not rerun with this measurement.
+
+## Presets to 25 ns
+
+The transistor run is the longest bench of CI and starts last among the long ones, so its length sets the end of the spec check. The presets now end at 25 ns instead of 40 ns, and the run is released at about 85 ns instead of 104 ns. `signoff sim signoff/blequa.toml loop_transistors` on 62c8935 with that change (a worktree of its own) met loop_count and loop_correction at every corner:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| first and tenth detector pair after release (ps) | +321, +682 | −27, −685 | +496, +901 |
+| mean of the ten pairs (ps) | +552 | −400 | +811 |
+| vctrl change, averaged over a period (mV) | −23.2 | +19.6 | −44.0 |
+| cpu_s (CPU s of the presets to 40 ns, clean-clone run of 94d9cd5) | 1024 (1385) | 986 (1316) | 1389 (1750) |
+
+The ring's frequency still falls for some tens of nanoseconds after the presets end, so the error grows over the ten cycles to 0.7 to 0.9 ns, against 0.2 to 0.5 ns with the presets to 40 ns. The release stays within 0.5 ns of lock, against 1.3 to 6.3 ns before the presets.
