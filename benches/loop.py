@@ -547,7 +547,10 @@ def vctrl_change(data, first, last):
 def full(folder, ratio, band, stop, probe):
     run = Run(folder, "full")
     run.add(*loop_top(folder), *supplies(), *reference(3e-9), *load_pair("i"), *load_pair("q"),
-            *logic(ratio, band), top_instance())
+            *logic(ratio, band), top_instance(),
+            "* only the vectors that are written out are kept: with every node kept, ngspice reached 14 GB and was",
+            "* killed after about 3 hours of the run on a6f4eb4",
+            ".save " + " ".join(f"v({name})" for name in SAVED))
     # the CML cells' clock edges break Newton above about 11.5 ps (divider-timestep-abort.md)
     return run.simulate(probe or stop, 5e-12, SAVED), run.seconds
 
