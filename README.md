@@ -68,35 +68,36 @@ The plots in doc/plots/ come from earlier designs and have not been redrawn for 
 
 ### Divider and counter
 
-`divider` and `counter` benches on commit 43d7506, at code 0's window top plus 5% of the ring before its rework (5.43, 4.14 and 6.93 GHz), which lies above the reworked ring's 4.80, 4.03 and 5.68 GHz.
+`divider` and `counter` benches in the clean-clone `.ci/run` of commit 473e8fc, at code 0's window top plus 5% of the ring before its rework (5.43, 4.14 and 6.93 GHz), which lies above the reworked ring's 4.80, 4.03 and 5.68 GHz. The divider bench settles for 40 ns from the supply ramp, since the divider's first edge comes at 35 ns at the slow and cold crossing (doc/notes/divider-cold-crossing.md).
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
 | periods without exactly N or 8 input periods, N = 16, 20, 31 and force2 | 0 | 0 | 0 | 0 |
-| largest npn13G2 Vce in the CML cells (V) | 1.169 | 1.132 | 1.235 | 1.6 |
+| first feedback edge after the supplies start (ns) | 25.0 | 27.5 | 22.6 | |
+| largest npn13G2 Vce in the CML cells (V) | 1.178 | 1.131 | 1.235 | 1.6 |
 | largest lv MOS terminal voltage (V) | 1.215 | 1.156 | 1.273 | 1.32 |
 | counter cases wrong (DR-2) | 0 | 0 | 0 | 0 |
 
 ### Phase detector, pump, filter and spur
 
-`pfd` bench from `.ci/run` on commit 5bd1103 (the PFD has not changed since). `pump` and `spur` benches on commit bad62b3 (the pump with make-before-break steering pairs and one shared cascode a side), with the filter of this design and 0.9 pF for the ring.
+`pfd`, `pump` and `spur` benches in the clean-clone `.ci/run` of commit 473e8fc (the pump of bad62b3 with make-before-break steering pairs and one shared cascode a side), with the filter of this design and 0.9 pF for the ring.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
 | up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 |
 | window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 |
-| pump current error against s × Iref/4 (%) | 1.57 | 2.98 | 1.56 | 10 |
-| up/dn mismatch in single-sided pulses (%) | 0.68 | 2.47 | 1.24 | 1 (open) |
-| net switching charge (fC) | 1.54 | 2.91 | 1.98 | 0.3 (open) |
+| pump current error against s × Iref/4 (%) | 1.57 | 2.96 | 1.55 | 10 |
+| up/dn mismatch in single-sided pulses (%) | 0.69 | 2.46 | 1.24 | 1 (open at slow and fast) |
+| net switching charge (fC) | 0.25 | 3.10 | 1.46 | 0.3 (open at slow and fast) |
 | vctrl settling under hold, from either rail (ns) | 111.9 | 175.8 | 69.4 | 200 |
-| static phase offset in lock, worst of 0.3, 0.6, 0.9 V (ps) | 19.4 | 106.7 | 70.0 | 20 (open) |
-| reference spur (dBc) | −55.2 | −56.2 | −49.9 | −32 |
+| static phase offset in lock at 0.3, 0.6, 0.9 V (ps) | +21.6, +7.6, +3.2 | −22.5, −5.5, +107.0 | +55.1, +8.2, −26.5 | 20 (open) |
+| reference spur (dBc) | −55.3 | −56.1 | −51.4 | −32 |
 
-The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md). Its steering pairs switch make-before-break from two NANDs with equal drivers, and one shared cascode a side keeps the switched nodes small, which brought the static offset at typ from 42.7 to 19.4 ps. At slow and fast the dummy follower's offset of a few millivolts still reaches out through the switched nodes, so the offset, mismatch and switching charge rows are open there (doc/notes/pump-offset.md). About 15 ps of the remaining offset is the PFD's own: its dn output carries one logic input less than up and is 14.7 ps wider in lock.
+The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md). Its steering pairs switch make-before-break from two NANDs with equal drivers, and one shared cascode a side keeps the switched nodes small, which brought the static offset at typ from 42.7 to 21.6 ps. At slow and fast the dummy follower's offset of a few millivolts still reaches out through the switched nodes, so the mismatch and switching charge rows are open there, and the offset row is open at every corner (doc/notes/pump-offset.md). The PFD's dn output carries one logic input less than up and is 14.7 ps wider in lock, but a dummy load on dn left the spur bench's offset unchanged (attempt 8 of doc/notes/pump-offset.md). The pump and spur benches set a charge tolerance of 1e-17 C: with ngspice's default of 10 fC the time step passed over the sub-femtocoulomb charges they read, and the switching charge at typ read 1.54 fC where the resolved figure is 0.25 fC.
 
 ### Model
 
-`model` bench with the pump of commit bad62b3: at typ on that commit, at slow and fast on a tree whose circuits, benches, model and logic are those of commit 27d2cf0. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
+`model` bench in the clean-clone `.ci/run` of commit 473e8fc. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
@@ -104,19 +105,19 @@ The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF pl
 | least crossover over N and the lock points within the window (MHz) | 1.78 | 1.66 | 1.69 | at least 2.5 (open) |
 | largest crossover (MHz) | 4.34 | 4.05 | 4.01 | at most 6 |
 | least phase margin (°) | 48.7 | 49.2 | 55.1 | at least 55 (open) |
-| jitter estimate at 3.1 GHz (ps) | not physical | 22.8 | no figure | 7 (open) |
+| jitter estimate at 3.1 GHz, 10 kHz to 50 MHz (ps) | 5.60 | 5.71 | 5.88 | 7 |
 | pump scale s over the 32 bands | 21 to 23 | | | |
 
-The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The margin with an ideal pump in the model is 49.8° at typ, so the margin is set by the filter against the ring's gain spread rather than by the pump. The jitter estimate at typ on this ring is not physical (doc/notes/model-jitter.md), and at fast the ring noise decks find no operating point, so the model gives its loop figures there without noise (doc/notes/model-ring-noise-fast.md). The pump table was generated on the pump before bad62b3, whose current the new pump matches within 1.6%. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
+The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The margin with an ideal pump in the model is 49.8° at typ, so the margin is set by the filter against the ring's gain spread rather than by the pump. The jitter is an estimate from the ring's simulated sensitivity to charge kicks and the devices' .noise at bias points of the cycle, shaped by the linear loop; it is not a noise simulation. The earlier non-physical figure at typ came from sensitivity kicks bunched in a twentieth of the cycle (doc/notes/model-jitter.md), and the fast corner's missing figure from a bench that took a failed gmin step for a failed run (doc/notes/model-ring-noise-fast.md). The bandwidth and margin rows are set by the ring's gain spread over the window and by the filter's pole; doc/notes/loop-margin.md gives five attempts, among them a ring with a flatter gain (branch ring-kvco) that meets bandwidth_low at every corner in the model but moved the settling run's lock at slow to 52.7 ps. The pump table was generated on the pump before bad62b3, whose current the new pump matches within 1.6%. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
 
 ### Loop
 
 The whole loop on transistors takes about 7.6 s of CPU for each simulated nanosecond, so CI runs the specification's two-run form at every corner (benches/loop.py):
 
 1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band below the target band for N = 20, calibrates, releases, locks, and at 3.0 µs steps the reference by 200 ps against the static offset that it reads in the cycle before. The step selects a moved copy of the reference by a DC level, because altering the running pulse source aborted the fast corner (doc/notes/loop-ci-fast-corner.md). The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
-2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
+2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point until 25 ns; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
-`loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit 94d9cd5 (the settling run's figures are the same as in a run of 27d2cf0's circuits and benches). The vctrl change is the one of the averaged measurement that followed that run, applied to its waveforms (doc/notes/loop-transistor-warmup.md):
+`loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit 473e8fc (the settling run's figures are the same as in the runs of 94d9cd5 and 27d2cf0):
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -126,36 +127,37 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 | phase error at the end, worst of the last 10 cycles (ps) | +16.6 | −19.0 | −10.0 | | settling run |
 | phase error, the worse of the two (ps) | 16.6 | 30.3 | 10.0 | 50 | settling run |
 | largest difference from the model's response over the settling, share of the step (%) | 6.5 | 22.5 | 5.3 | 20 (open at slow) | settling run and model |
-| feedback periods after release without N = 20 ring cycles | 0 of 12 | 0 of 11 | 0 of 11 | 0 | transistor run |
-| error of the first and tenth detector pair after release, and their mean (ps) | +197, +212, +219 | +15, −436, −257 | +285, +191, +262 | | transistor run |
-| vctrl change, averaged over a period, first pair to tenth (mV) | −8.5 | +16.3 | −9.2 | the sign that corrects | transistor run |
+| feedback periods after release without N = 20 ring cycles | 0 of 11 | 0 of 11 | 0 of 12 | 0 | transistor run |
+| release after the supplies start (ns) | 85.4 | 86.2 | 82.6 | | transistor run |
+| error of the first and tenth detector pair after release, and their mean (ps) | +321, +682, +552 | −27, −685, −400 | +496, +901, +811 | | transistor run |
+| vctrl change, averaged over a period, first pair to tenth (mV) | −23.2 | +19.6 | −44.0 | the sign that corrects | transistor run |
 
 At slow the loop is still in its pull-in tail when the step comes, and about 11 ps of it decays during the comparison with the model (doc/notes/loop-settle-stop.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 
-`make lock` runs the whole loop on transistors at typical, calibrating, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md). It was started once on commit c2d4480 and stopped after 34 CPU minutes of the whole-loop transient, far short of its end (about 2.5 µs at an estimated 15 CPU s a simulated nanosecond with the 5 ps step, some 10 CPU hours), so no figure of it is given here. The earlier run on commit 051cc84, which aborted at 1.30 µs, is the case of doc/notes/divider-timestep-abort.md.
+`make lock` runs the whole loop on transistors at typical, calibrating, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md). It was started once on commit c2d4480 and stopped after 34 CPU minutes of the whole-loop transient, far short of its end (about 2.5 µs at an estimated 15 CPU s a simulated nanosecond with the 5 ps step, some 10 CPU hours). It was started again on a6f4eb4 at the lowest priority beside other runs, and after about three hours ngspice had grown to 14 GB, because it kept every node's vector, and was killed by the kernel for lack of memory. The run now keeps only the vectors it writes out (473e8fc); it has not been run to its end, so no figure of it is given here. The earlier run on commit 051cc84, which aborted at 1.30 µs, is the case of doc/notes/divider-timestep-abort.md.
 
 ### CPU time
 
-cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 94d9cd5 on this machine, at typ, slow and fast; the architecture's budget is given a corner.
+cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 473e8fc on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load: the same decks read up to 1.6 times more in the clean-clone run of 94d9cd5, which shared the machine with other runs.
 
 | bench | typ | slow | fast (CPU s) | budget (CPU min) |
 |---|---|---|---|---|
-| ring | 499 | 537 | 626 | 6 |
-| model | 613 | 676 | 1132 | 12 |
-| loop: ring fit, pump and filter 374 s and settling run 1092 s at typ | 1467 | 1495 | 1531 | 16 |
-| loop_transistors: ring fit of five codes 131 s and transistor run 1255 s at typ | 1385 | 1316 | 1750 | 12 |
-| pump | 244 | 240 | 261 | |
-| spur | 285 | 293 | 263 | |
-| divider | 112 | 111 | 153 | |
-| counter | 211 | 210 | 228 | |
-| pfd | 92 | 91 | 78 | |
-| buffer | 17 | 22 | 20 | |
-| bias | 4 | 5 | 5 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 966 | 972 | 1008 | 10 |
-| logic (RTL, no corner) | 19 | | | |
-| ring_top (signoff/ring.toml) | 37 | | | |
+| ring | 276 | 304 | 376 | 6 |
+| model | 338 | 557 | 441 | 12 |
+| loop: ring fit, pump and filter 226 s and settling run 674 s at typ | 900 | 927 | 957 | 16 |
+| loop_transistors: ring fit of five codes 74 s and transistor run 808 s at typ | 883 | 826 | 1053 | 12 |
+| pump | 182 | 165 | 146 | |
+| spur | 236 | 215 | 239 | |
+| divider | 75 | 84 | 106 | |
+| counter | 143 | 135 | 153 | |
+| pfd | 51 | 54 | 49 | |
+| buffer | 11 | 14 | 13 | |
+| bias | 3 | 3 | 3 | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 701 | 670 | 709 | 10 |
+| logic (RTL, no corner) | 11 | | | |
+| ring_top (signoff/ring.toml) | 20 | | | |
 
-That run took 59 minutes of wall time on 8 cores (pytest, 48 minutes of `signoff run signoff/blequa.toml` specification rows, 8 minutes of faults, and the ring configuration), against the 45-minute aim. The loop, transistor-run and model benches exceed their budgets, and the ring bench is near 8 to 10 minutes a corner against 6 (R3-5 in doc/design_review.rst).
+That run took 31 minutes of wall time on 8 cores (set-up and pytest about a minute, 25 minutes of `signoff run signoff/blequa.toml` specification rows, 4.6 minutes of faults, and the ring configuration), within the 45-minute aim. Signoff starts the benches in the order of their rows, so the transistor run's rows come first among the project's own. The transistor run exceeds its budget at every corner, the ring bench at fast, and the seven short benches together at every corner (R3-5 in doc/design_review.rst).
 
 ## Commands
 
@@ -166,7 +168,7 @@ Two commands do all the set-up on a fresh machine of this kind (IHP SG13G2 kit, 
 | `make lock` | the main job: netlists the schematics, builds the logic, and runs the whole loop on transistors at the typical corner, calibrating from one band above the target frequency; prints its figures and writes doc/plots/lock_transient.png |
 | `make test` | everything CI runs: installs the Python packages into build/venv, netlists the schematics, builds the logic, runs pytest, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. `make plots` redraws the plots from the last runs, and `make crossings` runs each block's shortest bench at the corner crossings of benches/crossings.toml outside CI (not run yet).
+`.ci/run` installs the Debian packages it uses and calls `make test`. `make plots` redraws the plots from the last runs, and `make crossings` runs each block's shortest bench at the corner crossings of benches/crossings.toml outside CI and writes doc/crossings.md; its run on 072f579 is summarised in doc/notes/crossings.md, and its misses stand in signoff/pending.
 
 The sign-off command `signoff` is a tool this project needs and does not contain. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every specification row not yet met and every part not yet built, each with its reason.
 
