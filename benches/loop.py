@@ -113,11 +113,7 @@ class Run:
 def operating_point(run, scope):
     """Node voltages of a DC operating point, for the nodes whose names start with one of scope."""
     run.add(".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end")
-    text = run.execute()
-    voltages = {}
-    for name, value in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text):
-        if name.startswith(scope):
-            voltages[name] = float(value)
+    voltages = {name: value for name, value in measure.printed_voltages(run.execute()).items() if name.startswith(scope)}
     if not voltages:
         raise measure.MeasureError(f"the {run.name} operating point printed no node of {', '.join(scope)}")
     return voltages

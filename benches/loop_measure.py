@@ -1,10 +1,16 @@
 import math
+import re
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def printed_voltages(text):
+    """Every "name = value" line of an ngspice log, as `print all` writes node voltages after an operating point."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
 
 
 def read_columns(path, names):

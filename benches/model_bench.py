@@ -753,8 +753,8 @@ def ring_noise(folder, code, vctrl, sensitivity):
             raise BenchError(f"the ring's noise at bias point {index} of {BIAS_POINTS} (stage 3's collectors "
                              f"{volts * 1e3:+.0f} mV apart) failed: {error}") from None
         values |= printed(text, [f"input_{index}", f"output_{index}"])
-        solved[index] = {name: float(value) for name, value in re.findall(r"(?m)^\s*([a-z][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text)
-                         if not name.startswith(("value", "input", "output"))}
+        solved[index] = {name: value for name, value in measure.printed_voltages(text).items()
+                         if re.match("[a-z]", name) and not name.startswith(("value", "input", "output"))}
         for name in nodes:
             data = deck.data(f"noise_{name}_{index}", ["v"])
             density = (data["v"] * 2 * np.pi * data["time"] * SHORT_F) ** 2
