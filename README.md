@@ -138,26 +138,26 @@ At slow the loop is still in its pull-in tail when the step comes, and about 11 
 
 ### CPU time
 
-cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 473e8fc on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load: the same decks read up to 1.6 times more in the clean-clone run of 94d9cd5, which shared the machine with other runs.
+cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 9948c32 on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load: the same decks read about 1.2 times more in the run of 473e8fc and up to 1.6 times more in the run of 94d9cd5, which shared the machine with other runs.
 
 | bench | typ | slow | fast (CPU s) | budget (CPU min) |
 |---|---|---|---|---|
-| ring | 276 | 304 | 376 | 6 |
-| model | 338 | 557 | 441 | 12 |
-| loop: ring fit, pump and filter 226 s and settling run 674 s at typ | 900 | 927 | 957 | 16 |
-| loop_transistors: ring fit of five codes 74 s and transistor run 808 s at typ | 883 | 826 | 1053 | 12 |
-| pump | 182 | 165 | 146 | |
-| spur | 236 | 215 | 239 | |
-| divider | 75 | 84 | 106 | |
-| counter | 143 | 135 | 153 | |
-| pfd | 51 | 54 | 49 | |
-| buffer | 11 | 14 | 13 | |
+| ring | 233 | 249 | 307 | 6 |
+| model | 287 | 486 | 374 | 12 |
+| loop: ring fit, pump and filter 186 s and settling run 573 s at typ | 759 | 778 | 807 | 16 |
+| loop_transistors: ring fit of five codes 64 s and transistor run 658 s at typ | 722 | 668 | 945 | 12 |
+| pump | 136 | 131 | 128 | |
+| spur | 190 | 185 | 208 | |
+| divider | 67 | 77 | 103 | |
+| counter | 114 | 118 | 126 | |
+| pfd | 45 | 46 | 42 | |
+| buffer | 10 | 12 | 11 | |
 | bias | 3 | 3 | 3 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 701 | 670 | 709 | 10 |
-| logic (RTL, no corner) | 11 | | | |
-| ring_top (signoff/ring.toml) | 20 | | | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 565 | 572 | 621 | 10 |
+| logic (RTL, no corner) | 9 | | | |
+| ring_top (signoff/ring.toml) | 21 | | | |
 
-That run took 31 minutes of wall time on 8 cores (set-up and pytest about a minute, 25 minutes of `signoff run signoff/blequa.toml` specification rows, 4.6 minutes of faults, and the ring configuration), within the 45-minute aim. Signoff starts the benches in the order of their rows, so the transistor run's rows come first among the project's own. The transistor run exceeds its budget at every corner, the ring bench at fast, and the seven short benches together at every corner (R3-5 in doc/design_review.rst).
+That run took 28 minutes of wall time on 8 cores (set-up and pytest about a minute, 22 minutes of `signoff run signoff/blequa.toml` specification rows, 4.5 minutes of faults, and the ring configuration), within the 45-minute aim. Signoff starts the benches in the order of their rows, so the transistor run's rows come first among the project's own. The transistor run exceeds its budget at typ and fast, and the seven short benches together at fast (R3-5 in doc/design_review.rst).
 
 ## Commands
 
