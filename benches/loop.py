@@ -81,14 +81,25 @@ class Run:
     def add(self, *lines):
         self.lines.extend(lines)
 
-    def simulate(self, stop, step, saved, initial="uic", method="trap", pause=None):
-        """Run the transient and read the saved nodes; pause = (time, control lines) runs those lines at that time."""
+    def simulate(self, stop, step, saved, initial="uic", method="trap", pause=None, checkpoints=()):
+        """Run the transient and read the saved nodes; pause = (time, control lines) runs those lines at that time;
+        at each of the checkpoints the nodes so far are written to NAME.partial.data, so that a run stopped
+        before its end leaves what it reached."""
         data = self.folder / f"{self.name}.data"
+        columns = " ".join(name if name.startswith("i(") else f"v({name})" for name in saved)
         run = ["run"] if pause is None else [f"stop when time > {pause[0]:.6e}", "run", *pause[1], "delete all", "resume"]
+        if checkpoints:
+            if pause is not None:
+                raise ValueError("a run takes a pause or checkpoints, not both")
+            run = []
+            for index, moment in enumerate(checkpoints):
+                run += [f"stop when time > {moment:.6e}", "resume" if index else "run",
+                        f"wrdata {self.folder / f'{self.name}.partial.data'} {columns}", f'echo "checkpoint_s = {moment:.6e}"', "delete all"]
+            run.append("resume")
         self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", f".option method={method} xtrtol=7",
                  f".tran {step} {stop} 0 {step} {initial}",
                  ".control", "set num_threads=1", *run,
-                 f"wrdata {data} " + " ".join(name if name.startswith("i(") else f"v({name})" for name in saved),
+                 f"wrdata {data} {columns}",
                  "quit", ".endc", ".end")
         self.text = self.execute()
         return measure.read_columns(data, saved)
@@ -548,7 +559,9 @@ def full(folder, ratio, band, stop, probe):
             "* killed after about 3 hours of the run on a6f4eb4",
             ".save " + " ".join(f"v({name})" for name in SAVED))
     # the CML cells' clock edges break Newton above about 11.5 ps (divider-timestep-abort.md)
-    return run.simulate(probe or stop, 5e-12, SAVED), run.seconds
+    # it runs for hours, so it leaves its vectors so far every 250 ns
+    end = probe or stop
+    return run.simulate(end, 5e-12, SAVED, checkpoints=np.arange(250e-9, end, 250e-9)), run.seconds
 
 
 def preset(folder, options):
