@@ -561,7 +561,7 @@ def full(folder, ratio, band, stop, probe):
     # the CML cells' clock edges break Newton above about 11.5 ps (divider-timestep-abort.md)
     # it runs for hours, so it leaves its vectors so far every 250 ns
     end = probe or stop
-    return run.simulate(end, 5e-12, SAVED, checkpoints=np.arange(250e-9, end, 250e-9)), run.seconds
+    return run.simulate(end, 5e-12, SAVED, checkpoints=list(np.arange(250e-9, end, 250e-9))), run.seconds
 
 
 def preset(folder, options):
