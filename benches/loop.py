@@ -37,9 +37,9 @@ TRANSISTOR_CYCLES = 10
 # reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the
 # transistor run's error at release
 PHASE_STEP = 200e-12
-# a release after five measurements at slow leaves a pull-in tail of about 300 ns, which must be over by the step
-SETTLE_STEP_AT = 3.0e-6
-SETTLE_STOP = 3.5e-6
+# at slow the loop is released at 1.35 us and its pull-in tail is not over by 3.0 us (loop-settle-stop.md)
+SETTLE_STEP_AT = 4.0e-6
+SETTLE_STOP = 4.5e-6
 
 
 def pump_scale(band):

@@ -157,7 +157,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - The transistor run could not carry the comparison with the model.
      - model_agreement blind
      - The settling run steps the reference by 200 ps after lock, and the model takes the same step with the parameters that the same bench measured.
-     - ``loop.model_error_pct`` at every corner. Open while it exceeds 20%.
+     - ``loop.model_error_pct`` at every corner, with the step at 4.0 µs once the slow corner's pull-in tail is over (``doc/notes/loop-settle-stop.md``).
    * - R3-10
      - The pump rows allowed 5% mismatch and 6 fC of charge, far above what a 20 ps offset needs.
      - fails lock_corners

@@ -114,7 +114,7 @@ The least crossover lies at the window edge near 0.89 V, where the ring's gain i
 
 The whole loop on transistors takes about 7.6 s of CPU for each simulated nanosecond, so CI runs the specification's two-run form at every corner (benches/loop.py):
 
-1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band below the target band for N = 20, calibrates, releases, locks, and at 3.0 µs steps the reference by 200 ps against the static offset that it reads in the cycle before. The step selects a moved copy of the reference by a DC level, because altering the running pulse source aborted the fast corner (doc/notes/loop-ci-fast-corner.md). The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
+1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band below the target band for N = 20, calibrates, releases, locks, and at 4.0 µs steps the reference by 200 ps against the static offset that it reads in the cycle before. The step selects a moved copy of the reference by a DC level, because altering the running pulse source aborted the fast corner (doc/notes/loop-ci-fast-corner.md). The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
 2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point until 25 ns; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
 `loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit 473e8fc (the settling run's figures are the same as in the runs of 94d9cd5 and 27d2cf0):
@@ -132,7 +132,7 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 | error of the first and tenth detector pair after release, and their mean (ps) | +321, +682, +552 | −27, −685, −400 | +496, +901, +811 | | transistor run |
 | vctrl change, averaged over a period, first pair to tenth (mV) | −23.2 | +19.6 | −44.0 | the sign that corrects | transistor run |
 
-At slow the loop is still in its pull-in tail when the step comes, and about 11 ps of it decays during the comparison with the model (doc/notes/loop-settle-stop.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
+The step came at 3.0 µs until the slow corner showed that its pull-in tail was not over by then, and the model difference read 22.5% there; with the step at 4.0 µs it reads 6.0% (doc/notes/loop-settle-stop.md). Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 
 `make lock` runs the whole loop on transistors at typical, calibrating, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md). It was started once on commit c2d4480 and stopped after 34 CPU minutes of the whole-loop transient, far short of its end (about 2.5 µs at an estimated 15 CPU s a simulated nanosecond with the 5 ps step, some 10 CPU hours). It was started again on a6f4eb4 at the lowest priority beside other runs, and after about three hours ngspice had grown to 14 GB, because it kept every node's vector, and was killed by the kernel for lack of memory. The run now keeps only the vectors it writes out (473e8fc); it has not been run to its end, so no figure of it is given here. The earlier run on commit 051cc84, which aborted at 1.30 µs, is the case of doc/notes/divider-timestep-abort.md.
 
