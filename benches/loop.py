@@ -113,7 +113,9 @@ class Run:
             done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
         self.seconds = resources_of_children() - started
         text = log.read_text(errors="replace")
-        trigger = re.search(r"(?mi)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted).*$", text)
+        # a failed gmin or source stepping is followed by the next method, as in model_bench.Deck
+        settled = re.sub(r"(?i)warning: (dynamic gmin|true gmin|source) stepping failed", "", text)
+        trigger = re.search(r"(?mi)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted|failed).*$", settled)
         if done.returncode != 0 or trigger:
             failure = trigger.group(0) if trigger else next(
                 (line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
