@@ -50,10 +50,13 @@ lock: setup netlist logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/blequa.toml loop_full --corner typ
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python benches/plots.py lock build/signoff/blequa.sim.loop_full/spec/loop_full/typ doc/plots/lock_transient.png
 
+# from the last `signoff run` (RUNS=build/signoff/blequa), or the last `signoff sim` of each bench; RUN names the run
+RUNS ?=
+RUN ?=
 plots: setup
-	$(VENV)/bin/python benches/plots.py tuning build/signoff/blequa.sim.ring/spec/ring/typ doc/plots/tuning_curves.png
-	$(VENV)/bin/python benches/plots.py lock build/signoff/blequa/spec/loop/typ doc/plots/lock_transient.png
-	$(VENV)/bin/python benches/plots.py phase_noise build/signoff/blequa.sim.model/spec/model/typ doc/plots/phase_noise.png
+	$(VENV)/bin/python benches/plots.py tuning $(or $(RUNS),build/signoff/blequa.sim.ring)/spec/ring/typ doc/plots/tuning_curves.png "$(RUN)"
+	$(VENV)/bin/python benches/plots.py lock $(or $(RUNS),build/signoff/blequa.sim.loop)/spec/loop/typ doc/plots/lock_transient.png "$(RUN)"
+	$(VENV)/bin/python benches/plots.py phase_noise $(or $(RUNS),build/signoff/blequa.sim.model)/spec/model/typ doc/plots/phase_noise.png "$(RUN)"
 
 # each block's shortest bench at the corner crossings of benches/crossings.toml, outside CI, four benches
 # at a time and their corners in turn, since one bench's runs share a folder; signoff's own report of

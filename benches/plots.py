@@ -16,7 +16,17 @@ import loop_measure as measure  # noqa: E402
 from loop import SAVED  # noqa: E402
 
 
-def tuning(folder, target):
+def run_name(folder, given):
+    """The run named on the command line, else the source recorded in the folder's loop_params.json."""
+    if given:
+        return given
+    params = Path(folder) / "loop_params.json"
+    if params.is_file():
+        return json.loads(params.read_text()).get("source", "").split(";")[0].split(" at ")[-1]
+    return ""
+
+
+def tuning(folder, target, run=""):
     rows = list(csv.DictReader(open(Path(folder) / "bands.csv")))
     if not rows:
         raise SystemExit(f"{folder}/bands.csv is empty")
@@ -29,12 +39,13 @@ def tuning(folder, target):
     axes.axhspan(1.6, 3.1, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"ring bands 0 to {len(rows) - 1}, {Path(folder).name} corner, schematic")
+    label = run_name(folder, run)
+    axes.set_title(f"ring bands 0 to {len(rows) - 1}, {Path(folder).name} corner, schematic{', ' + label if label else ''}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
-def lock(folder, target):
+def lock(folder, target, run=""):
     """The whole transistor run (full.data) where there is one, else the settling run of the two-run form."""
     full = Path(folder) / "full.data"
     source = full if full.is_file() else Path(folder) / "settle.data"
@@ -49,19 +60,21 @@ def lock(folder, target):
     top.set_ylabel("vctrl (V)")
     middle.step(reference * 1e6, bands, where="post", linewidth=0.8)
     middle.set_ylabel("band code")
+    middle.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".", markersize=2)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-2000, 2000)
     bottom.axhspan(-50, 50, color="0.9", zorder=0)
-    run = ("whole loop on transistors" if source == full
-           else "settling run: ring and divider stand-ins, other blocks on transistors")
-    top.set_title(f"{run}\n{Path(folder).name} corner, schematic", fontsize=9)
+    kind = ("whole loop on transistors" if source == full
+            else "settling run: ring and divider stand-ins, other blocks on transistors")
+    label = run_name(folder, run)
+    top.set_title(f"{kind}\n{Path(folder).name} corner, schematic{', ' + label if label else ''}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
-def phase_noise(folder, target):
+def phase_noise(folder, target, run=""):
     """Closed-loop phase noise by source at 3.1 GHz from the model bench's phase_noise.csv."""
     rows = list(csv.DictReader(open(Path(folder) / "phase_noise.csv")))
     if not rows:
@@ -79,12 +92,12 @@ def phase_noise(folder, target):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", color="0.9")
     axes.legend(fontsize=8)
-    corner, run = Path(folder).name, ""
+    corner = Path(folder).name
     params = Path(folder) / "loop_params.json"
     if params.is_file():
-        record = json.loads(params.read_text())
-        corner, run = record.get("corner", corner), record.get("source", "").split(";")[0].split(" at ")[-1]
-    axes.set_title(f"closed-loop phase noise at 3.1 GHz by source, {corner} corner{', ' + run if run else ''}\n"
+        corner = json.loads(params.read_text()).get("corner", corner)
+    label = run_name(folder, run)
+    axes.set_title(f"closed-loop phase noise at 3.1 GHz by source, {corner} corner{', ' + label if label else ''}\n"
                    "model estimate from ISF and .noise of the schematic, not a noise simulation", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
@@ -92,10 +105,10 @@ def phase_noise(folder, target):
 
 def main():
     plots = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}
-    if len(sys.argv) != 4 or sys.argv[1] not in plots:
-        raise SystemExit("usage: plots.py tuning|lock|phase_noise RUN_FOLDER TARGET.png")
+    if len(sys.argv) not in (4, 5) or sys.argv[1] not in plots:
+        raise SystemExit("usage: plots.py tuning|lock|phase_noise RUN_FOLDER TARGET.png [RUN]")
     try:
-        plots[sys.argv[1]](sys.argv[2], sys.argv[3])
+        plots[sys.argv[1]](*sys.argv[2:])
     except (OSError, KeyError, ValueError, measure.MeasureError) as error:
         raise SystemExit(f"plot failed: {error}")
 
