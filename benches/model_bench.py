@@ -113,7 +113,9 @@ def children_seconds():
 
 def printed(text, names):
     """Values that a deck printed as 'value NAME = NUMBER'; every name must be there."""
-    found = {name: float(value) for name, value in re.findall(r"(?m)^value (\S+) = ([-+0-9.eE]+)\s*$", text)}
+    # ngspice's stderr notes can land on the same line, right after the number
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    found = {name: float(value) for name, value in re.findall(rf"(?m)^value (\S+) = ({number})(?=\s*$|Note:|Warning:)", text)}
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"the deck printed no {', '.join(missing)}")

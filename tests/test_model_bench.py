@@ -34,6 +34,11 @@ def test_printed_values_are_read():
     assert bench.printed(text, ["up_16", "dn_16", "hold"]) == {"up_16": 4.13e-05, "dn_16": -4.12e-05, "hold": 0.5954}
 
 
+def test_printed_value_followed_by_a_note_is_read():
+    text = "value dn_22 = -6.32264E-05Note: Starting dynamic gmin stepping\nvalue up_22 = 6.3e-05\n"
+    assert bench.printed(text, ["dn_22", "up_22"]) == {"dn_22": -6.32264e-05, "up_22": 6.3e-05}
+
+
 def test_missing_or_garbled_printed_value_fails():
     with pytest.raises(bench.BenchError, match="dn_16"):
         bench.printed("value up_16 = 4.13e-05\n", ["up_16", "dn_16"])
@@ -41,6 +46,8 @@ def test_missing_or_garbled_printed_value_fails():
         bench.printed("value up_16 = nan\n", ["up_16"])
     with pytest.raises(bench.BenchError):
         bench.printed("value up_16 = 4.1.3e-05x\n", ["up_16"])
+    with pytest.raises(bench.BenchError):
+        bench.printed("value up_16 = 4.13e-05Note\n", ["up_16"])
 
 
 # instances from the netlist's own port lists
