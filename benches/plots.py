@@ -46,9 +46,10 @@ def tuning(folder, target, run=""):
 
 
 def lock(folder, target, run=""):
-    """The whole transistor run (full.data) where there is one, else the settling run of the two-run form."""
-    full = Path(folder) / "full.data"
-    source = full if full.is_file() else Path(folder) / "settle.data"
+    """The whole transistor run (full.data, or what a stopped one left in full.partial.data) where there is one,
+    else the settling run of the two-run form."""
+    full, partial = Path(folder) / "full.data", Path(folder) / "full.partial.data"
+    source = next((path for path in (full, partial) if path.is_file()), Path(folder) / "settle.data")
     data = measure.read_columns(source, SAVED)
     vdd = 1.2
     reference = measure.rising_edges(data["time"], data["ref"], vdd / 2)
@@ -60,14 +61,16 @@ def lock(folder, target, run=""):
     top.set_ylabel("vctrl (V)")
     middle.step(reference * 1e6, bands, where="post", linewidth=0.8)
     middle.set_ylabel("band code")
+    middle.set_ylim(min(bands) - 1, max(bands) + 1)
     middle.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".", markersize=2)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-2000, 2000)
     bottom.axhspan(-50, 50, color="0.9", zorder=0)
-    kind = ("whole loop on transistors" if source == full
-            else "settling run: ring and divider stand-ins, other blocks on transistors")
+    kind = {full: "whole loop on transistors",
+            partial: f"whole loop on transistors, stopped at {data['time'][-1] * 1e6:.2f} us before its end"}.get(
+        source, "settling run: ring and divider stand-ins, other blocks on transistors")
     label = run_name(folder, run)
     top.set_title(f"{kind}\n{Path(folder).name} corner, schematic{', ' + label if label else ''}", fontsize=9)
     figure.tight_layout()
