@@ -109,8 +109,9 @@ class Run:
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join(self.lines) + "\n")
         started = resources_of_children()
+        # line-buffered, so that ngspice's notes on stderr never land inside a printed line
         with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
         self.seconds = resources_of_children() - started
         text = log.read_text(errors="replace")
         # a failed gmin or source stepping is followed by the next method, as in model_bench.Deck

@@ -87,8 +87,9 @@ class Deck:
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join([*self.lines, ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]) + "\n")
         started = children_seconds()
+        # line-buffered, so that ngspice's notes on stderr never land inside a printed line
         with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
         spent = children_seconds() - started
         Deck.seconds += spent
         stage = re.sub(r"_c?\d+$", "", self.name)
