@@ -30,44 +30,64 @@ The cascode drains (pu and pn) each go through a transmission gate (5 um pMOS, 5
 
 Each input goes through a NAND with the inverted hold. The pairs switch make-before-break: the out pair is on for NAND(upn, one delay) and the dummy pair for NAND(x, two delays), where x is the inverted NAND output and the delays are two small inverters, so the out pair turns on before the dummy pair turns off and the dummy pair turns on before the out pair turns off. Each pair therefore switches while the other holds pu, and its channel charge divides the same way when it turns on and when it turns off. Both n gates come from their NAND through a pass gate and both p gates through an inverter, so that like devices of the two pairs see the same edges.
 
-The dummy follower has an nMOS and a pMOS input pair, each with a tail of 24 bias units, whose mirror outputs meet at the dummy, and 1.2 pF on the dummy. Its feedback comes from an rppd tap between the dummy and a vdd/2 node, which cancels most of the follower's gain error (pump-dummy-offset.md).
+## Dummy follower
+
+The follower is a two-stage amplifier in unity feedback, with out on its non-inverting input and the dummy on the other. It holds the dummy within 0.15 mV of out from 0.3 to 0.9 V at every corner (development deck, out forced, s = 17, both pulses off), where the previous single-stage follower left up to 10 mV at slow.
+
+| device | size | purpose |
+|---|---|---|
+| MNA1, MNA2 | lv nMOS 16 um / 0.5 um | input pair for 0.6 to 0.9 V, tail MNAT of 8 vbn0 units (23 uA) |
+| MPA1, MPA2 | lv pMOS 32 um / 0.5 um | input pair for 0.3 to 0.6 V, tail MPAT of 8 up units (22 uA) |
+| MPA3, MPA4 | lv pMOS 10 x 2.5 um / 0.25 um | fold mirror at the top, gates on the mirror node |
+| MNA3, MNA4 | lv nMOS 10 vbn0 units | fold sinks (27 uA each) |
+| MPAC3, MPAC4, MNAC3, MNAC4 | hv 8 x 8 um (pMOS l = 0.5 um, nMOS l = 1 um) | cascodes of the fold on vcasp and vcasn, for output resistance |
+| MPAO | lv pMOS 18 x 2.5 um / 0.25 um | common-source output onto the dummy |
+| MNAO | lv nMOS 18 vbn0 units | output sink (57 uA), gate on vbn0 through 53 kOhm (RAB) and on drive through 0.6 pF (CAB) |
+| CAC, RAZ | 1.5 pF, 2.1 kOhm | Miller compensation from drive to the dummy, zero in the left half plane |
+| CDUM | 2.4 pF | dummy reservoir |
+
+The first stage is a complementary folded cascode. Both input pairs fold into one mirror branch and one output branch (drive), and the cascodes sit on the pump's own cascode gates. The output device MPAO is built from the units of the fold mirror and runs at its current density, because 18 units carry the sink's 18 units of current. At balance drive therefore rests at the level of the mirror node, and the first stage has no systematic offset from unequal drain voltages. A single stage with its cascodes at the dummy does not work here: at 125 C and 1.14 V each device needs about 0.15 V to saturate, and at 0.9 V the top cascode and its source have 0.24 V between them (pump-offset.md, attempt 9).
+
+The sink's gate follows drive through CAB in fast steps, so the output stage pulls as well as pushes during the bench's single-sided pulses, while RAB sets its DC current from vbn0. With 2.4 pF on the dummy, the dummy moves by 13 to 20 mV in those pulses at s = 8 and by 34 to 54 mV at s = 22 (typical, 0.3 V). Its recovery reaches out through the gate capacitance of the out-side input pair, and with 0.6 pF and a class-A sink the pulsed mismatch read 1.3% at typical against 0.63% in DC.
+
+A 20 mV step of out (development deck, s = 17, both pulses off) settles with at most 3% overshoot at typical and slow and 6% at fast. The dummy is within 1 mV of out 10 ns after the step at fast and at typical from 0.3 to 0.6 V, 20 ns after it at 0.9 V typical and at 0.3 and 0.6 V slow, and about 25 ns after it at 0.9 V slow, where only the nMOS pair conducts. Every device stays within the supply, so no lv device sees more than 1.26 V.
 
 ## Results
 
 From benches/pump.sp on the schematic with the bias cell as reference. out is held at each level by a 1 nF bench capacitor behind an ammeter, with the loop filter and 0.9 pF for the ring connected. Up and dn are averaged over 3.5 ns of a 6.8 ns single-sided pulse (up leading, then dn leading). The error is relative to s x Iref / 4, and the mismatch is |up − dn| over their mean, both the worst over s = 8, 12, 22 and out = 0.3, 0.6, 0.9 V. The switching charge is the net charge of a lock cycle at zero overlap, 2 Q(0.8 ns) − Q(1.6 ns).
 
-Runs of bad62b3 with `signoff sim signoff/blequa.toml pump --corner C`, schematic:
+Runs of 55355ec with `signoff sim signoff/blequa.toml pump --corner C`, schematic, with the charge tolerance of 1e-17 C (pump-offset.md):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| Iref from the bias cell (uA) | 10.25 | 9.16 | 11.50 |
+| Iref from the bias cell (uA) | 10.25 | 9.16 | 11.49 |
 | ipump node (V) | 0.833 | 0.803 | 0.902 |
-| up / dn at s = 8, out = 0.6 V (uA) | 20.56 / 20.51 | 18.62 / 18.30 | 23.07 / 23.09 |
-| up / dn at s = 12, out = 0.6 V (uA) | 30.71 / 30.68 | 27.72 / 27.35 | 34.48 / 34.53 |
-| up / dn at s = 22, out = 0.6 V (uA) | 55.65 / 55.91 | 49.58 / 49.71 | 62.68 / 62.93 |
-| largest error against s x Iref / 4 (%) | 1.57 | 2.98 | 1.56 |
-| largest up/dn mismatch, pulsed (%) | 0.68 | 2.47 | 1.24 |
-| switching charge, worst level (fC) | 1.54 | 2.91 | 1.98 |
-| net charge of a cycle with 0.8 ns overlap, worst level (fC) | 1.46 | 4.26 | 1.87 |
-| out current, both off (nA) | 0.027 | 1.596 | 0.058 |
-| out current, hold high with pulses (nA) | 0.027 | 1.526 | 0.056 |
-| supply current at s = 22 (uA) | 241 | 216 | 274 |
-| hold settling (ns) | 111.9 | 175.8 | 69.4 |
+| up / dn at s = 8, out = 0.6 V (uA) | 20.84 / 20.72 | 18.84 / 18.48 | 23.40 / 23.28 |
+| up / dn at s = 12, out = 0.6 V (uA) | 31.17 / 30.96 | 28.07 / 27.62 | 34.98 / 34.79 |
+| up / dn at s = 22, out = 0.6 V (uA) | 56.61 / 56.32 | 50.30 / 50.21 | 63.69 / 63.28 |
+| largest error against s x Iref / 4 (%) | 1.65 | 2.84 | 1.76 |
+| largest up/dn mismatch, pulsed (%) | 0.79 | 2.35 | 0.76 |
+| switching charge, worst level (fC) | 0.28 | 1.41 | 0.24 |
+| net charge of a cycle with 0.8 ns overlap, worst level (fC) | 0.26 | 1.30 | 0.18 |
+| out current, both off (nA) | 0.026 | 1.595 | 0.056 |
+| out current, hold high with pulses (nA) | 0.025 | 1.525 | 0.055 |
+| supply current at s = 22 (uA) | 245 | 221 | 277 |
+| hold settling (ns) | 111.2 | 175.6 | 68.7 |
 
 Every s and level:
 
 | s | out (V) | up / dn, typ (uA) | up / dn, slow (uA) | up / dn, fast (uA) | switching charge typ / slow / fast (fC) |
 |---|---|---|---|---|---|
-| 8 | 0.3 | 20.50 / 20.46 | 18.65 / 18.31 | 22.91 / 23.02 | −0.89 / +0.49 / −1.85 |
-| 8 | 0.6 | 20.56 / 20.51 | 18.62 / 18.30 | 23.07 / 23.09 | −1.54 / −0.42 / −0.92 |
-| 8 | 0.9 | 20.65 / 20.57 | 18.44 / 18.43 | 23.08 / 23.12 | −0.94 / −2.64 / +1.54 |
-| 12 | 0.3 | 30.62 / 30.61 | 27.77 / 27.35 | 34.23 / 34.47 | −0.88 / +0.55 / −1.86 |
-| 12 | 0.6 | 30.71 / 30.68 | 27.72 / 27.35 | 34.48 / 34.53 | −1.41 / −0.16 / −0.85 |
-| 12 | 0.9 | 30.85 / 30.77 | 27.54 / 27.55 | 34.49 / 34.60 | −0.89 / −2.59 / +1.58 |
-| 22 | 0.3 | 55.50 / 55.88 | 49.73 / 49.70 | 62.24 / 63.02 | −1.02 / +0.33 / −1.98 |
-| 22 | 0.6 | 55.65 / 55.91 | 49.58 / 49.71 | 62.68 / 62.93 | −0.95 / +0.53 / −0.63 |
-| 22 | 0.9 | 55.88 / 56.08 | 48.88 / 50.10 | 62.71 / 63.10 | −0.76 / −2.91 / +1.68 |
+| 8 | 0.3 | 20.81 / 20.65 | 18.84 / 18.40 | 23.35 / 23.23 | +0.10 / −0.02 / −0.23 |
+| 8 | 0.6 | 20.84 / 20.72 | 18.84 / 18.48 | 23.40 / 23.28 | −0.21 / 0.00 / −0.18 |
+| 8 | 0.9 | 20.79 / 20.69 | 18.80 / 18.54 | 23.27 / 23.22 | −0.05 / −0.68 / +0.07 |
+| 12 | 0.3 | 31.11 / 30.87 | 28.07 / 27.51 | 34.92 / 34.70 | +0.11 / −0.15 / −0.22 |
+| 12 | 0.6 | 31.17 / 30.96 | 28.07 / 27.62 | 34.98 / 34.79 | −0.13 / +0.20 / −0.14 |
+| 12 | 0.9 | 31.07 / 30.94 | 27.93 / 27.71 | 34.79 / 34.72 | −0.06 / −0.91 / +0.12 |
+| 22 | 0.3 | 56.50 / 56.17 | 50.37 / 49.99 | 63.59 / 63.11 | +0.06 / −0.79 / −0.21 |
+| 22 | 0.6 | 56.61 / 56.32 | 50.30 / 50.21 | 63.69 / 63.28 | +0.28 / +0.90 / +0.04 |
+| 22 | 0.9 | 56.31 / 56.36 | 49.50 / 50.38 | 63.31 / 63.24 | −0.16 / −1.41 / +0.24 |
 
-The pulsed mismatch now meets 1% at typical. At slow it is largest at 0.3 V for s = 8 and 12 (up high by 1.9% and 1.4%) and at 0.9 V for s = 22, where the up side runs short of headroom (up low by 2.5%, and 1.35 fC over 0.8 ns of overlap). The switching charge at typical is about −0.9 fC at every s, and at the slow and fast corners it follows the follower's offset (−10 mV at 0.9 V slow, −3.4 mV at 0.3 V fast). The bench reads it with out on the 10 Ohm holder, which at the switching edges is much stiffer than the filter, and with the holder behind 1 kOhm the same cycle gives −0.27 fC at s = 8, 0.6 V (pump-offset.md).
+The mismatch and the switching charge meet their rows at typical and fast. At slow the mismatch is the pump's own: a DC run of the same pump with out forced gives up 2.05% above dn at s = 8 and 0.3 V, against 2.35% pulsed. The switching charge at slow is worst at 0.9 V (−1.41 fC at s = 22), where the follower is still recovering from the bench's single-sided pulses when the lock cycles start (the dummy is 3 mV low 22 ns after the last of them). With an ideal dummy the same bench reads +0.55 fC there and +0.84 fC at 0.6 V, so the row stays open at slow with any follower. The pulsed currents read 0.1 to 0.2 uA above their DC values, because the dummy's recovery in the single-sided pulses reaches out through the gate capacitance of the out-side input pair.
 
-The spur bench on the same commit reads a static offset of +19.4, +4.7 and −1.6 ps at typical, −21.7, −4.7 and +106.7 ps at slow and +70.0, +21.4 and −12.4 ps at fast (0.3, 0.6 and 0.9 V), and a reference spur of −55.2, −56.2 and −49.9 dBc. The loop bench's settling run at typical locks 17.0 ps from the reference edge, and the model bench's least phase margin falls from 54.9° to 48.7° (pump-offset.md). The bench takes about 3.5 CPU minutes a corner (213 s at fast).
+The spur bench on the same commit reads a static offset of +18.1, +6.6 and −0.1 ps at typical, +8.2, −9.8 and +3.8 ps at slow and +28.6, +10.1 and −0.2 ps at fast (0.3, 0.6 and 0.9 V), and a reference spur of −55.5, −55.7 and −51.9 dBc. The offset at typical 0.3 V is mostly the PFD's wider dn pulse, and the miss at fast 0.3 V is the PFD and the gates' own charge (pump-offset.md, attempt 10). The bench takes about 2.2 CPU minutes a corner.

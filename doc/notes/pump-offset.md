@@ -76,3 +76,30 @@ The charges that these benches read are fractions of a femtocoulomb, while ngspi
 With the charges resolved, the switching charge at typ meets its row and the offset at typ reads 21.6 ps at 0.3 V against the 19.4 ps of the coarser run, so pump_offset misses at every corner.
 
 8. A dummy load on dn. The PFD's up drives one gate input more than dn (the window logic's or2), so an or2 with one input on dn and the other on gnd was added beside it. The PFD bench at typ read an up/dn skew of −2.5 ps against +2.7 ps and an overlap of 0.792 ns, but the spur bench at typ read +22.0, +6.8 and +3.3 ps, the same as without it. It was not kept.
+
+9. A single-stage complementary folded cascode in place of the follower, with hv cascodes on the pump's vcasp and vcasn and the mirror at the bottom. In a development deck (out forced, s = 17, both pulses off) dummy − out stayed within 0.65 mV at typical and 0.4 mV at fast, but reached +1.9 mV at 0.3 V and −2.5 mV at 0.9 V at slow. At 125 C and 1.14 V each device of the output branch needs about 0.15 V to saturate, and at 0.9 V the top cascode and its source share 0.24 V: the cascode sat at 0.09 V with a gm/gds of 4.5. Longer or wider cascodes and a separate, higher cascode bias did not change this. Not kept.
+
+10. A two-stage follower, kept in 55355ec and described in pump-design.md. The folded cascode of attempt 9 drives a pMOS common-source output stage with a class-A sink and Miller compensation, so no cascode sits at the dummy, and the output device is built from the fold mirror's units at the mirror's current density, so that the first stage rests balanced. In the development deck dummy − out is within 0.05 mV at typical, 0.13 mV at slow and 0.01 mV at fast over 0.3 to 0.9 V, and a 20 mV step of out settles with at most 6% overshoot. The supply current at s = 22 rose by 4 uA at typical.
+
+    The first version had 0.6 pF on the dummy and a sink at a fixed gate. Its DC currents were those of the previous pump (up 20.82 uA, dn 20.69 uA at s = 8, 0.3 V, typical), but the pump bench read 21.01 and 20.73 uA, 1.33% apart. The dummy recovered quickly from its dip in the single-sided pulses, and its tail node carried that recovery into out through the gate capacitance of the out-side input pair. With the input driven from an ideal copy of out the reading fell to 0.94%. A 2.4 pF dummy, a sink gate coupled to the stage's drive through 0.6 pF, and 1.5 pF of Miller capacitance to keep the larger load stable brought the pulsed mismatch to 0.79% at typical.
+
+    | figure | eaf49e5 typ | 55355ec typ | eaf49e5 slow | 55355ec slow | eaf49e5 fast | 55355ec fast |
+    |---|---|---|---|---|---|---|
+    | offset at 0.3 V (ps) | +21.6 | +18.1 | −22.5 | +8.2 | +55.1 | +28.6 |
+    | offset at 0.6 V (ps) | +7.6 | +6.6 | −5.5 | −9.8 | +8.2 | +10.1 |
+    | offset at 0.9 V (ps) | +3.2 | −0.1 | +107.0 | +3.8 | −26.5 | −0.2 |
+    | pump gain at 0.3, 0.6, 0.9 V (uA) | 37.2, 40.5, 36.5 | 40.0, 42.1, 39.1 | 33.2, 37.5, 29.6 | 36.1, 38.9, 32.0 | 38.7, 42.8, 39.7 | 40.9, 44.2, 42.3 |
+    | reference spur (dBc) | −55.3 | −55.5 | −56.1 | −55.7 | −51.4 | −51.9 |
+    | pump_current (%) | 1.57 | 1.65 | 2.96 | 2.84 | 1.55 | 1.76 |
+    | pump_match (%) | 0.69 | 0.79 | 2.46 | 2.35 | 1.24 | 0.76 |
+    | pump_switch_charge (fC) | 0.25 | 0.28 | 3.10 | 1.41 | 1.46 | 0.24 |
+
+    The eaf49e5 columns are runs of `signoff sim signoff/blequa.toml spur --corner C` and, at typical, `... pump --corner typ` on that commit, whose pump is that of bad62b3. Its pump bench figures at slow and fast come from the same bench deck run by hand on its netlist. The 55355ec columns are runs of both benches through signoff, schematic. The offset now meets 20 ps at typical and slow. The pump gain rose by 2 to 3 uA at every point, and the cause was not analysed.
+
+    At fast 0.3 V the offset still misses. The lock deck at zero delay reads −1.22 fC there, −0.83 fC with an ideal dummy, and −0.46 fC with a behavioural pump (48.9 uA, ideal switches) that leaves only the PFD. The follower's remaining share comes from out itself, which moves by +1.3 mV during a 0.6 ns pulse and by −1.8 mV at its end. The dummy cannot follow that within the pulse. With 1.2 pF on the dummy and 1 pF of Miller capacitance the share fell to −0.23 fC (−1.06 fC in all), but the pulsed mismatch at typical rose to 0.90%, so that variant was not kept.
+
+    The pump's response to a phase step was compared in a development run of the model bench's own step deck (its pfd_pump_step, s = 17, 0.9 pF on vctrl, normalised by 2.5 uA × s). At typical the first period gives 0.92 of Icp against 0.90 for eaf49e5, and the last of 16 gives 1.04 against 0.98, with a fitted pole and zero of 17.4 and 15.1 ns against 16.5 and 14.9 ns. At slow the first period gives 0.83 against 0.82 and the last 0.94 against 0.90 (pole and zero 22.1 and 18.9 ns against 18.8 and 16.8 ns), and at fast the new pump delivers more in every period. The response is not slower in any period. The larger final gain comes mainly from the slow part, so the extra phase of the pole-zero pair at 3 MHz grows from 1.7° to 2.3° at typical and from 1.9° to 3.0° at slow.
+
+11. Wider pMOS devices in all four transmission gates (6 um against 5 um). The lock deck's charge at zero delay moved by +0.4 to +0.75 fC at every corner and level, which would bring every offset within about 17 ps, but the pump bench's switching charge rose to 0.60 fC at typical and 0.44 fC at fast. The pump's own charge then cancels the PFD's wider dn pulse, which is a matter for the PFD, and the switching charge row would fail. Not kept.
+
+12. More current in the follower for the slow corner's recovery after single-sided pulses. With an nMOS tail of 12 units instead of 8, and with 16 units and a 24-unit output stage, the dummy was 2.7 mV and 1.3 mV low 22 ns after the bench's last single-sided pulse at slow, 0.9 V and s = 22, against 3.0 mV. The ideal dummy leaves the slow switching charge above 0.3 fC in any case, so the extra 11 to 45 uA was not spent.
