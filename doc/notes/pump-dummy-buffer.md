@@ -5,3 +5,5 @@ With 20 uA tails the dummy buffer could not hold the dummy node during the 6 ns 
 The tails are now 60 uA each, a 1.2 pF reservoir sits on the dummy, and ipump and vbn carry 4 pF and 1 pF of decoupling. The drift fell to about 0.07 V and the currents to within 1% of their DC values at typical. The buffer's tails are short pMOS units (w=10u l=1u) so that they add little gate capacitance to ipump.
 
 A buffer that holds the dummy fully during long pulses at s = 22 would need a class-AB output, which was not tried.
+
+The two-stage follower of 55355ec has no 60 uA tails. Its output pushes through a pMOS and pulls through a 57 uA sink whose gate is coupled to the drive in fast steps, and 2.4 pF sits on the dummy (pump-design.md).

@@ -15,3 +15,5 @@ The buffer now takes its feedback from a tap of an rppd divider between the dumm
 The tap is fixed while the gain error follows the corner, so the slow and fast corners keep a few millivolts, and the slow corner loses headroom at 0.9 V. A trim loop or a buffer with more gain is the next step; a clocked comparator would be free of systematic offset but needs complementary inputs over 0.3 to 0.9 V.
 
 The figures above come from the pump with 16 um cascodes per unit. With the half-width cascodes and gates of 44bfedb the pump bench reads a switching charge of 1.40 fC at typical, 3.09 fC at slow and 1.85 fC at fast, against 1.05, 4.01 and 3.83 fC before. At the slow and fast corners the follower's offset acts on less capacitance. At typical the figure rose, with the worst level at 0.3 V and s = 22 (+1.40 fC), and the cause was not analysed.
+
+The tapped buffer was replaced in 55355ec by a two-stage follower without a tap, whose offset stays within 0.15 mV over 0.3 to 0.9 V at every corner (pump-offset.md, attempt 10).
