@@ -103,3 +103,5 @@ With the charges resolved, the switching charge at typ meets its row and the off
 11. Wider pMOS devices in all four transmission gates (6 um against 5 um). The lock deck's charge at zero delay moved by +0.4 to +0.75 fC at every corner and level, which would bring every offset within about 17 ps, but the pump bench's switching charge rose to 0.60 fC at typical and 0.44 fC at fast. The pump's own charge then cancels the PFD's wider dn pulse, which is a matter for the PFD, and the switching charge row would fail. Not kept.
 
 12. More current in the follower for the slow corner's recovery after single-sided pulses. With an nMOS tail of 12 units instead of 8, and with 16 units and a 24-unit output stage, the dummy was 2.7 mV and 1.3 mV low 22 ns after the bench's last single-sided pulse at slow, 0.9 V and s = 22, against 3.0 mV. The ideal dummy leaves the slow switching charge above 0.3 fC in any case, so the extra 11 to 45 uA was not spent.
+
+13. A low-pass on the follower's out input (rppd of 10 or 40 kOhm to a gate node with 0.3 or 0.6 pF to gnd), so that the dummy follows out's mean level rather than its ripple within a pulse. With 10 kOhm and 0.6 pF the lock deck's charge at fast 0.3 V fell from −1.22 to −0.98 fC, but the pulsed mismatch at typical (s = 8, 0.3 V) rose from 0.78% to 1.04%, and the other two gave 1.08% and 1.01%. An ideal dummy fed through a low-pass of 0.1, 1 and 3 ns gave −0.93, −0.99 and −0.71 fC against −0.83 fC without it, so the lock charge depends on where in out's ripple the dummy sits when the gates switch, and not on the follower's speed alone. Not kept.
