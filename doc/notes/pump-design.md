@@ -90,4 +90,4 @@ Every s and level:
 
 The mismatch and the switching charge meet their rows at typical and fast. At slow the mismatch is the pump's own: a DC run of the same pump with out forced gives up 2.05% above dn at s = 8 and 0.3 V, against 2.35% pulsed. The switching charge at slow is worst at 0.9 V (−1.41 fC at s = 22), where the follower is still recovering from the bench's single-sided pulses when the lock cycles start (the dummy is 3 mV low 22 ns after the last of them). With an ideal dummy the same bench reads +0.55 fC there and +0.84 fC at 0.6 V, so the row stays open at slow with any follower. The pulsed currents read 0.1 to 0.2 uA above their DC values, because the dummy's recovery in the single-sided pulses reaches out through the gate capacitance of the out-side input pair.
 
-The spur bench on the same commit reads a static offset of +18.1, +6.6 and −0.1 ps at typical, +8.2, −9.8 and +3.8 ps at slow and +28.6, +10.1 and −0.2 ps at fast (0.3, 0.6 and 0.9 V), and a reference spur of −55.5, −55.7 and −51.9 dBc. The offset at typical 0.3 V is mostly the PFD's wider dn pulse, and the miss at fast 0.3 V is the PFD and the gates' own charge (pump-offset.md, attempt 10). The bench takes about 2.2 CPU minutes a corner.
+The spur bench on the same commit reads a static offset of +18.1, +6.6 and −0.1 ps at typical, +8.2, −9.8 and +3.8 ps at slow and +28.6, +10.1 and −0.2 ps at fast (0.3, 0.6 and 0.9 V), and a reference spur of −55.5, −55.7 and −51.9 dBc. The offset at typical 0.3 V is mostly the PFD's wider dn pulse, and the miss at fast 0.3 V is the PFD and the gates' own charge (pump-offset.md, attempt 10). The model bench at typical on the same circuit gives a least phase margin of 47.1° against 48.7° before, because the follower's tracking lag slows the last part of the pump's response to a phase step (pump-offset.md, attempt 10). The bench takes about 2.2 CPU minutes a corner.

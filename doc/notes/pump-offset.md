@@ -98,10 +98,12 @@ With the charges resolved, the switching charge at typ meets its row and the off
 
     At fast 0.3 V the offset still misses. The lock deck at zero delay reads −1.22 fC there, −0.83 fC with an ideal dummy, and −0.46 fC with a behavioural pump (48.9 uA, ideal switches) that leaves only the PFD. The follower's remaining share comes from out itself, which moves by +1.3 mV during a 0.6 ns pulse and by −1.8 mV at its end. The dummy cannot follow that within the pulse. With 1.2 pF on the dummy and 1 pF of Miller capacitance the share fell to −0.23 fC (−1.06 fC in all), but the pulsed mismatch at typical rose to 0.90%, so that variant was not kept.
 
-    The pump's response to a phase step was compared in a development run of the model bench's own step deck (its pfd_pump_step, s = 17, 0.9 pF on vctrl, normalised by 2.5 uA × s). At typical the first period gives 0.92 of Icp against 0.90 for eaf49e5, and the last of 16 gives 1.04 against 0.98, with a fitted pole and zero of 17.4 and 15.1 ns against 16.5 and 14.9 ns. At slow the first period gives 0.83 against 0.82 and the last 0.94 against 0.90 (pole and zero 22.1 and 18.9 ns against 18.8 and 16.8 ns), and at fast the new pump delivers more in every period. The response is not slower in any period. The larger final gain comes mainly from the slow part, so the extra phase of the pole-zero pair at 3 MHz grows from 1.7° to 2.3° at typical and from 1.9° to 3.0° at slow.
+    The pump's response to a phase step was compared in a development run of the model bench's own step deck (its pfd_pump_step, s = 17, 0.9 pF on vctrl, normalised by 2.5 uA × s). At typical the first period gives 0.92 of Icp against 0.90 for eaf49e5, and the last of 16 gives 1.04 against 0.98, with a fitted pole and zero of 17.4 and 15.1 ns against 16.5 and 14.9 ns. At slow the first period gives 0.83 against 0.82 and the last 0.94 against 0.90 (pole and zero 22.1 and 18.9 ns against 18.8 and 16.8 ns), and at fast the new pump delivers more in every period. The response is not slower in any period. The larger final gain comes mainly from the slow part, so the extra phase of the pole-zero pair at 3 MHz grows from 1.7° to 2.3° at typical and from 1.9° to 3.0° at slow. The model bench at typical on 2b6022a (`signoff sim signoff/blequa.toml model --corner typ`, same circuit as 55355ec) confirms it: the pump's step response is 0.92 of Icp in the first period and 1.02 at its peak (0.89 and 0.97 on bad62b3), its fitted extra gain is 1.02 with a pole of 18.8 ns and a zero of 16.6 ns (0.97, 17.5 and 15.9 ns), the crossover is 1.86 to 4.50 MHz, the lock time 2.04 us, and the least phase margin 47.1° against 48.7°, at N = 18 and 0.44 V in both, with 49.8° for the ideal pump. The follower's tracking lag leaves the part of the charge that follows vctrl's settling through R1 and C2 (about 18 ns), and an ideal dummy in the same development run gives 0.97 in the first period and a pole and zero of 17.5 and 16.1 ns. The phase_margin row, already open, moves 1.6° further from its limit.
 
 11. Wider pMOS devices in all four transmission gates (6 um against 5 um). The lock deck's charge at zero delay moved by +0.4 to +0.75 fC at every corner and level, which would bring every offset within about 17 ps, but the pump bench's switching charge rose to 0.60 fC at typical and 0.44 fC at fast. The pump's own charge then cancels the PFD's wider dn pulse, which is a matter for the PFD, and the switching charge row would fail. Not kept.
 
 12. More current in the follower for the slow corner's recovery after single-sided pulses. With an nMOS tail of 12 units instead of 8, and with 16 units and a 24-unit output stage, the dummy was 2.7 mV and 1.3 mV low 22 ns after the bench's last single-sided pulse at slow, 0.9 V and s = 22, against 3.0 mV. The ideal dummy leaves the slow switching charge above 0.3 fC in any case, so the extra 11 to 45 uA was not spent.
 
 13. A low-pass on the follower's out input (rppd of 10 or 40 kOhm to a gate node with 0.3 or 0.6 pF to gnd), so that the dummy follows out's mean level rather than its ripple within a pulse. With 10 kOhm and 0.6 pF the lock deck's charge at fast 0.3 V fell from −1.22 to −0.98 fC, but the pulsed mismatch at typical (s = 8, 0.3 V) rose from 0.78% to 1.04%, and the other two gave 1.08% and 1.01%. An ideal dummy fed through a low-pass of 0.1, 1 and 3 ns gave −0.93, −0.99 and −0.71 fC against −0.83 fC without it, so the lock charge depends on where in out's ripple the dummy sits when the gates switch, and not on the follower's speed alone. Not kept.
+
+14. A faster first stage for the follower, to bring its lag closer to the ideal dummy's. With 12-unit tails and 14-unit fold sinks the pump's step response (development run as in attempt 10, typical) gave 0.93 in the first period and a pole and zero of 17.9 and 15.9 ns, which is 2.6° of extra phase at 4.5 MHz against 3.1° for 55355ec and 2.3° for eaf49e5. The follower then overshot by 21% after a 20 mV step at fast 0.6 V, and by 44% with 1 pF of Miller capacitance, against 6%, and it drew about 33 uA more. Not kept.
