@@ -106,4 +106,4 @@ With the charges resolved, the switching charge at typ meets its row and the off
 
 13. A low-pass on the follower's out input (rppd of 10 or 40 kOhm to a gate node with 0.3 or 0.6 pF to gnd), so that the dummy follows out's mean level rather than its ripple within a pulse. With 10 kOhm and 0.6 pF the lock deck's charge at fast 0.3 V fell from −1.22 to −0.98 fC, but the pulsed mismatch at typical (s = 8, 0.3 V) rose from 0.78% to 1.04%, and the other two gave 1.08% and 1.01%. An ideal dummy fed through a low-pass of 0.1, 1 and 3 ns gave −0.93, −0.99 and −0.71 fC against −0.83 fC without it, so the lock charge depends on where in out's ripple the dummy sits when the gates switch, and not on the follower's speed alone. Not kept.
 
-14. A faster first stage for the follower, to bring its lag closer to the ideal dummy's. With 12-unit tails and 14-unit fold sinks the pump's step response (development run as in attempt 10, typical) gave 0.93 in the first period and a pole and zero of 17.9 and 15.9 ns, which is 2.6° of extra phase at 4.5 MHz against 3.1° for 55355ec and 2.3° for eaf49e5. The follower then overshot by 21% after a 20 mV step at fast 0.6 V, and by 44% with 1 pF of Miller capacitance, against 6%, and it drew about 33 uA more. Not kept.
+14. A faster first stage for the follower, to bring its lag closer to the ideal dummy's. With 12-unit tails and 14-unit fold sinks the pump's step response (development run as in attempt 10, typical) gave 0.93 in the first period and a pole and zero of 17.9 and 15.9 ns, which is 2.6° of extra phase at 4.5 MHz against 3.1° for 55355ec and 2.3° for eaf49e5. The follower then overshot by 21% after a 20 mV step at fast 0.6 V, and by 44% with 1 pF of Miller capacitance, against 6%, and it drew about 33 uA more. A smaller dummy capacitance with less Miller capacitance does the same: 1.2 pF with 1 pF gave 2.3° (the extra phase of eaf49e5) and 1.8 pF with 1.3 pF gave 2.7°, but they overshot by 26% and 17% at fast 0.6 V, and the first read a pulsed mismatch of 0.90% at typical. Without the coupled sink gate the extra phase stayed at 3.1°. Not kept.
