@@ -30,3 +30,5 @@ Model runs only, on the parameters that the clean-clone run of 94d9cd5 measured 
 | C1 × 1.5, R1 × 0.8 | 1.78 to 4.43 | 2.49 | 53.4 |
 
 A larger C1 with a smaller R1 and a larger pump scale gives the margin, but it doubles the filter's largest capacitor and lengthens the hold settling that filter_hold judges (175.8 ns at slow against 200 ns), and it leaves the bandwidth rows where they are. Both bandwidth rows need the ring's gain to vary less over the window: the ring note's aim of 0.8 to 1.2 of its mid value would bring the ratio near 1.5. That is a change to the varactor slices' bias levels, to be made with the ring before it is drawn. Attempt 4 shows that the ring's gain can be held within 0.8 to 1.2 of mid at typ and fast, and attempt 5 what the filter must become for the margin. The rows stay open with the figures above.
+
+The two-stage dummy follower of the pump (55355ec, pump-offset.md attempt 10) was merged for the static offset. Its lag adds about 1.5° of extra phase near the crossover, so the least margin in the model bench reads 47.1°, 47.3° and 53.7° at typ, slow and fast (48.7°, 49.2° and 55.1° before), and the fast corner no longer meets the row. The crossover is 1.86 to 4.50, 1.73 to 4.16 and 1.75 to 4.15 MHz.

@@ -98,7 +98,7 @@ With the charges resolved, the switching charge at typ meets its row and the off
 
     At fast 0.3 V the offset still misses. The lock deck at zero delay reads −1.22 fC there, −0.83 fC with an ideal dummy, and −0.46 fC with a behavioural pump (48.9 uA, ideal switches) that leaves only the PFD. The follower's remaining share comes from out itself, which moves by +1.3 mV during a 0.6 ns pulse and by −1.8 mV at its end. The dummy cannot follow that within the pulse. With 1.2 pF on the dummy and 1 pF of Miller capacitance the share fell to −0.23 fC (−1.06 fC in all), but the pulsed mismatch at typical rose to 0.90%, so that variant was not kept.
 
-    The pump's response to a phase step was compared in a development run of the model bench's own step deck (its pfd_pump_step, s = 17, 0.9 pF on vctrl, normalised by 2.5 uA × s). At typical the first period gives 0.92 of Icp against 0.90 for eaf49e5, and the last of 16 gives 1.04 against 0.98, with a fitted pole and zero of 17.4 and 15.1 ns against 16.5 and 14.9 ns. At slow the first period gives 0.83 against 0.82 and the last 0.94 against 0.90 (pole and zero 22.1 and 18.9 ns against 18.8 and 16.8 ns), and at fast the new pump delivers more in every period. The response is not slower in any period. The larger final gain comes mainly from the slow part, so the extra phase of the pole-zero pair at 3 MHz grows from 1.7° to 2.3° at typical and from 1.9° to 3.0° at slow. The model bench at typical on 2b6022a (`signoff sim signoff/blequa.toml model --corner typ`, same circuit as 55355ec) confirms it: the pump's step response is 0.92 of Icp in the first period and 1.02 at its peak (0.89 and 0.97 on bad62b3), its fitted extra gain is 1.02 with a pole of 18.8 ns and a zero of 16.6 ns (0.97, 17.5 and 15.9 ns), the crossover is 1.86 to 4.50 MHz, the lock time 2.04 us, and the least phase margin 47.1° against 48.7°, at N = 18 and 0.44 V in both, with 49.8° for the ideal pump. The follower's tracking lag leaves the part of the charge that follows vctrl's settling through R1 and C2 (about 18 ns), and an ideal dummy in the same development run gives 0.97 in the first period and a pole and zero of 17.5 and 16.1 ns. The phase_margin row, already open, moves 1.6° further from its limit. The loop bench's settling run at typical on the same commit (`signoff sim signoff/blequa.toml loop --corner typ`) gives a worst error of 8.9 ps over the last ten edges before the 200 ps step and 20.9 ps over the last ten after it, within 50 ps from 61 ns after the step, so lock_typ reads 20.9 ps against 17.0 ps on bad62b3, and the model difference is 6.4% against 10.1%. At slow the same bench gives −41.8 ps before the step (settled within 50 ps 2.54 us into the run) and 21.6 ps after it, with a model difference of 29.7%, against −100.0 ps, −27.0 ps and 35.9% on bad62b3. At fast it stopped in its pump and filter runs for the reason given below for the model bench. The model bench at slow gives 47.3° at N = 17 and 0.41 V (49.2° for bad62b3 in the clean-clone run of 94d9cd5, 50.4° with the ideal pump), a crossover of 1.73 to 4.16 MHz and a lock time of 2.23 us, with the pump's step response at 0.91 in the first period and a pole and zero of 24.4 and 21.4 ns. At fast the model bench stopped after its DC current runs: the value line of dn at s = 22 ran into an ngspice note in the merged log, so the bench found no dn_22. The value itself was printed (−63.2 uA), and the same note follows that line with the previous pump. The bench writes ngspice's block-buffered output and its unbuffered notes into one file, and with the new netlist a buffer boundary falls inside that line. The same deck run under `stdbuf -oL` keeps the line whole. No figure of either bench was obtained at fast.
+    The pump's response to a phase step was compared in a development run of the model bench's own step deck (its pfd_pump_step, s = 17, 0.9 pF on vctrl, normalised by 2.5 uA × s). At typical the first period gives 0.92 of Icp against 0.90 for eaf49e5, and the last of 16 gives 1.04 against 0.98, with a fitted pole and zero of 17.4 and 15.1 ns against 16.5 and 14.9 ns. At slow the first period gives 0.83 against 0.82 and the last 0.94 against 0.90 (pole and zero 22.1 and 18.9 ns against 18.8 and 16.8 ns), and at fast the new pump delivers more in every period. The response is not slower in any period. The larger final gain comes mainly from the slow part, so the extra phase of the pole-zero pair at 3 MHz grows from 1.7° to 2.3° at typical and from 1.9° to 3.0° at slow. The model bench at typical on 2b6022a (`signoff sim signoff/blequa.toml model --corner typ`, same circuit as 55355ec) confirms it: the pump's step response is 0.92 of Icp in the first period and 1.02 at its peak (0.89 and 0.97 on bad62b3), its fitted extra gain is 1.02 with a pole of 18.8 ns and a zero of 16.6 ns (0.97, 17.5 and 15.9 ns), the crossover is 1.86 to 4.50 MHz, the lock time 2.04 us, and the least phase margin 47.1° against 48.7°, at N = 18 and 0.44 V in both, with 49.8° for the ideal pump. The follower's tracking lag leaves the part of the charge that follows vctrl's settling through R1 and C2 (about 18 ns), and an ideal dummy in the same development run gives 0.97 in the first period and a pole and zero of 17.5 and 16.1 ns. The phase_margin row, already open, moves 1.6° further from its limit. The loop bench's settling run at typical on the same commit (`signoff sim signoff/blequa.toml loop --corner typ`) gives a worst error of 8.9 ps over the last ten edges before the 200 ps step and 20.9 ps over the last ten after it, within 50 ps from 61 ns after the step, so lock_typ reads 20.9 ps against 17.0 ps on bad62b3, and the model difference is 6.4% against 10.1%. At slow the same bench gives −41.8 ps before the step (settled within 50 ps 2.54 us into the run) and 21.6 ps after it, with a model difference of 29.7%, against −100.0 ps, −27.0 ps and 35.9% on bad62b3. At fast it stopped in its pump and filter runs for the reason given below for the model bench. The model bench at slow gives 47.3° at N = 17 and 0.41 V (49.2° for bad62b3 in the clean-clone run of 94d9cd5, 50.4° with the ideal pump), a crossover of 1.73 to 4.16 MHz and a lock time of 2.23 us, with the pump's step response at 0.91 in the first period and a pole and zero of 24.4 and 21.4 ns. At fast the model bench stopped after its DC current runs: the value line of dn at s = 22 ran into an ngspice note in the merged log, so the bench found no dn_22. The value itself was printed (−63.2 uA), and the same note follows that line with the previous pump. The bench writes ngspice's block-buffered output and its unbuffered notes into one file, and with the new netlist a buffer boundary falls inside that line. The same deck run under `stdbuf -oL` keeps the line whole. The model and loop benches now run ngspice line-buffered and read a value that a note follows (5ba84e5, af81395). On the merge of this pump with those benches (2167f5c, `signoff sim signoff/blequa.toml model --corner fast`) the least margin at fast is 53.7° against 55.1°, with a crossover of 1.75 to 4.15 MHz and a jitter estimate of 5.85 ps. The loop bench on the same merge, with the step at 4.0 us, locks 17.4, 38.4 and 12.4 ps off at typ, slow and fast, with model differences of 5.4, 6.6 and 3.0%.
 
 11. Wider pMOS devices in all four transmission gates (6 um against 5 um). The lock deck's charge at zero delay moved by +0.4 to +0.75 fC at every corner and level, which would bring every offset within about 17 ps, but the pump bench's switching charge rose to 0.60 fC at typical and 0.44 fC at fast. The pump's own charge then cancels the PFD's wider dn pulse, which is a matter for the PFD, and the switching charge row would fail. Not kept.
 
