@@ -93,7 +93,7 @@ The plots in doc/plots/ come from earlier designs and have not been redrawn for 
 | static phase offset in lock at 0.3, 0.6, 0.9 V (ps) | +21.6, +7.6, +3.2 | −22.5, −5.5, +107.0 | +55.1, +8.2, −26.5 | 20 (open) |
 | reference spur (dBc) | −55.3 | −56.1 | −51.4 | −32 |
 
-The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md). Its steering pairs switch make-before-break from two NANDs with equal drivers, and one shared cascode a side keeps the switched nodes small, which brought the static offset at typ from 42.7 to 21.6 ps. At slow and fast the dummy follower's offset of a few millivolts still reaches out through the switched nodes, so the mismatch and switching charge rows are open there, and the offset row is open at every corner (doc/notes/pump-offset.md). The PFD's dn output carries one logic input less than up and is 14.7 ps wider in lock, but a dummy load on dn left the spur bench's offset unchanged (attempt 8 of doc/notes/pump-offset.md). The pump and spur benches set a charge tolerance of 1e-17 C: with ngspice's default of 10 fC the time step passed over the sub-femtocoulomb charges they read, and the switching charge at typ read 1.54 fC where the resolved figure is 0.25 fC.
+The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md). Its steering pairs switch make-before-break from two NANDs with equal drivers, and one shared cascode a side keeps the switched nodes small, which brought the static offset at typ from 42.7 to 21.6 ps. The dummy follower is a two-stage amplifier (a complementary folded cascode into a Miller-compensated pMOS output), which holds the dummy within 0.13 mV of out from 0.3 to 0.9 V at every corner, where the earlier follower was up to 10 mV off at slow and fast. At fast 0.3 V the offset still misses, mostly from the PFD's wider dn pulse, and at slow the mismatch and switching charge miss, from the pump's own DC mismatch and from out's ripple within a pulse (doc/notes/pump-offset.md, attempts 9 to 14). The follower's lag costs about 1.5° of phase margin (doc/notes/loop-margin.md). The PFD's dn output carries one logic input less than up and is 14.7 ps wider in lock, but a dummy load on dn left the spur bench's offset unchanged (attempt 8 of doc/notes/pump-offset.md). The pump and spur benches set a charge tolerance of 1e-17 C: with ngspice's default of 10 fC the time step passed over the sub-femtocoulomb charges they read, and the switching charge at typ read 1.54 fC where the resolved figure is 0.25 fC.
 
 ### Model
 
