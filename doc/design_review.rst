@@ -121,8 +121,8 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
    * - R3-2
      - The settling run locked 38 ps off at typ and 82 ps at fast, from the pump driven by the PFD.
      - fails lock_corners
-     - Pump with hv cascodes, one shared cascode a side, and steering pairs switched make-before-break from two NANDs with equal drivers (``doc/notes/pump-offset.md``).
-     - ``spur`` bench row ``pump_offset`` at 0.3, 0.6 and 0.9 V, and ``lock_corners`` (met at every corner). Open: the offset at every corner once the bench resolves sub-femtocoulomb charges (21.6 ps at typ), and at slow and fast the dummy follower's share.
+     - Pump with hv cascodes, one shared cascode a side, steering pairs switched make-before-break from two NANDs with equal drivers, and a two-stage dummy follower (``doc/notes/pump-offset.md``).
+     - ``spur`` bench row ``pump_offset`` at 0.3, 0.6 and 0.9 V, and ``lock_corners`` (met at every corner). A two-stage dummy follower holds the dummy within 0.13 mV of out. Open: the offset at fast 0.3 V (28.6 ps), mostly the PFD's wider dn pulse.
    * - R3-3
      - The transistor run started half a reference period off, so it could not be compared with the model.
      - model_agreement unmeasured
@@ -162,7 +162,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - The pump rows allowed 5% mismatch and 6 fC of charge, far above what a 20 ps offset needs.
      - fails lock_corners
      - Offset budget as mismatch × overlap + charge/Icp; pump_match at 1% and a switched-charge row at 0.3 fC.
-     - ``pump`` bench rows ``pump_match`` and ``pump_switch_charge``, with a charge tolerance below the charges they read. Met at typ, open at slow and fast.
+     - ``pump`` bench rows ``pump_match`` and ``pump_switch_charge``, with a charge tolerance below the charges they read. Met at typ and fast, open at slow.
    * - R3-11
      - The CI budget did not close.
      - misses the CI aim
