@@ -418,10 +418,10 @@ def model_agreement(data, params, ratio, figures, step_at, step):
 
 # transistor run: every block on transistors but the idle counter, released near lock on the target band
 
-# the nodes that settle slowly after power-up: the bias outputs, the pump's reference, cascode levels
-# and dummy, and the filter
+# the nodes that settle slowly after power-up: the bias outputs, the pump's reference, cascode levels,
+# dummy and its follower's sink gate (53 kOhm to 0.6 pF) and Miller nodes, and the filter
 PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.vbt", "xtop.ihold", "xtop.ipump", "xtop.xpump.vbn", "xtop.xpump.vcasp", "xtop.xpump.vcasn",
-                "xtop.xpump.dummy", "xtop.xpump.vm", "xtop.xfilter.zero", "vctrl")
+                "xtop.xpump.dummy", "xtop.xpump.sink", "xtop.xpump.comp", "xtop.xpump.drive", "xtop.xfilter.zero", "vctrl")
 # the ring's slice nodes and their feed levels, which reach their levels through the feed resistors within tens
 # of nanoseconds after the supplies ramp and pull the ring's frequency down meanwhile
 RING_PRESET = re.compile(r"xtop\.xring\.([asw][0-3][pn]\w+|lev[1-4]|tap[1-4])$")
