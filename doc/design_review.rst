@@ -137,7 +137,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - ``.ci/run`` took 72 minutes on 8 cores, and the divider bench had no row.
      - CI fails at landing
      - Each bench prints cpu_s; the divider bench has rows at N = 16, 20, 31 and force2.
-     - The README gives each bench's cpu_s. The clean-clone ``.ci/run`` of 9948c32 took 28 minutes on 8 cores; the transistor run at typ and fast and the short benches together at fast still exceed their budgets.
+     - The README gives each bench's cpu_s. The clean-clone ``.ci/run`` of d1f11ec took 33 minutes on 8 cores; the loop bench at every corner, the transistor run at typ and fast and the short benches together still exceed their budgets.
    * - R3-6
      - ``make lock`` aborted at 1.30 µs with a time step too small in CML cell 2.
      - the main job fails
