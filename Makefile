@@ -48,7 +48,7 @@ $(VENV)/ready: requirements.txt
 # the main job: the whole loop on transistors at typical, calibrating from one band off
 lock: setup netlist logic
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/blequa.toml loop_full --corner typ
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python benches/plots.py lock build/signoff/blequa.sim.loop_full/spec/loop_full/typ doc/plots/lock_transient.png
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python benches/plots.py lock build/signoff/blequa.sim.loop_full/spec/loop_full/typ doc/plots/lock_whole_loop.png "make lock on $$(git describe --always --dirty)"
 
 # from the last `signoff run` (RUNS=build/signoff/blequa), or the last `signoff sim` of each bench; RUN names the run
 RUNS ?=

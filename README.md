@@ -165,7 +165,7 @@ Two commands do all the set-up on a fresh machine of this kind (IHP SG13G2 kit, 
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: netlists the schematics, builds the logic, and runs the whole loop on transistors at the typical corner, calibrating from one band above the target frequency; prints its figures and writes doc/plots/lock_transient.png |
+| `make lock` | the main job: netlists the schematics, builds the logic, and runs the whole loop on transistors at the typical corner, calibrating from one band above the target frequency; prints its figures and writes doc/plots/lock_whole_loop.png |
 | `make test` | everything CI runs: installs the Python packages into build/venv, netlists the schematics, builds the logic, runs pytest, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. `make plots` redraws the plots from the last `signoff sim` of each bench, or from a `signoff run` folder with `RUNS=build/signoff/blequa RUN="name of the run"`, and `make crossings` runs each block's shortest bench at the corner crossings of benches/crossings.toml outside CI and writes doc/crossings.md; its run on 072f579 is summarised in doc/notes/crossings.md, and its misses stand in signoff/pending.
