@@ -100,8 +100,8 @@ def phase_noise(folder, target, run=""):
     if params.is_file():
         corner = json.loads(params.read_text()).get("corner", corner)
     label = run_name(folder, run)
-    axes.set_title(f"closed-loop phase noise at 3.1 GHz by source, {corner} corner{', ' + label if label else ''}\n"
-                   "model estimate from ISF and .noise of the schematic, not a noise simulation", fontsize=9)
+    axes.set_title(f"closed-loop phase noise at 3.1 GHz by source, {corner} corner\n"
+                   f"model estimate from ISF and .noise of the schematic, not a noise simulation{chr(10) + label if label else ''}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
