@@ -142,7 +142,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - ``make lock`` aborted at 1.30 µs with a time step too small in CML cell 2.
      - the main job fails
      - Newton breaks down at the CML clock edges above about 11.5 ps of step; the whole-loop run keeps its largest step at 5 ps (``doc/notes/divider-timestep-abort.md``).
-     - ``make lock``, recorded in the README.
+     - ``make lock``, recorded in the README: on 502dc28 it calibrated on transistors, released at 0.99 µs and held within 50 ps from 1.16 µs, and was stopped when the session ended, past 1.75 µs.
    * - R3-7
      - Switched varactor slices load vctrl, so with C1 = 6 pF no bandwidth reaches 55°.
      - fails phase_margin

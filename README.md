@@ -64,7 +64,7 @@ At slow and fast, the rows of code 0 at 0.6 V, span, α and Kvco at 0.6 V are fr
 
 The hold margin is the least margin by which a band left step/2 + 25 MHz from its hold frequency at one temperature extreme still reaches the target within 0.3 to 0.9 V at the other, both ways, at vcc ±5% (doc/notes/ring-design.md). The drift at 0.6 V, where calibration holds vctrl, stays within 2.84%, and the 3% aim is missed only towards the window edges.
 
-The plots in doc/plots/ were drawn by `make plots` from the typical runs of the clean-clone `.ci/run` of commit d1f11ec: tuning_curves.png from the ring bench, lock_transient.png from the settling run, and phase_noise.png from the model bench (an estimate from the ring's sensitivity and device noise, not a noise simulation).
+The plots in doc/plots/ were drawn by `make plots` from the typical runs of the clean-clone `.ci/run` of commit d1f11ec: tuning_curves.png from the ring bench, lock_transient.png from the settling run, and phase_noise.png from the model bench (an estimate from the ring's sensitivity and device noise, not a noise simulation). lock_whole_loop.png is drawn by `make lock`, here from the stopped run on 502dc28 described under Loop.
 
 ### Divider and counter
 
@@ -134,7 +134,7 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 
 The step came at 3.0 µs until the slow corner showed that its pull-in tail was not over by then, and the model difference read 22.5% there; with the step at 4.0 µs it read 6.0% on the previous pump (doc/notes/loop-settle-stop.md). With ngspice's default charge tolerance the settling run's static error wanders by up to about 20 ps over a microsecond, which a tolerance of 1e-17 C removes at about twice the CPU time, so the lock figures carry that much numerical spread. Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 
-`make lock` runs the whole loop on transistors at typical, calibrating, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md). It was started once on commit c2d4480 and stopped after 34 CPU minutes of the whole-loop transient, far short of its end (about 2.5 µs at an estimated 15 CPU s a simulated nanosecond with the 5 ps step, some 10 CPU hours). It was started again on a6f4eb4 at the lowest priority beside other runs, and after about three hours ngspice had grown to 14 GB, because it kept every node's vector, and was killed by the kernel for lack of memory. The run now keeps only the vectors it writes out (473e8fc); it has not been run to its end, so no figure of it is given here. The earlier run on commit 051cc84, which aborted at 1.30 µs, is the case of doc/notes/divider-timestep-abort.md.
+`make lock` runs the whole loop on transistors at typical, calibrating from band 15 for N = 20, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md), and writes its vectors every 250 ns so that a run stopped before its end leaves what it reached. Its last run, on commit 502dc28 (the pump of bad62b3, before the two-stage follower), was started at the lowest priority and then at normal priority beside the other runs of the working session, and was stopped when the session ended, short of its 2.5 µs. Its figures come from the vectors it wrote at 1.75 µs, after 3.7 CPU hours of transient, read with the settling run's own measures (doc/plots/lock_whole_loop.png). Calibration counted twice on transistors, with residues −2 and +1, and kept band 16 after one move. Hold was released at 0.993 µs with vctrl at 0.605 V and the first feedback edge +665 ps from the reference. The error stayed within 50 ps from 1.163 µs, and the worst of the last ten cycles before 1.75 µs is −11.6 ps with vctrl at 0.606 V. The run took about 8 CPU s for each simulated nanosecond, and the bench now stops at 1.75 µs, some 4 CPU hours. The earlier runs on c2d4480 and a6f4eb4 were stopped short or ran out of memory (doc/notes/lock-memory.md), and the run on 051cc84 aborted at 1.30 µs (doc/notes/divider-timestep-abort.md).
 
 ### CPU time
 
