@@ -11,7 +11,6 @@ preset: a development run released on a given band, with any blocks as behaviour
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -109,18 +108,13 @@ class Run:
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join(self.lines) + "\n")
         started = resources_of_children()
-        # line-buffered, so that ngspice's notes on stderr never land inside a printed line
-        with open(log, "w") as output:
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
+        code, text, settled = model_bench.ngspice(deck, log)
         self.seconds = resources_of_children() - started
-        text = log.read_text(errors="replace")
-        # a failed gmin or source stepping is followed by the next method, as in model_bench.Deck
-        settled = re.sub(r"(?i)warning: (dynamic gmin|true gmin|source) stepping failed", "", text)
         trigger = re.search(r"(?mi)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted|failed).*$", settled)
-        if done.returncode != 0 or trigger:
+        if code != 0 or trigger:
             failure = trigger.group(0) if trigger else next(
                 (line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
-            raise SystemExit(f"ngspice failed in the {self.name} run (exit {done.returncode}): {failure.strip()}; see {log}")
+            raise SystemExit(f"ngspice failed in the {self.name} run (exit {code}): {failure.strip()}; see {log}")
         return text
 
 

@@ -87,24 +87,29 @@ class Deck:
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join([*self.lines, ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]) + "\n")
         started = children_seconds()
-        # line-buffered, so that ngspice's notes on stderr never land inside a printed line
-        with open(log, "w") as output:
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=self.folder)
+        code, text, settled = ngspice(deck, log)
         spent = children_seconds() - started
         Deck.seconds += spent
         stage = re.sub(r"_c?\d+$", "", self.name)
         Deck.by_name[stage] = Deck.by_name.get(stage, 0.0) + spent
-        text = log.read_text(errors="replace")
-        # a homotopy step that fails is followed by the next one, so only the outcome counts
-        settled = re.sub(r"(?i)warning: (dynamic gmin|true gmin|source) stepping failed", "", text)
         failure = re.search(r"(?mi)^.*(error|fatal|timestep too small|aborted|failed).*$", settled)
-        if done.returncode != 0 or failure:
+        if code != 0 or failure:
             line = failure.group(0).strip() if failure else "no message"
-            raise BenchError(f"ngspice failed in the {self.name} run (exit {done.returncode}): {line}; see {log}")
+            raise BenchError(f"ngspice failed in the {self.name} run (exit {code}): {line}; see {log}")
         return text
 
     def data(self, name, columns):
         return measure.read_columns(self.folder / f"{name}.data", columns)
+
+
+def ngspice(deck, log):
+    """Run ngspice in batch on deck in its folder, its output in log: the exit code, the log, and the log
+    without failed homotopy steps, each of which is followed by the next method, so only the outcome counts."""
+    # line-buffered, so that ngspice's notes on stderr never land inside a printed line
+    with open(log, "w") as output:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=deck.parent)
+    text = log.read_text(errors="replace")
+    return done.returncode, text, re.sub(r"(?i)warning: (dynamic gmin|true gmin|source) stepping failed", "", text)
 
 
 def children_seconds():
