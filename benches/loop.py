@@ -33,12 +33,17 @@ MONITORS = ["lock", "unreachable", "moves4", "moves3", "moves2", "moves1", "move
 SUPPLY_RAMP = 5e-9
 RESET_RELEASE = 50e-9
 TRANSISTOR_CYCLES = 10
-# reference phase step, below the 300 ps window so that lock holds: the settling run's once locked, the
-# transistor run's error at release
+# the transistor run's phase error at release
 PHASE_STEP = 200e-12
-# at slow the loop is released at 1.35 us and its pull-in tail is not over by 3.0 us (loop-settle-stop.md)
-SETTLE_STEP_AT = 4.0e-6
-SETTLE_STOP = 4.5e-6
+# settling run: the second part's charge tolerance, feedback delay at release and reference step, each of
+# one sign and size at every corner
+SETTLE_CHARGE_TOLERANCE = 1e-17
+RELEASE_ERROR = 200e-12
+SETTLE_STEP = 300e-12
+SETTLE_BEFORE_STEP = 1.0e-6
+SETTLE_AFTER_STEP = 0.5e-6
+CALIBRATION_STOP = 3.5e-6
+RESOLVED_BOUND = 3.0e-6
 
 
 def pump_scale(band):
@@ -52,6 +57,8 @@ def arguments():
     parser.add_argument("--ratio", type=int, default=20)
     parser.add_argument("--band", type=int, help="preset run: band at release; settling run: start band instead of one below the target")
     parser.add_argument("--settle-step", type=float, default=100e-12, help="settling run: largest time step")
+    parser.add_argument("--charge-tolerance", type=float, default=SETTLE_CHARGE_TOLERANCE,
+                        help="settling run: charge tolerance of its second part")
     parser.add_argument("--stop", type=float, default=2.5e-6)
     parser.add_argument("--step", type=float, default=10e-12)
     parser.add_argument("--vctrl", type=float, default=0.6, help="preset run: control voltage at release")
@@ -80,13 +87,17 @@ class Run:
     def add(self, *lines):
         self.lines.extend(lines)
 
-    def simulate(self, stop, step, saved, initial="uic", method="trap", pause=None, checkpoints=()):
+    def simulate(self, stop, step, saved, initial="uic", method="trap", pause=None, checkpoints=(), script=None, options=""):
         """Run the transient and read the saved nodes; pause = (time, control lines) runs those lines at that time;
         at each of the checkpoints the nodes so far are written to NAME.partial.data, so that a run stopped
-        before its end leaves what it reached."""
+        before its end leaves what it reached; script replaces the plain run by its own control lines."""
         data = self.folder / f"{self.name}.data"
         columns = " ".join(name if name.startswith("i(") else f"v({name})" for name in saved)
         run = ["run"] if pause is None else [f"stop when time > {pause[0]:.6e}", "run", *pause[1], "delete all", "resume"]
+        if script is not None:
+            if pause is not None or checkpoints:
+                raise ValueError("a run takes a script, a pause or checkpoints, one at most")
+            run = list(script)
         if checkpoints:
             if pause is not None:
                 raise ValueError("a run takes a pause or checkpoints, not both")
@@ -95,7 +106,7 @@ class Run:
                 run += [f"stop when time > {moment:.6e}", "resume" if index else "run",
                         f"wrdata {self.folder / f'{self.name}.partial.data'} {columns}", f'echo "checkpoint_s = {moment:.6e}"', "delete all"]
             run.append("resume")
-        self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", f".option method={method} xtrtol=7",
+        self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", f".option method={method} xtrtol=7 {options}".rstrip(),
                  f".tran {step} {stop} 0 {step} {initial}",
                  ".control", "set num_threads=1", *run,
                  f"wrdata {data} {columns}",
@@ -143,18 +154,17 @@ def supplies():
 
 
 def reference(delay, period=REFERENCE_PERIOD, step=0.0):
-    """The reference through a kit inverter pair, with real edges; with a step, vrefselect at -1 or +1 picks
-    a copy of it whose edges come that much earlier or later."""
+    """The reference through a kit inverter pair, with real edges; with a step, vrefselect at 1 picks a copy
+    of it whose edges come that much later."""
     high = period / 2 - 30e-12
     lines = ["* reference through a kit inverter pair, real edges"]
     if step:
         # altering a running pulse source broke the fast corner's settling run in trap 160 ns later, so the
-        # moved copies run from the start and a DC level picks one
+        # moved copy runs from the start and a DC level picks it
         lines += [f"vrefnominal refnominal 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})",
-                  f"vrefearly refearly 0 pulse(0 {{vdd}} {delay - step} 30p 30p {high} {period})",
                   f"vreflate reflate 0 pulse(0 {{vdd}} {delay + step} 30p 30p {high} {period})",
                   "vrefselect refselect 0 0",
-                  "brefsource refsource 0 v=v(refselect) < -0.5 ? v(refearly) : (v(refselect) > 0.5 ? v(reflate) : v(refnominal))"]
+                  "brefsource refsource 0 v=v(refselect) > 0.5 ? v(reflate) : v(refnominal)"]
     else:
         lines += [f"vrefsource refsource 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})"]
     return lines + ["rrefsource refsource refdrive 200",
@@ -190,18 +200,22 @@ def top_instance():
 ANALOG_DRIVEN = ("s4", "s3", "s2", "s1", "s0", "hold", "edge", "high")
 
 
-def logic(ratio, band, stand_ins=False):
-    """The logic through d_cosim, its outputs through bridges and kit buffers; it takes the tie cells' n as a write of N.
+def logic(ratio, band, stand_ins=False, manual=False, monitored=()):
+    """The logic through d_cosim, its outputs through bridges and kit buffers; it takes the tie cells' n as a write of N,
+    and start as a write of the start band, with the manual bit where manual is set.
 
     With stand_ins, the static configuration comes from sources and only the outputs that reach transistor
-    blocks get a kit buffer, which saves about a fifth of the settling run's devices.
+    blocks get a kit buffer, which saves about a fifth of the settling run's devices. The monitored outputs
+    (of MONITORS) get a bridge to a node of the same name.
     """
     library = ROOT / "build/logic/loop_logic.so"
     if not library.is_file():
         raise SystemExit(f"{library} is missing: run make logic")
-    inputs = ["window", "borrow", *[f"q{bit}" for bit in range(7, -1, -1)], *[f"n{bit}" for bit in range(4, -1, -1)],
-              *[f"start{bit}" for bit in range(4, -1, -1)], "rst_n", "ref"]
-    levels = bits("n", ratio, 5) | bits("start", band, 5)
+    if unknown := set(monitored) - set(MONITORS):
+        raise ValueError(f"no logic output {', '.join(sorted(unknown))}")
+    inputs = ["manual", "slip", "window", "borrow", *[f"q{bit}" for bit in range(7, -1, -1)],
+              *[f"n{bit}" for bit in range(4, -1, -1)], *[f"start{bit}" for bit in range(4, -1, -1)], "rst_n", "ref"]
+    levels = bits("n", ratio, 5) | bits("start", band, 5) | {"manual": int(manual)}
     if stand_ins:
         static = ["* static configuration, read only by the logic and the stand-ins",
                   *[f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()], *ties({"en": 1})]
@@ -223,6 +237,8 @@ def logic(ratio, band, stand_ins=False):
         "alogic_out [" + " ".join(f"logic_{name}" for name in DRIVEN) + "] ["
         + " ".join(f"{name}_bridge" if name in buffered else name for name in DRIVEN) + "] logic_dac",
         *[f"xbuffer_{name} {name} {name}_bridge vdd 0 sg13g2_buf_1" for name in buffered],
+        *([f"alogic_monitor [{' '.join(f'logic_{name}' for name in monitored)}] [{' '.join(monitored)}] logic_dac"]
+          if monitored else []),
     ]
 
 
@@ -288,18 +304,26 @@ class BandTable:
         """The band whose mid-window frequency lies nearest the target."""
         return min(range(32), key=lambda code: abs(self.ghz(code, 0.6) - ratio * 0.1))
 
-    def stand_in(self, path, capacitance, ratio):
+    def stand_in(self, path, capacitance, ratio, placed=False):
         """Ring and divider together as a subcircuit that follows this table; two oscillators give f/N and f/8
-        directly, so the analog time step follows the divided clocks."""
+        directly, so the analog time step follows the divided clocks.
+
+        With placed, the stand-in runs at exactly ratio x 100 MHz until 45 ns and while hold is high, so that
+        its feedback edges come 5.025 ns after each multiple of 10 ns until the loop is released. Under hold
+        the pump is off and the logic reads no count, so this only sets the phase at release.
+        """
         def lookup(k):
             return "pwl(v(code), " + ", ".join(f"{code}, {value:.6e}" for code, value in zip(self.codes, self.coefficients[:, k])) + ")"
+        table_period = f"{lookup(0)}+{lookup(1)}*v(dv)+{lookup(2)}*v(dv)*v(dv)"
+        if placed:
+            table_period = f"(time < 45n || v(hold) > {vdd() / 2}) ? {10 / ratio:.9f} : {table_period}"
         path.write_text("\n".join([
-            ".subckt ring_divider_table vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8",
+            ".subckt ring_divider_table vdd gnd vctrl b0 b1 b2 b3 b4 force2 hold fb f8",
             "* the varactors' load on vctrl, which is part of the loop filter's C2",
             f"cvctrl vctrl gnd {capacitance:.4e}",
             "bcode code gnd v=" + "+".join(f"{1 << bit}*u(v(b{bit})-{vdd() / 2})" for bit in range(5)),
             "bdv dv gnd v=min(max(v(vctrl),0.1),1.1)-0.6",
-            f"bperiod period gnd v={lookup(0)}+{lookup(1)}*v(dv)+{lookup(2)}*v(dv)*v(dv)",
+            f"bperiod period gnd v={table_period}",
             f"bdivided divided gnd v=1/(v(period)*{ratio})",
             "beighth eighth gnd v=1/(v(period)*8)",
             "aoscfb divided fbclock osc",
@@ -311,51 +335,79 @@ class BandTable:
 
 
 # settling run: ring, divider and counter as stand-ins fitted at the corner, the bias, PFD, pump and filter
-# on transistors, the logic acting; once locked, the reference phase steps
+# on transistors, the logic acting. It runs in two parts. The first calibrates up to release at ngspice's
+# default charge tolerance, with the pump idle under hold. The second releases the calibrated band at a
+# tolerance that resolves the pump's sub-femtocoulomb charges, its slow nodes and vctrl taken from the
+# first and its feedback a fixed time behind the reference, and steps the reference once it has settled.
 
-def settle(folder, table, capacitance, ratio, band, max_step=100e-12):
-    stand_in = folder / "ring_divider_table.spice"
-    table.stand_in(stand_in, capacitance, ratio)
+def settle_top(top):
+    top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"))
+    top = top.replace("xcount ", "xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 hold fb f8 ring_divider_table\nxcount ", 1)
+    return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_model", top)
 
-    def replace(top):
-        top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"))
-        top = top.replace("xcount ", "xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 fb f8 ring_divider_table\nxcount ", 1)
-        return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_model", top)
 
-    # the run pauses inside the reference cycle before the step and moves the reference against the static
-    # offset that it reads there, so that offset and step don't add up to the detector's 300 ps window
-    delay, level = 3e-9, vdd()
-    first = delay + REFERENCE_PERIOD * np.ceil((SETTLE_STEP_AT - delay) / REFERENCE_PERIOD)
-    pause = first - REFERENCE_PERIOD + 2.5e-9
-    move = [f"meas tran reflast when v(ref)={level / 2} rise=last",
-            f"meas tran fblast when v(fb)={level / 2} rise=last",
-            "let offset = fblast - reflast",
-            "let select = 1",
-            "if offset < 0",
-            "  let select = -1",
-            "end",
-            f"let step = select * {PHASE_STEP}",
-            "alter vrefselect dc = $&select",
-            'echo "settle_step_s = $&step"']
-    run = Run(folder, "settle")
-    run.add(f".include {stand_in}", *loop_top(folder, replace), *supplies(), *reference(delay, step=PHASE_STEP),
+def settle_run(folder, name, table, capacitance, ratio, placed):
+    stand_in = folder / f"{name}_ring_divider.spice"
+    table.stand_in(stand_in, capacitance, ratio, placed)
+    run = Run(folder, name)
+    run.add(f".include {stand_in}", *loop_top(folder, settle_top), *supplies(),
             "* the stand-in drives no phase outputs",
-            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
-            *logic(ratio, band, stand_ins=True), top_instance())
-    data = run.simulate(SETTLE_STOP, max_step, SAVED, pause=(pause, move))
-    step = re.findall(r"(?m)^settle_step_s = (\S+)\s*$", run.text)
-    if len(step) != 1:
-        raise measure.MeasureError("the settling run printed no reference step")
-    return data, run.seconds, float(step[0]), first - 1e-9
+            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k")
+    return run
 
 
-def lock_figures(data, step_at=None):
-    """Calibration and lock figures; with a reference phase step at step_at, the lock before it and the
-    settling after it, the phase error being the worse of the two."""
+def released(data):
+    """Times at which hold fell, after the logic came out of reset."""
+    level = vdd() / 2
+    late = data["time"] > RESET_RELEASE
+    return measure.rising_edges(data["time"][late], -data["hold"][late], -level)
+
+
+def calibrate(folder, table, capacitance, ratio, band, max_step=100e-12):
+    """Calibration from band up to the release of hold; the run stops where hold falls."""
+    run = settle_run(folder, "calibrate", table, capacitance, ratio, placed=False)
+    run.add(*reference(3e-9), *logic(ratio, band, stand_ins=True), top_instance())
+    slow = [name for name in PRESET_NODES if name != "vctrl"]
+    script = ["stop when time > 100n", "run", "delete all", f"stop when v(hold) < {vdd() / 2}", "resume"]
+    data = run.simulate(CALIBRATION_STOP, max_step, SAVED + slow, script=script)
+    if len(released(data)) != 1:
+        raise measure.MeasureError(f"the calibration was not released by {CALIBRATION_STOP * 1e6:.1f} us")
+    end = data["time"][-1] - 1e-9
+    voltages = {name: float(np.interp(end, data["time"], data[name])) for name in (*slow, "vctrl")}
+    return data, voltages, run.seconds
+
+
+def resolved(folder, table, capacitance, ratio, band, voltages, max_step=100e-12, tolerance=SETTLE_CHARGE_TOLERANCE):
+    """The loop released on band from the first part's state, the reference stepped SETTLE_BEFORE_STEP after release."""
+    level = vdd() / 2
+    run = settle_run(folder, "resolved", table, capacitance, ratio, placed=True)
+    # the stand-in's feedback edges come at 5.025 ns + k 10 ns under hold
+    run.add(*reference(5.025e-9 - RELEASE_ERROR, step=SETTLE_STEP),
+            *logic(ratio, band, stand_ins=True, manual=True, monitored=("lock",)), *presets(voltages), top_instance())
+    before = round(SETTLE_BEFORE_STEP / REFERENCE_PERIOD)
+    # the copies switch a quarter period after a reference edge, where both are high
+    script = ["stop when time > 100n", "run", "delete all", f"stop when v(hold) < {level}", "resume",
+              f"meas tran heldedge when v(ref)={level} rise=last",
+              f"let stepat = heldedge + {before * REFERENCE_PERIOD + REFERENCE_PERIOD / 4:.6e}",
+              f"let stopat = stepat + {SETTLE_AFTER_STEP:.6e}",
+              'echo "settle_step_at_s = $&stepat"',
+              "delete all", "stop when time > $&stepat", "resume",
+              "alter vrefselect dc = 1",
+              "delete all", "stop when time > $&stopat", "resume"]
+    data = run.simulate(RESOLVED_BOUND, max_step, [*SAVED, "lock"], script=script, options=f"chgtol={tolerance:.3g}")
+    step_at = re.findall(r"(?m)^settle_step_at_s = (\S+)\s*$", run.text)
+    if len(step_at) != 1 or len(released(data)) < 1:
+        raise measure.MeasureError("the resolved run was not released, so it took no step")
+    step_at = float(step_at[0])
+    if data["time"][-1] < step_at + SETTLE_AFTER_STEP - 1e-9:
+        raise measure.MeasureError(f"the resolved run ended at {data['time'][-1] * 1e6:.3f} us, before its settling after the step")
+    return data, step_at, run.seconds
+
+
+def calibration_figures(data):
+    """Residues, band moves and release of a run in which the logic calibrates."""
     level = vdd() / 2
     reference_edges = measure.rising_edges(data["time"], data["ref"], level)
-    feedback = measure.rising_edges(data["time"], data["fb"], level)
-    errors = measure.edge_errors(reference_edges, feedback, REFERENCE_PERIOD)
     hold = np.interp(RESET_RELEASE + 10e-9, data["time"], data["hold"])
     if hold < level:
         raise measure.MeasureError("hold is low after reset release, so the logic never ran")
@@ -363,51 +415,100 @@ def lock_figures(data, step_at=None):
     counts = measure.bus_codes(data["time"], [data[f"q{bit}"] for bit in range(8)] + [data["borrow"]], level, closes + 15e-9)
     samples = reference_edges[reference_edges > RESET_RELEASE + 20e-9]
     bands = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], level, samples)
-    release = closes[-1] + 30e-9 if len(closes) else None
     figures = {f"residue_{index}": count - 512 if count & 256 else count for index, count in enumerate(counts, 1)}
     figures |= {"measurements": len(counts), "band_start": bands[0], "band_moves": measure.code_changes(bands),
-                "band_final": bands[-1], "vctrl_final_v": float(data["vctrl"][-1]), "fb_mhz": measure.frequency(feedback, 10) / 1e6}
-    if release is not None:
-        figures["release_us"] = release * 1e6
-    falls = measure.rising_edges(data["time"], -data["hold"], -level)
+                "band_final": bands[-1]}
+    falls = released(data)
     if len(falls):
         # the filter's hold level just before release
-        figures["held_vctrl_v"] = float(np.interp(falls[-1] - 2e-9, data["time"], data["vctrl"]))
-    before = errors if step_at is None else errors[errors[:, 0] < step_at]
-    worst = measure.worst_of_last(before, 10)
-    figures |= {"lock_error_ps": worst * 1e12, "vctrl_lock_v": float(np.interp(before[-1, 0], data["time"], data["vctrl"]))}
-    settled = measure.settling_time(before, 50e-12, start=release or 0)
-    if settled is not None:
-        figures["settling_us"] = settled * 1e6
-    if step_at is not None:
-        after = errors[errors[:, 0] >= step_at]
-        end = measure.worst_of_last(after, 10)
-        figures["step_end_error_ps"] = end * 1e12
-        settled = measure.settling_time(after, 50e-12, start=step_at)
-        if settled is not None:
-            figures["step_settling_ns"] = (settled - step_at) * 1e9
-        worst = max(worst, end, key=abs)
-    figures |= {"phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12}
+        figures |= {"release_us": falls[-1] * 1e6, "held_vctrl_v": float(np.interp(falls[-1] - 2e-9, data["time"], data["vctrl"]))}
     return figures
 
 
-def model_agreement(data, params, ratio, figures, step_at, step):
-    """The model's response to the same reference step, from the lock point that the run reached, against
-    the run's own after its static offset is taken out; the largest difference as a share of the step."""
+def lock_figures(data):
+    """Calibration figures and the lock over the last ten reference cycles of a whole run."""
     level = vdd() / 2
-    errors = measure.edge_errors(measure.rising_edges(data["time"], data["ref"], level),
-                                 measure.rising_edges(data["time"], data["fb"], level), REFERENCE_PERIOD)
-    before = errors[errors[:, 0] < step_at]
-    after = errors[errors[:, 0] >= step_at, 1]
-    if len(before) < 10 or len(after) < 20:
-        raise measure.MeasureError(f"{len(before)} edges before the step and {len(after)} after it, 10 and 20 needed")
-    offset = float(np.mean(before[-10:, 1]))
+    feedback = measure.rising_edges(data["time"], data["fb"], level)
+    errors = measure.edge_errors(measure.rising_edges(data["time"], data["ref"], level), feedback, REFERENCE_PERIOD)
+    figures = calibration_figures(data) | {"vctrl_final_v": float(data["vctrl"][-1]), "fb_mhz": measure.frequency(feedback, 10) / 1e6}
+    worst = measure.worst_of_last(errors, 10)
+    settled = measure.settling_time(errors, 50e-12, start=figures.get("release_us", 0) * 1e-6)
+    if settled is not None:
+        figures["settling_us"] = settled * 1e6
+    return figures | {"phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12}
+
+
+def released_errors(data):
+    """Detector pairs of a run released once, as (reference edge, error) rows from the last reference edge
+    under hold on, that edge's row first; and the release time."""
+    level = vdd() / 2
+    falls = released(data)
+    if len(falls) != 1:
+        raise measure.MeasureError(f"hold fell {len(falls)} times, once expected")
+    release = float(falls[0])
+    reference_edges = measure.rising_edges(data["time"], data["ref"], level)
+    pairs = measure.detector_errors(reference_edges, measure.rising_edges(data["time"], data["fb"], level))
+    held = reference_edges[reference_edges < release]
+    if not len(held):
+        raise measure.MeasureError("no reference edge before the release")
+    edges = reference_edges[reference_edges >= held[-1]]
+    # every reference edge from the held one on must have closed a pair, or the loop lost an edge
+    rows = {round(edge * 1e12): error for edge, error in pairs}
+    missing = [edge for edge in edges[:-1] if round(edge * 1e12) not in rows]
+    if missing:
+        raise measure.MeasureError(f"no detector pair for the reference edge at {missing[0] * 1e9:.2f} ns")
+    return np.array([(edge, rows[round(edge * 1e12)]) for edge in edges[:-1]]), release
+
+
+def resolved_figures(data, step_at):
+    """Lock before the step and at the end, and whether the logic kept its lock through the step."""
+    level = vdd() / 2
+    errors, release = released_errors(data)
+    before, after = errors[errors[:, 0] < step_at], errors[errors[:, 0] >= step_at]
+    lock_error, end_error = measure.worst_of_last(before, 10), measure.worst_of_last(after, 10)
+    worst = max(lock_error, end_error, key=abs)
+    late = data["time"] > release
+    sets = measure.rising_edges(data["time"][late], data["lock"][late], level)
+    clears = measure.rising_edges(data["time"][late], -data["lock"][late], -level)
+    holds = measure.rising_edges(data["time"][late], data["hold"][late], level)
+    kept = len(sets) == 1 and sets[0] < step_at and not len(clears) and not len(holds)
+    figures = {"resolved_release_us": release * 1e6, "release_error_ps": errors[0, 1] * 1e12,
+               "held_vctrl_v": float(np.interp(release - 2e-9, data["time"], data["vctrl"])),
+               "lock_error_ps": lock_error * 1e12, "vctrl_lock_v": float(np.interp(before[-1, 0], data["time"], data["vctrl"])),
+               "step_end_error_ps": end_error * 1e12, "phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12,
+               "lock_kept": int(kept), "restarts": len(holds), "lock_drops": len(clears)}
+    if len(sets):
+        figures["lock_flag_us"] = (sets[0] - release) * 1e6
+    for name, start, rows in (("settling_us", release, before), ("step_settling_ns", step_at, after)):
+        settled = measure.settling_time(rows, 50e-12, start=start)
+        if settled is not None:
+            figures[name] = (settled - start) * (1e9 if name.endswith("ns") else 1e6)
+    return figures
+
+
+def model_agreement(data, params, ratio, step_at, step):
+    """The model released from the run's own start (band, scale, held vctrl and first error) and stepped on
+    the same reference edge, against the run; each response less its mean over the ten edges before the
+    step, the largest difference after it as a share of the step."""
+    level = vdd() / 2
+    errors, release = released_errors(data)
+    first = int(np.argmax(errors[:, 0] >= step_at))
+    if first < 11 or len(errors) - first < 20:
+        raise measure.MeasureError(f"{first - 1} edges between release and the step and {len(errors) - first} after it, 10 and 20 needed")
+    band = measure.bus_codes(data["time"], [data[f"b{bit}"] for bit in range(5)], level, [step_at])[0]
     scale = measure.bus_codes(data["time"], [data[f"s{bit}"] for bit in range(5)], level, [step_at])[0]
-    expected = model_step.phase_step(params, ratio, figures["band_final"], scale, figures["vctrl_lock_v"], step, len(after))
-    difference = np.abs((after - offset) - expected)
+    held = float(np.interp(release - 2e-9, data["time"], data["vctrl"]))
+    try:
+        expected = model_step.release_response(params, ratio, band, scale, held, float(errors[0, 1]), first, step, len(errors) - 1)
+    except ValueError as error:
+        raise measure.MeasureError(f"the model can't start from the run's release: {error}")
+    run, model = errors[1:, 1], expected
+    run_after = run[first - 1:] - np.mean(run[first - 11:first - 1])
+    model_after = model[first - 1:] - np.mean(model[first - 11:first - 1])
+    difference = np.abs(run_after - model_after)
     return {"model_error_pct": 100 * float(np.max(difference)) / abs(step), "model_step_scale": scale,
-            "model_error_cycle": int(np.argmax(difference)), "step_first_error_ps": (after[0] - offset) * 1e12,
-            "model_first_error_ps": float(expected[0]) * 1e12}
+            "model_error_cycle": int(np.argmax(difference)), "step_first_error_ps": run_after[0] * 1e12,
+            "model_first_error_ps": float(model_after[0]) * 1e12}
 
 
 # transistor run: every block on transistors but the idle counter, released near lock on the target band
@@ -626,10 +727,14 @@ def main():
             show(lock_figures(data) | {"cpu_s": seconds})
             return
         if options.mode == "settle":
-            data, seconds, step, step_at = settle(folder, table, capacitance, options.ratio, start, options.settle_step)
-            figures = lock_figures(data, step_at) | {"step_ps": step * 1e12}
-            show(figures | model_agreement(data, params, options.ratio, figures, step_at, step)
-                 | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
+            calibration, voltages, first_seconds = calibrate(folder, table, capacitance, options.ratio, start, options.settle_step)
+            figures = calibration_figures(calibration)
+            show(figures | {"calibrate_cpu_s": first_seconds})
+            data, step_at, seconds = resolved(folder, table, capacitance, options.ratio, figures["band_final"], voltages,
+                                              options.settle_step, options.charge_tolerance)
+            show(resolved_figures(data, step_at) | {"step_ps": SETTLE_STEP * 1e12}
+                 | model_agreement(data, params, options.ratio, step_at, SETTLE_STEP)
+                 | {"resolved_cpu_s": seconds, "cpu_s": fit_seconds + first_seconds + seconds})
             return
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")

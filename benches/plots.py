@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import loop_measure as measure  # noqa: E402
-from loop import SAVED  # noqa: E402
+from loop import PRESET_NODES, SAVED, released  # noqa: E402
 
 
 def run_name(folder, given):
@@ -45,12 +45,25 @@ def tuning(folder, target, run=""):
     figure.savefig(target)
 
 
+def settling_run(folder):
+    """The settling run's two parts joined at release: the calibration, then the resolved run after its own release."""
+    first = measure.read_columns(Path(folder) / "calibrate.data", SAVED + [name for name in PRESET_NODES if name != "vctrl"])
+    second = measure.read_columns(Path(folder) / "resolved.data", SAVED + ["lock"])
+    joins = [released(part) for part in (first, second)]
+    if any(len(falls) != 1 for falls in joins):
+        raise SystemExit(f"the settling run in {folder} was not released once in each part")
+    late = second["time"] > joins[1][0]
+    keep = first["time"] <= joins[0][0]
+    return {name: np.concatenate([first[name][keep], second[name][late] + (joins[0][0] - joins[1][0] if name == "time" else 0)])
+            for name in ["time", *SAVED]}
+
+
 def lock(folder, target, run=""):
     """The whole transistor run (full.data, or what a stopped one left in full.partial.data) where there is one,
     else the settling run of the two-run form."""
     full, partial = Path(folder) / "full.data", Path(folder) / "full.partial.data"
-    source = next((path for path in (full, partial) if path.is_file()), Path(folder) / "settle.data")
-    data = measure.read_columns(source, SAVED)
+    source = next((path for path in (full, partial) if path.is_file()), None)
+    data = measure.read_columns(source, SAVED) if source else settling_run(folder)
     vdd = 1.2
     reference = measure.rising_edges(data["time"], data["ref"], vdd / 2)
     feedback = measure.rising_edges(data["time"], data["fb"], vdd / 2)
@@ -70,7 +83,8 @@ def lock(folder, target, run=""):
     bottom.axhspan(-50, 50, color="0.9", zorder=0)
     kind = {full: "whole loop on transistors",
             partial: f"whole loop on transistors, stopped at {data['time'][-1] * 1e6:.2f} us before its end"}.get(
-        source, "settling run: ring and divider stand-ins, other blocks on transistors")
+        source, "settling run: ring and divider stand-ins, other blocks on transistors,\n"
+                "calibration at the default charge tolerance joined at release to the resolved run")
     label = run_name(folder, run)
     top.set_title(f"{kind}\n{Path(folder).name} corner, schematic{', ' + label if label else ''}", fontsize=9)
     figure.tight_layout()

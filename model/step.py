@@ -1,5 +1,7 @@
 """Closed-loop response to a reference phase step, from the time-step plant."""
 
+import dataclasses
+
 import numpy as np
 
 from .params import REFERENCE_HZ
@@ -29,3 +31,27 @@ def phase_step(params, ratio, band, s, vctrl, step_s, cycles):
     # the period after the step still closes its comparison on the edge before the step
     plant.cycle(band=band, s=s)
     return np.array([plant.cycle(band=band, s=s)["phase_error_s"] for _ in range(cycles)])
+
+
+def release_response(params, ratio, band, s, vctrl, error_s, step_edge, step_s, edges):
+    """Phase error at each reference edge after the loop is released on band with its control at vctrl.
+
+    Reference edge 0 is the last under hold, and its feedback edge follows it by error_s. The loop runs
+    from the end of that comparison, and every reference edge from step_edge on comes step_s later.
+    Returns the errors at reference edges 1 to edges.
+    """
+    period = 1 / REFERENCE_HZ
+    if not 0 < error_s < period / 2:
+        raise ValueError("the feedback edge must follow the last held reference edge within half a period")
+    if not isinstance(edges, int) or not isinstance(step_edge, int) or not 2 <= step_edge <= edges:
+        raise ValueError("the step must come on reference edges 2 to edges")
+    plant = Plant(dataclasses.replace(params, hold_v=vctrl), ratio, vctrl=vctrl)
+    plant.divider = ratio - error_s * params.band_law().ghz(band, vctrl) * 1e9
+    plant.cycle(band=band, s=s, hold=1)
+    errors = []
+    for edge in range(1, edges + 1):
+        # the period that ends on step_edge is the one that lasts longer
+        if edge == step_edge - 1:
+            plant.phase_step(step_s)
+        errors.append(plant.cycle(band=band, s=s)["phase_error_s"])
+    return np.array(errors)

@@ -139,6 +139,42 @@ def test_step_response_rings_with_an_extra_pole():
     assert np.max(ringing) > 2 * np.max(calm)
 
 
+def test_release_starts_from_its_error_and_takes_the_step():
+    params = LoopParams.from_law(9.2, 4.72, 0.18)
+    lock = params.band_law().vctrl_for(12, 2.0, 0.6)
+    errors = step.release_response(params, 20, 12, 18, lock, 150e-12, 120, 300e-12, 200)
+    assert errors[0] == pytest.approx(150e-12, abs=2e-12)
+    # edge k is errors[k - 1]
+    assert abs(errors[118]) < 5e-12
+    assert errors[119] - errors[118] == pytest.approx(-300e-12, abs=5e-12)
+    assert abs(errors[-1]) < 5e-12
+
+
+def test_release_in_lock_matches_the_step_response():
+    params = LoopParams.from_law(9.2, 4.72, 0.18)
+    lock = params.band_law().vctrl_for(12, 2.0, 0.6)
+    released = step.release_response(params, 20, 12, 18, lock, 1e-15, 40, 300e-12, 120)
+    stepped = step.phase_step(params, 20, 12, 18, lock, 300e-12, 81)
+    assert np.max(np.abs(released[39:] - stepped)) < 1e-12
+
+
+def test_release_off_frequency_drifts_by_the_gain_sign():
+    # the ring above the target brings the feedback edges earlier, so the error falls first
+    params = LoopParams.from_law(9.2, 4.72, 0.18)
+    law = params.band_law()
+    lock = law.vctrl_for(12, 2.0, 0.6)
+    faster = lock + 0.05 if law.ghz(12, lock + 0.05) > 2.0 else lock - 0.05
+    errors = step.release_response(params, 20, 12, 18, faster, 200e-12, 150, 300e-12, 200)
+    assert errors[1] < errors[0] - 20e-12
+    assert abs(errors[148]) < 50e-12
+
+
+@pytest.mark.parametrize("error_s, step_edge", [(0.0, 10), (-100e-12, 10), (6e-9, 10), (100e-12, 1), (100e-12, 31)])
+def test_release_rejects_a_start_it_cannot_take(error_s, step_edge):
+    with pytest.raises(ValueError):
+        step.release_response(LoopParams.from_law(9.2, 4.72, 0.18), 20, 12, 18, 0.6, error_s, step_edge, 300e-12, 30)
+
+
 def linear_step(params, ratio, band, s, vctrl, step_s, count, current_scale=1.0):
     """Phase error of the continuous linear loop, -step/(1 + G), at the reference edges."""
     icp = s * params.icp_unit_a * current_scale
