@@ -16,6 +16,7 @@ module blequa_logic #(
     input  logic [7:0]        q,
     input  logic              borrow,
     input  logic              window,
+    input  logic              slip,
 
     output logic [4:0]        band,
     output logic [4:0]        s,
@@ -137,6 +138,7 @@ module blequa_logic #(
         .rst_n  (rst_n),
         .enable (released && !restart),
         .window (window),
+        .slip   (slip),
         .lock   (lock),
         .lost   (lost)
     );

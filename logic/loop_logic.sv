@@ -1,7 +1,7 @@
 // one vector each way, because vlnggen reorders separate ports. d_cosim
 // maps the first node of each list to the MSB
 module loop_logic (
-    input  logic [21:0] inputs,
+    input  logic [23:0] inputs,
     output logic [29:0] outputs
 );
 
@@ -12,6 +12,8 @@ module loop_logic (
     logic [7:0] q;
     logic       borrow;
     logic       window;
+    logic       slip;
+    logic       manual;
 
     logic [4:0] band;
     logic [4:0] s;
@@ -37,7 +39,7 @@ module loop_logic (
     logic signed [8:0] residue;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    assign {window, borrow, q, n, start_band, rst_n, clk} = inputs;
+    assign {manual, slip, window, borrow, q, n, start_band, rst_n, clk} = inputs;
 
     assign outputs = {band, s, p, force2, hold, edge_hold, edge_high, load, gate,
                       lock, unreachable, band_moves, measurements};
@@ -47,7 +49,7 @@ module loop_logic (
     logic [5:0] address;
     logic [15:0] write_data;
     logic [4:0] ratio_seen;
-    logic [4:0] band_seen;
+    logic [5:0] band_seen;
     logic       band_written;
 
     always_comb begin
@@ -56,10 +58,10 @@ module loop_logic (
         write_data = {11'b0, n};
         if (n != ratio_seen) begin
             write = 1'b1;
-        end else if (!band_written || start_band != band_seen) begin
+        end else if (!band_written || {manual, start_band} != band_seen) begin
             write = 1'b1;
             address = 6'h01;
-            write_data = {11'b0, start_band};
+            write_data = {7'b0, manual, 3'b0, start_band};
         end
     end
 
@@ -71,7 +73,7 @@ module loop_logic (
         end else if (n != ratio_seen) begin
             ratio_seen <= n;
         end else begin
-            band_seen <= start_band;
+            band_seen <= {manual, start_band};
             band_written <= 1'b1;
         end
     end
@@ -86,6 +88,7 @@ module loop_logic (
         .q            (q),
         .borrow       (borrow),
         .window       (window),
+        .slip         (slip),
         .band         (band),
         .s            (s),
         .p            (p),
