@@ -25,10 +25,11 @@ BLOCKS = ("bias", "ring", "phase_buffer", "divider_buffer", "divider", "counter"
 REFERENCE_PERIOD = 10e-9
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2", "s3", "s4", "n0", "n1", "n2", "n3", "n4",
             "p0", "p1", "p2", "p3", "force2", "hold", "edge", "high", "load", "gate"]
-STATUS = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "borrow", "window"]
+STATUS = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "borrow", "window", "slip"]
 SAVED = ["ref", "fb", "vctrl", "b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2", "s3", "s4", "hold", "force2", "gate", *STATUS[:9]]
 DRIVEN = ["b4", "b3", "b2", "b1", "b0", "s4", "s3", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "force2", "hold",
           "edge", "high", "load", "gate"]
+RESOLVED_SAVED = [*SAVED, "lock", "window", "slip"]
 MONITORS = ["lock", "unreachable", "moves4", "moves3", "moves2", "moves1", "moves0", "measured2", "measured1", "measured0"]
 SUPPLY_RAMP = 5e-9
 RESET_RELEASE = 50e-9
@@ -394,7 +395,7 @@ def resolved(folder, table, capacitance, ratio, band, voltages, max_step=100e-12
               "delete all", "stop when time > $&stepat", "resume",
               "alter vrefselect dc = 1",
               "delete all", "stop when time > $&stopat", "resume"]
-    data = run.simulate(RESOLVED_BOUND, max_step, [*SAVED, "lock"], script=script, options=f"chgtol={tolerance:.3g}")
+    data = run.simulate(RESOLVED_BOUND, max_step, RESOLVED_SAVED, script=script, options=f"chgtol={tolerance:.3g}")
     step_at = re.findall(r"(?m)^settle_step_at_s = (\S+)\s*$", run.text)
     if len(step_at) != 1 or len(released(data)) < 1:
         raise measure.MeasureError("the resolved run was not released, so it took no step")
@@ -472,11 +473,16 @@ def resolved_figures(data, step_at):
     clears = measure.rising_edges(data["time"][late], -data["lock"][late], -level)
     holds = measure.rising_edges(data["time"][late], data["hold"][late], level)
     kept = len(sets) == 1 and sets[0] < step_at and not len(clears) and not len(holds)
+    # the logic samples window and slip on the reference edge
+    edges = errors[:, 0]
+    window = measure.bus_codes(data["time"], [data["window"]], level, edges[edges >= step_at])
+    slip = measure.bus_codes(data["time"], [data["slip"]], level, edges[edges > release])
     figures = {"resolved_release_us": release * 1e6, "release_error_ps": errors[0, 1] * 1e12,
                "held_vctrl_v": float(np.interp(release - 2e-9, data["time"], data["vctrl"])),
                "lock_error_ps": lock_error * 1e12, "vctrl_lock_v": float(np.interp(before[-1, 0], data["time"], data["vctrl"])),
                "step_end_error_ps": end_error * 1e12, "phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12,
-               "lock_kept": int(kept), "restarts": len(holds), "lock_drops": len(clears)}
+               "lock_kept": int(kept), "restarts": len(holds), "lock_drops": len(clears),
+               "step_wide_cycles": int(sum(window)), "slips": int(sum(slip))}
     if len(sets):
         figures["lock_flag_us"] = (sets[0] - release) * 1e6
     for name, start, rows in (("settling_us", release, before), ("step_settling_ns", step_at, after)):

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import loop_measure as measure  # noqa: E402
-from loop import PRESET_NODES, SAVED, released  # noqa: E402
+from loop import PRESET_NODES, RESOLVED_SAVED, SAVED, released  # noqa: E402
 
 
 def run_name(folder, given):
@@ -48,14 +48,15 @@ def tuning(folder, target, run=""):
 def settling_run(folder):
     """The settling run's two parts joined at release: the calibration, then the resolved run after its own release."""
     first = measure.read_columns(Path(folder) / "calibrate.data", SAVED + [name for name in PRESET_NODES if name != "vctrl"])
-    second = measure.read_columns(Path(folder) / "resolved.data", SAVED + ["lock"])
+    second = measure.read_columns(Path(folder) / "resolved.data", RESOLVED_SAVED)
     joins = [released(part) for part in (first, second)]
     if any(len(falls) != 1 for falls in joins):
         raise SystemExit(f"the settling run in {folder} was not released once in each part")
     late = second["time"] > joins[1][0]
     keep = first["time"] <= joins[0][0]
-    return {name: np.concatenate([first[name][keep], second[name][late] + (joins[0][0] - joins[1][0] if name == "time" else 0)])
-            for name in ["time", *SAVED]}
+    joined = {name: np.concatenate([first[name][keep], second[name][late] + (joins[0][0] - joins[1][0] if name == "time" else 0)])
+              for name in ["time", *SAVED]}
+    return joined, joins[0][0]
 
 
 def lock(folder, target, run=""):
@@ -63,7 +64,7 @@ def lock(folder, target, run=""):
     else the settling run of the two-run form."""
     full, partial = Path(folder) / "full.data", Path(folder) / "full.partial.data"
     source = next((path for path in (full, partial) if path.is_file()), None)
-    data = measure.read_columns(source, SAVED) if source else settling_run(folder)
+    data, join = (measure.read_columns(source, SAVED), None) if source else settling_run(folder)
     vdd = 1.2
     reference = measure.rising_edges(data["time"], data["ref"], vdd / 2)
     feedback = measure.rising_edges(data["time"], data["fb"], vdd / 2)
@@ -81,6 +82,9 @@ def lock(folder, target, run=""):
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-2000, 2000)
     bottom.axhspan(-50, 50, color="0.9", zorder=0)
+    if join is not None:
+        for axes in (top, middle, bottom):
+            axes.axvline(join * 1e6, color="0.6", linestyle=":", linewidth=0.8)
     kind = {full: "whole loop on transistors",
             partial: f"whole loop on transistors, stopped at {data['time'][-1] * 1e6:.2f} us before its end"}.get(
         source, "settling run: ring and divider stand-ins, other blocks on transistors,\n"
