@@ -51,6 +51,7 @@ class LoopParams:
     pfd_overlap_s: float
     latency_s: float
     window_threshold_s: float = 300e-12
+    slip_threshold_s: float = 2.5e-9
     hold_v: float = 0.6
     edge_low_v: float = 0.3
     edge_high_v: float = 0.9
@@ -88,7 +89,7 @@ class LoopParams:
         if not np.all(np.isfinite(table)) or np.any(table <= 0):
             raise ParamsError("f_ghz holds a frequency that is not a positive number")
         for name in ("vctrl_cap_f", "r1_ohm", "c1_f", "c2_f", "icp_unit_a", "pfd_overlap_s", "window_threshold_s",
-                     "hold_tau_s", "extra_gain"):
+                     "slip_threshold_s", "hold_tau_s", "extra_gain"):
             if not _real(getattr(self, name)) or getattr(self, name) <= 0:
                 raise ParamsError(f"{name} must be a positive number, got {getattr(self, name)!r}")
         for name in ("pump_low_v", "pump_high_v", "latency_s", "hold_v", "edge_low_v", "edge_high_v", "extra_pole_s",
@@ -101,6 +102,8 @@ class LoopParams:
                 raise ParamsError("pump_response needs at least four periods")
         if self.extra_zero_s and not self.extra_pole_s:
             raise ParamsError("an extra zero needs its extra pole")
+        if not self.window_threshold_s < self.slip_threshold_s:
+            raise ParamsError("the slip threshold must lie above the window threshold")
         if not self.pump_low_v < self.pump_high_v:
             raise ParamsError("the pump's compliance range is empty")
         if self.gain_sign not in (1, -1):

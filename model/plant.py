@@ -105,6 +105,7 @@ class Plant:
     - window is the PFD's window output from just after edge k + 1 to just after edge k + 2: 1 when
       the last comparison whose reset ended before edge k + 1 had up XOR dn longer than the threshold,
       or when up is still high at edge k + 1. A logic flop on edge k + 2 reads it.
+    - slip is the PFD's coarse window, set the same way as window at slip_threshold_s.
     - phase_error_s is dn rise minus up rise (feedback minus reference, positive when feedback lags)
       of the last comparison whose second edge came in period k, or nan if none did.
     - vctrl_v and f_ghz are the control voltage and the ring's frequency at edge k + 1.
@@ -132,10 +133,12 @@ class Plant:
         self.up_time = self.dn_time = 0.0
         self.reset_time = None
         self.seen = self.held = False
+        self.seen_slip = self.held_slip = False
         self.pump_events = deque()
         self.pump_up = self.pump_dn = False
         self.count, self.borrow = 4 * ratio, False
         self.window = 1
+        self.slip = 1
 
     # controls
 
@@ -180,7 +183,8 @@ class Plant:
         if load:
             self.count, self.borrow = 4 * self.ratio, False
         self.window = int(self.held or self.up)
-        return {"q": self.count % 256, "borrow": int(self.borrow), "window": self.window,
+        self.slip = int(self.held_slip or self.up)
+        return {"q": self.count % 256, "borrow": int(self.borrow), "window": self.window, "slip": self.slip,
                 "phase_error_s": self.error, "vctrl_v": self.v_out, "f_ghz": self.law.ghz(self.band, self.v_ring)}
 
     # phase detector
@@ -202,7 +206,9 @@ class Plant:
             self._both(now)
 
     def _both(self, now):
-        self.seen = now - min(self.up_time, self.dn_time) > self.params.window_threshold_s
+        apart = now - min(self.up_time, self.dn_time)
+        self.seen = apart > self.params.window_threshold_s
+        self.seen_slip = apart > self.params.slip_threshold_s
         self.error = self.dn_time - self.up_time
         self.reset_time = now + self.params.pfd_overlap_s
 
@@ -210,6 +216,7 @@ class Plant:
         if self.reset_time is not None and self.reset_time <= now:
             self.up = self.dn = False
             self.held = self.seen
+            self.held_slip = self.seen_slip
             self.reset_time = None
             self.pump_events.append((now + self.params.latency_s, "up", False))
             self.pump_events.append((now + self.params.latency_s, "dn", False))

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.params import LoopParams  # noqa: E402
+from model.params import LoopParams, ParamsError  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 # from_law(10, 4.0, ...) runs code 10 at exactly 2.0 GHz at the 0.6 V hold level
@@ -79,14 +79,55 @@ def test_window_on_hand_worked_offsets():
         error = target
 
 
+def stepped_windows(plant, offsets):
+    """Window and slip after each offset, reached by moving the reference edge from the previous one."""
+    error, seen = 100e-12, []
+    for target in offsets:
+        plant.phase_step(error - target)
+        held_cycle(plant)
+        after = held_cycle(plant)
+        assert after["phase_error_s"] == pytest.approx(target, abs=1e-15)
+        seen.append((after["window"], after["slip"]))
+        error = target
+    return seen
+
+
+def test_slip_at_its_threshold():
+    plant = held_plant(20, first_error=100e-12)
+    first = held_cycle(plant)
+    assert (first["window"], first["slip"]) == (0, 0)
+    offsets = [2.501e-9, -2.501e-9, -2.499e-9, 2.499e-9, 1e-9, 0.0, 4e-9, -4e-9]
+    expected = [(1, 1), (1, 1), (1, 0), (1, 0), (1, 0), (0, 0), (1, 1), (1, 1)]
+    assert stepped_windows(plant, offsets) == expected
+
+
+def test_slip_threshold_from_the_parameters():
+    params = LoopParams.from_law(10, 4.0, 0.18, window_threshold_s=130e-12, slip_threshold_s=1.7e-9)
+    plant = Plant(params, 20)
+    plant.divider = 20 - 100e-12 * 2e9
+    held_cycle(plant)
+    offsets = [1.701e-9, -1.701e-9, 1.699e-9, -1.699e-9, 131e-12, 129e-12]
+    expected = [(1, 1), (1, 1), (1, 0), (1, 0), (1, 0), (0, 0)]
+    assert stepped_windows(plant, offsets) == expected
+
+
+def test_slip_threshold_default_and_order():
+    params = LoopParams.from_law(10, 4.0, 0.18)
+    assert params.slip_threshold_s == 2.5e-9 and params.window_threshold_s == 300e-12
+    with pytest.raises(ParamsError):
+        LoopParams.from_law(10, 4.0, 0.18, slip_threshold_s=200e-12)
+    with pytest.raises(ParamsError):
+        LoopParams.from_law(10, 4.0, 0.18, slip_threshold_s=0.0)
+
+
 def test_window_high_while_feedback_is_missing():
     # N = 31 at 2 GHz: feedback every 15.5 ns, so up is still high at the next reference edge
     plant = held_plant(31)
     first = held_cycle(plant)
-    assert first["window"] == 1 and math.isnan(first["phase_error_s"])
+    assert first["window"] == first["slip"] == 1 and math.isnan(first["phase_error_s"])
     second = held_cycle(plant)
     assert second["phase_error_s"] == pytest.approx(15.5e-9, rel=1e-9)
-    assert second["window"] == 1
+    assert second["window"] == second["slip"] == 1
 
 
 def test_phase_step_moves_error_by_its_own_sign():
