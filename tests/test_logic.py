@@ -13,7 +13,7 @@ CASES = 779
 
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests/logic")]
 import logic_bench  # noqa: E402
-from harness import LOCK_CYCLES, LOCK_TIMEOUT, LOSS_CYCLES, STARTUP_CYCLES, Loop, SequenceModel  # noqa: E402
+from harness import LOCK_CYCLES, LOCK_TIMEOUT, LOSS_SLIPS, SLIP_SPAN, STARTUP_CYCLES, Loop, SequenceModel  # noqa: E402
 
 
 def figures(text):
@@ -122,11 +122,12 @@ def test_lock_time_of_entry():
 
 # the bench's sequence model against the numbers of the architecture
 
-def run_model(windows, calibrated_at=None):
+def run_model(windows, calibrated_at=None, slips=None):
     model = SequenceModel()
+    slips = slips or [0] * len(windows)
     starts, restarts, locks = [], [], []
-    for edge, window in enumerate(windows):
-        starting, restart = model.edge(False, window, int(edge == calibrated_at))
+    for edge, (window, slip) in enumerate(zip(windows, slips)):
+        starting, restart = model.edge(False, window, int(edge == calibrated_at), slip)
         if starting:
             starts.append(edge)
         if restart:
@@ -150,13 +151,53 @@ def test_model_wide_comparison_restarts_the_count():
     assert locks.index(1) == 40 + LOCK_CYCLES
 
 
-@pytest.mark.parametrize("count, lost", [(LOSS_CYCLES - 1, False), (LOSS_CYCLES, True)])
-def test_model_loss_of_lock(count, lost):
-    windows = [0] * 60 + [1] * count + [0] * 10
-    _, restarts, _ = run_model(windows, calibrated_at=30)
+def slip_run(pattern, start=60, tail=40):
+    """Released on edge 30 and locked on edge 46; the pattern's slips from edge start on, each with the window high."""
+    slips = [0] * start + list(pattern) + [0] * tail
+    return run_model(slips, calibrated_at=30, slips=slips)
+
+
+def spread(count):
+    return [1, 0] * (count - 1) + [1]
+
+
+@pytest.mark.parametrize("pattern, lost", [([1] * (LOSS_SLIPS - 1), False), ([1] * LOSS_SLIPS, True),
+                                           (spread(LOSS_SLIPS - 1), False), (spread(LOSS_SLIPS), True)])
+def test_model_slip_count(pattern, lost):
+    assert len(pattern) <= SLIP_SPAN
+    _, restarts, locks = slip_run(pattern)
+    assert locks[59] == 1
+    # lost on the edge of the 16th slip, the restart on the next
+    assert restarts == ([60 + len(pattern)] if lost else [])
+
+
+@pytest.mark.parametrize("gap, lost", [(SLIP_SPAN - LOSS_SLIPS + 1, False), (SLIP_SPAN - LOSS_SLIPS, True)])
+def test_model_slips_leave_the_span(gap, lost):
+    half = LOSS_SLIPS // 2
+    _, restarts, _ = slip_run([1] * half + [0] * gap + [1] * half)
     assert bool(restarts) == lost
-    if lost:
-        assert restarts == [60 + LOSS_CYCLES]
+
+
+def test_model_steady_slips_below_the_threshold():
+    # 15 slips in every 32 comparisons, for ten spans
+    period = [1] * (LOSS_SLIPS - 1) + [0] * (SLIP_SPAN - LOSS_SLIPS + 1)
+    _, restarts, locks = slip_run(period * 10)
+    assert not restarts and all(locks[46:])
+
+
+def test_model_slips_before_lock_are_not_counted():
+    # slips while lock counts, then 15 more once locked
+    windows = [0] * 80
+    slips = [0] * 35 + [1] * 10 + [0] * 5 + [1] * (LOSS_SLIPS - 1) + [0] * 15
+    _, restarts, locks = run_model(windows, calibrated_at=30, slips=slips)
+    assert locks.index(1) == 30 + LOCK_CYCLES
+    assert not restarts
+
+
+def test_model_window_alone_never_loses_lock():
+    windows = [0] * 60 + [1] * 200
+    _, restarts, locks = run_model(windows, calibrated_at=30)
+    assert not restarts and all(locks[46:])
 
 
 def test_model_lock_timeout():

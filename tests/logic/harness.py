@@ -15,7 +15,8 @@ STARTUP_CYCLES = 20
 EDGE_SETTLE = 10
 LOCK_TIMEOUT = 400
 LOCK_CYCLES = 16
-LOSS_CYCLES = 4
+SLIP_SPAN = 32
+LOSS_SLIPS = 16
 MEASUREMENTS = 5
 GATE_CYCLES = 32
 ALPHA_RESET = 158
@@ -60,29 +61,35 @@ class SequenceModel:
     def reset(self):
         self.state, self.timer = "startup", STARTUP_CYCLES - 1
         self.hold, self.released = 1, 0
-        self.quiet = self.wide = 0
+        self.quiet = 0
+        self.history = []
         self.lock = self.lost = 0
         self.ratio_written = 0
 
-    def edge(self, write_ratio, window, calibrated):
-        """One reference edge; returns True where the calibration starts on it."""
+    @property
+    def slips(self):
+        return sum(self.history)
+
+    def edge(self, write_ratio, window, calibrated, slip=0):
+        """One reference edge; returns whether the calibration starts on it and whether it restarts."""
         timeout = self.state == "release" and not self.lock and self.timer == 0
         restart = self.ratio_written or (self.state == "release" and self.lost) or timeout
         calibrate = self.state == "startup" and self.timer == 0 and not restart
-        lock, quiet, wide, lost = self.lock, self.quiet, self.wide, self.lost
+        lock, quiet, history, lost = self.lock, self.quiet, self.history, self.lost
         if not self.released or restart:
-            quiet = wide = lock = lost = 0
-        elif window:
-            quiet = 0
-            if self.lock:
-                wide = min(self.wide + 1, 7)
-                lost = int(self.wide + 1 >= LOSS_CYCLES)
+            quiet = lock = lost = 0
+            history = []
         else:
-            wide, lost = 0, 0
-            if self.quiet + 1 >= LOCK_CYCLES:
+            if window:
+                quiet = 0
+            elif self.quiet + 1 >= LOCK_CYCLES:
                 lock = 1
             else:
                 quiet = self.quiet + 1
+            # slips count from the edge after the one that set lock
+            if self.lock:
+                history = (self.history + [int(slip)])[-SLIP_SPAN:]
+                lost = int(sum(history) >= LOSS_SLIPS)
         if restart:
             self.state, self.timer, self.hold, self.released = "startup", STARTUP_CYCLES - 1, 1, 0
         elif self.state == "startup":
@@ -96,7 +103,7 @@ class SequenceModel:
         elif self.state == "release":
             if not self.lock and self.timer:
                 self.timer -= 1
-        self.lock, self.quiet, self.wide, self.lost = lock, quiet, wide, lost
+        self.lock, self.quiet, self.history, self.lost = lock, quiet, history, lost
         self.ratio_written = int(write_ratio)
         return calibrate, restart
 
@@ -126,7 +133,11 @@ class Loop:
         self.failures = []
         self.model = SequenceModel()
         self.writes = []
-        self.window_next = 1
+        self.window_next = self.slip_next = 1
+        self.injected = []
+        self.forced_band = None
+        self.samples = []
+        self.figures = {}
         self.last = {}
         self.table = [pump_default(code) for code in range(32)]
         self.manual = False
@@ -167,6 +178,7 @@ class Loop:
         dut.q.value = 0
         dut.borrow.value = 0
         dut.window.value = 1
+        dut.slip.value = 1
         await FallingEdge(dut.clk)
         await self.reset(2)
         if ratio is not None:
@@ -183,6 +195,7 @@ class Loop:
         self.gate_run = self.load_run = self.edge_run = 0
         self.calibration = None
         self.manual = False
+        self.injected, self.forced_band = [], None
         self.table = [pump_default(code) for code in range(32)]
 
     def write(self, address, data):
@@ -219,14 +232,23 @@ class Loop:
             self.monitor(out)
         if step_s:
             self.plant.phase_step(step_s)
-        result = self.plant.cycle(band=out.band, s=out.s, force2=out.force2, hold=out.hold, edge=out.edge_hold,
+        if out.hold:
+            self.forced_band = None
+        band = out.band if self.forced_band is None else self.forced_band
+        result = self.plant.cycle(band=band, s=out.s, force2=out.force2, hold=out.hold, edge=out.edge_hold,
                                   high=out.edge_high, load=out.load, gate=out.gate)
         self.last = result
         dut.q.value = result["q"]
         dut.borrow.value = result["borrow"]
-        dut.window.value = self.window_next
-        window_sampled = self.window_next
-        self.window_next = result["window"]
+        window_sampled, slip_sampled = self.window_next, self.slip_next
+        if self.injected and not reset:
+            slip_sampled = self.injected.pop(0)
+            window_sampled = window_sampled or slip_sampled
+        dut.window.value = window_sampled
+        dut.slip.value = slip_sampled
+        self.window_next, self.slip_next = result["window"], result["slip"]
+        if not reset:
+            self.samples.append((self.edge + 1, window_sampled, slip_sampled))
 
         write_ratio = False
         if self.writes and not reset:
@@ -243,7 +265,7 @@ class Loop:
             self.cut = True
         if not reset or release:
             calibrated = 0 if release else self.read_internal("calibrated")
-            starting, restart = self.model.edge(write_ratio, window_sampled, calibrated)
+            starting, restart = self.model.edge(write_ratio, window_sampled, calibrated, slip_sampled)
             if restart:
                 self.restart_edges.append(self.edge + 1)
                 self.cut = True
@@ -252,6 +274,14 @@ class Loop:
         self.previous = out
         self.edge += 1
         return out
+
+    def inject_slips(self, pattern):
+        """The logic samples these slips on the next edges in place of the plant's, each with the window high."""
+        self.injected = [int(value) for value in pattern]
+
+    def force_band(self, code):
+        """The ring runs on this code until the logic holds vctrl again, whatever band the logic drives."""
+        self.forced_band = code
 
     def read_internal(self, name):
         handle = self.dut
@@ -282,6 +312,8 @@ class Loop:
         previous = self.previous or out
         self.check(out.hold == self.model.hold, f"hold = {out.hold}, the sequence expects {self.model.hold}")
         self.check(out.lock == self.model.lock, f"lock = {out.lock}, the sequence expects {self.model.lock}")
+        slips = self.read_internal("lock_detector_unit.slips")
+        self.check(slips == self.model.slips, f"{slips} slips counted, the sequence expects {self.model.slips}")
         self.check(out.force2 == out.hold, "force2 differs from hold")
         self.check(out.p == (0 if out.hold else self.ratio - 16), f"p = {out.p} with hold {out.hold}")
         self.check(out.s == self.table[out.band], f"s = {out.s} at band {out.band}, the table holds {self.table[out.band]}")
@@ -395,7 +427,7 @@ class Loop:
         entry = {"case": self.name, "failures": self.failures, "unknown": self.unknown,
                  "calibrations": [{"ratio": c.ratio, "counted": c.counted, "kept": c.kept, "unreachable": c.unreachable,
                                    "start": c.start_edge, "release": c.release_edge} for c in self.calibrations],
-                 "locks": self.lock_edges, "restarts": self.restart_edges,
+                 "locks": self.lock_edges, "restarts": self.restart_edges, "figures": self.figures,
                  "lock_ns": 10 * (self.lock_edges[0] - self.release_edge) + 5 if self.lock_edges else None}
         if path:
             with open(path, "a") as summary:

@@ -10,7 +10,9 @@ module reset_tb;
     logic [7:0]  q;
     logic        borrow;
     logic        window;
-    logic [21:0] inputs;
+    logic        slip;
+    logic        manual;
+    logic [23:0] inputs;
 
     logic [15:0]       read_data;
     logic [4:0]        band;
@@ -43,6 +45,7 @@ module reset_tb;
         .q            (q),
         .borrow       (borrow),
         .window       (window),
+        .slip         (slip),
         .band         (band),
         .s            (s),
         .p            (p),
@@ -69,7 +72,7 @@ module reset_tb;
         .outputs (outputs)
     );
 
-    assign inputs = {window, borrow, q, 5'd24, 5'd15, rst_n, clk};
+    assign inputs = {manual, slip, window, borrow, q, 5'd24, 5'd15, rst_n, clk};
 
     always #5 clk = ~clk;
 
@@ -106,6 +109,8 @@ module reset_tb;
         q = 8'bx;
         borrow = 1'bx;
         window = 1'bx;
+        slip = 1'bx;
+        manual = 1'bx;
         #2 rst_n = 1'b0;
         #1 check("at the reset edge");
         repeat (3) @(negedge clk);
@@ -117,6 +122,8 @@ module reset_tb;
         q = 8'd0;
         borrow = 1'b0;
         window = 1'b1;
+        slip = 1'b1;
+        manual = 1'b0;
         @(negedge clk);
         rst_n = 1'b1;
         repeat (400) begin
