@@ -3,14 +3,23 @@
 import os
 
 import cocotb
+from scipy.optimize import brentq
 
-from harness import (ALPHA, ALPHA_RESET, BAND, DUTY_I, DUTY_Q, LOCK_TIMEOUT, PUMP, RATIO, RESIDUE, SKEW_Q, STATUS,
-                     TYPICAL, Loop, pump_default, typical_params)
+from harness import (ALPHA, ALPHA_RESET, BAND, DUTY_I, DUTY_Q, LOCK_TIMEOUT, LOSS_SLIPS, PUMP, RATIO, RESIDUE, SKEW_Q,
+                     SLIP_SPAN, STATUS, TYPICAL, Loop, pump_default, typical_params)
+from model.loop import calibrated_band, loop_gain
 from model.params import LoopParams
 
 LOCK_LIMIT_NS = 5000
 # after lock the ring must sit on N x 100 MHz within this share
 FREQUENCY_TOLERANCE = 1e-3
+
+# detector thresholds at the fast and slow corners, fine window and slip
+FAST = dict(window_threshold_s=130e-12, slip_threshold_s=1.7e-9)
+SLOW = dict(window_threshold_s=290e-12, slip_threshold_s=3.3e-9)
+# the filter that closes the margin, its zero at 425 ns
+PLANNED_FILTER = dict(r1_ohm=8.5e3, c1_f=50e-12)
+STEP_FC_HZ = 2.5e6
 
 
 def law(alpha_scale=1.0, **values):
@@ -18,6 +27,31 @@ def law(alpha_scale=1.0, **values):
     settings["alpha"] = settings["alpha"] * alpha_scale
     settings["gain_sign"] = typical_params().gain_sign
     return LoopParams.from_law(**settings)
+
+
+def lock_point(params, ratio):
+    ring = params.band_law()
+    band = calibrated_band(ring, ratio, params.hold_v)
+    return band, ring.vctrl_for(band, ratio / 10, params.hold_v)
+
+
+def crossover_mhz(params, ratio, band, volts):
+    return loop_gain(params, ratio, band, pump_default(band), volts).crossover_hz() / 1e6
+
+
+def narrow_law(ratio, fc_hz=STEP_FC_HZ, **thresholds):
+    """The typical ring with the planned filter, the pump unit scaled so that the loop crosses at fc_hz."""
+    params = law(**PLANNED_FILTER, **thresholds)
+    band, volts = lock_point(params, ratio)
+    scale = pump_default(band)
+    unit = brentq(lambda current: loop_gain(params, ratio, band, scale, volts, icp_a=current * scale).crossover_hz()
+                  - fc_hz, 1e-7, 1e-4, xtol=1e-15)
+    return law(**PLANNED_FILTER, **thresholds, icp_unit_a=unit)
+
+
+def span_most(values, span=SLIP_SPAN):
+    """Most ones among any span consecutive samples."""
+    return max((sum(values[start:start + span]) for start in range(max(1, len(values) - span + 1))), default=0)
 
 
 async def until_lock(loop, cycles=800):
@@ -234,22 +268,138 @@ async def reset_in_count(dut):
 
 # loss of lock, the lock timeout and the window as single wide comparisons
 
+def samples_after(loop, edge):
+    after = [sample for sample in loop.samples if sample[0] > edge]
+    return [window for _, window, _ in after], [slip for _, _, slip in after]
+
+
+def reach_ghz(loop, code):
+    """Lowest and highest frequency of a code between the pump's compliance limits."""
+    ends = [loop.law.ghz(code, volts) for volts in (loop.params.pump_low_v, loop.params.pump_high_v)]
+    return min(ends), max(ends)
+
+
 @cocotb.test()
-async def loss_and_recovery(dut):
-    loop = Loop(dut, "loss_and_recovery")
-    await loop.begin(ratio=25)
+@cocotb.parametrize(side=["above", "below"], corner=["fast", "slow"])
+async def loss_and_recovery(dut, side, corner):
+    # four codes off the kept band the ring misses 3.1 GHz anywhere within the pump's range, so the loop slips
+    ratio = 31
+    loop = Loop(dut, f"loss_and_recovery_{side}_{corner}", narrow_law(ratio, **(FAST if corner == "fast" else SLOW)))
+    await loop.begin(ratio=ratio)
     await until_lock(loop)
-    loop.check(loop.lock_edges, "no first lock")
+    if not loop.check(loop.lock_edges, "no first lock"):
+        finish(loop)
+        return
     await loop.run(30)
-    locks = len(loop.lock_edges)
-    # a reference phase jump of 5 ns keeps the window high for many comparisons
-    await loop.step(step_s=5e-9)
-    out = await loop.run(40, until=lambda out: out.hold)
-    loop.check(out is not None and out.hold, "no restart after the loss of lock")
+    locks, restarts, kept = len(loop.lock_edges), len(loop.restart_edges), loop.calibrations[-1].kept
+    forced = kept + 4 if side == "below" else kept - 4
+    if not loop.check(0 <= forced <= 31, f"no code four {side} code {kept}"):
+        finish(loop)
+        return
+    low, high = reach_ghz(loop, forced)
+    loop.check(not low <= ratio / 10 <= high, f"code {forced} reaches the target")
+    loop.force_band(forced)
+    forced_edge = loop.edge
+    await loop.run(2 * SLIP_SPAN, until=lambda out: out.hold)
+    if loop.check(len(loop.restart_edges) > restarts, "no restart after the ring lost the target"):
+        cycles = loop.restart_edges[restarts] - forced_edge
+        windows, slips = samples_after(loop, forced_edge)
+        # comparisons up to the edge that found the loss
+        loop.figures |= {"restart_cycles": cycles, "slips": sum(slips[:cycles - 1]),
+                         "windows_high": sum(windows[:cycles - 1])}
     await until_lock(loop)
     if loop.check(len(loop.lock_edges) > locks, "no lock after the loss"):
+        loop.check(loop.calibrations[-1].kept == kept, f"code {loop.calibrations[-1].kept} kept, {kept} before")
         loop.judge(loop.calibrations[-1])
-        await hold_lock(loop, 25)
+        await hold_lock(loop, ratio)
+    finish(loop)
+
+
+# reference phase steps in lock at fc = 2.5 MHz with the fast thresholds
+
+@cocotb.test()
+@cocotb.parametrize(step_ns=[0.5, -0.5, 2.0, -2.0, 5.0, -5.0])
+async def phase_step(dut, step_ns):
+    ratio = 26
+    loop = Loop(dut, f"phase_step_{step_ns:+g}ns", narrow_law(ratio, **FAST))
+    await loop.begin(ratio=ratio)
+    await until_lock(loop)
+    if not loop.check(loop.lock_edges, "no first lock"):
+        finish(loop)
+        return
+    await loop.run(100)
+    restarts = len(loop.restart_edges)
+    band, volts = loop.calibrations[-1].kept, loop.last["vctrl_v"]
+    step_edge = loop.edge
+    errors = []
+    await loop.step(step_s=step_ns * 1e-9)
+    for _ in range(200):
+        out = await loop.step()
+        errors.append(loop.last["phase_error_s"])
+        if not loop.check(out.lock, "lock fell after the step"):
+            break
+    loop.check(len(loop.restart_edges) == restarts, "restart after a reference phase step")
+    windows, slips = samples_after(loop, step_edge)
+    loop.figures |= {"fc_mhz": crossover_mhz(loop.params, ratio, band, volts),
+                     "windows_most": span_most(windows), "slips_most": span_most(slips),
+                     "windows_high": sum(windows), "slips": sum(slips),
+                     "peak_error_ns": max(abs(error) for error in errors if error == error) * 1e9}
+    await hold_lock(loop, ratio)
+    finish(loop)
+
+
+# slips injected in lock, on both sides of 16 among 32, bunched and spread
+
+def spread(count):
+    return [1, 0] * (count - 1) + [1]
+
+
+def bursts(gap):
+    return [1] * (LOSS_SLIPS // 2) + [0] * gap + [1] * (LOSS_SLIPS // 2)
+
+
+SLIP_PATTERNS = {
+    "bunched_15": [1] * (LOSS_SLIPS - 1),
+    "bunched_16": [1] * LOSS_SLIPS,
+    "spread_15": spread(LOSS_SLIPS - 1),
+    "spread_16": spread(LOSS_SLIPS),
+    # two bursts of 8, the first slip just leaving the span or not
+    "bursts_span33": bursts(SLIP_SPAN - LOSS_SLIPS + 1),
+    "bursts_span32": bursts(SLIP_SPAN - LOSS_SLIPS),
+    "steady_15_of_32": ([1] * (LOSS_SLIPS - 1) + [0] * (SLIP_SPAN - LOSS_SLIPS + 1)) * 6,
+}
+
+
+@cocotb.test()
+@cocotb.parametrize(name=list(SLIP_PATTERNS))
+async def slip_count(dut, name):
+    ratio = 23
+    pattern = SLIP_PATTERNS[name]
+    lost = span_most(pattern) >= LOSS_SLIPS
+    loop = Loop(dut, f"slip_count_{name}")
+    await loop.begin(ratio=ratio)
+    await until_lock(loop)
+    if not loop.check(loop.lock_edges, "no first lock"):
+        finish(loop)
+        return
+    await loop.run(20)
+    locks, restarts = len(loop.lock_edges), len(loop.restart_edges)
+    first = loop.edge
+    loop.inject_slips(pattern)
+    await loop.run(len(pattern) + SLIP_SPAN, until=lambda out: out.hold)
+    slip_edges = [edge for edge, _, slip in loop.samples if edge > first and slip]
+    if lost:
+        # lost on the edge that samples the 16th slip, the restart on the next
+        expected = slip_edges[LOSS_SLIPS - 1] + 1 if len(slip_edges) >= LOSS_SLIPS else None
+        loop.check(loop.restart_edges[restarts:restarts + 1] == [expected],
+                   f"restarts {loop.restart_edges[restarts:]}, expected on edge {expected}")
+        await until_lock(loop)
+        if loop.check(len(loop.lock_edges) > locks, "no lock after the restart"):
+            loop.judge(loop.calibrations[-1])
+            await hold_lock(loop, ratio)
+    else:
+        loop.check(len(loop.restart_edges) == restarts, f"restart after {len(slip_edges)} slips, at most 15 in a span")
+        await hold_lock(loop, ratio)
     finish(loop)
 
 
@@ -289,33 +439,38 @@ async def wide_before_lock(dut, offset_ns):
     finish(loop)
 
 
-# 2 ns off for one comparison; 0.6 ns for three and four in a row, because the loop's own response
-# to 2 ns keeps the window high for several more comparisons
+# one edge 2 ns off and three or four 0.6 ns off: wide comparisons, which never lose lock. 2 ns is a
+# slip only with the fast corner's 1.7 ns threshold
 @cocotb.test()
-@cocotb.parametrize(case=[(2.0, 1), (-2.0, 1), (0.6, 3), (-0.6, 3), (0.6, 4), (-0.6, 4)])
+@cocotb.parametrize(case=[(2.0, 1, "typ"), (-2.0, 1, "typ"), (0.6, 3, "typ"), (-0.6, 3, "typ"), (0.6, 4, "typ"),
+                          (-0.6, 4, "typ"), (2.0, 1, "fast"), (-2.0, 1, "fast")])
 async def wide_in_lock(dut, case):
-    offset_ns, count = case
-    loop = Loop(dut, f"wide_in_lock_{offset_ns:+g}ns_x{count}")
+    offset_ns, count, corner = case
+    suffix = "" if corner == "typ" else f"_{corner}"
+    loop = Loop(dut, f"wide_in_lock_{offset_ns:+g}ns_x{count}{suffix}", law(**FAST) if corner == "fast" else None)
     await loop.begin(ratio=26)
     await until_lock(loop)
     loop.check(loop.lock_edges, "no first lock")
     await loop.run(60)
     restarts = len(loop.restart_edges)
-    wide, counted = [], 0
+    wide, slips, counted = [], [], 0
     back = single_edge(loop, offset_ns * 1e-9)
     for index in range(count + 4):
         await loop.step(step_s=back if index == count else 0.0)
         wide.append(loop.window_next)
-        counted = max(counted, loop.read_internal("lock_detector_unit.wide"))
-    await loop.run(10)
+        slips.append(loop.slip_next)
+        counted = max(counted, loop.read_internal("lock_detector_unit.slips"))
+    for _ in range(SLIP_SPAN):
+        await loop.step()
+        counted = max(counted, loop.read_internal("lock_detector_unit.slips"))
     runs = [len(text) for text in "".join(map(str, wide)).split("0") if text]
-    loop.check(counted >= 1, "the lock detector never counted a wide comparison")
-    if count < 4:
-        loop.check(runs and runs[0] == count and max(runs) < 4, f"windows {wide} after {count} displaced edges")
-        loop.check(len(loop.restart_edges) == restarts, f"restart after {count} wide comparisons")
-    else:
-        loop.check(runs and runs[0] >= 4, f"windows {wide} after {count} displaced edges")
-        loop.check(len(loop.restart_edges) > restarts, "no restart after 4 wide comparisons")
+    loop.check(runs and runs[0] >= count, f"windows {wide} after {count} displaced edges")
+    expected = int(abs(offset_ns) * 1e-9 > loop.params.slip_threshold_s)
+    loop.check(sum(slips) >= expected and (expected or not any(slips)), f"slips {slips} after {count} displaced edges")
+    loop.check(counted == sum(slips), f"the lock detector counted {counted} slips, the plant showed {sum(slips)}")
+    loop.check(len(loop.restart_edges) == restarts, f"restart after {count} wide comparisons")
+    loop.figures |= {"windows": wide, "slips": slips}
+    await hold_lock(loop, 26)
     finish(loop)
 
 
