@@ -31,21 +31,28 @@ xn2 n2source n2 pin
 xn1 n1source n1 pin
 xn0 n0source n0 pin
 
-* start code 15, then 31 with the second ratio
-vstart4 start4source 0 pwl(0 0 2000n 0 2000.02n {vdd})
+* start code 15, then 31 with the second ratio, then code 12 as a manual band,
+* which the logic takes as a band write and keeps until the next restart
+vstart4 start4source 0 pwl(0 0 2000n 0 2000.02n {vdd} 3300n {vdd} 3300.02n 0)
 vstart3 start3source 0 {vdd}
 vstart2 start2source 0 {vdd}
-vstart1 start1source 0 {vdd}
-vstart0 start0source 0 {vdd}
+vstart1 start1source 0 pwl(0 {vdd} 3300n {vdd} 3300.02n 0)
+vstart0 start0source 0 pwl(0 {vdd} 3300n {vdd} 3300.02n 0)
+vmanual manualsource 0 pwl(0 0 3300n 0 3300.02n {vdd})
+xmanual manualsource manual pin
 xstart4 start4source start4 pin
 xstart3 start3source start3 pin
 xstart2 start2source start2 pin
 xstart1 start1source start1 pin
 xstart0 start0source start0 pin
 
-* every comparison quiet, so lock follows 16 cycles after release
-vwindow windowsource 0 0
-xwindow windowsource window pin
+* every comparison quiet, so lock follows 16 cycles after release, except two bursts
+* of slips in lock: 15 on the edges from 3405 to 3545 ns and 16 from 3805 to 3955 ns.
+* the window is high with every slip, as in a loop that slips
+vslip slipsource 0 pwl(0 0 3400n 0 3400.02n {vdd} 3550n {vdd} 3550.02n 0
++ 3800n 0 3800.02n {vdd} 3960n {vdd} 3960.02n 0)
+xslip slipsource slip pin
+xwindow slipsource window pin
 
 * scripted counter, as the residue 4N - M that {borrow, q} holds: preset
 * after each load, a partial count inside the gate, and the final count
@@ -81,11 +88,11 @@ xq1 q1source q1 pin
 xq0 q0source q0 pin
 
 * logic, inputs and outputs listed from the MSB of its vectors
-ainputs [window borrow q7 q6 q5 q4 q3 q2 q1 q0 n4 n3 n2 n1 n0
+ainputs [manual slip window borrow q7 q6 q5 q4 q3 q2 q1 q0 n4 n3 n2 n1 n0
 + start4 start3 start2 start1 start0 rst_n clk]
-+ [dwindow dborrow dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dn4 dn3 dn2 dn1 dn0
++ [dmanual dslip dwindow dborrow dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dn4 dn3 dn2 dn1 dn0
 + dstart4 dstart3 dstart2 dstart1 dstart0 drst_n dclk] adc
-alogic [dwindow dborrow dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dn4 dn3 dn2 dn1 dn0
+alogic [dmanual dslip dwindow dborrow dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dn4 dn3 dn2 dn1 dn0
 + dstart4 dstart3 dstart2 dstart1 dstart0 drst_n dclk]
 + [dband4 dband3 dband2 dband1 dband0 ds4 ds3 ds2 ds1 ds0 dp3 dp2 dp1 dp0
 + dforce2 dhold dedge dhigh dload dgate dlock dunreachable
@@ -111,7 +118,7 @@ bmoves moves 0 v = (v(moves0) > {vdd/2}) + 2 * (v(moves1) > {vdd/2}) + 4 * (v(mo
 + + 8 * (v(moves3) > {vdd/2}) + 16 * (v(moves4) > {vdd/2})
 bmeasured measured 0 v = (v(measured0) > {vdd/2}) + 2 * (v(measured1) > {vdd/2}) + 4 * (v(measured2) > {vdd/2})
 
-.tran 50p 3.3u 0 200p
+.tran 50p 5u 0 200p
 
 .control
 set num_threads=1
@@ -140,6 +147,16 @@ let edge_moves_count = -1
 let edge_measured_count = -1
 let edge_unreachable_level = -1
 let edge_hold_level = -1
+let burst_hold_level = -1
+let burst_lock_level = -1
+let slip_restart_time = -1
+let manual_release_time = -1
+let manual_band_code = -1
+let manual_moves_count = -1
+let manual_measured_count = -1
+let manual_unreachable_level = -1
+let manual_lock_level = -1
+let manual_load_peak = -1
 
 * hold is high from the reset edge on, unless the library failed to load,
 * which d_cosim reports without stopping the run
@@ -171,13 +188,29 @@ meas tran edge_measured_count find v(measured) at=3.25u
 meas tran edge_unreachable_level find v(unreachable) at=3.25u
 meas tran edge_hold_level find v(hold) at=3.25u
 
+* case 3, 15 slips in lock keep it and the 16th of the second burst restarts it. the
+* restart takes the manual band 12, which is released without a count
+meas tran burst_hold_level find v(hold) at=3.7u
+meas tran burst_lock_level find v(lock) at=3.7u
+meas tran slip_restart_time when v(hold)=$&half rise=3
+meas tran manual_release_time when v(hold)=$&half fall=3
+meas tran manual_band_code find v(bandcode) at=4.9u
+meas tran manual_moves_count find v(moves) at=4.9u
+meas tran manual_measured_count find v(measured) at=4.9u
+meas tran manual_unreachable_level find v(unreachable) at=4.9u
+meas tran manual_lock_level find v(lock) at=4.9u
+meas tran manual_load_peak max v(load) from=3.97u to=4.9u
+
 let failed = (hold_reset lt 0) + (gate_width lt 0) + (load_width lt 0) + (read_delay lt 0)
 let failed = failed + (release_time lt 0) + (band_code lt 0) + (moves_count lt 0)
 let failed = failed + (measured_count lt 0) + (scale_code lt 0) + (ratio_code lt 0) + (hold_level lt 0)
 let failed = failed + (force2_level lt 0) + (lock_level lt 0) + (unreachable_level lt 0)
 let failed = failed + (restart_time lt 0) + (edge_level lt 0) + (high_level lt 0) + (edge_band_code lt 0)
 let failed = failed + (edge_moves_count lt 0) + (edge_measured_count lt 0) + (edge_unreachable_level lt 0)
-let failed = failed + (edge_hold_level lt 0)
+let failed = failed + (edge_hold_level lt 0) + (burst_hold_level lt 0) + (burst_lock_level lt 0)
+let failed = failed + (slip_restart_time lt 0) + (manual_release_time lt 0) + (manual_band_code lt 0)
+let failed = failed + (manual_moves_count lt 0) + (manual_measured_count lt 0)
+let failed = failed + (manual_unreachable_level lt 0) + (manual_lock_level lt 0) + (manual_load_peak lt 0)
 if failed > 0
   echo "error: $&failed measures failed"
   quit 1
@@ -200,6 +233,13 @@ let edge_high = edge_level gt half
 let edge_side_high = high_level gt half
 let edge_unreachable = edge_unreachable_level gt half
 let edge_hold_final = edge_hold_level gt half
+let burst_hold = burst_hold_level gt half
+let burst_lock = burst_lock_level gt half
+let slip_restart_ns = slip_restart_time * 1e9
+let manual_release_ns = manual_release_time * 1e9
+let manual_unreachable = manual_unreachable_level gt half
+let manual_lock = manual_lock_level gt half
+let manual_load = manual_load_peak gt half
 echo "gate_ns = $&gate_ns"
 echo "load_ns = $&load_ns"
 echo "read_ns = $&read_ns"
@@ -221,6 +261,16 @@ echo "edge_band_moves = $&edge_moves_count"
 echo "edge_measurements = $&edge_measured_count"
 echo "edge_unreachable = $&edge_unreachable"
 echo "edge_hold_final = $&edge_hold_final"
+echo "burst_hold = $&burst_hold"
+echo "burst_lock = $&burst_lock"
+echo "slip_restart_ns = $&slip_restart_ns"
+echo "manual_release_ns = $&manual_release_ns"
+echo "manual_band_final = $&manual_band_code"
+echo "manual_band_moves = $&manual_moves_count"
+echo "manual_measurements = $&manual_measured_count"
+echo "manual_unreachable = $&manual_unreachable"
+echo "manual_lock = $&manual_lock"
+echo "manual_load = $&manual_load"
 quit 0
 .endc
 .end

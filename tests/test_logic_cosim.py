@@ -25,14 +25,25 @@ EXPECTED = {
     "edge_measurements": 2,
     "edge_unreachable": 1,
     "edge_hold_final": 0,
+    "burst_hold": 0,
+    "burst_lock": 1,
+    "manual_band_final": 12,
+    "manual_band_moves": 0,
+    "manual_measurements": 0,
+    "manual_unreachable": 0,
+    "manual_lock": 1,
+    "manual_load": 0,
 }
 
 # first clock edge after reset release at 35 ns, the write of N on it, the
 # restart one edge later and 20 cycles of start-up, four counts of 36 cycles,
 # and the release on the last fold; then the bridges' and the logic's own delays.
-# the tie cells change at 2 us, so the write is at 2005 ns and the restart at 2015 ns
+# the tie cells change at 2 us, so the write is at 2005 ns and the restart at 2015 ns.
+# the 16th slip is sampled at 3955 ns, so the restart comes at 3965 ns, and the manual
+# band is released 21 edges later
 TIMES_NS = {"gate_ns": (319.5, 320.5), "load_ns": (19.5, 20.5), "read_ns": (19.5, 20.5),
-            "release_ns": (1695.0, 1696.0), "restart_ns": (2015.0, 2016.0)}
+            "release_ns": (1695.0, 1696.0), "restart_ns": (2015.0, 2016.0), "slip_restart_ns": (3965.0, 3966.0),
+            "manual_release_ns": (4175.0, 4176.0)}
 
 
 def run(deck):
