@@ -15,3 +15,5 @@ The register scenario read N back as 25, the value of its last write to a pump e
 ## Window after displaced reference edges
 
 The first wide-comparison scenarios displaced 3 and 4 reference edges by 2 ns and expected exactly 3 and 4 wide comparisons. The plant showed 5 and more, because the loop's own response to a 2 ns error keeps the error above the 300 ps threshold for several cycles after the edges return, so the 3-edge case restarted as the rule says it must. A single edge 2 ns off gives the windows 1, 0, 1, 1, never 4 in a row. The 3 and 4 comparison cases now displace the edges by 0.6 ns, which gives exactly 3 wide comparisons and 7 for 4 edges, and the 2 ns cases displace one edge and check that the detector counted it.
+
+Under the slip rule the same cases check that none of these wide comparisons restarts calibration, and two more with the fast thresholds check that the 2 ns edge is one slip that the detector counts (logic-loss-of-lock.md).

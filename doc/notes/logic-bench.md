@@ -1,14 +1,14 @@
 # Logic bench
 
-The logic bench closes the logic's loops around the phase-domain model. benches/logic_bench.py builds blequa_logic with Icarus under cocotb and runs the scenarios of tests/logic/scenarios.py. Each scenario steps the RTL and a model.plant.Plant together, one reference period a step: the outputs that the logic's flops took on edge k drive the plant for period k, the plant's q and borrow are set before edge k + 1, and its window one edge later, as the plant's timing asks. A write of N also sets the plant's ratio, since the counter's preset and the divider follow the register. The bench then runs the reset test and prints its figures. `signoff sim signoff/blequa.toml logic --corner typ` runs it as signoff does.
+The logic bench closes the logic's loops around the phase-domain model. benches/logic_bench.py builds blequa_logic with Icarus under cocotb and runs the scenarios of tests/logic/scenarios.py. Each scenario steps the RTL and a model.plant.Plant together, one reference period a step: the outputs that the logic's flops took on edge k drive the plant for period k, the plant's q and borrow are set before edge k + 1, and its window one edge later, as the plant's timing asks. The plant's slip reaches the logic's slip input in the same way as window. A write of N also sets the plant's ratio, since the counter's preset and the divider follow the register. The bench then runs the reset test and prints its figures. `signoff sim signoff/blequa.toml logic --corner typ` runs it as signoff does.
 
 The typical corner is LoopParams.from_law with the ring bench at typical (α = 9.88, code 0 at 4.42 GHz at 0.6 V), an 18% span, a gain falling with vctrl, the filter and pump of the model bench at typical (R1 14.3 kΩ, C1 25.3 pF, 1.23 pF on vctrl) and the planned PFD (TYPICAL in tests/logic/harness.py). `--params FILE` takes a LoopParams file instead, and the RTL is built with GAIN_RISING from the file's gain sign.
 
 ## Checks
 
-Every scenario checks every cycle, against a model of the sequence written from the architecture's numbers (20 cycles of start-up, 16 quiet comparisons for lock, 4 wide ones for a loss, 400 cycles of lock timeout, a restart on every write of N):
+Every scenario checks every cycle, against a model of the sequence written from the architecture's numbers (20 cycles of start-up, 16 quiet comparisons for lock, 16 slips among the last 32 comparisons since lock for a loss, 400 cycles of lock timeout, a restart on every write of N):
 
-- hold and lock equal the model's, every output is known, and lock is never set with hold high;
+- hold and lock equal the model's, the lock detector's slip count equals the model's, every output is known, and lock is never set with hold high;
 - force2 equals hold, p is 0 while held and N − 16 once released, and s is the pump table's entry at band;
 - every calibration starts on the edge the model expects, load is high at least 2 cycles before each gate, the gate lasts 32 cycles unless a restart cuts it, and band holds still from one edge before the gate to its end;
 - the edge hold comes only with hold and only at code 0 or 31, on the target's side, at least 10 cycles before its gate opens;
@@ -32,11 +32,15 @@ Where a scenario judges a calibration, the kept band must lie within step/2 + 25
 | ratio_in_lock | 1 | N written in lock: lock falls, lock at the new N |
 | ratio_in_count | 1 | N written inside the second gate: the count is cut, lock at the new N |
 | reset_in_count | 1 | reset asserted inside a gate: lock within 5 µs of the second release |
-| loss_and_recovery | 1 | a 5 ns reference phase jump in lock: restart, new calibration, lock again |
+| loss_and_recovery | 4 | in lock at N = 31, the ring forced four codes off the kept one on either side of the target, with the fast and the slow thresholds: restart, new calibration, lock again on the same code |
+| phase_step | 6 | reference phase steps of ±0.5, ±2 and ±5 ns in lock at N = 26, fc = 2.5 MHz, with the fast thresholds: lock kept, no restart |
+| slip_count | 7 | slips injected in lock at N = 23, bunched, spread, in two bursts and steady, with at most 15 or with 16 in a span of 32: a restart on the edge after the 16th, else none |
 | lock_timeout | 1 | a manual band that can't reach the target: a restart exactly 400 cycles after every release |
 | wide_before_lock | 2 | one reference edge 2 ns early and late while lock is counting: no lock until 16 quiet comparisons after it |
-| wide_in_lock | 6 | in lock, one edge 2 ns early and late (seen by the detector, no restart), 3 edges 0.6 ns off (3 wide comparisons, no restart) and 4 edges (a restart) |
+| wide_in_lock | 8 | in lock, one edge 2 ns early and late, and 3 and 4 edges 0.6 ns off: wide comparisons and no restart; with the fast thresholds the 2 ns edge is also one slip that the detector counts |
 | registers | 1 | reset values, write and read back of every writable register, the pump entry and trims on the outputs, status and residue |
+
+The phase_step and loss_and_recovery cases take the typical ring with the planned filter (R1 8.5 kΩ, C1 50 pF) and the pump unit scaled so that the model's loop gain crosses at 2.5 MHz at the lock point. The fast thresholds are 130 ps for the fine window and 1.7 ns for slip, the slow ones 290 ps and 3.3 ns. Their figures are in logic-loss-of-lock.md.
 
 A lock_time test in the same file runs only for the lock-time entry below and is not one of the cases.
 
@@ -49,12 +53,12 @@ tests/logic/reset_tb.sv holds blequa_logic and the d_cosim wrapper in Icarus wit
 | figure | value | limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
-| logic.cases | 55 | at least 40 |
+| logic.cases | 73 | at least 40 |
 | logic.unknown_outputs | 0 | at most 0 |
-| lock_time_us, worst of lock_from_reset | 1.985 | |
-| cpu_s | 28.4 | |
+| lock_time_us, worst of lock_from_reset | 2.095 | |
+| cpu_s | 14.87 | |
 
-From the model (the plant with the synthetic typical law, not measured parameters), `signoff sim signoff/blequa.toml logic --corner typ` on commit 6aa386f. cpu_s varied from 25 to 36 s between runs of the same commit on this shared machine.
+From the model (the plant with the synthetic typical law, not measured parameters), `signoff sim signoff/blequa.toml logic --corner typ` on commit 09a00c0. On commit 6aa386f, with 55 cases and an earlier typical law, the same command gave 0 failures, a lock time of 1.985 µs and cpu_s of 28.4 s, which varied from 25 to 36 s between runs of that commit on a shared machine.
 
 ## Lock time
 
@@ -68,6 +72,6 @@ These times have no edge count, since every typical target lies inside the mid-w
 
 ## Fault
 
-tests/faults/logic_lock_count_kept.patch is a planted bug for signoff's fault check: the lock detector keeps its count of quiet comparisons across a wide one. On a copy of commit 6aa386f with it applied, run by hand with the same command, the bench printed failures = 128 (the lock model's checks in most scenarios), so logic_bench fails. signoff's own fault check was not run here.
+tests/faults/logic_lock_count_kept.patch is a planted bug for signoff's fault check: the lock detector keeps its count of quiet comparisons across a wide one. On a copy of commit 09a00c0 with it applied, the same command printed failures = 408 in 32 of 73 cases, most of them hold, lock and slip counts that differ from the sequence model's, so logic_bench misses. On commit 6aa386f it printed failures = 128. signoff's own fault check was not run here.
 
 With the pump table of the switched-slice ring (s = 21 to 23) and the earlier planned filter (C1 12.5 pF, 0.4 pF on vctrl) in its typical law, the clean-clone run of commit 5446c97 failed the six wide_in_lock cases twelve times: after one to four displaced comparisons the window stayed high for four or more cycles, because the loop then had about twice the gain that the table was set for. The typical law now takes the model bench's filter and pump at typ, and the bench gives 0 failures of 55 cases (run by hand with `python3 benches/logic_bench.py`).

@@ -2,7 +2,7 @@
 
 The logic runs inside ngspice as an XSPICE d_cosim instance. Verilator compiles the SystemVerilog into a shared library through ngspice's vlnggen script, and `make logic` builds it from logic/*.sv with the wrapper logic/loop_logic.sv as top into build/logic/loop_logic.so. vlnggen reorders separate ports, so the wrapper `loop_logic` has exactly one input vector and one output vector.
 
-The wrapper has no register port. Its n and start band inputs come from tie cells in a deck, and it turns them into register writes: N on every change of n, the first edge after reset included, and the start band on every change of its inputs. A change of n therefore restarts the calibration as a write of N does, and the first calibration starts on the 22nd reference edge after reset release.
+The wrapper has no register port. Its n, start band and manual inputs come from tie cells in a deck, and it turns them into register writes: N on every change of n, the first edge after reset included, and the band register, with manual as its bit 8, on every change of the start band or manual. A change of n therefore restarts the calibration as a write of N does, and the first calibration starts on the 22nd reference edge after reset release. A manual band is released without a count at the next restart.
 
 ## Build
 
@@ -14,6 +14,8 @@ d_cosim assigns the nodes of its input and output lists to the vectors from the 
 
 | inputs bit | signal |
 |---|---|
+| 23 | manual |
+| 22 | slip |
 | 21 | window |
 | 20 | borrow |
 | 19 to 12 | q[7:0] |
@@ -49,11 +51,11 @@ Every analog input enters through one adc_bridge with thresholds around vdd/2, a
 .model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
 .model logic_cosim d_cosim(simulation="$ROOT/build/logic/loop_logic.so" delay=200p)
 
-alogic_in [window borrow q7 q6 q5 q4 q3 q2 q1 q0 n4 n3 n2 n1 n0 start4 start3 start2 start1 start0 rst_n ref]
-+ [logic_window logic_borrow logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2 logic_q1 logic_q0
+alogic_in [manual slip window borrow q7 q6 q5 q4 q3 q2 q1 q0 n4 n3 n2 n1 n0 start4 start3 start2 start1 start0 rst_n ref]
++ [logic_manual logic_slip logic_window logic_borrow logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2 logic_q1 logic_q0
 + logic_n4 logic_n3 logic_n2 logic_n1 logic_n0 logic_start4 logic_start3 logic_start2 logic_start1 logic_start0
 + logic_rst_n logic_clk] logic_adc
-alogic [logic_window logic_borrow logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2 logic_q1 logic_q0
+alogic [logic_manual logic_slip logic_window logic_borrow logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2 logic_q1 logic_q0
 + logic_n4 logic_n3 logic_n2 logic_n1 logic_n0 logic_start4 logic_start3 logic_start2 logic_start1 logic_start0
 + logic_rst_n logic_clk]
 + [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_s4 logic_s3 logic_s2 logic_s1 logic_s0
@@ -69,7 +71,7 @@ xbuffer_b4 b4 b4_bridge vdd 0 sg13g2_buf_1
 * one kit buffer for each of the 20 bridged outputs, as for b4
 ```
 
-ref is the reference after its kit inverters, n4 to n0 are the nets that also preset the counter, and start4 to start0 come from kit tie cells. Outputs that no analog block uses can stay digital nodes. A 600 ns run of this snippet as benches/loop.py writes it (kit tie cells and buffers at typ, reset released at 50 ns) raised load at 265 ns, on the 22nd reference edge after reset release, as expected.
+ref is the reference after its kit inverters, n4 to n0 are the nets that also preset the counter, slip and window come from the PFD, and manual and start4 to start0 come from kit tie cells. Outputs that no analog block uses can stay digital nodes. A 600 ns run of the earlier 22-input form of this snippet, as benches/loop.py writes it (kit tie cells and buffers at typ, reset released at 50 ns), raised load at 265 ns, on the 22nd reference edge after reset release, as expected. With 22 inputs on the 24-bit library ngspice warns of mismatched XSPICE and co-simulator input counts, and the demo deck then never started a count.
 
 The library path can be given in three ways.
 
@@ -93,9 +95,9 @@ adc_bridge adds up to one time step of jitter to an input edge. The logic acts o
 
 ## Demo deck
 
-benches/logic_cosim.sp runs the library in plain ngspice from the project root, after `make logic`, and tests/test_logic_cosim.py checks its figures. A 100 MHz reference and a reset enter through 1 kΩ and a 2 fF pin estimate, and window is tied low. A scripted counter replaces the transistor counter. It is a piecewise-linear residue that is turned into q and borrow, with the preset after each load, a partial count inside the gate and the final count 15 ns after the gate closes.
+benches/logic_cosim.sp runs the library in plain ngspice from the project root, after `make logic`, and tests/test_logic_cosim.py checks its figures. A 100 MHz reference and a reset enter through 1 kΩ and a 2 fF pin estimate. Window and slip share one source, low except for two bursts of slips after 3.3 µs. A scripted counter replaces the transistor counter. It is a piecewise-linear residue that is turned into q and borrow, with the preset after each load, a partial count inside the gate and the final count 15 ns after the gate closes.
 
-The first case runs N = 20 from code 15 with residues 20, −6, −2 and 3. The fold moves to code 9, then code 10 inside the bracket of codes 9 and 15, then code 11, and code 10 is kept against code 11. At 2 µs the tie cells change to N = 16 and code 31, which restarts the calibration. Residues −3 and −2 at code 31 make the edge count towards 0.3 V and set unreachable.
+The first case runs N = 20 from code 15 with residues 20, −6, −2 and 3. The fold moves to code 9, then code 10 inside the bracket of codes 9 and 15, then code 11, and code 10 is kept against code 11. At 2 µs the tie cells change to N = 16 and code 31, which restarts the calibration. Residues −3 and −2 at code 31 make the edge count towards 0.9 V and set unreachable. In lock, at 3.3 µs, the tie cells change to code 12 with manual set, a band write that restarts nothing. Then 15 slips on the edges from 3405 to 3545 ns leave lock set, and 16 more from 3805 to 3955 ns restart the calibration on the next edge. The restart takes code 12 as a manual band and releases it 21 edges later without a count, and lock follows.
 
 | figure | value | expected |
 |---|---|---|
@@ -106,18 +108,26 @@ The first case runs N = 20 from code 15 with residues 20, −6, −2 and 3. The 
 | band_final | 10 | 10 |
 | band_moves | 4 | 4 |
 | measurements | 4 | 4 |
-| s_final | 15 | s(10) |
+| s_final | 21 | s(10) |
 | p_final | 4 | N − 16 |
 | hold_final, force2_final | 0 | 0 |
 | lock_final | 1 | 16 quiet comparisons after release |
 | unreachable_final | 0 | 0 |
 | restart_ns | 2015.25 | the write at 2005 ns, the restart one edge later |
 | edge_high | 1 | edge hold during the edge count |
-| edge_side_high | 0 | the 0.3 V edge at code 31 |
+| edge_side_high | 1 | the 0.9 V edge at code 31, the gain falling with vctrl |
 | edge_band_final | 31 | 31 |
 | edge_band_moves | 0 | 0 |
 | edge_measurements | 2 | 2 |
 | edge_unreachable | 1 | 1 |
 | edge_hold_final | 0 | released |
+| burst_hold, burst_lock | 0, 1 | 15 slips keep lock |
+| slip_restart_ns | 3965.25 | one edge after the 16th slip, plus the bridge and logic delays |
+| manual_release_ns | 4175.25 | 21 edges after the restart |
+| manual_band_final | 12 | 12 |
+| manual_band_moves, manual_measurements | 0 | 0 |
+| manual_load | 0 | no load after the restart |
+| manual_unreachable | 0 | cleared by the manual start |
+| manual_lock | 1 | 16 quiet comparisons after release |
 
-These are the figures of commit e010fc3. The deck runs in about 2 s. A second test points the deck at a missing library and checks that it exits non-zero without printing a figure.
+These are the figures of commit 09a00c0. The deck runs in about 1.3 s. A second test points the deck at a missing library and checks that it exits non-zero without printing a figure.

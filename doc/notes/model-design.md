@@ -26,6 +26,7 @@ The model (model/, NumPy and SciPy) describes the loop at one corner with parame
 | `hold_v`, `edge_low_v`, `edge_high_v` | held levels of vctrl | DC runs of the filter with hold high; the edge levels only where the filter has edge and high ports, else the hold level |
 | `hold_tau_s` | time constant of the hold | transient of filter and pump released from 0.3 V |
 | `window_threshold_s` | 300 ps | the architecture's window rule, not measured here |
+| `slip_threshold_s` | 2.5 ns | the PFD's coarse slip window, within its 1.7 to 3.3 ns over corners, not measured here |
 | `gain_sign` | sign of df/dvctrl | ring fit |
 | `noise` | ring sensitivity, device noise at bias points, pump and filter noise | below |
 
@@ -41,7 +42,7 @@ Between fitted codes the period is interpolated along the code with a monotone c
 
 The ring's phase is the integral of f(band, v) over time, by a six-point Gauss-Legendre rule on stretches of at most 2 ns, and a feedback edge is placed by Newton's method within its bracket to well below a femtosecond. The pump's current is scaled by `extra_gain`, and the lag, where the parameters give one, acts on the ring's control voltage as τz/τp of vctrl plus the rest through a first-order pole τp. For small signals this is the same loop as a lag on the pump's current, which is where the bench measures it.
 
-The timing of every output relative to the reference edge is given in the docstring of `Plant`. In short, the controls act from the edge that starts the period, q and borrow are the counter's outputs at the edge that ends it, and window is the PFD's output from just after that edge until just after the next, where a logic flop reads it. With force2 high the divider counts 16 ring cycles, since the logic keeps p at 0 during calibration. The counter counts every rising edge of the ring divided by 8 in a period with gate high and load low.
+The timing of every output relative to the reference edge is given in the docstring of `Plant`. In short, the controls act from the edge that starts the period, q and borrow are the counter's outputs at the edge that ends it, and window is the PFD's output from just after that edge until just after the next, where a logic flop reads it. The slip output is set in the same way at slip_threshold_s. With force2 high the divider counts 16 ring cycles, since the logic keeps p at 0 during calibration. The counter counts every rising edge of the ring divided by 8 in a period with gate high and load low.
 
 `phase_step(seconds)` delays every later reference edge. The period that the next call simulates still starts on the old edge, so its comparison shows the step one call later.
 
