@@ -41,10 +41,12 @@ PHASE_STEP = 200e-12
 SETTLE_CHARGE_TOLERANCE = 1e-17
 RELEASE_ERROR = 200e-12
 SETTLE_STEP = 300e-12
-SETTLE_BEFORE_STEP = 1.0e-6
+# the calibrated band leaves vctrl up to 0.1 V from its lock point, which C1 takes up through R1 in a tail of
+# about 1 ns decaying with 450 ns at slow, so the step waits 2 us from release
+SETTLE_BEFORE_STEP = 2.0e-6
 SETTLE_AFTER_STEP = 0.5e-6
 CALIBRATION_STOP = 3.5e-6
-RESOLVED_BOUND = 3.0e-6
+RESOLVED_BOUND = 3.5e-6
 
 
 def pump_scale(band):
