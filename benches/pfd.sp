@@ -1,4 +1,4 @@
-Blequa phase-frequency detector: overlap, pulse widths and window over fb offsets
+Blequa phase-frequency detector: overlap, pulse widths, window and slip over fb offsets
 
 .param vdd=1.2
 .param period=10n
@@ -9,7 +9,11 @@ Blequa phase-frequency detector: overlap, pulse widths and window over fb offset
 .param offset0=0 offset1=100p offset2=-100p offset3=400p offset4=-400p
 .param offset5=1000p offset6=-1000p offset7=2000p offset8=-2000p offset9=0
 
-.csparam vdd={vdd} period={period} t0={t0}
+* single comparisons from comparison 30 on, then no fb edge at comparison 37
+.param offset10=-1400p offset11=-3800p offset12=-5000p offset13=0
+.param offset14=1400p offset15=3800p offset16=5000p
+
+.csparam vdd={vdd} period={period} edge={edge} t0={t0}
 
 * supplies
 Vdut vdd_dut 0 {vdd}
@@ -19,10 +23,13 @@ Vbench vdd_bench 0 {vdd}
 Vref ref_source 0 PULSE({vdd} 0 {t0} {edge} {edge} {period / 2 - edge} {period})
 Xref ref ref_source vdd_bench 0 sg13g2_inv_1
 Xclock clock ref_source vdd_bench 0 sg13g2_inv_1
+Xclock_slip clock_slip ref_source vdd_bench 0 sg13g2_inv_1
 
 * fb through a kit inverter
 * Each source in the stack pulls fb_source low for three periods, so the offset steps once every
-* three comparisons without a gap in the edge train.
+* three comparisons without a gap in the edge train. From comparison 30 each source gives one pulse.
+* Two pulses less than half a period apart merge, so the offset never falls by more than 4 ns from
+* one comparison to the next.
 Vfb_dc fb_source fb_stack0 {vdd}
 Vfb0 fb_stack0 fb_stack1 PULSE(0 {-vdd} {t0 + offset0} {edge} {edge} {period / 2 - edge} {period} 3)
 Vfb1 fb_stack1 fb_stack2 PULSE(0 {-vdd} {t0 + 3 * period + offset1} {edge} {edge} {period / 2 - edge} {period} 3)
@@ -33,13 +40,24 @@ Vfb5 fb_stack5 fb_stack6 PULSE(0 {-vdd} {t0 + 15 * period + offset5} {edge} {edg
 Vfb6 fb_stack6 fb_stack7 PULSE(0 {-vdd} {t0 + 18 * period + offset6} {edge} {edge} {period / 2 - edge} {period} 3)
 Vfb7 fb_stack7 fb_stack8 PULSE(0 {-vdd} {t0 + 21 * period + offset7} {edge} {edge} {period / 2 - edge} {period} 3)
 Vfb8 fb_stack8 fb_stack9 PULSE(0 {-vdd} {t0 + 24 * period + offset8} {edge} {edge} {period / 2 - edge} {period} 3)
-Vfb9 fb_stack9 0 PULSE(0 {-vdd} {t0 + 27 * period + offset9} {edge} {edge} {period / 2 - edge} {period} 3)
+Vfb9 fb_stack9 fb_stack10 PULSE(0 {-vdd} {t0 + 27 * period + offset9} {edge} {edge} {period / 2 - edge} {period} 3)
+Vfb10 fb_stack10 fb_stack11 PULSE(0 {-vdd} {t0 + 30 * period + offset10} {edge} {edge} {period / 2 - edge} {period} 1)
+Vfb11 fb_stack11 fb_stack12 PULSE(0 {-vdd} {t0 + 31 * period + offset11} {edge} {edge} {period / 2 - edge} {period} 1)
+Vfb12 fb_stack12 fb_stack13 PULSE(0 {-vdd} {t0 + 32 * period + offset12} {edge} {edge} {period / 2 - edge} {period} 1)
+Vfb13 fb_stack13 fb_stack14 PULSE(0 {-vdd} {t0 + 33 * period + offset13} {edge} {edge} {period / 2 - edge} {period} 1)
+Vfb14 fb_stack14 fb_stack15 PULSE(0 {-vdd} {t0 + 34 * period + offset14} {edge} {edge} {period / 2 - edge} {period} 1)
+Vfb15 fb_stack15 fb_stack16 PULSE(0 {-vdd} {t0 + 35 * period + offset15} {edge} {edge} {period / 2 - edge} {period} 1)
+Vfb16 fb_stack16 0 PULSE(0 {-vdd} {t0 + 36 * period + offset16} {edge} {edge} {period / 2 - edge} {period} 1)
 Xfb fb fb_source vdd_bench 0 sg13g2_inv_1
 
-Xdut vdd_dut 0 ref fb up dn window pfd
+Xdut vdd_dut 0 ref fb up dn window slip pfd
 
 * the operating point does not converge at ss and -40 C without a start
 .nodeset v(ref)=0 v(fb)=0 v(up)=0 v(dn)=0
+
+* Gmin stepping fails on the flops' latches and costs about 5 s before source stepping converges,
+* at each of the 17 operating points of a run, so it is skipped.
+.option gminsteps=0
 
 * pump inputs
 Xpump_up pump_up up vdd_bench 0 sg13g2_inv_1
@@ -47,19 +65,65 @@ Xpump_dn pump_dn dn vdd_bench 0 sg13g2_inv_1
 Cwire_up up 0 4f
 Cwire_dn dn 0 4f
 
-* first logic flop on window
+* first logic flops on window and slip
 Xsample sample sample_n clock window vdd_bench vdd_bench 0 sg13g2_dfrbp_1
 Cwire_window window 0 5f
+Xsample_slip sample_slip sample_slip_n clock_slip slip vdd_bench vdd_bench 0 sg13g2_dfrbp_1
+Cwire_slip slip 0 5f
 
 .control
 set num_threads=1
 
+* coarse threshold of each sign by bisection between 1.4 ns (slip low) and 3.8 ns (slip high)
+* Each trial is one comparison from the operating point, its first edge at 0.5 ns, read at the flop
+* that captures it at the end of reset. The main run's sources are restored by reset afterwards.
+let width = period / 2 - edge
+set trial_faults = 0
+foreach sign 1 -1
+  set low = 1.4e-9
+  set high = 3.8e-9
+  repeat 8
+    let trial = ($low + $high) / 2
+    let ref_edge = 0.5n + (1 - $sign) / 2 * trial
+    let fb_edge = 0.5n + (1 + $sign) / 2 * trial
+    let stop = 0.5n + trial + 2.5n
+    let read = stop - 20p
+    alter @vref[pulse] = [ $&vdd 0 $&ref_edge $&edge $&edge $&width $&period ]
+    alter @vfb0[pulse] = [ 0 -$&vdd $&fb_edge $&edge $&edge $&width $&period 1 ]
+    tran 10p $&stop 0 19.37p
+    let held = -1
+    meas tran held find v(xdut.slip_held) at=$&read > /dev/null
+    if held eq -1 or abs(held - vdd / 2) lt 0.3 * vdd
+      echo "Error: threshold trial at $&trial read $&held"
+      let faults = $trial_faults + 1
+      set trial_faults = "$&faults"
+    end
+    if held gt vdd / 2
+      set high = "$&trial"
+    else
+      set low = "$&trial"
+    end
+  end
+  if $low eq 1.4e-9 or $high eq 3.8e-9
+    echo "Error: slip threshold outside 1.4 to 3.8 ns"
+    let faults = $trial_faults + 1
+    set trial_faults = "$&faults"
+  end
+  let threshold = ($low + $high) / 2 * 1e9
+  if $sign gt 0
+    set lag_threshold = "$&threshold"
+  else
+    set lead_threshold = "$&threshold"
+  end
+end
+reset
+
 * The largest step is kept off the 10 ps grid of the sources. With 20 ps, quiet stretches landed
 * one rounding error short of a fb corner and ngspice stopped with a timestep error at fast.
-tran 10p 290n 0 19.37p
+tran 10p 400n 0 19.37p
 
 let half = vdd / 2
-let missing = 0
+let missing = $trial_faults
 
 * overlap and skew at zero offset, third comparison
 let start = t0 + 2 * period - 3n
@@ -130,6 +194,37 @@ foreach name $names
   let group = group + 1
 end
 
+* slip as the second logic flop samples it, comparison k read at ref edge k+2
+* Groups are read at their second and third comparisons and single comparisons once. The zero
+* offset after -5 ns fails if the sampling flop keeps the value of the comparison before.
+set slip_names = ( 0 p1000 m1000 m1400 m3800 m5000 after_m5000 p1400 p3800 p5000 missing_fb )
+set slip_first = ( 1 16 19 30 31 32 33 34 35 36 37 )
+set slip_second = ( 2 17 20 30 31 32 33 34 35 36 37 )
+set slip_expected = ( 0 0 0 0 1 1 0 0 1 1 1 )
+let slip_errors = 0
+let case = 1
+foreach name $slip_names
+  let first_read = t0 + ($slip_first[$&case] + 2.5) * period
+  let second_read = t0 + ($slip_second[$&case] + 2.5) * period
+  let value_a = -1
+  let value_b = -1
+  meas tran value_a find v(sample_slip) at=$&first_read > /dev/null
+  meas tran value_b find v(sample_slip) at=$&second_read > /dev/null
+  if value_a eq -1 or value_b eq -1
+    echo "Error: slip sample failed for case $name"
+    let missing = missing + 1
+  end
+  let garbled = abs(value_a - half) lt 0.3 * vdd or abs(value_b - half) lt 0.3 * vdd
+  let bit_a = value_a gt half
+  let bit_b = value_b gt half
+  let slip_$name = bit_b
+  if garbled or bit_a ne $slip_expected[$&case] or bit_b ne $slip_expected[$&case]
+    echo "slip case $name read $&bit_a then $&bit_b, expected $slip_expected[$&case]"
+    let slip_errors = slip_errors + 1
+  end
+  let case = case + 1
+end
+
 * window timing at its two steps: up at ref edge 10, down at ref edge 28
 let before_10 = t0 + 10 * period - 2n
 let before_28 = t0 + 28 * period - 2n
@@ -178,6 +273,15 @@ end
 echo "window_errors = $&errors"
 echo "window_rise_ns = $&rise_delay"
 echo "window_fall_ns = $&fall_delay"
+foreach name $slip_names
+  let bit = slip_$name
+  echo "slip_$name = $&bit"
+end
+echo "slip_errors = $&slip_errors"
+echo "slip_threshold_lag_ns = $lag_threshold"
+echo "slip_threshold_lead_ns = $lead_threshold"
+let threshold = ($lag_threshold + $lead_threshold) / 2
+echo "slip_threshold_ns = $&threshold"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 
