@@ -34,7 +34,7 @@ aout [divided eighth] [fb f8] out
 .ends
 
 * tri-state pfd with a 300 ps reset delay
-.subckt pfd_model vdd gnd ref fb up dn window
+.subckt pfd_model vdd gnd ref fb up dn window slip
 ain [ref fb] [refd fbd] sense
 .model sense adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 aup one refd nothing reset upd upb flop
@@ -49,7 +49,7 @@ aand [upd dnd] reset delayand
 axor [upd dnd] flag exor
 .model exor d_xor(rise_delay=50e-12 fall_delay=50e-12)
 aout [upd dnd] [up dn] out
-aflag [nothing] [window] out
+aflag [nothing nothing] [window slip] out
 .model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .ends
 

@@ -2,7 +2,7 @@
 
 .subckt blequa_loop vcc vdd gnd en ref
 + b0 b1 b2 b3 b4 s0 s1 s2 s3 s4 n0 n1 n2 n3 n4 p0 p1 p2 p3 force2 hold edge high load gate
-+ q0 q1 q2 q3 q4 q5 q6 q7 borrow window fb f8 vctrl
++ q0 q1 q2 q3 q4 q5 q6 q7 borrow window slip fb f8 vctrl
 + outip outin outqp outqn
 
 xbias vcc vdd gnd en vbn vcas ipump vbt ihold bias
@@ -25,7 +25,7 @@ xdiv vcc vdd gnd vbn clkp clkn p0 p1 p2 p3 force2 fb f8 divider
 xzero0 vdd gnd zero tielo
 xcount vdd gnd f8 load gate zero zero n0 n1 n2 n3 n4 q0 q1 q2 q3 q4 q5 q6 q7 borrow counter
 
-xpfd vdd gnd ref fb up dn window pfd
+xpfd vdd gnd ref fb up dn window slip pfd
 * the ring's frequency falls with vctrl, so up and dn cross into the pump
 xpump vdd gnd ipump dn up s0 s1 s2 s3 s4 hold vctrl pump
 xfilter vdd gnd ihold hold edge high vctrl loop_filter
