@@ -154,6 +154,18 @@ def instance(label, cell, nets):
     return f"{label} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
+def pfd_at_rest(label, up="up", dn="dn"):
+    """A start for the operating point of a PFD whose ref and fb are low.
+
+    With the slip path's three flops beside the window's, gmin stepping found no operating point in the
+    phase detector and pump deck at any corner, and source stepping then failed in the bias cell; this start
+    places the flops' outputs at rest.
+    """
+    high = vdd()
+    return (f".nodeset v({up})=0 v({dn})=0 v({label}.busy)=0 v({label}.active)=0 v({label}.apart)=0"
+            f" v({label}.rstb)={high} v({label}.both_n)={high} v({label}.clear_n)={high}")
+
+
 def has_port(cell, port):
     return port in subckt_ports(cell)
 
@@ -523,6 +535,7 @@ def pfd_pump_run(folder, name, scale, vctrl_cap, edges, sign):
              *clock("ref", edges), *clock("fb", [edge + offset for edge, offset in zip(edges, offsets)]),
              instance("xpfd", "pfd", {"vdd": "vdd", "gnd": "0", "ref": "ref", "fb": "fb", "up": "up", "dn": "dn",
                                       "window": "window", "slip": "slip"}),
+             pfd_at_rest("xpfd"),
              "xwindowload windowb window vdd 0 sg13g2_inv_1",
              "xslipload slipb slip vdd 0 sg13g2_inv_1",
              f"vholdsrc holdsrc 0 {pwl([(0, vdd()), (release, vdd()), (release + 50e-12, 0)])}",

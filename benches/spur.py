@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_measure as measure  # noqa: E402
-from model_bench import BenchError, Deck, printed  # noqa: E402
+from model_bench import BenchError, Deck, pfd_at_rest, printed  # noqa: E402
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -110,7 +110,7 @@ def lock_run(folder, level, delay, index):
              "xrefa refm refsrc vdd 0 sg13g2_inv_1", "xrefb ref refm vdd 0 sg13g2_inv_1",
              f"vfbsrc fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE + delay} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
              "xfba fbm fbsrc vdd 0 sg13g2_inv_1", "xfbb fb fbm vdd 0 sg13g2_inv_1",
-             "xpfd vdd 0 ref fb up dn window slip pfd",
+             "xpfd vdd 0 ref fb up dn window slip pfd", pfd_at_rest("xpfd"),
              "* the window goes to a logic flop",
              "xsample sample sample_n ref window vdd vdd 0 sg13g2_dfrbp_1",
              *[line for bit in range(5) for line in logic_level(f"s{bit}", bits[bit])],
