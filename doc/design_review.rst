@@ -188,3 +188,58 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
      - wrong settling figures
      - The stand-in interpolates the ring fit's measured table (nine codes, three control levels).
      - Settling runs from both ends of the code range, outside CI, recorded in ``doc/notes/loop-far-starts.md``.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The design was read as built after the logic, the model and the three corners had landed, with a clean-clone CI run of 0e2390b. R4-5 to R4-8 come from a second reading of the revised plan, with hand calculation and a time-step model of the loop. R4-3, R4-4, R4-6 and R4-7 belong to the margin rework, which is planned after the specification is built. Their rows stay open until then, and the rows that they touch stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R4-1
+     - Loss of lock was four wide comparisons in a row on the fine window. At N = 31 from code 31 at typ, a 200 ps reference step held the window high for four cycles and the logic restarted calibration, an outage of over 2 µs. The settling run chose its step's sign against the offset it read, and at fast with a charge tolerance of 1e-17 C it restarted calibration 63 ns after its −200 ps step (0e2390b).
+     - false loss of lock
+     - Loss of lock is judged on the PFD's coarse slip flag (R4-5). The settling run's step is +300 ps (the reference later) at every corner, never chosen from the offset it reads.
+     - ``loop`` bench row ``loop_lock_kept`` at every corner, with the step at the resolved tolerance; ``logic`` bench cases ``phase_step``.
+   * - R4-2
+     - At ngspice's default charge tolerance the settling run's static error wandered by about 20 ps over a microsecond against the 50 ps of the lock rows.
+     - lock rows unresolved
+     - The settling run's lock, step and model comparison come from a second part at 1e-17 C, as in the pump and spur benches (``doc/notes/loop-settle-resolved.md``).
+     - ``loop`` bench at every corner; the halving check at slow in ``doc/notes/loop-settle-resolved.md``.
+   * - R4-3
+     - The ring's gain over the window (0.64 to 1.43 of mid at typ) spends the ratio that the bandwidth rows allow, and the pump's on-state noise is about 140 times the channel noise of one saturated MOS, mostly from the scale groups' enable switches.
+     - bandwidth_low and phase_margin open; no jitter margin
+     - Planned after the specification is built: ring gain within 0.85 to 1.15 of mid, a larger C1 with its hold, low-resistance enable switches with a capacitor on each switched gate, and the ring's noise reduced at its source.
+     - ``model`` bench at every corner (bandwidth, margin and jitter by source), and the ``pump`` bench's on-state noise per unit. Open.
+   * - R4-4
+     - At some crossings the ring's hold runs and the lock runs find no operating point, so there is no figure, and every crossing predates the pump's two-stage follower.
+     - unknown behaviour at a corner
+     - Planned with the margin rework: start from the supply ramp where the operating point fails, and count a crossing without a figure as a miss.
+     - ``make crossings`` on the design after the margin rework. Open.
+   * - R4-5
+     - Counting wide comparisons on the fine window (24 of 32, or 61 of 64) still trips on steps that the loop rides through, because a phase step leaves a tail of 13 to 18% that decays with the filter zero's 430 ns.
+     - false loss of lock
+     - The PFD latches a second flag, slip, when up XOR dn outlasts a coarse threshold from a second kit delay chain. Lock is still 16 quiet comparisons on the fine window. Loss of lock, armed once lock is set, is 16 or more slips among the last 32 comparisons.
+     - ``pfd`` bench (slip threshold at every corner, row ``pfd_slip``); ``logic`` bench cases ``phase_step`` (±0.5, ±2 and ±5 ns at fc = 2.5 MHz with the fast thresholds), ``slip_count`` and ``loss_and_recovery`` (a band four codes off at N = 31 restarts and locks again).
+   * - R4-6
+     - The margin arithmetic of the rework left out the pump's own lag with the two-stage follower (3.2 to 3.4° near 4 MHz) and R1's rise at slow.
+     - phase_margin and bandwidth_low would stay open
+     - Planned with the margin rework: the filter set from the model with the present pump at each corner.
+     - ``model`` bench at every corner with the present pump. Open.
+   * - R4-7
+     - A gate-line filter on the pump's reference lines with its corner well below 100 kHz is still 21% from bias at release, and any difference between up and dn settling becomes a static offset above the fine threshold.
+     - lock-time row missed in a real start
+     - Planned with the margin rework: a corner near 100 kHz, each series resistor bypassed from reset release through calibration.
+     - ``pump`` bench case from bias enable and from a change of s. Open.
+   * - R4-8
+     - One settling run at 1e-17 C throughout would take about 33 CPU minutes a corner, and CI 51 to 57 minutes on 8 cores.
+     - misses the CI budget
+     - The settling run is split: calibration to release at the default tolerance with the pump idle under hold, then the resolved part from the calibrated band with vctrl and the slow nodes preset from the first part and a fixed phase error at release. The tolerance is never loosened.
+     - Each bench's cpu_s in the README's CPU table.
