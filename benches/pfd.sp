@@ -55,10 +55,6 @@ Xdut vdd_dut 0 ref fb up dn window slip pfd
 * the operating point does not converge at ss and -40 C without a start
 .nodeset v(ref)=0 v(fb)=0 v(up)=0 v(dn)=0
 
-* Gmin stepping fails on the flops' latches and costs about 5 s before source stepping converges,
-* at each of the 17 operating points of a run, so it is skipped.
-.option gminsteps=0
-
 * pump inputs
 Xpump_up pump_up up vdd_bench 0 sg13g2_inv_1
 Xpump_dn pump_dn dn vdd_bench 0 sg13g2_inv_1
@@ -75,47 +71,57 @@ Cwire_slip slip 0 5f
 set num_threads=1
 
 * coarse threshold of each sign by bisection between 1.4 ns (slip low) and 3.8 ns (slip high)
-* Each trial is one comparison from the operating point, its first edge at 0.5 ns, read at the flop
-* that captures it at the end of reset. The main run's sources are restored by reset afterwards.
-let width = period / 2 - edge
+* Each transient from the operating point holds one trial of each sign: fb lagging the ref edge at
+* 1 ns, read at 10 ns, and fb leading the ref edge at 11 ns, read at 13.9 ns, both at the flop that
+* captures slip at the end of reset. The fb pulses are 1.5 ns wide so that the two never overlap.
+* Trials don't start from zero volts (uic): the delay chain then carries a start-up wave for some
+* 4 ns at slow and the threshold read 66 ps low there. The main run's sources are restored by
+* reset afterwards.
+set lag_low = 1.4e-9
+set lag_high = 3.8e-9
+set lead_low = 1.4e-9
+set lead_high = 3.8e-9
 set trial_faults = 0
-foreach sign 1 -1
-  set low = 1.4e-9
-  set high = 3.8e-9
-  repeat 8
-    let trial = ($low + $high) / 2
-    let ref_edge = 0.5n + (1 - $sign) / 2 * trial
-    let fb_edge = 0.5n + (1 + $sign) / 2 * trial
-    let stop = 0.5n + trial + 2.5n
-    let read = stop - 20p
-    alter @vref[pulse] = [ $&vdd 0 $&ref_edge $&edge $&edge $&width $&period ]
-    alter @vfb0[pulse] = [ 0 -$&vdd $&fb_edge $&edge $&edge $&width $&period 1 ]
-    tran 10p $&stop 0 19.37p
-    let held = -1
-    meas tran held find v(xdut.slip_held) at=$&read > /dev/null
-    if held eq -1 or abs(held - vdd / 2) lt 0.3 * vdd
-      echo "Error: threshold trial at $&trial read $&held"
-      let faults = $trial_faults + 1
-      set trial_faults = "$&faults"
-    end
-    if held gt vdd / 2
-      set high = "$&trial"
-    else
-      set low = "$&trial"
-    end
-  end
-  if $low eq 1.4e-9 or $high eq 3.8e-9
-    echo "Error: slip threshold outside 1.4 to 3.8 ns"
+let pulse_width = 1.5n
+repeat 8
+  let lag = ($lag_low + $lag_high) / 2
+  let lead = ($lead_low + $lead_high) / 2
+  let fb_lag = 1n + lag
+  let fb_lead = 11n - lead
+  alter @vref[pulse] = [ $&vdd 0 1n $&edge $&edge $&pulse_width $&period ]
+  alter @vfb0[pulse] = [ 0 -$&vdd $&fb_lag $&edge $&edge $&pulse_width $&period 1 ]
+  alter @vfb1[pulse] = [ 0 -$&vdd $&fb_lead $&edge $&edge $&pulse_width $&period 1 ]
+  tran 10p 14n 0 19.37p
+  let held_lag = -1
+  let held_lead = -1
+  meas tran held_lag find v(xdut.slip_held) at=10n > /dev/null
+  meas tran held_lead find v(xdut.slip_held) at=13.9n > /dev/null
+  let garbled = abs(held_lag - vdd / 2) lt 0.3 * vdd or abs(held_lead - vdd / 2) lt 0.3 * vdd
+  if held_lag eq -1 or held_lead eq -1 or garbled
+    echo "Error: threshold trials at $&lag and $&lead read $&held_lag and $&held_lead"
     let faults = $trial_faults + 1
     set trial_faults = "$&faults"
   end
-  let threshold = ($low + $high) / 2 * 1e9
-  if $sign gt 0
-    set lag_threshold = "$&threshold"
+  if held_lag gt vdd / 2
+    set lag_high = "$&lag"
   else
-    set lead_threshold = "$&threshold"
+    set lag_low = "$&lag"
+  end
+  if held_lead gt vdd / 2
+    set lead_high = "$&lead"
+  else
+    set lead_low = "$&lead"
   end
 end
+if $lag_low eq 1.4e-9 or $lag_high eq 3.8e-9 or $lead_low eq 1.4e-9 or $lead_high eq 3.8e-9
+  echo "Error: slip threshold outside 1.4 to 3.8 ns"
+  let faults = $trial_faults + 1
+  set trial_faults = "$&faults"
+end
+let threshold = ($lag_low + $lag_high) / 2 * 1e9
+set lag_threshold = "$&threshold"
+let threshold = ($lead_low + $lead_high) / 2 * 1e9
+set lead_threshold = "$&threshold"
 reset
 
 * The largest step is kept off the 10 ps grid of the sources. With 20 ps, quiet stretches landed
