@@ -55,6 +55,10 @@ Xdut vdd_dut 0 ref fb up dn window slip pfd
 * the operating point does not converge at ss and -40 C without a start
 .nodeset v(ref)=0 v(fb)=0 v(up)=0 v(dn)=0
 
+* Gmin stepping failed after a failed first Newton solve, and source stepping took about 6 s for each
+* of the nine operating points. Started at gmin stepping, it converges in under a second.
+.option noopiter
+
 * pump inputs
 Xpump_up pump_up up vdd_bench 0 sg13g2_inv_1
 Xpump_dn pump_dn dn vdd_bench 0 sg13g2_inv_1
