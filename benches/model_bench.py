@@ -546,9 +546,7 @@ def pfd_pump_run(folder, name, scale, vctrl_cap, edges, sign):
              "* ammeter between the pump and the filter node", "vsense pumpout vctrl 0",
              filter_instance("vctrl"),
              "* the ring's varactors on vctrl, a plate of about the capacitance that the ring fit measured",
-             f"xcvaractor vctrl 0 cap_cmim w={side:.3e} l={side:.3e} m=1",
-             "* with the detector's slip flops every stepping method failed after a failed first Newton solve",
-             ".option noopiter")
+             f"xcvaractor vctrl 0 cap_cmim w={side:.3e} l={side:.3e} m=1")
     if not has_port("loop_filter", "ihold"):
         deck.add("rihold ihold 0 12k")
     deck.run(f"tran 10p {stop:.4e} 0 100p", f"wrdata {deck.name}.data v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)")
