@@ -121,9 +121,7 @@ def lock_run(folder, level, delay, index):
              f"xvaractors vctrl 0 {VCTRL_CAP}",
              f".ic v(vctrl)={level} v(xfilter.zero)={level}",
              "* a charge tolerance below the fC charges of a cycle; the default 10 fC lets the step pass over them",
-             ".option chgtol=1e-17",
-             "* with the detector's slip flops every stepping method failed after a failed first Newton solve",
-             ".option noopiter")
+             ".option chgtol=1e-17")
     start = FIRST_EDGE + (CYCLES - 2) * PERIOD - 1e-9
     stop = start + PERIOD
     text = deck.run(f"tran 1p {stop + 0.1e-9:.6g} 0 {LOCK_STEP:.6g}",
