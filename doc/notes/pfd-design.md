@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The PFD (circuits/pfd.sch, subcircuit `pfd`) is a tri-state detector built of kit standard cells and simulated at transistor level from the kit's SPICE netlists. Besides up and dn for the charge pump it produces `window`, a registered flag for the lock detector that is high when the ref and fb edges of a comparison were far apart.
+The PFD (circuits/pfd.sch, subcircuit `pfd`) is a tri-state detector built of kit standard cells and simulated at transistor level from the kit's SPICE netlists. Besides up and dn for the charge pump it produces `window`, a registered flag for the lock detector that is high when the ref and fb edges of a comparison were far apart, and `slip`, the same kind of flag at a coarse threshold near a quarter of the reference period (pfd-slip.md).
 
 ## Design
 
@@ -32,8 +32,9 @@ The architecture names a 300 ps kit delay. A 300 ps threshold at typical grows t
 | up | out | high from a ref edge until both flops are cleared |
 | dn | out | high from a fb edge until both flops are cleared |
 | window | out | registered in the ref domain, high when the comparison it reports was wider than the threshold |
+| slip | out | registered in the ref domain like window, at the coarse threshold of pfd-slip.md |
 
-Each of up and dn is designed to drive one inv_1 input of the pump plus about 4 fF of wire. window is designed for one flop input of the logic plus about 5 fF.
+Each of up and dn is designed to drive one inv_1 input of the pump plus about 4 fF of wire. window and slip are each designed for one flop input of the logic plus about 5 fF.
 
 ## Window timing
 
@@ -47,25 +48,28 @@ Comparison k is the one that starts at ref edge k, or at the fb edge that preced
 | hold at the logic | the logic's window flop must be clocked no later than 0.1 ns after ref reaches the PFD, because window can change 0.14 ns after ref at the fast corner |
 | ordering limit | `held` is written 2.0 ns (slow) after the later input edge, so for ref-leading errors above about 7.5 ns window reports comparison k-1 or the up-still-high case, which are both high for such errors |
 
-The lock detector therefore sees each comparison two ref edges after it started, one edge later than a direct sample of up and dn would give. Lock (16 cycles low) and loss of lock (4 cycles high) are delayed by that one cycle. After power-up `seen`, `held` and `window` have no reset. They carry the result of a real comparison within three ref edges.
+The lock detector therefore sees each comparison two ref edges after it started, one edge later than a direct sample of up and dn would give. Lock (16 cycles with window low) and the slip count for loss of lock are delayed by that one cycle. After power-up `seen`, `held` and `window` have no reset. They carry the result of a real comparison within three ref edges.
 
 ## Cells
 
 | cell | count | MOS devices |
 |---|---|---|
-| sg13g2_dfrbp_1 | 5 | 170 |
-| sg13g2_dlygate4sd1_1 | 2 | 16 |
+| sg13g2_dfrbp_1 | 8 | 272 |
+| sg13g2_dlygate4sd1_1 | 3 | 24 |
+| sg13g2_dlygate4sd2_1 | 14 | 112 |
 | sg13g2_dlygate4sd3_1 | 1 | 8 |
 | sg13g2_or2_1 | 2 | 12 |
-| sg13g2_nand2_1 | 1 | 4 |
-| sg13g2_inv_1 | 1 | 2 |
-| total | 12 | 212 |
+| sg13g2_nand2_1 | 3 | 12 |
+| sg13g2_nand2b_1 | 1 | 6 |
+| sg13g2_xor2_1 | 1 | 10 |
+| sg13g2_inv_1 | 3 | 6 |
+| total | 36 | 462 |
 
 ## Testbench
 
 benches/pfd.sp drives ref and fb from pulse sources with 30 ps edges through inv_1 cells. up and dn each drive an inv_1 input and 4 fF, standing in for the pump. window drives the D input of a dfrbp_1 clocked by its own inv_1 from the ref source, standing in for the first flop of the logic, plus 5 fF. The offset of fb against ref steps every three comparisons through 0, +100, -100, +400, -400, +1000, -1000, +2000 and -2000 ps and back to 0 (positive when fb lags). The stacked fb sources keep one unbroken edge train, so the steps also show when window changes.
 
-The second and third comparison of each offset are read at the flop output. A case is wrong when either reading differs from the expected value or lies between 20% and 80% of vdd. Overlap is taken at the third comparison at zero offset as the time both up and dn are above vdd/2. The window delays are taken at the step from -100 to +400 ps (ref edge 10) and at the final step from -2000 ps to 0 (ref edge 28), and the bench fails if window changes more than 2 ns after that edge. Every measure is checked, and a failed one makes the deck print an error and exit with status 1 without any figure.
+The second and third comparison of each offset are read at the flop output. A case is wrong when either reading differs from the expected value or lies between 20% and 80% of vdd. Overlap is taken at the third comparison at zero offset as the time both up and dn are above vdd/2. The window delays are taken at the step from -100 to +400 ps (ref edge 10) and at the final step from -2000 ps to 0 (ref edge 28), and the bench fails if window changes more than 2 ns after that edge. Every measure is checked, and a failed one makes the deck print an error and exit with status 1 without any figure. The slip cases and the threshold search are in pfd-slip.md.
 
 | figure | meaning |
 |---|---|
@@ -89,4 +93,4 @@ Schematic with wire loads, `signoff sim` at each corner. The last two rows are c
 | slow at -40 °C | 0.987 | 3.6 | 1.969, 0.967 | 0.970, 1.968 | 0, 0 0, 1 1, 1 1, 1 1 | 0 | 0.300, 0.266 | 2.4 min |
 | fast at 125 °C, 1.14 V | 0.789 | 2.7 | 1.776, 0.773 | 0.778, 1.775 | 0, 0 0, 1 1, 1 1, 1 1 | 0 | 0.187, 0.178 | 2.2 min |
 
-The overlap stays within 0.4 to 1.3 ns at every corner and crossing run. The thresholds above were measured with a separate deck outside CI and are not printed by the bench. No mismatch run was made.
+The overlap stays within 0.4 to 1.3 ns at every corner and crossing run. These runs predate the slip path, whose loads moved the overlap and the window delays by up to 16 ps (pfd-slip.md). The thresholds above were measured with a separate deck outside CI and are not printed by the bench. No mismatch run was made.
