@@ -78,8 +78,6 @@ A measure at the last time point of a transient fails as out of interval, so the
 
 Each operating point of the bench took about 6 s: the first Newton solve failed, gmin stepping then failed too, and source stepping converged. Skipping gmin stepping cut it to 1 s, but with the fault patch applied the operating point then failed at typ and fast, which would have passed for a caught fault. Trials from zero volts (uic) avoid the operating point, but the delay chain then carries a start-up wave for about 4 ns at slow, and the slow threshold read 66 ps low (3.186 and 3.195 ns). With `.option noopiter` the solve starts at gmin stepping and converges in under a second at every corner, with and without the fault, and the trials run from the operating point in pairs. The lag threshold at slow read 3.252 ns from the operating point that source stepping found and 3.242 ns from the one that gmin stepping finds, one step of the search apart.
 
-With the slip path, the model bench's PFD-and-pump deck found no operating point at typ in any stepping method, where the PFD without it converged in dynamic gmin stepping. With `.option noopiter` it converges there in about 3 s. It was not run at slow or fast.
-
-The spur bench's lock decks still find no operating point at typ, so `spur` gives no figure and the pump_offset and ref_spur rows are not measured. These decks hold vctrl and the filter's zero by `.ic`, and at 0.6 and 0.9 V every method fails and the last, a transient from zero volts, stops at an npn13G2 of the bias cell. The PFD without the slip path converges in dynamic gmin stepping at all three levels, and at 0.6 V it still converges with the gates on up_n and dn_n and the chain added to it. The new PFD fails at 0.6 V without its chain and without its slip flops. With slip_seen's clock on ground, with the chain fed from busy or with a nodeset on active_late it converges at 0.3 V and fails at 0.6 V. With slip_seen's clock gated by an and2 of active, nodesets on the chain or on the flops' latch nodes, `.ic` on the flops' outputs, or `.option noopiter`, rshunt, more gmin steps, more source steps or pivrel 0.1 it fails at the levels tried. A transient from zero volts run first (`optran 0 0 0 1n 2u 0`) ends in a state at 0.6 V after 30 s, but it hands that state on as the operating point without a DC solve, so slow bias and pump nodes would start the lock run unsettled. The cause is not found.
+With the slip path, the model bench's PFD-and-pump deck and the spur bench's lock decks found no operating point at typ, where the PFD without it converged in dynamic gmin stepping. Nodesets on the flops' outputs, `.ic`, rshunt, noopiter, more gmin or source steps and pivrel 0.1 each failed in the spur bench at 0.6 and 0.9 V. A start with the whole detector at rest converges: up, dn, busy, active and apart low, rstb, both_n and clear_n high. With it the spur bench at typ gave every figure (offset 14.9, 3.3 and −3.3 ps at 0.3, 0.6 and 0.9 V, spur −55.3 dBc, on 955dbfc), and the loop bench's fit passed the model deck at every corner. It is `pfd_at_rest` in benches/model_bench.py (doc/notes/pfd-slip-operating-point.md).
 
 The bench now takes 254 to 258 CPU s a corner on fb971b2, with other runs sharing the machine, against 49 to 59 s in the README's run of d1f11ec. Its main run is bound by the largest step, 21,600 points for 400 ns, and costs about 0.42 CPU s a simulated nanosecond with 462 devices in the PFD, twice the figure with 212. The short benches together already took 607 to 658 s a corner in that run, against the budget of 10 minutes.
