@@ -95,6 +95,8 @@ The plots in doc/plots/ were drawn by `make plots` from the typical runs of the 
 
 The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md). Its steering pairs switch make-before-break from two NANDs with equal drivers, and one shared cascode a side keeps the switched nodes small, which brought the static offset at typ from 42.7 to 21.6 ps. The dummy follower is a two-stage amplifier (a complementary folded cascode into a Miller-compensated pMOS output), which holds the dummy within 0.13 mV of out from 0.3 to 0.9 V at every corner, where the earlier follower was up to 10 mV off at slow and fast. At fast 0.3 V the offset still misses, mostly from the PFD's wider dn pulse, and at slow the mismatch and switching charge miss, from the pump's own DC mismatch and from out's ripple within a pulse (doc/notes/pump-offset.md, attempts 9 to 14). The follower's lag costs about 1.5° of phase margin (doc/notes/loop-margin.md). The PFD's dn output carries one logic input less than up and is 14.7 ps wider in lock, but a dummy load on dn left the spur bench's offset unchanged (attempt 8 of doc/notes/pump-offset.md). The pump and spur benches set a charge tolerance of 1e-17 C: with ngspice's default of 10 fC the time step passed over the sub-femtocoulomb charges they read, and the switching charge at typ read 1.54 fC where the resolved figure is 0.25 fC.
 
+The PFD latches two flags once per comparison and retimes them on ref. window is set when up XOR dn outlasts the fine threshold, and slip when it outlasts a coarse threshold from a second chain of kit delay cells, 2.32, 3.25 and 1.72 ns at typ, slow and fast (`pfd` bench on fb971b2, doc/notes/pfd-slip.md). Lock is 16 consecutive comparisons with window low. Loss of lock, armed once lock is set, is 16 or more slips among the last 32 comparisons, because a phase step leaves a tail that keeps the fine window high for tens of cycles while the loop corrects it (doc/notes/logic-loss-of-lock.md). The `pfd` bench counts wrong slip decisions at offsets of 0, ±1.0, ±1.4, ±3.8 and ±5 ns, for a missing fb edge, and for a small offset right after a large one (row pfd_slip, none at any corner on fb971b2). The model and spur benches' detector decks start their operating point from the detector at rest, since gmin stepping alone finds none with the slip flops (doc/notes/pfd-slip-operating-point.md).
+
 ### Model
 
 `model` bench in the clean-clone `.ci/run` of commit d1f11ec. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
@@ -114,7 +116,7 @@ The least crossover lies at the window edge near 0.89 V, where the ring's gain i
 
 The whole loop on transistors takes about 7.6 s of CPU for each simulated nanosecond, so CI runs the specification's two-run form at every corner (benches/loop.py):
 
-1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It starts one band below the target band for N = 20, calibrates, releases, locks, and at 4.0 µs steps the reference by 200 ps against the static offset that it reads in the cycle before. The step selects a moved copy of the reference by a DC level, because altering the running pulse source aborted the fast corner (doc/notes/loop-ci-fast-corner.md). The model takes the same step with the parameters that the same bench measured, and loop.model_error_pct is the largest difference over the settling as a share of the step.
+1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It runs in two parts (doc/notes/loop-settle-resolved.md). The first starts one band below the target band for N = 20 at ngspice's default charge tolerance, calibrates and stops where hold falls. The second runs at a charge tolerance of 1e-17 C, as the pump and spur benches do, because at the default the static error wandered by about 20 ps over a microsecond. It takes the calibrated band as a manual band, presets vctrl and the slow nodes from the end of the first part, and releases with the feedback a fixed 200 ps behind the reference at the stand-in. 2 µs after release it steps the reference by +300 ps (later) at every corner, by selecting a moved copy of the reference with a DC level (doc/notes/loop-ci-fast-corner.md), and runs 0.5 µs more. The lock figures, the step and the model comparison come from the second part. The model takes the same step from the run's own release, and loop.model_error_pct is the largest difference over the settling as a share of the step. loop.lock_kept is 1 where lock was set once before the step and never cleared, with no restart of calibration.
 2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point until 25 ns; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
 `loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit d1f11ec:

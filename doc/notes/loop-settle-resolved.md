@@ -1,0 +1,13 @@
+# Settling run at a resolved charge tolerance
+
+The settling run of the `loop` bench runs in two parts. The first calibrates from one band below the target at ngspice's default charge tolerance and stops where hold falls, with the pump idle under hold until then. The second runs at a charge tolerance of 1e-17 C, as the pump and spur benches do. It writes the calibrated band to the logic as a manual band, so the logic releases the loop after its start-up count without counting, presets vctrl, the filter's zero and the bias and pump nodes from the end of the first part, and holds the ring stand-in at exactly N × 100 MHz while hold is high, with its feedback edge 200 ps (as placed at the stand-in's output) behind the reference. The lock figures, the step and the model comparison come from the second part only. The step is +300 ps, the reference later, at every corner.
+
+## The tail of the held control voltage
+
+The first version stepped 1.0 µs after release. At typ (working tree of b4f3901, the PFD's slip port stubbed low) the second part released at 0.275 µs and read a lock error of +26.6 ps before the step and +22.5 ps at the end, with vctrl at 0.580 V in lock against 0.612 V held. At slow (working tree of a7e3cee, same stub) the calibrated band 13 held vctrl at 0.609 V and locked near 0.506 V, and the error before the step read +152.6 ps, so lock_corners missed.
+
+The held level is a band's mid window, so vctrl can sit up to about 0.1 V from its lock point at release. C1 takes up that difference through R1, and the pump's mean current while it does so is C1 ΔV / τz: at slow with 28 pF, 0.1 V and τz = R1 C1 = 450 ns, some 6 µA against the pump's 50 µA, a phase error of about 1.2 ns that decays with τz. It falls below 10 ps only after about 2.2 µs. The first microsecond at typ left about 20 ps of the same tail in the lock figure. The step now comes 2.0 µs after release at every corner, and the second part runs to 2.78 µs.
+
+## Check with the tolerance and the step halved
+
+To be filled from the runs in /tmp of the slow corner, on commit 253cfed's circuits with the PFD's slip output.
