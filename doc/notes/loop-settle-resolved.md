@@ -11,3 +11,7 @@ The held level is a band's mid window, so vctrl can sit up to about 0.1 V from i
 ## Check with the tolerance and the step halved
 
 To be filled from the runs in /tmp of the slow corner, on commit 253cfed's circuits with the PFD's slip output.
+
+## The ring-kvco branch
+
+The settling run on the flat-gain ring of the ring-kvco branch lost lock after its step at fast at 1e-17 C, with −3605 ps at the end (doc/notes/loop-margin.md, attempt 4). That run judged loss of lock on four wide comparisons in a row, which a step of a few hundred picoseconds trips, so it looks like the same restart. It has not been run again with the slip rule, because that ring is not merged; it is to be checked when the ring comes back with the margin rework.
