@@ -10,7 +10,22 @@ The held level is a band's mid window, so vctrl can sit up to about 0.1 V from i
 
 ## Check with the tolerance and the step halved
 
-To be filled from the runs in /tmp of the slow corner, on commit 253cfed's circuits with the PFD's slip output.
+At slow, the settling run was run twice more outside CI with the corner files of `signoff sim signoff/blequa.toml loop --corner slow`: once with the second part's charge tolerance halved to 5e-18 C (`python3 benches/loop.py settle --charge-tolerance 5e-18`), once with the largest step of both parts halved to 50 ps (`--settle-step 50e-12`). Both ran on the benches of 955dbfc, whose loop bench and circuits are those of e77756a, beside the clean-clone CI run of e77756a, which gives the bench's own figures at 1e-17 C and 100 ps.
+
+| figure | 5e-18 C, 100 ps | 1e-17 C, 50 ps |
+|---|---|---|
+| residues, band kept, release of the first part (µs) | −5, −1, +2, band 13, 1.353 | −5, −1, +2, band 13, 1.353 |
+| lock error before the step, worst of the last 10 cycles (ps) | +21.5 | +21.6 |
+| error at the end, worst of the last 10 cycles (ps) | +27.5 | +27.4 |
+| loop.phase_error_ps | 27.5 | 27.4 |
+| vctrl in lock (V) | 0.5055 | 0.5055 |
+| lock set after release (µs), within 50 ps after release (µs) | 0.960, 1.390 | 0.960, 1.390 |
+| wide cycles after the step, slips | 3, 0 | 3, 0 |
+| loop.lock_kept | 1 | 1 |
+| loop.model_error_pct | 5.27 | 5.26 |
+| second part cpu_s | 3508 | 3515 |
+
+The two halved runs agree within 0.2 ps on every lock figure. The CPU times were read with about twelve runs sharing the eight threads, roughly twice what the same deck takes alone.
 
 ## The ring-kvco branch
 
