@@ -58,6 +58,16 @@ async def until_lock(loop, cycles=800):
     return await loop.run(cycles, until=lambda out: out.lock)
 
 
+async def first_lock(loop, ratio):
+    """Starts the loop at ratio and runs it to lock; a loop that never locks is recorded and finished."""
+    await loop.begin(ratio=ratio)
+    await until_lock(loop)
+    if loop.check(loop.lock_edges, "no first lock"):
+        return True
+    finish(loop)
+    return False
+
+
 def lock_time_ns(loop):
     if not loop.lock_edges:
         return None
@@ -285,10 +295,7 @@ async def loss_and_recovery(dut, side, corner):
     # four codes off the kept band the ring misses 3.1 GHz anywhere within the pump's range, so the loop slips
     ratio = 31
     loop = Loop(dut, f"loss_and_recovery_{side}_{corner}", narrow_law(ratio, **(FAST if corner == "fast" else SLOW)))
-    await loop.begin(ratio=ratio)
-    await until_lock(loop)
-    if not loop.check(loop.lock_edges, "no first lock"):
-        finish(loop)
+    if not await first_lock(loop, ratio):
         return
     await loop.run(30)
     locks, restarts, kept = len(loop.lock_edges), len(loop.restart_edges), loop.calibrations[-1].kept
@@ -322,10 +329,7 @@ async def loss_and_recovery(dut, side, corner):
 async def phase_step(dut, step_ns):
     ratio = 26
     loop = Loop(dut, f"phase_step_{step_ns:+g}ns", narrow_law(ratio, **FAST))
-    await loop.begin(ratio=ratio)
-    await until_lock(loop)
-    if not loop.check(loop.lock_edges, "no first lock"):
-        finish(loop)
+    if not await first_lock(loop, ratio):
         return
     await loop.run(100)
     restarts = len(loop.restart_edges)
@@ -377,10 +381,7 @@ async def slip_count(dut, name):
     pattern = SLIP_PATTERNS[name]
     lost = span_most(pattern) >= LOSS_SLIPS
     loop = Loop(dut, f"slip_count_{name}")
-    await loop.begin(ratio=ratio)
-    await until_lock(loop)
-    if not loop.check(loop.lock_edges, "no first lock"):
-        finish(loop)
+    if not await first_lock(loop, ratio):
         return
     await loop.run(20)
     locks, restarts = len(loop.lock_edges), len(loop.restart_edges)
