@@ -68,8 +68,11 @@ rforce2 force2_drive force2 1k
 
 xdiv vcc vdd 0 vbn inp inn p0 p1 p2 p3 force2 fb f8 divider
 
-* fb into a pfd flop clock, f8 into eight flop clocks, more than the counter and cell 3 take
+* fb into the pfd's load: one flop clock and the two inverters that match ref's load;
+* f8 into eight flop clocks, more than the counter and cell 3 take
 xpfd_clock pfd_clock fb vdd_aux 0 sg13g2_inv_1
+xpfd_dummy pfd_dummy fb vdd_aux 0 sg13g2_inv_1
+xpfd_dummy_slip pfd_dummy_slip fb vdd_aux 0 sg13g2_inv_1
 xcount0 count0 f8 vdd_aux 0 sg13g2_inv_1
 xcount1 count1 f8 vdd_aux 0 sg13g2_inv_1
 xcount2 count2 f8 vdd_aux 0 sg13g2_inv_1

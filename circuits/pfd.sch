@@ -107,9 +107,9 @@ C {lab_pin.sym} 960 1000 0 0 {name=l57 lab=dn_n}
 C {lab_pin.sym} 1040 1000 0 0 {name=l58 lab=dn_n_dummy}
 T {matches slip_stale load on up_n} 960 1045 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 700 1300 0 0 {name=xslip_delay1 VDD=vdd VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 660 1300 0 0 {name=l59 lab=active}
+C {lab_pin.sym} 660 1300 0 0 {name=l59 lab=apart}
 C {lab_pin.sym} 740 1300 0 0 {name=l60 lab=slip_delay1}
-T {sd2 spreads less than sd3} 660 1345 0 0 0.2 0.2 {}
+T {from apart: quiet in lock, sd2 spreads less than sd3} 660 1345 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 900 1300 0 0 {name=xslip_delay2 VDD=vdd VSS=gnd prefix=sg13g2_ }
 C {lab_pin.sym} 860 1300 0 0 {name=l61 lab=slip_delay1}
 C {lab_pin.sym} 940 1300 0 0 {name=l62 lab=slip_delay2}
@@ -167,10 +167,14 @@ C {lab_pin.sym} 3460 1300 0 0 {name=l87 lab=slip_delay14}
 C {lab_pin.sym} 3540 1300 0 0 {name=l88 lab=active_late}
 T {sd1 centres threshold over corners} 3460 1345 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 400 1600 0 0 {name=xclear VDD=vdd VSS=gnd prefix=sg13g2_ }
-C {lab_pin.sym} 340 1580 0 0 {name=l89 lab=slip_delay1}
+C {lab_pin.sym} 340 1580 0 0 {name=l89 lab=active_clear}
 C {lab_pin.sym} 340 1620 0 0 {name=l90 lab=active}
 C {lab_pin.sym} 460 1600 0 0 {name=l91 lab=clear_n}
 T {clear at comparison start, no stale value} 360 1645 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 100 1600 0 0 {name=xslip_clear_delay VDD=vdd VSS=gnd prefix=sg13g2_ }
+C {lab_pin.sym} 60 1600 0 0 {name=l110 lab=active}
+C {lab_pin.sym} 140 1600 0 0 {name=l111 lab=active_clear}
+T {one chain stage of clear} 60 1645 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1600 0 0 {name=xslip_seen VDD=vdd VSS=gnd prefix=sg13g2_ }
 C {lab_pin.sym} 710 1580 0 0 {name=l92 lab=active_late}
 C {lab_pin.sym} 710 1600 0 0 {name=l93 lab=apart}
