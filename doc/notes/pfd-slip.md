@@ -4,9 +4,11 @@ The PFD's `slip` output is a second registered flag beside window, for the lock 
 
 ## Design
 
-A nand2_1 of the flops' inverted outputs (`active`) rises with the first edge of each comparison, as busy does, and drives a chain of 14 dlygate4sd2_1 and one dlygate4sd1_1. The chain's output (`active_late`) clocks the sampling flop `slip_seen`, whose D input is an xor2_1 of up_n and dn_n (`apart`). apart is high only while exactly one of up and dn is high. It is low in the overlap and after the reset, where the nand that the window detector samples reads high, so a comparison that ended before the coarse edge samples low. The new gates read up and dn from the Q_N outputs, which have their own output inverter in the kit flop, so up, dn and busy keep the loads that the window path and the pump were designed with.
+A nand2_1 of the flops' inverted outputs (`active`) rises with the first edge of each comparison, as busy does. An xor2_1 of up_n and dn_n (`apart`) is high only while exactly one of up and dn is high: from the first edge of a comparison to its second. It is low in the overlap and after the reset, where the nand that the window detector samples reads high. apart drives a chain of 14 dlygate4sd2_1 and one dlygate4sd1_1, whose output (`active_late`) clocks the sampling flop `slip_seen`, with apart on its D input. A comparison whose second edge came later than the chain's delay finds apart still high at the chain's output edge; one whose second edge came earlier has already pulled apart low. The new gates read up and dn from the Q_N outputs, which have their own output inverter in the kit flop, so up, dn and busy keep the loads that the window path and the pump were designed with.
 
-A nand2b_1 holds slip_seen cleared from the start of each comparison until the first chain cell's output rises. The flop can therefore only be set by the coarse edge of the same comparison. A busy pulse that the chain swallows, or a comparison that ends before the coarse edge, leaves it at 0 instead of the previous comparison's value.
+In lock apart carries only the phase error, a few tens of picoseconds, which the first chain cell swallows, so the chain is quiet. The first version drove the chain from active, which is high for the whole overlap (0.8 ns at typ) in every comparison, so all fifteen cells switched twice each reference period. In the settling run at a charge tolerance of 1e-17 C that cost about 180 of some 640 time points a reference period, and it draws the same supply current in lock for no use.
+
+A nand2b_1 holds slip_seen cleared from the start of each comparison (active rising) until one dlygate4sd2_1 of its own (`active_clear`) follows active, about 165 ps at typ. The flop can therefore only be set by the coarse edge of the same comparison. A comparison that ends before the coarse edge, or an apart pulse that the chain swallows, leaves it at 0 instead of the previous comparison's value. The clear can't take the chain's first cell as its delay now: that cell follows apart, which falls at the second edge, and during the overlap that follows it would clear slip_seen before slip_held had taken it.
 
 `slip_held` copies slip_seen on the rising edge of rstb, as held does for window. For offsets well below the threshold, rstb rises before the coarse edge and slip_held takes the cleared 0. Near the threshold the coarse edge comes first and finds apart low, in the overlap or after the reset. Above it the coarse edge finds apart high. A nand2_1 of slip_held_n and up_n forms held or up, and a dfrbp_1 on ref retimes it to `slip`. Slip is therefore read like window, comparison k at ref edge k+2, and is high at every ref edge while fb is missing.
 
@@ -16,8 +18,9 @@ An inv_1 on fb matches the slip flop's clock pin on ref, and an inv_1 on dn_n ma
 |---|---|---|
 | active | nand2_1 | up or dn, from up_n and dn_n |
 | apart | xor2_1 | exactly one of up and dn high |
-| active_late | 14 dlygate4sd2_1, 1 dlygate4sd1_1 | active delayed by the coarse threshold |
-| clear_n | nand2b_1 | low from active rising until the first chain cell follows |
+| active_late | 14 dlygate4sd2_1, 1 dlygate4sd1_1 | apart delayed by the coarse threshold |
+| active_clear | dlygate4sd2_1 | active delayed by one chain stage |
+| clear_n | nand2b_1 | low from active rising until active_clear follows |
 | slip_seen | dfrbp_1 | apart on active_late rising, cleared by clear_n |
 | slip_held | dfrbp_1 | slip_seen on rstb rising |
 | slip_stale | nand2_1 | slip_held or up |
@@ -56,13 +59,15 @@ With the clear removed (slip_seen's RESET_B tied high) the case right after −5
 
 ## Results
 
-`signoff sim signoff/blequa.toml pfd` at each corner on commit fb971b2, schematic with wire loads. Every case read as expected at every corner.
+`signoff sim signoff/blequa.toml pfd` at each corner on commit 95e5ac0 (chain from apart), schematic with wire loads. Every case read as expected at every corner.
 
 | corner | threshold lag, lead (ns) | slip_threshold_ns | slip_errors | overlap (ns) | skew (ps) | window_errors | window rise, fall (ns) | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| typ | 2.314, 2.323 | 2.319 | 0 | 0.796 | 0.54 | 0 | 0.223, 0.201 | 255 |
-| slow | 3.242, 3.261 | 3.252 | 0 | 1.136 | 0.86 | 0 | 0.309, 0.281 | 254 |
-| fast | 1.714, 1.723 | 1.719 | 0 | 0.576 | 0.19 | 0 | 0.160, 0.148 | 258 |
+| typ | 2.333, 2.323 | 2.328 | 0 | 0.796 | 0.55 | 0 | 0.223, 0.201 | 223 |
+| slow | 3.270, 3.261 | 3.266 | 0 | 1.136 | 0.87 | 0 | 0.309, 0.281 | 231 |
+| fast | 1.723, 1.714 | 1.719 | 0 | 0.576 | 0.19 | 0 | 0.160, 0.148 | 219 |
+
+With the chain driven from active (commit fb971b2) the thresholds were 2.319, 3.252 and 1.719 ns, with the same case results; the start at apart's edge, one xor2 delay after the first edge, is matched by its fall one xor2 delay after the second, so the threshold moved by at most 14 ps.
 
 The first bisection, with 14 sd2 cells and neither the sd1 cell nor the dummy on dn_n, gave 1.640 and 1.629 ns at fast, below the range, and 3.116 and 3.073 ns at slow (lag, lead). up_n then carried one gate more than dn_n, which put the lag threshold 43 ps above the lead at slow. The dummy inv_1 and the sd1 cell at the end of the chain gave the thresholds above.
 
@@ -80,4 +85,4 @@ Each operating point of the bench took about 6 s: the first Newton solve failed,
 
 With the slip path, the model bench's PFD-and-pump deck and the spur bench's lock decks found no operating point at typ, where the PFD without it converged in dynamic gmin stepping. Nodesets on the flops' outputs, `.ic`, rshunt, noopiter, more gmin or source steps and pivrel 0.1 each failed in the spur bench at 0.6 and 0.9 V. A start with the whole detector at rest converges: up, dn, busy, active and apart low, rstb, both_n and clear_n high. With it the spur bench at typ gave every figure (offset 14.9, 3.3 and −3.3 ps at 0.3, 0.6 and 0.9 V, spur −55.3 dBc, on 955dbfc), and the loop bench's fit passed the model deck at every corner. It is `pfd_at_rest` in benches/model_bench.py (doc/notes/pfd-slip-operating-point.md).
 
-The bench now takes 254 to 258 CPU s a corner on fb971b2, with other runs sharing the machine, against 49 to 59 s in the README's run of d1f11ec. Its main run is bound by the largest step, 21,600 points for 400 ns, and costs about 0.42 CPU s a simulated nanosecond with 462 devices in the PFD, twice the figure with 212. The short benches together already took 607 to 658 s a corner in that run, against the budget of 10 minutes.
+The bench took 254 to 258 CPU s a corner on fb971b2 and 219 to 231 s on 95e5ac0 (470 devices in the PFD), with other runs sharing the machine, against 49 to 59 s in the README's run of d1f11ec with 212. Its main run is bound by the largest step, 21,600 points for 400 ns, and every device is evaluated at every point. The short benches together already took 607 to 658 s a corner in that run, against the budget of 10 minutes.
