@@ -56,14 +56,14 @@ The lock detector therefore sees each comparison two ref edges after it started,
 |---|---|---|
 | sg13g2_dfrbp_1 | 8 | 272 |
 | sg13g2_dlygate4sd1_1 | 3 | 24 |
-| sg13g2_dlygate4sd2_1 | 14 | 112 |
+| sg13g2_dlygate4sd2_1 | 15 | 120 |
 | sg13g2_dlygate4sd3_1 | 1 | 8 |
 | sg13g2_or2_1 | 2 | 12 |
 | sg13g2_nand2_1 | 3 | 12 |
 | sg13g2_nand2b_1 | 1 | 6 |
 | sg13g2_xor2_1 | 1 | 10 |
 | sg13g2_inv_1 | 3 | 6 |
-| total | 36 | 462 |
+| total | 37 | 470 |
 
 ## Testbench
 
