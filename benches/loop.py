@@ -36,17 +36,19 @@ RESET_RELEASE = 50e-9
 TRANSISTOR_CYCLES = 10
 # the transistor run's phase error at release
 PHASE_STEP = 200e-12
-# settling run: the second part's charge tolerance, feedback delay at release and reference step, each of
-# one sign and size at every corner
+# settling run: the charge tolerance of its resolved segment and the reference step, each of one sign and
+# size at every corner
 SETTLE_CHARGE_TOLERANCE = 1e-17
-RELEASE_ERROR = 200e-12
 SETTLE_STEP = 300e-12
 # the calibrated band leaves vctrl up to 0.1 V from its lock point, which C1 takes up through R1 in a tail of
 # about 1 ns decaying with 450 ns at slow, so the step waits 2 us from release
 SETTLE_BEFORE_STEP = 2.0e-6
+# the charge tolerance tightens this long before the step: the static error's change from the default
+# tolerance (about 20 ps) settles within it, and the lock figure is read over its last ten cycles
+RESOLVED_BEFORE_STEP = 0.7e-6
 SETTLE_AFTER_STEP = 0.5e-6
 CALIBRATION_STOP = 3.5e-6
-RESOLVED_BOUND = 3.5e-6
+SETTLE_BOUND = CALIBRATION_STOP + SETTLE_BEFORE_STEP + SETTLE_AFTER_STEP
 
 
 def pump_scale(band):
@@ -61,7 +63,7 @@ def arguments():
     parser.add_argument("--band", type=int, help="preset run: band at release; settling run: start band instead of one below the target")
     parser.add_argument("--settle-step", type=float, default=100e-12, help="settling run: largest time step")
     parser.add_argument("--charge-tolerance", type=float, default=SETTLE_CHARGE_TOLERANCE,
-                        help="settling run: charge tolerance of its second part")
+                        help="settling run: charge tolerance of its resolved segment")
     parser.add_argument("--stop", type=float, default=2.5e-6)
     parser.add_argument("--step", type=float, default=10e-12)
     parser.add_argument("--vctrl", type=float, default=0.6, help="preset run: control voltage at release")
@@ -307,19 +309,12 @@ class BandTable:
         """The band whose mid-window frequency lies nearest the target."""
         return min(range(32), key=lambda code: abs(self.ghz(code, 0.6) - ratio * 0.1))
 
-    def stand_in(self, path, capacitance, ratio, placed=False):
+    def stand_in(self, path, capacitance, ratio):
         """Ring and divider together as a subcircuit that follows this table; two oscillators give f/N and f/8
-        directly, so the analog time step follows the divided clocks.
-
-        With placed, the stand-in runs at exactly ratio x 100 MHz until 45 ns and while hold is high, so that
-        its feedback edges come 5.025 ns after each multiple of 10 ns until the loop is released. Under hold
-        the pump is off and the logic reads no count, so this only sets the phase at release.
-        """
+        directly, so the analog time step follows the divided clocks."""
         def lookup(k):
             return "pwl(v(code), " + ", ".join(f"{code}, {value:.6e}" for code, value in zip(self.codes, self.coefficients[:, k])) + ")"
         table_period = f"{lookup(0)}+{lookup(1)}*v(dv)+{lookup(2)}*v(dv)*v(dv)"
-        if placed:
-            table_period = f"(time < 45n || v(hold) > {vdd() / 2}) ? {10 / ratio:.9f} : {table_period}"
         path.write_text("\n".join([
             ".subckt ring_divider_table vdd gnd vctrl b0 b1 b2 b3 b4 force2 hold fb f8",
             "* the varactors' load on vctrl, which is part of the loop filter's C2",
@@ -338,25 +333,16 @@ class BandTable:
 
 
 # settling run: ring, divider and counter as stand-ins fitted at the corner, the bias, PFD, pump and filter
-# on transistors, the logic acting. It runs in two parts. The first calibrates up to release at ngspice's
-# default charge tolerance, with the pump idle under hold. The second releases the calibrated band at a
-# tolerance that resolves the pump's sub-femtocoulomb charges, its slow nodes and vctrl taken from the
-# first and its feedback a fixed time behind the reference, and steps the reference once it has settled.
+# on transistors, the logic acting. One transient: the logic calibrates and releases the loop, which pulls
+# in at ngspice's default charge tolerance; RESOLVED_BEFORE_STEP before the step the tolerance tightens to
+# one that resolves the pump's sub-femtocoulomb charges, and the lock figure, the step and the model
+# comparison come from that resolved segment. ngspice applies an option changed between a stop and the
+# resume from the next time point.
 
 def settle_top(top):
     top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"))
     top = top.replace("xcount ", "xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 hold fb f8 ring_divider_table\nxcount ", 1)
     return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_model", top)
-
-
-def settle_run(folder, name, table, capacitance, ratio, placed):
-    stand_in = folder / f"{name}_ring_divider.spice"
-    table.stand_in(stand_in, capacitance, ratio, placed)
-    run = Run(folder, name)
-    run.add(f".include {stand_in}", *loop_top(folder, settle_top), *supplies(),
-            "* the stand-in drives no phase outputs",
-            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k")
-    return run
 
 
 def released(data):
@@ -366,45 +352,42 @@ def released(data):
     return measure.rising_edges(data["time"][late], -data["hold"][late], -level)
 
 
-def calibrate(folder, table, capacitance, ratio, band, max_step=100e-12):
-    """Calibration from band up to the release of hold; the run stops where hold falls."""
-    run = settle_run(folder, "calibrate", table, capacitance, ratio, placed=False)
-    run.add(*reference(3e-9), *logic(ratio, band, stand_ins=True), top_instance())
-    slow = [name for name in PRESET_NODES if name != "vctrl"]
-    script = ["stop when time > 100n", "run", "delete all", f"stop when v(hold) < {vdd() / 2}", "resume"]
-    data = run.simulate(CALIBRATION_STOP, max_step, SAVED + slow, script=script)
-    if len(released(data)) != 1:
-        raise measure.MeasureError(f"the calibration was not released by {CALIBRATION_STOP * 1e6:.1f} us")
-    end = data["time"][-1] - 1e-9
-    voltages = {name: float(np.interp(end, data["time"], data[name])) for name in (*slow, "vctrl")}
-    return data, voltages, run.seconds
-
-
-def resolved(folder, table, capacitance, ratio, band, voltages, max_step=100e-12, tolerance=SETTLE_CHARGE_TOLERANCE):
-    """The loop released on band from the first part's state, the reference stepped SETTLE_BEFORE_STEP after release."""
+def settle(folder, table, capacitance, ratio, band, max_step=100e-12, tolerance=SETTLE_CHARGE_TOLERANCE):
+    """Calibration from band, release, pull-in, then the resolved segment with the reference stepped
+    SETTLE_BEFORE_STEP after release; returns the data, the step and resolved times, and the CPU time."""
     level = vdd() / 2
-    run = settle_run(folder, "resolved", table, capacitance, ratio, placed=True)
-    # the stand-in's feedback edges come at 5.025 ns + k 10 ns under hold
-    run.add(*reference(5.025e-9 - RELEASE_ERROR, step=SETTLE_STEP),
-            *logic(ratio, band, stand_ins=True, manual=True, monitored=("lock",)), *presets(voltages), top_instance())
+    stand_in = folder / "settle_ring_divider.spice"
+    table.stand_in(stand_in, capacitance, ratio)
+    run = Run(folder, "settle")
+    run.add(f".include {stand_in}", *loop_top(folder, settle_top), *supplies(),
+            "* the stand-in drives no phase outputs",
+            "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
+            *reference(3e-9, step=SETTLE_STEP), *logic(ratio, band, stand_ins=True, monitored=("lock",)), top_instance())
     before = round(SETTLE_BEFORE_STEP / REFERENCE_PERIOD)
     # the copies switch a quarter period after a reference edge, where both are high
     script = ["stop when time > 100n", "run", "delete all", f"stop when v(hold) < {level}", "resume",
               f"meas tran heldedge when v(ref)={level} rise=last",
               f"let stepat = heldedge + {before * REFERENCE_PERIOD + REFERENCE_PERIOD / 4:.6e}",
+              f"let resolveat = stepat - {RESOLVED_BEFORE_STEP:.6e}",
               f"let stopat = stepat + {SETTLE_AFTER_STEP:.6e}",
-              'echo "settle_step_at_s = $&stepat"',
+              'echo "settle_step_at_s = $&stepat"', 'echo "settle_resolved_at_s = $&resolveat"',
+              "delete all", "stop when time > $&resolveat", "resume",
+              f"option chgtol={tolerance:.3g}",
               "delete all", "stop when time > $&stepat", "resume",
               "alter vrefselect dc = 1",
               "delete all", "stop when time > $&stopat", "resume"]
-    data = run.simulate(RESOLVED_BOUND, max_step, RESOLVED_SAVED, script=script, options=f"chgtol={tolerance:.3g}")
-    step_at = re.findall(r"(?m)^settle_step_at_s = (\S+)\s*$", run.text)
-    if len(step_at) != 1 or len(released(data)) < 1:
-        raise measure.MeasureError("the resolved run was not released, so it took no step")
-    step_at = float(step_at[0])
-    if data["time"][-1] < step_at + SETTLE_AFTER_STEP - 1e-9:
-        raise measure.MeasureError(f"the resolved run ended at {data['time'][-1] * 1e6:.3f} us, before its settling after the step")
-    return data, step_at, run.seconds
+    data = run.simulate(SETTLE_BOUND, max_step, RESOLVED_SAVED, script=script)
+    if len(released(data)) < 1:
+        raise measure.MeasureError(f"the calibration was not released by {data['time'][-1] * 1e6:.2f} us")
+    moments = {}
+    for name in ("step", "resolved"):
+        found = re.findall(rf"(?m)^settle_{name}_at_s = (\S+)\s*$", run.text)
+        if len(found) != 1:
+            raise measure.MeasureError(f"the settling run printed {len(found)} settle_{name}_at_s lines, one expected")
+        moments[name] = float(found[0])
+    if data["time"][-1] < moments["step"] + SETTLE_AFTER_STEP - 1e-9:
+        raise measure.MeasureError(f"the settling run ended at {data['time'][-1] * 1e6:.3f} us, before its settling after the step")
+    return data, moments["step"], moments["resolved"], run.seconds
 
 
 def calibration_figures(data):
@@ -442,12 +425,13 @@ def lock_figures(data):
 
 
 def released_errors(data):
-    """Detector pairs of a run released once, as (reference edge, error) rows from the last reference edge
-    under hold on, that edge's row first; and the release time."""
+    """Detector pairs from the last reference edge under hold before the first release on, as (reference
+    edge, error) rows, that edge's row first; and the release time."""
     level = vdd() / 2
     falls = released(data)
-    if len(falls) != 1:
-        raise measure.MeasureError(f"hold fell {len(falls)} times, once expected")
+    if not len(falls):
+        raise measure.MeasureError("hold never fell, so the loop was not released")
+    # a restart of calibration raises hold again; the pairs run on from the first release
     release = float(falls[0])
     reference_edges = measure.rising_edges(data["time"], data["ref"], level)
     pairs = measure.detector_errors(reference_edges, measure.rising_edges(data["time"], data["fb"], level))
@@ -463,8 +447,9 @@ def released_errors(data):
     return np.array([(edge, rows[round(edge * 1e12)]) for edge in edges[:-1]]), release
 
 
-def resolved_figures(data, step_at):
-    """Lock before the step and at the end, and whether the logic kept its lock through the step."""
+def resolved_figures(data, step_at, resolved_at):
+    """Lock before the step and at the end, both in the resolved segment, and whether the logic kept its lock
+    through the step."""
     level = vdd() / 2
     errors, release = released_errors(data)
     before, after = errors[errors[:, 0] < step_at], errors[errors[:, 0] >= step_at]
@@ -479,8 +464,7 @@ def resolved_figures(data, step_at):
     edges = errors[:, 0]
     window = measure.bus_codes(data["time"], [data["window"]], level, edges[edges >= step_at])
     slip = measure.bus_codes(data["time"], [data["slip"]], level, edges[edges > release])
-    figures = {"resolved_release_us": release * 1e6, "release_error_ps": errors[0, 1] * 1e12,
-               "held_vctrl_v": float(np.interp(release - 2e-9, data["time"], data["vctrl"])),
+    figures = {"resolved_from_us": (resolved_at - release) * 1e6, "release_error_ps": errors[0, 1] * 1e12,
                "lock_error_ps": lock_error * 1e12, "vctrl_lock_v": float(np.interp(before[-1, 0], data["time"], data["vctrl"])),
                "step_end_error_ps": end_error * 1e12, "phase_error_ps": abs(worst) * 1e12, "phase_error_signed_ps": worst * 1e12,
                "lock_kept": int(kept), "restarts": len(holds), "lock_drops": len(clears),
@@ -735,14 +719,14 @@ def main():
             show(lock_figures(data) | {"cpu_s": seconds})
             return
         if options.mode == "settle":
-            calibration, voltages, first_seconds = calibrate(folder, table, capacitance, options.ratio, start, options.settle_step)
-            figures = calibration_figures(calibration)
-            show(figures | {"calibrate_cpu_s": first_seconds})
-            data, step_at, seconds = resolved(folder, table, capacitance, options.ratio, figures["band_final"], voltages,
-                                              options.settle_step, options.charge_tolerance)
-            show(resolved_figures(data, step_at) | {"step_ps": SETTLE_STEP * 1e12}
+            data, step_at, resolved_at, seconds = settle(folder, table, capacitance, options.ratio, start,
+                                                         options.settle_step, options.charge_tolerance)
+            figures = calibration_figures(data)
+            if resolved_at > step_at - 10 * REFERENCE_PERIOD or resolved_at < figures["release_us"] * 1e-6:
+                raise measure.MeasureError("the resolved segment must start after release and hold ten cycles before the step")
+            show(figures | resolved_figures(data, step_at, resolved_at) | {"step_ps": SETTLE_STEP * 1e12}
                  | model_agreement(data, params, options.ratio, step_at, SETTLE_STEP)
-                 | {"resolved_cpu_s": seconds, "cpu_s": fit_seconds + first_seconds + seconds})
+                 | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")

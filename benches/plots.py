@@ -3,6 +3,7 @@
 
 import csv
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import loop_measure as measure  # noqa: E402
-from loop import PRESET_NODES, RESOLVED_SAVED, SAVED, released  # noqa: E402
+from loop import RESOLVED_SAVED, SAVED  # noqa: E402
 
 
 def run_name(folder, given):
@@ -46,17 +47,12 @@ def tuning(folder, target, run=""):
 
 
 def settling_run(folder):
-    """The settling run's two parts joined at release: the calibration, then the resolved run after its own release."""
-    first = measure.read_columns(Path(folder) / "calibrate.data", SAVED + [name for name in PRESET_NODES if name != "vctrl"])
-    second = measure.read_columns(Path(folder) / "resolved.data", RESOLVED_SAVED)
-    joins = [released(part) for part in (first, second)]
-    if any(len(falls) != 1 for falls in joins):
-        raise SystemExit(f"the settling run in {folder} was not released once in each part")
-    late = second["time"] > joins[1][0]
-    keep = first["time"] <= joins[0][0]
-    joined = {name: np.concatenate([first[name][keep], second[name][late] + (joins[0][0] - joins[1][0] if name == "time" else 0)])
-              for name in ["time", *SAVED]}
-    return joined, joins[0][0]
+    """The settling run and the time at which its charge tolerance tightened, from its log."""
+    data = measure.read_columns(Path(folder) / "settle.data", RESOLVED_SAVED)
+    found = re.findall(r"(?m)^settle_resolved_at_s = (\S+)\s*$", (Path(folder) / "settle.log").read_text(errors="replace"))
+    if len(found) != 1:
+        raise SystemExit(f"{folder}/settle.log gives {len(found)} starts of the resolved segment, one expected")
+    return data, float(found[0])
 
 
 def lock(folder, target, run=""):
@@ -88,7 +84,7 @@ def lock(folder, target, run=""):
     kind = {full: "whole loop on transistors",
             partial: f"whole loop on transistors, stopped at {data['time'][-1] * 1e6:.2f} us before its end"}.get(
         source, "settling run: ring and divider stand-ins, other blocks on transistors,\n"
-                "calibration at the default charge tolerance joined at release to the resolved run")
+                "default charge tolerance to the dotted line, 1e-17 C after it")
     label = run_name(folder, run)
     top.set_title(f"{kind}\n{Path(folder).name} corner, schematic{', ' + label if label else ''}", fontsize=9)
     figure.tight_layout()
