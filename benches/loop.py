@@ -45,7 +45,7 @@ SETTLE_STEP = 300e-12
 SETTLE_BEFORE_STEP = 2.0e-6
 # the charge tolerance tightens this long before the step: the static error's change from the default
 # tolerance (about 20 ps) settles within it, and the lock figure is read over its last ten cycles
-RESOLVED_BEFORE_STEP = 0.7e-6
+RESOLVED_BEFORE_STEP = 0.4e-6
 SETTLE_AFTER_STEP = 0.5e-6
 CALIBRATION_STOP = 3.5e-6
 SETTLE_BOUND = CALIBRATION_STOP + SETTLE_BEFORE_STEP + SETTLE_AFTER_STEP

@@ -241,5 +241,5 @@ The design was read as built after the logic, the model and the three corners ha
    * - R4-8
      - One settling run at 1e-17 C throughout would take about 33 CPU minutes a corner, and CI 51 to 57 minutes on 8 cores.
      - misses the CI budget
-     - The settling run is split in time: calibration, release and pull-in at the default tolerance, then 1.2 µs at 1e-17 C in the same transient, from which the lock figure, the step and the model comparison come. A second run from reset with a manual band and presets, the first form, repeated the hold and the pull-in at 1e-17 C, some 2.8 µs, about an hour of CPU a corner with the slip path (doc/notes/loop-settle-resolved.md). The tolerance of the figures is never loosened; the halving check is in the same note.
+     - The settling run is split in time: calibration, release and pull-in at the default tolerance, then 0.9 µs at 1e-17 C in the same transient, from which the lock figure, the step and the model comparison come. A second run from reset with a manual band and presets, the first form, repeated the hold and the pull-in at 1e-17 C, some 2.8 µs, about an hour of CPU a corner with the slip path (doc/notes/loop-settle-resolved.md). The tolerance of the figures is never loosened; the halving check is in the same note.
      - Each bench's cpu_s in the README's CPU table.

@@ -1,6 +1,6 @@
 # Settling run at a resolved charge tolerance
 
-The settling run of the `loop` bench is one transient. It calibrates from one band below the target at ngspice's default charge tolerance, releases the loop and lets it pull in. 0.7 µs before the step, `option chgtol=1e-17` between a stop and the resume tightens the charge tolerance to the one the pump and spur benches use, and the run goes on from the same state. The step is +300 ps, the reference later, 2.0 µs after release at every corner, and the run ends 0.5 µs after it. The lock figures, the step and the model comparison come from the resolved segment, whose first 0.5 µs let the static error settle from its value at the default tolerance.
+The settling run of the `loop` bench is one transient. It calibrates from one band below the target at ngspice's default charge tolerance, releases the loop and lets it pull in. 0.4 µs before the step, `option chgtol=1e-17` between a stop and the resume tightens the charge tolerance to the one the pump and spur benches use, and the run goes on from the same state. The step is +300 ps, the reference later, 2.0 µs after release at every corner, and the run ends 0.5 µs after it. The lock figures, the step and the model comparison come from the resolved segment, whose first 0.3 µs let the static error settle from its value at the default tolerance.
 
 ngspice applies an option changed in the control block from the next time point. On a 1 MΩ and 1 fF RC deck driven by a pulse, where the charge tolerance limits the step, the second half of a run whose tolerance went from 1e-14 to 1e-17 C at its middle took 449 points, as many as the second half of a run at 1e-17 C from the start, against 339 with the tolerance unchanged.
 
@@ -48,6 +48,16 @@ The held level is a band's mid window, so vctrl can sit up to about 0.1 V from i
 The fast corner kept lock through its step with no restart. Its four slips came in the pull-in, where the first error was 2.9 ns; loss of lock is armed only once lock is set. The error at the end carries the step's tail, which decays with the filter zero: at slow the model's response to the same step is still 17.4 ps above its level before the step 48 cycles after it, and the run's 17.7 ps. At slow the pull-in tail is not over at the step either: the model, released from the run's own state, still moves by about 2 ps in ten cycles there.
 
 At typ the run trails the model by about one cycle over the first ten cycles after the step, 41.5 ps apart at the sixth, hence 13.8% against 8.3% in the two-run form's typical run with the slip port stubbed and 5.4% in the README's run of d1f11ec. This has not been traced yet.
+
+The resolved segment first began 0.7 µs before the step (363d6a0, the table above). Beginning it 0.4 µs before the step moved no lock figure by more than 0.45 ps, in runs of the same commit with only that constant changed, the three corners beside other runs:
+
+| figure (0.7 µs, 0.4 µs) | typ | slow | fast |
+|---|---|---|---|
+| lock error before the step (ps) | +8.5, +8.5 | +27.3, +26.9 | +1.6, +2.1 |
+| error at the end (ps) | +22.8, +22.8 | +46.8, +46.6 | +18.2, +18.2 |
+| loop.model_error_pct | 13.82, 13.81 | 6.67, 6.60 | 6.36, 6.39 |
+
+The bench now begins it 0.4 µs before the step, 1.6 µs after release.
 
 ## Check with the tolerance and the step halved, on the two-run form
 
