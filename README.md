@@ -64,7 +64,7 @@ At slow and fast, the rows of code 0 at 0.6 V, span, α and Kvco at 0.6 V are fr
 
 The hold margin is the least margin by which a band left step/2 + 25 MHz from its hold frequency at one temperature extreme still reaches the target within 0.3 to 0.9 V at the other, both ways, at vcc ±5% (doc/notes/ring-design.md). The drift at 0.6 V, where calibration holds vctrl, stays within 2.84%, and the 3% aim is missed only towards the window edges.
 
-The plots in doc/plots/ were drawn by `make plots` from the typical runs of the clean-clone `.ci/run` of commit d1f11ec: tuning_curves.png from the ring bench, lock_transient.png from the settling run, and phase_noise.png from the model bench (an estimate from the ring's sensitivity and device noise, not a noise simulation). lock_whole_loop.png is drawn by `make lock`, here from the stopped run on 502dc28 described under Loop.
+The plots in doc/plots/ were drawn by `make plots` from the typical runs of the clean-clone `.ci/run` of commit adec4b6: tuning_curves.png from the ring bench, lock_transient.png from the settling run, and phase_noise.png from the model bench (an estimate from the ring's sensitivity and device noise, not a noise simulation). lock_whole_loop.png is drawn by `make lock`, here from the stopped run on 502dc28 described under Loop.
 
 ### Divider and counter
 
@@ -80,34 +80,35 @@ The plots in doc/plots/ were drawn by `make plots` from the typical runs of the 
 
 ### Phase detector, pump, filter and spur
 
-`pfd`, `pump` and `spur` benches in the clean-clone `.ci/run` of commit d1f11ec (the pump of 55355ec with make-before-break steering pairs, one shared cascode a side and a two-stage dummy follower), with the filter of this design and 0.9 pF for the ring.
+`pfd`, `pump` and `spur` benches in the clean-clone `.ci/run` of commit adec4b6 (the pump of 55355ec with make-before-break steering pairs, one shared cascode a side and a two-stage dummy follower, the PFD with its slip path), with the filter of this design and 0.9 pF for the ring.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| up/dn overlap in lock (ns) | 0.784 | 1.120 | 0.568 | 0.4 to 1.3 |
+| up/dn overlap in lock (ns) | 0.796 | 1.136 | 0.576 | 0.4 to 1.3 |
 | window wrong at 0, ±100, ±400, ±1000, ±2000 ps | 0 | 0 | 0 | 0 |
+| slip threshold (ns), wrong slip decisions | 2.328, 0 | 3.266, 0 | 1.719, 0 | 0 wrong |
 | pump current error against s × Iref/4 (%) | 1.65 | 2.84 | 1.76 | 10 |
 | up/dn mismatch in single-sided pulses (%) | 0.79 | 2.35 | 0.76 | 1 (open at slow) |
 | net switching charge (fC) | 0.28 | 1.41 | 0.24 | 0.3 (open at slow) |
 | vctrl settling under hold, from either rail (ns) | 111.2 | 175.6 | 68.7 | 200 |
-| static phase offset in lock at 0.3, 0.6, 0.9 V (ps) | +18.1, +6.6, −0.1 | +8.2, −9.8, +3.8 | +28.6, +10.1, −0.2 | 20 (open at fast) |
-| reference spur (dBc) | −55.5 | −55.7 | −51.9 | −32 |
+| static phase offset in lock at 0.3, 0.6, 0.9 V (ps) | +14.8, +3.4, −3.2 | +4.2, −13.7, +0.1 | +26.5, +7.8, −3.0 | 20 (open at fast) |
+| reference spur (dBc) | −55.3 | −55.5 | −51.8 | −32 |
 
 The filter is R1 = 14 kΩ in series with C1 = 25 pF, and C2 is its own 100 fF plus the ring's 0.8 to 1 pF on vctrl. The hold levels of 0.3, 0.6 and 0.9 V come from the bias cell's flat ihold into an rppd ladder (doc/notes/filter-design.md). The pump has no loop on its current, which removed the 100 ns lag of the first loop (doc/notes/pump-loop-lag.md). Its steering pairs switch make-before-break from two NANDs with equal drivers, and one shared cascode a side keeps the switched nodes small, which brought the static offset at typ from 42.7 to 21.6 ps. The dummy follower is a two-stage amplifier (a complementary folded cascode into a Miller-compensated pMOS output), which holds the dummy within 0.13 mV of out from 0.3 to 0.9 V at every corner, where the earlier follower was up to 10 mV off at slow and fast. At fast 0.3 V the offset still misses, mostly from the PFD's wider dn pulse, and at slow the mismatch and switching charge miss, from the pump's own DC mismatch and from out's ripple within a pulse (doc/notes/pump-offset.md, attempts 9 to 14). The follower's lag costs about 1.5° of phase margin (doc/notes/loop-margin.md). The PFD's dn output carries one logic input less than up and is 14.7 ps wider in lock, but a dummy load on dn left the spur bench's offset unchanged (attempt 8 of doc/notes/pump-offset.md). The pump and spur benches set a charge tolerance of 1e-17 C: with ngspice's default of 10 fC the time step passed over the sub-femtocoulomb charges they read, and the switching charge at typ read 1.54 fC where the resolved figure is 0.25 fC.
 
-The PFD latches two flags once per comparison and retimes them on ref. window is set when up XOR dn outlasts the fine threshold, and slip when it outlasts a coarse threshold from a second chain of kit delay cells, 2.32, 3.25 and 1.72 ns at typ, slow and fast (`pfd` bench on fb971b2, doc/notes/pfd-slip.md). Lock is 16 consecutive comparisons with window low. Loss of lock, armed once lock is set, is 16 or more slips among the last 32 comparisons, because a phase step leaves a tail that keeps the fine window high for tens of cycles while the loop corrects it (doc/notes/logic-loss-of-lock.md). The `pfd` bench counts wrong slip decisions at offsets of 0, ±1.0, ±1.4, ±3.8 and ±5 ns, for a missing fb edge, and for a small offset right after a large one (row pfd_slip, none at any corner on fb971b2). The model and spur benches' detector decks start their operating point from the detector at rest, since gmin stepping alone finds none with the slip flops (doc/notes/pfd-slip-operating-point.md).
+The PFD latches two flags once per comparison and retimes them on ref. window is set when up XOR dn outlasts the fine threshold, and slip when it outlasts a coarse threshold from a second chain of kit delay cells, 2.33, 3.27 and 1.72 ns at typ, slow and fast (`pfd` bench in the clean-clone `.ci/run` of adec4b6, doc/notes/pfd-slip.md). The chain runs from apart, which is high only between the two edges of a comparison, so in lock it stays quiet. Lock is 16 consecutive comparisons with window low. Loss of lock, armed once lock is set, is 16 or more slips among the last 32 comparisons, because a phase step leaves a tail that keeps the fine window high for tens of cycles while the loop corrects it (doc/notes/logic-loss-of-lock.md). The `pfd` bench counts wrong slip decisions at offsets of 0, ±1.0, ±1.4, ±3.8 and ±5 ns, for a missing fb edge, and for a small offset right after a large one (row pfd_slip, none at any corner in that run). The model and spur benches' detector decks start their operating point from the detector at rest, since gmin stepping alone finds none with the slip flops (doc/notes/pfd-slip-operating-point.md).
 
 ### Model
 
-`model` bench in the clean-clone `.ci/run` of commit d1f11ec. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
+`model` bench in the clean-clone `.ci/run` of commit adec4b6. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| lock time, worst over N = 16 to 31 from reset (µs) | 2.04 | 2.23 | 2.37 | 5 |
-| least crossover over N and the lock points within the window (MHz) | 1.86 | 1.73 | 1.75 | at least 2.5 (open) |
-| largest crossover (MHz) | 4.50 | 4.16 | 4.15 | at most 6 |
-| least phase margin (°) | 47.1 | 47.3 | 53.7 | at least 55 (open) |
-| jitter estimate at 3.1 GHz, 10 kHz to 50 MHz (ps) | 5.57 | 5.71 | 5.85 | 7 |
+| lock time, worst over N = 16 to 31 from reset (µs) | 2.01 | 2.23 | 2.37 | 5 |
+| least crossover over N and the lock points within the window (MHz) | 1.99 | 1.72 | 1.79 | at least 2.5 (open) |
+| largest crossover (MHz) | 4.82 | 4.10 | 4.29 | at most 6 |
+| least phase margin (°) | 46.6 | 47.1 | 50.4 | at least 55 (open) |
+| jitter estimate at 3.1 GHz, 10 kHz to 50 MHz (ps) | 5.49 | 5.76 | 5.86 | 7 |
 | pump scale s over the 32 bands | 21 to 23 | | | |
 
 The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The margin with an ideal pump in the model is 49.8° at typ, so the margin is set by the filter against the ring's gain spread, and the pump's dummy follower takes about 1.5° more (doc/notes/loop-margin.md). The jitter is an estimate from the ring's simulated sensitivity to charge kicks and the devices' .noise at bias points of the cycle, shaped by the linear loop; it is not a noise simulation. The earlier non-physical figure at typ came from sensitivity kicks bunched in a twentieth of the cycle (doc/notes/model-jitter.md), and the fast corner's missing figure from a bench that took a failed gmin step for a failed run (doc/notes/model-ring-noise-fast.md). The bandwidth and margin rows are set by the ring's gain spread over the window and by the filter's pole; doc/notes/loop-margin.md gives five attempts, among them a ring with a flatter gain (branch ring-kvco) that meets bandwidth_low at every corner in the model but moved the settling run's lock at slow to 52.7 ps. The pump table was generated on the pump before bad62b3, and a table derived from the typical run of the present pump is the same. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
@@ -119,47 +120,49 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It is one transient (doc/notes/loop-settle-resolved.md). It starts one band below the target band for N = 20 at ngspice's default charge tolerance, calibrates, releases the loop and pulls in. 0.4 µs before the step the charge tolerance tightens to 1e-17 C, as the pump and spur benches set it, because at the default the static error wandered by about 20 ps over a microsecond; ngspice applies an option changed between a stop and the resume from the next time point. 2 µs after release the run steps the reference by +300 ps (later) at every corner, by selecting a moved copy of the reference with a DC level (doc/notes/loop-ci-fast-corner.md), and runs 0.5 µs more. The lock figures, the step and the model comparison come from the resolved segment. The model takes the same step from the run's own release, and loop.model_error_pct is the largest difference over the settling as a share of the step. loop.lock_kept is 1 where lock was set once before the step and never cleared, with no restart of calibration.
 2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point until 25 ns; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
-`loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit d1f11ec:
+`loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit adec4b6:
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | calibration residues, N = 20, and final band | −2, +1, band 16 | −5, −1, +2, band 12 | −3, −1, +2, band 20 | at least 1 move | settling run |
-| release (µs) | 0.99 | 1.35 | 1.35 | | settling run |
-| phase error before the step, worst of the last 10 cycles (ps) | +7.1 | +19.7 | −3.0 | | settling run |
-| phase error at the end, worst of the last 10 cycles (ps) | +17.4 | +38.4 | −12.4 | | settling run |
-| phase error, the worse of the two (ps) | 17.4 | 38.4 | 12.4 | 50 | settling run |
-| largest difference from the model's response over the settling, share of the step (%) | 5.4 | 6.6 | 3.0 | 20 | settling run and model |
+| release (µs), held vctrl (V), first error (ps) | 0.99, 0.612, +1113 | 1.35, 0.609, +2741 | 1.35, 0.615, +2885 | | settling run |
+| lock set after release (µs) | 0.36 | 0.78 | 0.74 | | settling run |
+| phase error before the step, worst of the last 10 cycles (ps) | +8.5 | +26.9 | +2.1 | | settling run, 1e-17 C |
+| phase error at the end, worst of the last 10 cycles (ps) | +22.8 | +46.6 | +18.2 | | settling run, 1e-17 C |
+| phase error, the worse of the two (ps) | 22.8 | 46.6 | 18.2 | 50 | settling run, 1e-17 C |
+| lock kept through the +300 ps step, restarts, wide comparisons after it | 1, 0, 5 | 1, 0, 3 | 1, 0, 6 | kept | settling run, 1e-17 C |
+| largest difference from the model's response over the settling, share of the step (%) | 13.8 | 6.6 | 6.4 | 20 | settling run and model |
 | feedback periods after release without N = 20 ring cycles | 0 of 11 | 0 of 11 | 0 of 12 | 0 | transistor run |
 | release after the supplies start (ns) | 85.4 | 86.2 | 82.6 | | transistor run |
-| error of the first and tenth detector pair after release, and their mean (ps) | +320, +646, +542 | −27, −623, −367 | +495, +846, +785 | | transistor run |
-| vctrl change, averaged over a period, first pair to tenth (mV) | −25.5 | +18.5 | −44.7 | the sign that corrects | transistor run |
+| error of the first and tenth detector pair after release, and their mean (ps) | +316, +645, +540 | −33, −632, −373 | +490, +837, +779 | | transistor run |
+| vctrl change, averaged over a period, first pair to tenth (mV) | −25.6 | +18.6 | −44.7 | the sign that corrects | transistor run |
 
-The step came at 3.0 µs until the slow corner showed that its pull-in tail was not over by then, and the model difference read 22.5% there; with the step at 4.0 µs it read 6.0% on the previous pump (doc/notes/loop-settle-stop.md). With ngspice's default charge tolerance the settling run's static error wanders by up to about 20 ps over a microsecond, which a tolerance of 1e-17 C removes at about twice the CPU time, so the lock figures carry that much numerical spread. Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
+The error at the end carries the step's tail, which decays with the filter zero; at slow the model's own response is still 17 ps above its level before the step when the run ends. At typ the run trails the model by about a cycle over the first ten cycles after the step, which has not been traced yet (doc/notes/loop-settle-resolved.md). The fast corner's four slips came in the pull-in, before lock was set. Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 
 `make lock` runs the whole loop on transistors at typical, calibrating from band 15 for N = 20, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md), and writes its vectors every 250 ns so that a run stopped before its end leaves what it reached. Its last run, on commit 502dc28 (the pump of bad62b3, before the two-stage follower), was started at the lowest priority and then at normal priority beside the other runs of the working session, and was stopped when the session ended, short of its 2.5 µs. Its figures come from the vectors it wrote at 1.75 µs, after 3.7 CPU hours of transient, read with the settling run's own measures (doc/plots/lock_whole_loop.png). Calibration counted twice on transistors, with residues −2 and +1, and kept band 16 after one move. Hold was released at 0.993 µs with vctrl at 0.605 V and the first feedback edge +665 ps from the reference. The error stayed within 50 ps from 1.163 µs, and the worst of the last ten cycles before 1.75 µs is −11.6 ps with vctrl at 0.606 V. The run took about 8 CPU s for each simulated nanosecond, and the bench now stops at 1.75 µs, some 4 CPU hours. The earlier runs on c2d4480 and a6f4eb4 were stopped short or ran out of memory (doc/notes/lock-memory.md), and the run on 051cc84 aborted at 1.30 µs (doc/notes/divider-timestep-abort.md).
 
 ### CPU time
 
-cpu_s as each bench printed it in the clean-clone `.ci/run` of commit d1f11ec on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load: the same decks read about 1.2 times more in the run of 473e8fc and up to 1.6 times more in the run of 94d9cd5, which shared the machine with other runs.
+cpu_s as each bench printed it in the clean-clone `.ci/run` of commit adec4b6 on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load.
 
 | bench | typ | slow | fast (CPU s) | budget (CPU min) |
 |---|---|---|---|---|
-| ring | 251 | 276 | 335 | 6 |
-| model | 313 | 522 | 410 | 12 |
-| loop: ring fit, pump and filter 205 s and settling run 789 s at typ | 994 | 1011 | 1079 | 16 |
-| loop_transistors: ring fit of five codes 73 s and transistor run 799 s at typ | 873 | 786 | 1052 | 12 |
-| pump | 146 | 144 | 146 | |
-| spur | 210 | 208 | 228 | |
-| divider | 74 | 70 | 94 | |
-| counter | 116 | 116 | 124 | |
-| pfd | 49 | 59 | 53 | |
-| buffer | 10 | 14 | 12 | |
+| ring | 259 | 274 | 333 | 6 |
+| model | 394 | 584 | 472 | 12 |
+| loop: ring fit, pump and filter 272 s and settling run 1482 s at typ | 1754 | 1923 | 1997 | 16 |
+| loop_transistors: ring fit of five codes and transistor run 872 s at typ | 935 | 837 | 1214 | 12 |
+| pump | 142 | 146 | 143 | |
+| spur | 331 | 324 | 374 | |
+| divider | 72 | 75 | 98 | |
+| counter | 113 | 106 | 112 | |
+| pfd | 263 | 273 | 264 | |
+| buffer | 10 | 13 | 11 | |
 | bias | 3 | 3 | 3 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 607 | 614 | 658 | 10 |
-| logic (RTL, no corner) | 10 | | | |
-| ring_top (signoff/ring.toml) | 19 | 23 | 31 | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 934 | 939 | 1005 | 10 |
+| logic (RTL, no corner) | 18 | | | |
+| ring_top (signoff/ring.toml) | 18 | 20 | 23 | |
 
-That run took 33 minutes of wall time on 8 cores (set-up and pytest about a minute, 27 minutes of `signoff run signoff/blequa.toml` specification rows, 4.8 minutes of faults, and the ring configuration), within the 45-minute aim. Signoff starts the benches in the order of their rows, so the transistor run's rows come first among the project's own. The loop bench now runs its settling run to 4.5 µs, a microsecond longer than before, and exceeds its budget at every corner, as do the transistor run at typ and fast and the seven short benches together (R3-5 in doc/design_review.rst).
+That run took 47.9 minutes of wall time on 8 cores (set-up and pytest about a minute, 39.0 minutes of `signoff run signoff/blequa.toml` specification rows, 7.5 minutes of faults, and the ring configuration), 2.9 minutes over the 45-minute aim, with two settling runs of the halving check running beside its last 15 minutes at the lowest priority. The PFD's slip path doubled its devices to 470, and ngspice evaluates every MOS device at every time point, so the pfd bench, the detector decks of the model, spur and loop benches and the settling run all grew; the resolved segment of the settling run adds about 0.9 µs at 1e-17 C (doc/notes/loop-settle-resolved.md). The loop corners start about 5.7 minutes in, when the ring and spur benches that come first in the row order free their cores, and end the specification rows; the faults run two corners a fault at a time, so the pfd fault takes two pfd runs in a row. The loop bench, the transistor run and the seven short benches together exceed their budgets at every corner (R3-5 and R4-8 in doc/design_review.rst).
 
 ## Commands
 
