@@ -59,9 +59,30 @@ The resolved segment first began 0.7 µs before the step (363d6a0, the table abo
 
 The bench now begins it 0.4 µs before the step, 1.6 µs after release.
 
+## CPU time in CI
+
+In the clean-clone `.ci/run` of adec4b6 the loop bench printed 1754, 1923 and 1997 CPU s at typ, slow and fast (settling run 1482 to 1686 s, the rest the ring fit and the model's detector and pump decks), against 1996 to 2208 s in the run of 1edb8f2 with the resolved segment 0.7 µs long. The whole run took 47.9 minutes, 2.9 over the 45-minute aim: the loop corners start about 5.7 minutes in and end the specification rows at 39.0 minutes, and the faults took 7.5 minutes, two pfd runs in a row for the PFD fault. A largest step of 200 ps instead of 100 ps at the default tolerance cut the time points of a 0.9 µs deck by 18% but not its CPU time (305 against 307 s), since the points it saves are the cheap ones between edges. On the pfd bench's main run, KLU as the linear solver gave the same figures 4.5% faster; it has not been run on the other benches. A truncation error of a seventh of the default with a largest step of 96.83 ps cut that run's CPU by 31% but moved the bench's slip thresholds by up to 32 ps (3.298 ns at slow), so it is not in.
+
+## Check with the tolerance and the step halved
+
+At slow, the settling run of adec4b6 was run twice more outside CI, with the corner files of `signoff sim signoff/blequa.toml loop --corner slow` and `python3 benches/loop.py settle`: once with the resolved segment's charge tolerance halved to 5e-18 C (`--charge-tolerance 5e-18`), once with the largest step of the whole run halved to 50 ps (`--settle-step 50e-12`). The bench's own figures come from the clean-clone CI run of adec4b6.
+
+| figure | 1e-17 C, 100 ps (CI) | 5e-18 C, 100 ps | 1e-17 C, 50 ps |
+|---|---|---|---|
+| residues, band kept, release (µs) | −5, −1, +2, band 12, 1.353 | −5, −1, +2, band 12, 1.353 | −5, −1, +2, band 12, 1.353 |
+| lock error before the step, worst of the last 10 cycles (ps) | +26.9 | +27.3 | +27.2 |
+| error at the end, worst of the last 10 cycles (ps) | +46.6 | +46.9 | +46.9 |
+| vctrl in lock (V) | 0.65389 | 0.65389 | 0.65387 |
+| wide cycles after the step, slips | 3, 0 | 4, 0 | 4, 0 |
+| loop.lock_kept | 1 | 1 | 1 |
+| loop.model_error_pct | 6.60 | 6.84 | 6.77 |
+| settling run cpu_s | 1646 | 1533 | 1744 |
+
+Every lock figure moved by less than 0.4 ps. The halved runs ran at the lowest priority beside the CI run and then alone, so their CPU times are not comparable with the CI figure.
+
 ## Check with the tolerance and the step halved, on the two-run form
 
-At slow, the settling run was run twice more outside CI with the corner files of `signoff sim signoff/blequa.toml loop --corner slow`: once with the second part's charge tolerance halved to 5e-18 C (`python3 benches/loop.py settle --charge-tolerance 5e-18`), once with the largest step of both parts halved to 50 ps (`--settle-step 50e-12`). Both ran on the benches of 955dbfc, whose loop bench and circuits are those of e77756a, beside the clean-clone CI run of e77756a, which gives the bench's own figures at 1e-17 C and 100 ps.
+At slow, the settling run was run twice more outside CI with the corner files of `signoff sim signoff/blequa.toml loop --corner slow`: once with the second part's charge tolerance halved to 5e-18 C (`python3 benches/loop.py settle --charge-tolerance 5e-18`), once with the largest step of both parts halved to 50 ps (`--settle-step 50e-12`). Both ran on the benches of 955dbfc, whose loop bench and circuits are those of e77756a, beside the clean-clone CI run of e77756a. That CI run was stopped before its settling runs ended, so the two-run form's own figures at 1e-17 C and 100 ps were never read.
 
 | figure | 5e-18 C, 100 ps | 1e-17 C, 50 ps |
 |---|---|---|
