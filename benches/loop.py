@@ -205,9 +205,9 @@ def top_instance():
 ANALOG_DRIVEN = ("s4", "s3", "s2", "s1", "s0", "hold", "edge", "high")
 
 
-def logic(ratio, band, stand_ins=False, manual=False, monitored=()):
+def logic(ratio, band, stand_ins=False, monitored=()):
     """The logic through d_cosim, its outputs through bridges and kit buffers; it takes the tie cells' n as a write of N,
-    and start as a write of the start band, with the manual bit where manual is set.
+    and start as a write of the start band, with the manual bit low.
 
     With stand_ins, the static configuration comes from sources and only the outputs that reach transistor
     blocks get a kit buffer, which saves about a fifth of the settling run's devices. The monitored outputs
@@ -220,7 +220,7 @@ def logic(ratio, band, stand_ins=False, manual=False, monitored=()):
         raise ValueError(f"no logic output {', '.join(sorted(unknown))}")
     inputs = ["manual", "slip", "window", "borrow", *[f"q{bit}" for bit in range(7, -1, -1)],
               *[f"n{bit}" for bit in range(4, -1, -1)], *[f"start{bit}" for bit in range(4, -1, -1)], "rst_n", "ref"]
-    levels = bits("n", ratio, 5) | bits("start", band, 5) | {"manual": int(manual)}
+    levels = bits("n", ratio, 5) | bits("start", band, 5) | {"manual": 0}
     if stand_ins:
         static = ["* static configuration, read only by the logic and the stand-ins",
                   *[f"v{name} {name} 0 {{{'vdd' if level else 0}}}" for name, level in levels.items()], *ties({"en": 1})]
@@ -379,15 +379,18 @@ def settle(folder, table, capacitance, ratio, band, max_step=100e-12, tolerance=
     data = run.simulate(SETTLE_BOUND, max_step, RESOLVED_SAVED, script=script)
     if len(released(data)) < 1:
         raise measure.MeasureError(f"the calibration was not released by {data['time'][-1] * 1e6:.2f} us")
-    moments = {}
-    for name in ("step", "resolved"):
-        found = re.findall(rf"(?m)^settle_{name}_at_s = (\S+)\s*$", run.text)
-        if len(found) != 1:
-            raise measure.MeasureError(f"the settling run printed {len(found)} settle_{name}_at_s lines, one expected")
-        moments[name] = float(found[0])
-    if data["time"][-1] < moments["step"] + SETTLE_AFTER_STEP - 1e-9:
+    step_at, resolved_at = settle_moment(run.text, "step"), settle_moment(run.text, "resolved")
+    if data["time"][-1] < step_at + SETTLE_AFTER_STEP - 1e-9:
         raise measure.MeasureError(f"the settling run ended at {data['time'][-1] * 1e6:.3f} us, before its settling after the step")
-    return data, moments["step"], moments["resolved"], run.seconds
+    return data, step_at, resolved_at, run.seconds
+
+
+def settle_moment(text, name):
+    """The time that the settling run's log gives as settle_NAME_at_s, printed once."""
+    found = re.findall(rf"(?m)^settle_{name}_at_s = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the settling run printed {len(found)} settle_{name}_at_s lines, one expected")
+    return float(found[0])
 
 
 def calibration_figures(data):

@@ -3,7 +3,6 @@
 
 import csv
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import loop_measure as measure  # noqa: E402
-from loop import RESOLVED_SAVED, SAVED  # noqa: E402
+from loop import RESOLVED_SAVED, SAVED, settle_moment  # noqa: E402
 
 
 def run_name(folder, given):
@@ -49,10 +48,10 @@ def tuning(folder, target, run=""):
 def settling_run(folder):
     """The settling run and the time at which its charge tolerance tightened, from its log."""
     data = measure.read_columns(Path(folder) / "settle.data", RESOLVED_SAVED)
-    found = re.findall(r"(?m)^settle_resolved_at_s = (\S+)\s*$", (Path(folder) / "settle.log").read_text(errors="replace"))
-    if len(found) != 1:
-        raise SystemExit(f"{folder}/settle.log gives {len(found)} starts of the resolved segment, one expected")
-    return data, float(found[0])
+    try:
+        return data, settle_moment((Path(folder) / "settle.log").read_text(errors="replace"), "resolved")
+    except measure.MeasureError as error:
+        raise SystemExit(f"{folder}/settle.log: {error}")
 
 
 def lock(folder, target, run=""):
