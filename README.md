@@ -143,26 +143,26 @@ The error at the end carries the step's tail, which decays with the filter zero;
 
 ### CPU time
 
-cpu_s as each bench printed it in the clean-clone `.ci/run` of commit adec4b6 on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load.
+cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 80eb101 (the design of adec4b6, documentation changed since) on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load.
 
 | bench | typ | slow | fast (CPU s) | budget (CPU min) |
 |---|---|---|---|---|
-| ring | 259 | 274 | 333 | 6 |
-| model | 394 | 584 | 472 | 12 |
-| loop: ring fit, pump and filter 272 s and settling run 1482 s at typ | 1754 | 1923 | 1997 | 16 |
-| loop_transistors: ring fit of five codes and transistor run 872 s at typ | 935 | 837 | 1214 | 12 |
-| pump | 142 | 146 | 143 | |
-| spur | 331 | 324 | 374 | |
-| divider | 72 | 75 | 98 | |
-| counter | 113 | 106 | 112 | |
-| pfd | 263 | 273 | 264 | |
-| buffer | 10 | 13 | 11 | |
-| bias | 3 | 3 | 3 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 934 | 939 | 1005 | 10 |
-| logic (RTL, no corner) | 18 | | | |
+| ring | 250 | 276 | 350 | 6 |
+| model | 408 | 586 | 487 | 12 |
+| loop: ring fit, pump and filter 279 s and settling run 1552 s at typ | 1831 | 1986 | 2081 | 16 |
+| loop_transistors: ring fit of five codes 65 s and transistor run 883 s at typ | 948 | 897 | 1312 | 12 |
+| pump | 155 | 155 | 158 | |
+| spur | 334 | 350 | 391 | |
+| divider | 69 | 68 | 98 | |
+| counter | 111 | 125 | 129 | |
+| pfd | 261 | 255 | 240 | |
+| buffer | 9 | 12 | 11 | |
+| bias | 3 | 3 | 2 | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 942 | 967 | 1029 | 10 |
+| logic (RTL, no corner) | 17 | | | |
 | ring_top (signoff/ring.toml) | 18 | 20 | 23 | |
 
-That run took 47.9 minutes of wall time on 8 cores (set-up and pytest about a minute, 39.0 minutes of `signoff run signoff/blequa.toml` specification rows, 7.5 minutes of faults, and the ring configuration), 2.9 minutes over the 45-minute aim, with two settling runs of the halving check running beside its last 15 minutes at the lowest priority. The PFD's slip path doubled its devices to 470, and ngspice evaluates every MOS device at every time point, so the pfd bench, the detector decks of the model, spur and loop benches and the settling run all grew; the resolved segment of the settling run adds about 0.9 µs at 1e-17 C (doc/notes/loop-settle-resolved.md). The loop corners start about 5.7 minutes in, when the ring and spur benches that come first in the row order free their cores, and end the specification rows; the faults run two corners a fault at a time, so the pfd fault takes two pfd runs in a row. The loop bench, the transistor run and the seven short benches together exceed their budgets at every corner (R3-5 and R4-8 in doc/design_review.rst).
+That run took 49.6 minutes of wall time on 8 cores with nothing else running (set-up and pytest about a minute, 40.6 minutes of `signoff run signoff/blequa.toml` specification rows, 7.6 minutes of faults, and the ring configuration), 4.6 minutes over the 45-minute aim; the run of adec4b6 took 47.9 minutes. The PFD's slip path doubled its devices to 470, and ngspice evaluates every MOS device at every time point, so the pfd bench, the detector decks of the model, spur and loop benches and the settling run all grew; the resolved segment of the settling run adds about 0.9 µs at 1e-17 C (doc/notes/loop-settle-resolved.md). The loop corners start about 5.7 minutes in, when the ring and spur benches that come first in the row order free their cores, and end the specification rows; the faults run two corners a fault at a time, so the pfd fault takes two pfd runs in a row. The loop bench, the transistor run and the seven short benches together exceed their budgets at every corner (R3-5 and R4-8 in doc/design_review.rst).
 
 ## Commands
 
