@@ -19,6 +19,7 @@ import numpy as np
 import loop_measure as measure
 import model_bench
 from model import step as model_step
+from model.params import CODES, BandLaw
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "ring", "phase_buffer", "divider_buffer", "divider", "counter", "pfd", "pump", "loop_filter")
@@ -38,7 +39,7 @@ TRANSISTOR_CYCLES = 10
 PHASE_STEP = 200e-12
 # settling run: the charge tolerance of its resolved segment and the reference step, each of one sign and
 # size at every corner
-SETTLE_CHARGE_TOLERANCE = 1e-17
+SETTLE_CHARGE_TOLERANCE = model_bench.CHARGE_TOLERANCE
 SETTLE_STEP = 300e-12
 # the calibrated band leaves vctrl up to 0.1 V from its lock point, which C1 takes up through R1 in a tail of
 # about 1 ns decaying with 450 ns at slow, so the step waits 2 us from release
@@ -64,6 +65,8 @@ def arguments():
     parser.add_argument("--settle-step", type=float, default=100e-12, help="settling run: largest time step")
     parser.add_argument("--charge-tolerance", type=float, default=SETTLE_CHARGE_TOLERANCE,
                         help="settling run: charge tolerance of its resolved segment")
+    parser.add_argument("--reference-step", type=float, default=SETTLE_STEP,
+                        help="settling run: the reference step, positive when the reference comes later")
     parser.add_argument("--stop", type=float, default=2.5e-6)
     parser.add_argument("--step", type=float, default=10e-12)
     parser.add_argument("--vctrl", type=float, default=0.6, help="preset run: control voltage at release")
@@ -95,10 +98,13 @@ class Run:
     def simulate(self, stop, step, saved, initial="uic", method="trap", pause=None, checkpoints=(), script=None, options=""):
         """Run the transient and read the saved nodes; pause = (time, control lines) runs those lines at that time;
         at each of the checkpoints the nodes so far are written to NAME.partial.data, so that a run stopped
-        before its end leaves what it reached; script replaces the plain run by its own control lines."""
+        before its end leaves what it reached; script replaces the plain run by its own control lines, built
+        with leg() so that every stop is checked."""
         data = self.folder / f"{self.name}.data"
         columns = " ".join(name if name.startswith("i(") else f"v({name})" for name in saved)
-        run = ["run"] if pause is None else [f"stop when time > {pause[0]:.6e}", "run", *pause[1], "delete all", "resume"]
+        run = leg(None, first=True)
+        if pause is not None:
+            run = [*leg(f"time > {pause[0]:.6e}", first=True), *pause[1], "delete all", *leg(None)]
         if script is not None:
             if pause is not None or checkpoints:
                 raise ValueError("a run takes a script, a pause or checkpoints, one at most")
@@ -108,12 +114,12 @@ class Run:
                 raise ValueError("a run takes a pause or checkpoints, not both")
             run = []
             for index, moment in enumerate(checkpoints):
-                run += [f"stop when time > {moment:.6e}", "resume" if index else "run",
+                run += [*leg(f"time > {moment:.6e}", first=not index),
                         f"wrdata {self.folder / f'{self.name}.partial.data'} {columns}", f'echo "checkpoint_s = {moment:.6e}"', "delete all"]
-            run.append("resume")
+            run += leg(None)
         self.add("* undo the trtol of 1 that xspice devices impose, which tripled the time points", f".option method={method} xtrtol=7 {options}".rstrip(),
                  f".tran {step} {stop} 0 {step} {initial}",
-                 ".control", "set num_threads=1", *run,
+                 ".control", "set num_threads=1", f"let tranend = {stop:.6e}", *run,
                  f"wrdata {data} {columns}",
                  "quit", ".endc", ".end")
         self.text = self.execute()
@@ -128,10 +134,35 @@ class Run:
         self.seconds = resources_of_children() - started
         trigger = re.search(r"(?mi)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted|failed).*$", settled)
         if code != 0 or trigger:
-            failure = trigger.group(0) if trigger else next(
-                (line for line in text.splitlines() if re.search(r"(?i)error|fatal|too small|aborted", line)), "no message")
-            raise SystemExit(f"ngspice failed in the {self.name} run (exit {code}): {failure.strip()}; see {log}")
+            # ngspice's own abort message first, since the stand-ins' notes at t = 0 also say "Error"
+            lines = settled.splitlines()
+            failure = next((line for pattern in (r"(?i)timestep too small|aborted|doAnalyses: \w+:", r"(?i)^\s*(error|fatal)\b",
+                                                 r"(?i)error|fatal|failed")
+                            for line in lines if re.search(pattern, line)), "no message")
+            ended = re.search(r"(?m)^analysis_ended_s = (\S+), before its stop", text)
+            where = f" (the analysis ended at {float(ended.group(1)) * 1e6:.4f} us, before its stop)" if ended else ""
+            raise SystemExit(f"ngspice failed in the {self.name} run (exit {code}): {failure.strip()}{where}; see {log}")
         return text
+
+
+def leg(condition, first=False, reached=None):
+    """Control lines that run the transient on to a stop and end ngspice with exit 1 unless it got there.
+
+    An analysis that aborts ("timestep too small") leaves ngspice in its control block with exit 0, and
+    the next resume starts a new transient from time zero. condition None runs on to the end of the .tran
+    line; reached is the expression that holds once a stop on another condition than time was met.
+    """
+    if condition is None:
+        condition, reached = None, "last >= tranend * (1 - 1e-5)"
+    elif reached is None:
+        match = re.fullmatch(r"time > (\$&)?(\S+)", condition)
+        if not match:
+            raise ValueError(f"a stop on {condition!r} needs the expression that shows it was reached")
+        # $& prints a vector to six digits, so the stop may come a little before the vector's own value
+        reached = f"last > {match.group(2)} * (1 - 1e-5)" if match.group(1) else f"last > {match.group(2)}"
+    return [*([f"stop when {condition}"] if condition else []), "run" if first else "resume",
+            "let last = time[length(time) - 1]",
+            f"if not({reached})", 'echo "analysis_ended_s = $&last, before its stop"', "quit 1", "end"]
 
 
 def operating_point(run, scope):
@@ -160,16 +191,16 @@ def supplies():
 
 def reference(delay, period=REFERENCE_PERIOD, step=0.0):
     """The reference through a kit inverter pair, with real edges; with a step, vrefselect at 1 picks a copy
-    of it whose edges come that much later."""
+    of it whose edges come that much later (earlier for a negative step)."""
     high = period / 2 - 30e-12
     lines = ["* reference through a kit inverter pair, real edges"]
     if step:
         # altering a running pulse source broke the fast corner's settling run in trap 160 ns later, so the
         # moved copy runs from the start and a DC level picks it
         lines += [f"vrefnominal refnominal 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})",
-                  f"vreflate reflate 0 pulse(0 {{vdd}} {delay + step} 30p 30p {high} {period})",
+                  f"vrefmoved refmoved 0 pulse(0 {{vdd}} {delay + step} 30p 30p {high} {period})",
                   "vrefselect refselect 0 0",
-                  "brefsource refsource 0 v=v(refselect) > 0.5 ? v(reflate) : v(refnominal)"]
+                  "brefsource refsource 0 v=v(refselect) > 0.5 ? v(refmoved) : v(refnominal)"]
     else:
         lines += [f"vrefsource refsource 0 pulse(0 {{vdd}} {delay} 30p 30p {high} {period})"]
     return lines + ["rrefsource refsource refdrive 200",
@@ -277,59 +308,48 @@ def without(top, names):
     return top
 
 
-class BandTable:
-    """The ring fit as a table: the period quadratic in vctrl through the three fitted levels at each
-    fitted code, and linear in code between fitted codes, so that every code from 0 to 31 is covered."""
+def target_band(law, ratio):
+    """The band whose mid-window frequency lies nearest the target."""
+    return min(range(CODES), key=lambda code: abs(law.ghz(code, 0.6) - ratio * 0.1))
 
-    def __init__(self, rows):
-        self.codes = sorted({code for code, _, _ in rows})
-        self.levels = sorted({volts for _, volts, _ in rows})
-        if len(self.levels) != 3 or self.codes[0] != 0 or self.codes[-1] != 31:
-            raise measure.MeasureError("the ring fit needs three control levels and codes 0 to 31 at its ends")
-        period = {(code, volts): 1 / ghz for code, volts, ghz in rows}
-        offsets = [volts - 0.6 for volts in self.levels]
-        # coefficients of period_ns = c0 + c1 dv + c2 dv^2 at each fitted code
-        self.coefficients = np.array([np.polyfit(offsets, [period[code, volts] for volts in self.levels], 2)[::-1]
-                                      for code in self.codes])
 
-    def period_ns(self, code, volts):
-        dv = min(max(volts, 0.1), 1.1) - 0.6
-        c = [np.interp(code, self.codes, self.coefficients[:, k]) for k in range(3)]
-        return c[0] + c[1] * dv + c[2] * dv * dv
+def alpha(law):
+    """alpha of the straight law 1/f = k (alpha + code) at 0.6 V."""
+    slope, offset = np.polyfit(range(CODES), [1 / law.ghz(code, 0.6) for code in range(CODES)], 1)
+    return offset / slope
 
-    def ghz(self, code, volts):
-        return 1 / self.period_ns(code, volts)
 
-    def alpha(self):
-        """alpha of the straight law 1/f = k (alpha + code) at 0.6 V."""
-        slope, offset = np.polyfit(self.codes, [self.period_ns(code, 0.6) for code in self.codes], 1)
-        return offset / slope
+def write_stand_in(law, path, capacitance, ratio):
+    """Ring and divider together as a subcircuit whose frequency is the model's own band law: at each code a
+    quadratic in vctrl through the three fitted levels, straight beyond them with the end slopes. Two
+    oscillators give f/N and f/8 directly, so the analog time step follows the divided clocks."""
+    low_level, middle, high_level = law.knots
 
-    def target_band(self, ratio):
-        """The band whose mid-window frequency lies nearest the target."""
-        return min(range(32), key=lambda code: abs(self.ghz(code, 0.6) - ratio * 0.1))
+    def lookup(values):
+        return "pwl(v(code), " + ", ".join(f"{code}, {value:.8e}" for code, value in enumerate(values)) + ")"
 
-    def stand_in(self, path, capacitance, ratio):
-        """Ring and divider together as a subcircuit that follows this table; two oscillators give f/N and f/8
-        directly, so the analog time step follows the divided clocks."""
-        def lookup(k):
-            return "pwl(v(code), " + ", ".join(f"{code}, {value:.6e}" for code, value in zip(self.codes, self.coefficients[:, k])) + ")"
-        table_period = f"{lookup(0)}+{lookup(1)}*v(dv)+{lookup(2)}*v(dv)*v(dv)"
-        path.write_text("\n".join([
-            ".subckt ring_divider_table vdd gnd vctrl b0 b1 b2 b3 b4 force2 hold fb f8",
-            "* the varactors' load on vctrl, which is part of the loop filter's C2",
-            f"cvctrl vctrl gnd {capacitance:.4e}",
-            "bcode code gnd v=" + "+".join(f"{1 << bit}*u(v(b{bit})-{vdd() / 2})" for bit in range(5)),
-            "bdv dv gnd v=min(max(v(vctrl),0.1),1.1)-0.6",
-            f"bperiod period gnd v={table_period}",
-            f"bdivided divided gnd v=1/(v(period)*{ratio})",
-            "beighth eighth gnd v=1/(v(period)*8)",
-            "aoscfb divided fbclock osc",
-            "aosc8 eighth clock8 osc",
-            ".model osc d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=150e-12 fall_delay=150e-12)",
-            "aout [fbclock clock8] [fb f8] out",
-            ".model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-            ".ends", ""]))
+    quadratics = np.array([law.quadratic(code) for code in range(CODES)])
+    ends = np.array(law.ends)
+    inside = f"{lookup(quadratics[:, 2])}+{lookup(quadratics[:, 1])}*v(dv)+{lookup(quadratics[:, 0])}*v(dv)*v(dv)"
+    below = f"{lookup(ends[:, 0])}+{lookup(ends[:, 1])}*(v(vctrl)-{low_level})"
+    above = f"{lookup(ends[:, 2])}+{lookup(ends[:, 3])}*(v(vctrl)-{high_level})"
+    floor = lookup([law.floor_ghz(code) for code in range(CODES)])
+    path.write_text("\n".join([
+        ".subckt ring_divider_table vdd gnd vctrl b0 b1 b2 b3 b4 force2 hold fb f8",
+        "* the varactors' load on vctrl, which is part of the loop filter's C2",
+        f"cvctrl vctrl gnd {capacitance:.4e}",
+        "bcode code gnd v=" + "+".join(f"{1 << bit}*u(v(b{bit})-{vdd() / 2})" for bit in range(5)),
+        f"bdv dv gnd v=v(vctrl)-{middle}",
+        "* ring frequency in GHz",
+        f"bfrequency frequency gnd v=max(v(vctrl) < {low_level} ? {below} : (v(vctrl) > {high_level} ? {above} : {inside}), {floor})",
+        f"bdivided divided gnd v=v(frequency)/{ratio}",
+        "beighth eighth gnd v=v(frequency)/8",
+        "aoscfb divided fbclock osc",
+        "aosc8 eighth clock8 osc",
+        ".model osc d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=150e-12 fall_delay=150e-12)",
+        "aout [fbclock clock8] [fb f8] out",
+        ".model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        ".ends", ""]))
 
 
 # settling run: ring, divider and counter as stand-ins fitted at the corner, the bias, PFD, pump and filter
@@ -352,30 +372,31 @@ def released(data):
     return measure.rising_edges(data["time"][late], -data["hold"][late], -level)
 
 
-def settle(folder, table, capacitance, ratio, band, max_step=100e-12, tolerance=SETTLE_CHARGE_TOLERANCE):
-    """Calibration from band, release, pull-in, then the resolved segment with the reference stepped
+def settle(folder, law, capacitance, ratio, band, max_step=100e-12, tolerance=SETTLE_CHARGE_TOLERANCE, step=SETTLE_STEP):
+    """Calibration from band, release, pull-in, then the resolved segment with the reference stepped by step
     SETTLE_BEFORE_STEP after release; returns the data, the step and resolved times, and the CPU time."""
     level = vdd() / 2
     stand_in = folder / "settle_ring_divider.spice"
-    table.stand_in(stand_in, capacitance, ratio)
+    write_stand_in(law, stand_in, capacitance, ratio)
     run = Run(folder, "settle")
     run.add(f".include {stand_in}", *loop_top(folder, settle_top), *supplies(),
             "* the stand-in drives no phase outputs",
             "routip outip vcc 1k", "routin outin vcc 1k", "routqp outqp vcc 1k", "routqn outqn vcc 1k",
-            *reference(3e-9, step=SETTLE_STEP), *logic(ratio, band, stand_ins=True, monitored=("lock",)), top_instance())
+            *reference(3e-9, step=step), *logic(ratio, band, stand_ins=True, monitored=("lock",)), top_instance())
     before = round(SETTLE_BEFORE_STEP / REFERENCE_PERIOD)
     # the copies switch a quarter period after a reference edge, where both are high
-    script = ["stop when time > 100n", "run", "delete all", f"stop when v(hold) < {level}", "resume",
+    script = [*leg("time > 100n", first=True),
+              "delete all", *leg(f"v(hold) < {level}", reached=f"v(hold)[length(time) - 1] < {level}"),
               f"meas tran heldedge when v(ref)={level} rise=last",
               f"let stepat = heldedge + {before * REFERENCE_PERIOD + REFERENCE_PERIOD / 4:.6e}",
               f"let resolveat = stepat - {RESOLVED_BEFORE_STEP:.6e}",
               f"let stopat = stepat + {SETTLE_AFTER_STEP:.6e}",
               'echo "settle_step_at_s = $&stepat"', 'echo "settle_resolved_at_s = $&resolveat"',
-              "delete all", "stop when time > $&resolveat", "resume",
+              "delete all", *leg("time > $&resolveat"),
               f"option chgtol={tolerance:.3g}",
-              "delete all", "stop when time > $&stepat", "resume",
+              "delete all", *leg("time > $&stepat"),
               "alter vrefselect dc = 1",
-              "delete all", "stop when time > $&stopat", "resume"]
+              "delete all", *leg("time > $&stopat")]
     data = run.simulate(SETTLE_BOUND, max_step, RESOLVED_SAVED, script=script)
     if len(released(data)) < 1:
         raise measure.MeasureError(f"the calibration was not released by {data['time'][-1] * 1e6:.2f} us")
@@ -559,7 +580,7 @@ def presets(voltages):
     return lines
 
 
-def transistors(folder, table, ratio, band):
+def transistors(folder, law, ratio, band):
     """The loop on transistors, released near lock on the given band with a small phase error.
 
     The supplies ramp at the start, and the bias, ring, pump and filter nodes that would take up to 1 us to
@@ -571,7 +592,7 @@ def transistors(folder, table, ratio, band):
     PHASE_STEP, and releases hold two reference periods later, once the detector pairs those edges.
     """
     warm, warm_seconds = warm_start(folder, ratio, band)
-    guess = ratio / table.ghz(band, 0.6) * 1e-9
+    guess = ratio / law.ghz(band, 0.6) * 1e-9
     pause = RETIME_AFTER + 3.1 * guess
     level = vdd() / 2
     # the divider's first edge after the presets comes from its start-up state, so the period is read after it
@@ -612,7 +633,7 @@ def transistors(folder, table, ratio, band):
     if abs(mean) < 20e-12:
         raise measure.MeasureError(f"mean phase error {mean * 1e12:.1f} ps is too small to show the sign of the correction")
     held_vctrl = float(np.interp(release - 1e-9, data["time"], data["vctrl"]))
-    gain = np.sign(table.ghz(band, held_vctrl + 0.1) - table.ghz(band, held_vctrl - 0.1))
+    gain = np.sign(law.ghz(band, held_vctrl + 0.1) - law.ghz(band, held_vctrl - 0.1))
     first, last = errors[0, 0], errors[-1, 0] + max(errors[-1, 1], 0)
     swing = vctrl_change(data, first, last)
     period = measure.frequency(reference_edges[reference_edges > release], TRANSISTOR_CYCLES) ** -1
@@ -698,22 +719,20 @@ def main():
             # the transistor run needs only the target band and the gain's sign, so only the ring is fitted
             codes, frequencies, _ = model_bench.fit_ring(folder, TRANSISTOR_FIT_CODES)
             fit_seconds = model_bench.Deck.seconds
-            table = BandTable([(code, volts, ghz) for code, row in zip(codes, frequencies)
-                               for volts, ghz in zip(model_bench.FIT_VCTRL, row)])
-            target = table.target_band(options.ratio)
-            show({"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": table.ghz(target, 0.6)})
-            checks, seconds = transistors(folder, table, options.ratio, target)
+            law = BandLaw(codes, model_bench.FIT_VCTRL, frequencies)
+            target = target_band(law, options.ratio)
+            show({"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": law.ghz(target, 0.6)})
+            checks, seconds = transistors(folder, law, options.ratio, target)
             show(checks | {"transistor_band": target, "transistor_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
         source = f"signoff sim signoff/blequa.toml loop --corner {os.environ.get('SIGNOFF_CORNER', 'typ')} at {model_bench.revision()}"
         params, fit_figures, _ = model_bench.parameters(folder, source, with_noise=False)
         fit_seconds = model_bench.Deck.seconds
-        table = BandTable([(code, volts, ghz) for code, row in zip(params.codes, params.f_ghz)
-                           for volts, ghz in zip(params.vctrl_points, row)])
+        law = params.band_law()
         capacitance = params.vctrl_cap_f
-        target = table.target_band(options.ratio)
+        target = target_band(law, options.ratio)
         start = max(target - 1, 0) if options.band is None else options.band
-        show(fit_figures | {"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": table.ghz(target, 0.6), "fit_alpha": table.alpha()})
+        show(fit_figures | {"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": law.ghz(target, 0.6), "fit_alpha": alpha(law)})
         if options.mode == "full":
             data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
             if options.probe:
@@ -722,13 +741,13 @@ def main():
             show(lock_figures(data) | {"cpu_s": seconds})
             return
         if options.mode == "settle":
-            data, step_at, resolved_at, seconds = settle(folder, table, capacitance, options.ratio, start,
-                                                         options.settle_step, options.charge_tolerance)
+            data, step_at, resolved_at, seconds = settle(folder, law, capacitance, options.ratio, start,
+                                                         options.settle_step, options.charge_tolerance, options.reference_step)
             figures = calibration_figures(data)
             if resolved_at > step_at - 10 * REFERENCE_PERIOD or resolved_at < figures["release_us"] * 1e-6:
                 raise measure.MeasureError("the resolved segment must start after release and hold ten cycles before the step")
-            show(figures | resolved_figures(data, step_at, resolved_at) | {"step_ps": SETTLE_STEP * 1e12}
-                 | model_agreement(data, params, options.ratio, step_at, SETTLE_STEP)
+            show(figures | resolved_figures(data, step_at, resolved_at) | {"step_ps": options.reference_step * 1e12}
+                 | model_agreement(data, params, options.ratio, step_at, options.reference_step)
                  | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
     except measure.MeasureError as error:
