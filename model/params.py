@@ -265,7 +265,18 @@ class BandLaw:
         else:
             value = self._inner(code, volts)
         # a straight extension can't stop the ring
-        return max(value, 0.05 * min(low, high))
+        return max(value, self.floor_ghz(code))
+
+    def quadratic(self, code):
+        """(a, b, c) of f = a x^2 + b x + c in GHz with x = volts - the middle level, for a law of three levels."""
+        if len(self.knots) != 3:
+            raise ParamsError("only a law of three control levels is one quadratic a code")
+        _, a, b, c = self.splines[code][1]
+        return a, b, c
+
+    def floor_ghz(self, code):
+        low, _, high, _ = self.ends[code]
+        return 0.05 * min(low, high)
 
     def kvco_mhz_v(self, code, volts):
         """Gain df/dvctrl in MHz/V, signed."""

@@ -36,17 +36,25 @@ def phase_step(params, ratio, band, s, vctrl, step_s, cycles):
 def release_response(params, ratio, band, s, vctrl, error_s, step_edge, step_s, edges):
     """Phase error at each reference edge after the loop is released on band with its control at vctrl.
 
-    Reference edge 0 is the last under hold, and its feedback edge follows it by error_s. The loop runs
-    from the end of that comparison, and every reference edge from step_edge on comes step_s later.
-    Returns the errors at reference edges 1 to edges.
+    Reference edge 0 is the last under hold, and the detector paired it with a feedback edge error_s from
+    it: after it within half a period, or before it within a period, in which case that feedback edge had
+    set dn first. The loop runs from the end of that comparison, and every reference edge from step_edge on
+    comes step_s later. Returns the errors at reference edges 1 to edges.
     """
     period = 1 / REFERENCE_HZ
-    if not 0 < error_s < period / 2:
-        raise ValueError("the feedback edge must follow the last held reference edge within half a period")
+    if not (0 < error_s < period / 2 or -period < error_s < 0):
+        raise ValueError("the feedback edge must follow the last held reference edge within half a period "
+                         "or lead it within a period")
     if not isinstance(edges, int) or not isinstance(step_edge, int) or not 2 <= step_edge <= edges:
         raise ValueError("the step must come on reference edges 2 to edges")
     plant = Plant(dataclasses.replace(params, hold_v=vctrl), ratio, vctrl=vctrl)
-    plant.divider = ratio - error_s * params.band_law().ghz(band, vctrl) * 1e9
+    ghz = params.band_law().ghz(band, vctrl)
+    if error_s > 0:
+        plant.divider = ratio - error_s * ghz * 1e9
+    else:
+        # dn is already set, and the next feedback edge comes a period after the leading one
+        plant.dn, plant.dn_time = True, error_s
+        plant.divider = ratio - (period + error_s) * ghz * 1e9
     plant.cycle(band=band, s=s, hold=1)
     errors = []
     for edge in range(1, edges + 1):

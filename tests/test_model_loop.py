@@ -169,7 +169,17 @@ def test_release_off_frequency_drifts_by_the_gain_sign():
     assert abs(errors[148]) < 50e-12
 
 
-@pytest.mark.parametrize("error_s, step_edge", [(0.0, 10), (-100e-12, 10), (6e-9, 10), (100e-12, 1), (100e-12, 31)])
+def test_release_with_the_feedback_leading_starts_from_its_error():
+    # the detector paired the held reference edge with a feedback edge 7.5 ns before it
+    params = LoopParams.from_law(9.2, 4.72, 0.18)
+    lock = params.band_law().vctrl_for(12, 2.0, 0.6)
+    errors = step.release_response(params, 20, 12, 18, lock, -7.5e-9, 150, 300e-12, 200)
+    assert errors[0] == pytest.approx(-7.5e-9, abs=2e-12)
+    assert -7.5e-9 < errors[1] < errors[0] + 1e-9
+    assert abs(errors[148]) < 50e-12
+
+
+@pytest.mark.parametrize("error_s, step_edge", [(0.0, 10), (-10.5e-9, 10), (6e-9, 10), (100e-12, 1), (100e-12, 31)])
 def test_release_rejects_a_start_it_cannot_take(error_s, step_edge):
     with pytest.raises(ValueError):
         step.release_response(LoopParams.from_law(9.2, 4.72, 0.18), 20, 12, 18, 0.6, error_s, step_edge, 300e-12, 30)
