@@ -55,6 +55,7 @@ SHORT_F = 1e-2
 NOISE_SCALE = 16
 STEP_LAG = 200e-12
 HOLD_CYCLES, LOCK_CYCLES, LAG_CYCLES = 1, 4, 16
+CHARGE_TOLERANCE = 1e-17
 LAG_BAND = (1e6, 6e6)
 
 OFFSETS = np.logspace(math.log10(10e3), math.log10(50e6), 241)
@@ -546,7 +547,10 @@ def pfd_pump_run(folder, name, scale, vctrl_cap, edges, sign):
              "* ammeter between the pump and the filter node", "vsense pumpout vctrl 0",
              filter_instance("vctrl"),
              "* the ring's varactors on vctrl, a plate of about the capacitance that the ring fit measured",
-             f"xcvaractor vctrl 0 cap_cmim w={side:.3e} l={side:.3e} m=1")
+             f"xcvaractor vctrl 0 cap_cmim w={side:.3e} l={side:.3e} m=1",
+             "* the charge tolerance of the pump bench and of the settling run's resolved segment: at the default",
+             "* 10 fC the step passed over the 11 fC of a cycle and the response read 1.09 where it is 0.93 at typ",
+             f".option chgtol={CHARGE_TOLERANCE:g}")
     if not has_port("loop_filter", "ihold"):
         deck.add("rihold ihold 0 12k")
     deck.run(f"tran 10p {stop:.4e} 0 100p", f"wrdata {deck.name}.data v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)")
