@@ -129,9 +129,7 @@ class Run:
         """Write the deck, run ngspice on it, and return its log; any error, abort or failed step stops the bench."""
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join(self.lines) + "\n")
-        started = resources_of_children()
-        code, text, settled = model_bench.ngspice(deck, log)
-        self.seconds = resources_of_children() - started
+        code, text, settled, self.seconds = model_bench.ngspice(deck, log)
         trigger = re.search(r"(?mi)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted|failed).*$", settled)
         if code != 0 or trigger:
             # ngspice's own abort message first, since the stand-ins' notes at t = 0 also say "Error"
@@ -172,11 +170,6 @@ def operating_point(run, scope):
     if not voltages:
         raise measure.MeasureError(f"the {run.name} operating point printed no node of {', '.join(scope)}")
     return voltages
-
-
-def resources_of_children():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 def vdd():
@@ -397,7 +390,9 @@ def settle(folder, law, capacitance, ratio, band, max_step=100e-12, tolerance=SE
               "delete all", *leg("time > $&stepat"),
               "alter vrefselect dc = 1",
               "delete all", *leg("time > $&stopat")]
-    data = run.simulate(SETTLE_BOUND, max_step, RESOLVED_SAVED, script=script)
+    # gear: under trap the first step after a source's breakpoint or across a detector edge at the default
+    # charge tolerance can send the Newton iteration to NaN, after which no shorter step recovers
+    data = run.simulate(SETTLE_BOUND, max_step, RESOLVED_SAVED, method="gear", script=script)
     if len(released(data)) < 1:
         raise measure.MeasureError(f"the calibration was not released by {data['time'][-1] * 1e6:.2f} us")
     step_at, resolved_at = settle_moment(run.text, "step"), settle_moment(run.text, "resolved")

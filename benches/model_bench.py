@@ -13,7 +13,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -72,6 +74,7 @@ class Deck:
 
     seconds = 0.0
     by_name = {}
+    lock = threading.Lock()
 
     def __init__(self, folder, name, title):
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -87,12 +90,11 @@ class Deck:
     def run(self, *control):
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text("\n".join([*self.lines, ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]) + "\n")
-        started = children_seconds()
-        code, text, settled = ngspice(deck, log)
-        spent = children_seconds() - started
-        Deck.seconds += spent
+        code, text, settled, spent = ngspice(deck, log)
         stage = re.sub(r"_c?\d+$", "", self.name)
-        Deck.by_name[stage] = Deck.by_name.get(stage, 0.0) + spent
+        with Deck.lock:
+            Deck.seconds += spent
+            Deck.by_name[stage] = Deck.by_name.get(stage, 0.0) + spent
         failure = re.search(r"(?mi)^.*(error|fatal|timestep too small|aborted|failed).*$", settled)
         if code != 0 or failure:
             line = failure.group(0).strip() if failure else "no message"
@@ -104,13 +106,18 @@ class Deck:
 
 
 def ngspice(deck, log):
-    """Run ngspice in batch on deck in its folder, its output in log: the exit code, the log, and the log
-    without failed homotopy steps, each of which is followed by the next method, so only the outcome counts."""
+    """Run ngspice in batch on deck in its folder, its output in log: the exit code, the log, the log
+    without failed homotopy steps, each of which is followed by the next method, so only the outcome counts,
+    and the run's own CPU seconds, which stay its own when decks run side by side."""
     # line-buffered, so that ngspice's notes on stderr never land inside a printed line
     with open(log, "w") as output:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT, cwd=deck.parent)
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
+                                   cwd=deck.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    return done.returncode, text, re.sub(r"(?i)warning: (dynamic gmin|true gmin|source) stepping failed", "", text)
+    seconds = usage.ru_utime + usage.ru_stime
+    return process.returncode, text, re.sub(r"(?i)warning: (dynamic gmin|true gmin|source) stepping failed", "", text), seconds
 
 
 def children_seconds():
@@ -510,7 +517,11 @@ def pfd_pump_step(folder, scale, unit, vctrl_cap):
     charge in lock, which drifts while the open loop lets vctrl wander, is common to both runs and drops out.
     """
     edges = [5e-9 + k / REFERENCE_HZ for k in range(HOLD_CYCLES + LOCK_CYCLES + LAG_CYCLES + 1)]
-    runs = {name: pfd_pump_run(folder, name, scale, vctrl_cap, edges, sign) for name, sign in (("late", 1), ("early", -1))}
+    # the two decks side by side, one thread each, since each takes minutes at the resolved tolerance
+    with ThreadPoolExecutor(2) as pool:
+        futures = {name: pool.submit(pfd_pump_run, folder, name, scale, vctrl_cap, edges, sign)
+                   for name, sign in (("late", 1), ("early", -1))}
+        runs = {name: future.result() for name, future in futures.items()}
     return pfd_pump_figures(runs["late"], runs["early"], edges, scale * unit)
 
 
