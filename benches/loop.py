@@ -714,7 +714,10 @@ def main():
             # the transistor run needs only the target band and the gain's sign, so only the ring is fitted
             codes, frequencies, _ = model_bench.fit_ring(folder, TRANSISTOR_FIT_CODES)
             fit_seconds = model_bench.Deck.seconds
-            law = BandLaw(codes, model_bench.FIT_VCTRL, frequencies)
+            # few codes, so the period runs straight between them, as it nearly does (1/f = k (alpha + code))
+            periods = 1 / np.asarray(frequencies)
+            law = BandLaw(list(range(CODES)), model_bench.FIT_VCTRL,
+                          (1 / np.array([np.interp(range(CODES), codes, column) for column in periods.T]).T).tolist())
             target = target_band(law, options.ratio)
             show({"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": law.ghz(target, 0.6)})
             checks, seconds = transistors(folder, law, options.ratio, target)
