@@ -243,3 +243,28 @@ The design was read as built after the logic, the model and the three corners ha
      - misses the CI budget
      - The settling run is split in time: calibration, release and pull-in at the default tolerance, then 0.9 µs at 1e-17 C in the same transient, from which the lock figure, the step and the model comparison come. A second run from reset with a manual band and presets, the first form, repeated the hold and the pull-in at 1e-17 C, some 2.8 µs, about an hour of CPU a corner with the slip path (doc/notes/loop-settle-resolved.md). The tolerance of the figures is never loosened; the halving check is in the same note.
      - Each bench's cpu_s in the README's CPU table.
+
+Review of the lock detector and the settling run
+------------------------------------------------
+
+The repair of the lock detector and of the settling run was read as built on 11dd93b, with a clean-clone CI run, the settling runs read edge by edge, and two cases run outside CI: the settling run at fast with the reference step reversed, and the model released from the settling runs' own data. R5-A to R5-E concern the corrector and stand with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R5-F
+     - The settling run at fast with a −300 ps step stopped at 2.104 µs, still at the default charge tolerance, with "timestep too small" at the bias cell's xq3 after the VBIC temperature limiter received NaN. Up to the step the deck differs from CI's only in an idle source's edges. The control script then resumed into a second transient from time zero and ran for about 95 CPU minutes before the bench failed on its log.
+     - CI can abort on any change, and a time-out hides the cause
+     - The breakdown is trap's, at a detector edge crossed in one long step or at the first step after a source's breakpoint, and the HBT only reports it (``doc/notes/loop-settle-abort.md``). The settling run runs under gear. Every stop and resume of the loop bench checks that the analysis reached its stop and ends ngspice with exit 1 if not, and the bench fails with ngspice's own message.
+     - Settling runs at every corner with +300 ps, −300 ps and +2 ns steps (``make settle-steps``), each to its end; ``tests/test_loop_abort.py`` on a deck made to abort.
+   * - R5-G
+     - The model's response to the settling run's step differed by 13.8, 6.6 and 6.4% (typ, slow, fast) and fell faster than the run, so its loop gain was 10 to 20% high, and the bandwidth, margin and jitter figures carried that error.
+     - rows judged on a biased model
+     - The model bench's detector-and-pump decks ran at the default charge tolerance and read the pump's response 18% high at typ. They now run at 1e-17 C. The ring stand-in followed a period quadratic and the model a frequency quadratic through the same points, 2 to 3% apart in gain. The stand-in now follows the model's own band law (``doc/notes/model-loop-gain.md``).
+     - ``loop.model_error_pct`` at every corner in the ``loop`` bench; the stand-in's frequency against the law in ``tests/test_loop_models.py``.
