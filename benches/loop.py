@@ -39,7 +39,7 @@ TRANSISTOR_CYCLES = 10
 PHASE_STEP = 200e-12
 # settling run: the charge tolerance of its resolved segment and the reference step, each of one sign and
 # size at every corner
-SETTLE_CHARGE_TOLERANCE = model_bench.CHARGE_TOLERANCE
+SETTLE_CHARGE_TOLERANCE = 1e-17
 SETTLE_STEP = 300e-12
 # the calibrated band leaves vctrl up to 0.1 V from its lock point, which C1 takes up through R1 in a tail of
 # about 1 ns decaying with 450 ns at slow, so the step waits 2 us from release
@@ -347,10 +347,10 @@ def write_stand_in(law, path, capacitance, ratio):
 
 # settling run: ring, divider and counter as stand-ins fitted at the corner, the bias, PFD, pump and filter
 # on transistors, the logic acting. One transient: the logic calibrates and releases the loop, which pulls
-# in at ngspice's default charge tolerance; RESOLVED_BEFORE_STEP before the step the tolerance tightens to
-# one that resolves the pump's sub-femtocoulomb charges, and the lock figure, the step and the model
-# comparison come from that resolved segment. ngspice applies an option changed between a stop and the
-# resume from the next time point.
+# in at ngspice's default charge tolerance under gear; RESOLVED_BEFORE_STEP before the step the tolerance
+# tightens to one that resolves the pump's sub-femtocoulomb charges and the method returns to trap, and the
+# lock figure, the step and the model comparison come from that resolved segment. ngspice applies an option
+# changed between a stop and the resume from the next time point, the method too.
 
 def settle_top(top):
     top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"))
@@ -386,12 +386,13 @@ def settle(folder, law, capacitance, ratio, band, max_step=100e-12, tolerance=SE
               f"let stopat = stepat + {SETTLE_AFTER_STEP:.6e}",
               'echo "settle_step_at_s = $&stepat"', 'echo "settle_resolved_at_s = $&resolveat"',
               "delete all", *leg("time > $&resolveat"),
-              f"option chgtol={tolerance:.3g}",
+              f"option chgtol={tolerance:.3g}", "option method=trap",
               "delete all", *leg("time > $&stepat"),
               "alter vrefselect dc = 1",
               "delete all", *leg("time > $&stopat")]
-    # gear: under trap the first step after a source's breakpoint or across a detector edge at the default
-    # charge tolerance can send the Newton iteration to NaN, after which no shorter step recovers
+    # gear up to the resolved segment: under trap at the default charge tolerance a detector edge crossed in one
+    # long step, or the first step after a source's breakpoint, can send the Newton iteration to NaN. The
+    # resolved segment's tolerance keeps the steps at the edges short, and there trap costs two thirds of gear
     data = run.simulate(SETTLE_BOUND, max_step, RESOLVED_SAVED, method="gear", script=script)
     if len(released(data)) < 1:
         raise measure.MeasureError(f"the calibration was not released by {data['time'][-1] * 1e6:.2f} us")

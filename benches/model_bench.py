@@ -57,7 +57,8 @@ SHORT_F = 1e-2
 NOISE_SCALE = 16
 STEP_LAG = 200e-12
 HOLD_CYCLES, LOCK_CYCLES, LAG_CYCLES = 1, 4, 16
-CHARGE_TOLERANCE = 1e-17
+# resolves a cycle's charge of about 11 fC: 1e-17 C reads the same response within 0.03% at 1.4 times the CPU
+CHARGE_TOLERANCE = 1e-16
 LAG_BAND = (1e6, 6e6)
 
 OFFSETS = np.logspace(math.log10(10e3), math.log10(50e6), 241)
@@ -559,8 +560,8 @@ def pfd_pump_run(folder, name, scale, vctrl_cap, edges, sign):
              filter_instance("vctrl"),
              "* the ring's varactors on vctrl, a plate of about the capacitance that the ring fit measured",
              f"xcvaractor vctrl 0 cap_cmim w={side:.3e} l={side:.3e} m=1",
-             "* the charge tolerance of the pump bench and of the settling run's resolved segment: at the default",
-             "* 10 fC the step passed over the 11 fC of a cycle and the response read 1.09 where it is 0.93 at typ",
+             "* at the default charge tolerance of 10 fC the step passed over the 11 fC of a cycle, and the response",
+             "* read 1.09 where it is 0.93 at typ",
              f".option chgtol={CHARGE_TOLERANCE:g}")
     if not has_port("loop_filter", "ihold"):
         deck.add("rihold ihold 0 12k")
