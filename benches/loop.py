@@ -12,6 +12,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -347,10 +348,10 @@ def write_stand_in(law, path, capacitance, ratio):
 
 # settling run: ring, divider and counter as stand-ins fitted at the corner, the bias, PFD, pump and filter
 # on transistors, the logic acting. One transient: the logic calibrates and releases the loop, which pulls
-# in at ngspice's default charge tolerance under gear; RESOLVED_BEFORE_STEP before the step the tolerance
-# tightens to one that resolves the pump's sub-femtocoulomb charges and the method returns to trap, and the
-# lock figure, the step and the model comparison come from that resolved segment. ngspice applies an option
-# changed between a stop and the resume from the next time point, the method too.
+# in at ngspice's default charge tolerance; RESOLVED_BEFORE_STEP before the step the tolerance tightens to
+# one that resolves the pump's sub-femtocoulomb charges, and the lock figure, the step and the model
+# comparison come from that resolved segment. ngspice applies an option changed between a stop and the
+# resume from the next time point.
 
 def settle_top(top):
     top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"))
@@ -386,13 +387,12 @@ def settle(folder, law, capacitance, ratio, band, max_step=100e-12, tolerance=SE
               f"let stopat = stepat + {SETTLE_AFTER_STEP:.6e}",
               'echo "settle_step_at_s = $&stepat"', 'echo "settle_resolved_at_s = $&resolveat"',
               "delete all", *leg("time > $&resolveat"),
-              f"option chgtol={tolerance:.3g}", "option method=trap",
+              f"option chgtol={tolerance:.3g}",
               "delete all", *leg("time > $&stepat"),
               "alter vrefselect dc = 1",
               "delete all", *leg("time > $&stopat")]
-    # gear up to the resolved segment: under trap at the default charge tolerance a detector edge crossed in one
-    # long step, or the first step after a source's breakpoint, can send the Newton iteration to NaN. The
-    # resolved segment's tolerance keeps the steps at the edges short, and there trap costs two thirds of gear
+    # gear: under trap a detector edge crossed in one long step at the default charge tolerance, or the first step
+    # after a source's breakpoint, can send the Newton iteration to NaN, after which no shorter step recovers
     data = run.simulate(SETTLE_BOUND, max_step, RESOLVED_SAVED, method="gear", script=script)
     if len(released(data)) < 1:
         raise measure.MeasureError(f"the calibration was not released by {data['time'][-1] * 1e6:.2f} us")
@@ -725,29 +725,38 @@ def main():
             show(checks | {"transistor_band": target, "transistor_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
         source = f"signoff sim signoff/blequa.toml loop --corner {os.environ.get('SIGNOFF_CORNER', 'typ')} at {model_bench.revision()}"
-        params, fit_figures, _ = model_bench.parameters(folder, source, with_noise=False)
-        fit_seconds = model_bench.Deck.seconds
-        law = params.band_law()
-        capacitance = params.vctrl_cap_f
+        ring = model_bench.fit_ring(folder)
+        codes, frequencies, capacitance = ring
+        law = BandLaw(codes, model_bench.FIT_VCTRL, frequencies)
         target = target_band(law, options.ratio)
         start = max(target - 1, 0) if options.band is None else options.band
-        show(fit_figures | {"fit_cpu_s": fit_seconds, "fit_target_band": target, "fit_mid_ghz": law.ghz(target, 0.6), "fit_alpha": alpha(law)})
+        fitted = {"fit_target_band": target, "fit_mid_ghz": law.ghz(target, 0.6), "fit_alpha": alpha(law)}
+        if options.mode == "settle":
+            # the settling run needs only the ring fit, so it runs beside the pump, filter and detector decks
+            # that the model comparison needs at its end
+            with ThreadPoolExecutor(1) as pool:
+                settling = pool.submit(settle, folder, law, capacitance, options.ratio, start, options.settle_step,
+                                       options.charge_tolerance, options.reference_step)
+                params, fit_figures, _ = model_bench.parameters(folder, source, with_noise=False, ring=ring)
+                data, step_at, resolved_at, seconds = settling.result()
+            fit_seconds = model_bench.Deck.seconds
+            figures = calibration_figures(data)
+            if resolved_at > step_at - 10 * REFERENCE_PERIOD or resolved_at < figures["release_us"] * 1e-6:
+                raise measure.MeasureError("the resolved segment must start after release and hold ten cycles before the step")
+            show(fit_figures | {"fit_cpu_s": fit_seconds} | fitted | figures | resolved_figures(data, step_at, resolved_at)
+                 | {"step_ps": options.reference_step * 1e12}
+                 | model_agreement(data, params, options.ratio, step_at, options.reference_step)
+                 | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
+            return
+        params, fit_figures, _ = model_bench.parameters(folder, source, with_noise=False, ring=ring)
+        fit_seconds = model_bench.Deck.seconds
+        show(fit_figures | {"fit_cpu_s": fit_seconds} | fitted)
         if options.mode == "full":
             data, seconds = full(folder, options.ratio, start, options.stop, options.probe)
             if options.probe:
                 show({"cpu_s": seconds, "cpu_s_per_ns": seconds / (options.probe * 1e9)})
                 return
             show(lock_figures(data) | {"cpu_s": seconds})
-            return
-        if options.mode == "settle":
-            data, step_at, resolved_at, seconds = settle(folder, law, capacitance, options.ratio, start,
-                                                         options.settle_step, options.charge_tolerance, options.reference_step)
-            figures = calibration_figures(data)
-            if resolved_at > step_at - 10 * REFERENCE_PERIOD or resolved_at < figures["release_us"] * 1e-6:
-                raise measure.MeasureError("the resolved segment must start after release and hold ten cycles before the step")
-            show(figures | resolved_figures(data, step_at, resolved_at) | {"step_ps": options.reference_step * 1e12}
-                 | model_agreement(data, params, options.ratio, step_at, options.reference_step)
-                 | {"settle_cpu_s": seconds, "cpu_s": fit_seconds + seconds})
             return
     except measure.MeasureError as error:
         raise SystemExit(f"loop measurement failed: {error}")

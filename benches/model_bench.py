@@ -917,16 +917,17 @@ def show(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def parameters(folder, source, with_noise=True):
+def parameters(folder, source, with_noise=True, ring=None):
     """The corner's LoopParams measured from the blocks, with the figures of the measurements.
 
-    Without with_noise the ISF and .noise runs are left out, and the parameters carry no noise data.
+    Without with_noise the ISF and .noise runs are left out, and the parameters carry no noise data. ring
+    is the ring fit of fit_ring() where it has been made already.
     """
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
     table = read_pump_table()
     figures = {}
 
-    codes, frequencies, capacitance = fit_ring(folder)
+    codes, frequencies, capacitance = fit_ring(folder) if ring is None else ring
     gain_sign = 1 if frequencies[codes.index(CAP_CODE)][-1] > frequencies[codes.index(CAP_CODE)][0] else -1
     (folder / "bands.csv").write_text("code," + ",".join(f"f_v{v:.2f}_ghz" for v in FIT_VCTRL) + "\n"
                                       + "".join(f"{c}," + ",".join(f"{f:.5f}" for f in row) + "\n"

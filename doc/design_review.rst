@@ -266,5 +266,5 @@ The repair of the lock detector and of the settling run was read as built on 11d
    * - R5-G
      - The model's response to the settling run's step differed by 13.8, 6.6 and 6.4% (typ, slow, fast) and fell faster than the run, so its loop gain was 10 to 20% high, and the bandwidth, margin and jitter figures carried that error.
      - rows judged on a biased model
-     - The model bench's detector-and-pump decks ran at the default charge tolerance and read the pump's response 18% high at typ. They now run at 1e-17 C. The ring stand-in followed a period quadratic and the model a frequency quadratic through the same points, 2 to 3% apart in gain. The stand-in now follows the model's own band law (``doc/notes/model-loop-gain.md``).
+     - The model bench's detector-and-pump decks ran at the default charge tolerance and read the pump's response 18% high at typ. They now run at 1e-16 C, which reads the response of 1e-17 C within 0.03%. The ring stand-in followed a period quadratic and the model a frequency quadratic through the same points, 2 to 3% apart in gain. The stand-in now follows the model's own band law (``doc/notes/model-loop-gain.md``).
      - ``loop.model_error_pct`` at every corner in the ``loop`` bench; the stand-in's frequency against the law in ``tests/test_loop_models.py``.

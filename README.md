@@ -117,7 +117,7 @@ The least crossover lies at the window edge near 0.89 V, where the ring's gain i
 
 The whole loop on transistors takes about 7.6 s of CPU for each simulated nanosecond, so CI runs the specification's two-run form at every corner (benches/loop.py):
 
-1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring following the model's own band law from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It is one transient under gear (doc/notes/loop-settle-resolved.md), since under trap a detector edge or a source's breakpoint could break the Newton iteration down at any corner (doc/notes/loop-settle-abort.md). It starts one band below the target band for N = 20 at ngspice's default charge tolerance, calibrates, releases the loop and pulls in. 0.4 µs before the step the charge tolerance tightens to 1e-17 C, as the pump and spur benches set it, because at the default the static error wandered by about 20 ps over a microsecond; ngspice applies an option changed between a stop and the resume from the next time point. 2 µs after release the run steps the reference by +300 ps (later) at every corner, by selecting a moved copy of the reference with a DC level (doc/notes/loop-ci-fast-corner.md), and runs 0.5 µs more. The lock figures, the step and the model comparison come from the resolved segment. The model takes the same step from the run's own release, and loop.model_error_pct is the largest difference over the settling as a share of the step (doc/notes/model-loop-gain.md). Every stop of the run is checked: an analysis that ends before its stop ends ngspice at once, and the bench fails with ngspice's own message. loop.lock_kept is 1 where lock was set once before the step and never cleared, with no restart of calibration.
+1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring following the model's own band law from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It is one transient under gear (doc/notes/loop-settle-resolved.md), since under trap a detector edge crossed in one long step or a source's breakpoint could break the Newton iteration down at any corner (doc/notes/loop-settle-abort.md), and it runs beside the pump, filter and detector decks that the model comparison needs at its end. It starts one band below the target band for N = 20 at ngspice's default charge tolerance, calibrates, releases the loop and pulls in. 0.4 µs before the step the charge tolerance tightens to 1e-17 C, as the pump and spur benches set it, because at the default the static error wandered by about 20 ps over a microsecond; ngspice applies an option changed between a stop and the resume from the next time point. 2 µs after release the run steps the reference by +300 ps (later) at every corner, by selecting a moved copy of the reference with a DC level (doc/notes/loop-ci-fast-corner.md), and runs 0.5 µs more. The lock figures, the step and the model comparison come from the resolved segment. The model takes the same step from the run's own release, and loop.model_error_pct is the largest difference over the settling as a share of the step (doc/notes/model-loop-gain.md). Every stop of the run is checked: an analysis that ends before its stop ends ngspice at once, and the bench fails with ngspice's own message. loop.lock_kept is 1 where lock was set once before the step and never cleared, with no restart of calibration.
 2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point until 25 ns; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
 `loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit adec4b6:

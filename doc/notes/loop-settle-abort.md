@@ -52,6 +52,17 @@ A shorter largest step does not remove the hazard, since the detector deck stops
 
 ## Fix
 
-The settling run runs under gear, as the transistor run already does. Gear ran every deck above that trap stopped in, at every largest step, at the same CPU time (detector deck at 100 ps: 60 to 71 s under gear, 56 to 91 s under trap). A detector deck at fast with the feedback swept ±2 ns over 64 cycles ran 4 × 4 µs under trap at 100 ps without a stop, so the breakdown is rare per edge, and a single run that passes shows little. The check on the bench itself is the nine settling runs of loop-settle-steps.md, which each ran to its end under gear, the −300 ps run at fast among them, with lock figures within 0.8 ps of trap's where trap ran.
+The settling run runs under gear, as the transistor run already does. Gear ran every deck above that trap stopped in, at every largest step, at about the same CPU time (detector deck at 100 ps: 60 to 71 s under gear, 56 to 91 s under trap). A detector deck at fast with the feedback swept ±2 ns over 64 cycles ran 4 × 4 µs under trap at 100 ps without a stop, so the breakdown is rare per edge, and a single run that passes shows little. The check on the bench itself is the nine settling runs of loop-settle-steps.md, each of which ran to its end, the −300 ps run at fast among them.
+
+Gear costs CPU time. The clean-clone CI run of b45a3d9 took 64 minutes, with settling runs of 1982 to 2200 CPU s against 1482 to 1686 s under trap in the run of adec4b6, and with the model bench's detector-and-pump decks at 1e-17 C (model-loop-gain.md). The settling run's typical deck, run for its first 1 µs at the default tolerance and for its first 0.4 µs at 1e-17 C, four decks side by side:
+
+| deck | trap (CPU s) | gear (CPU s) |
+|---|---|---|
+| 1 µs, default tolerance, largest step 100 ps | 431 | 549 |
+| 0.4 µs, 1e-17 C, largest step 100 ps | 765 | 1145 |
+
+Since gear cost half as much again at 1e-17 C there, a second form ran gear up to the resolved segment and trap within it. ngspice applies `option method` changed between a stop and the resume, as it does the charge tolerance: on an RC deck driven by a sine, a run switched from trap to gear at its middle matched a run under gear throughout over its second half. The nine settling runs of that form (7a79cd6) took 1682 to 2047 CPU s against 1587 to 2000 s under gear throughout, with nine runs side by side in both, so the saving of the short decks did not carry over to a loop in lock, and the run is under gear throughout.
+
+The loop bench's critical path is shortened instead. The settling run needs only the ring fit, so it now starts right after it and runs beside the pump, filter and detector decks, whose parameters the model comparison takes at its end. In the CI run of b45a3d9 those decks held the settling run back by 6.9 minutes at typ.
 
 These runs were made outside CI on development copies of the decks, which are not kept.

@@ -1,6 +1,6 @@
 # Settling runs with three reference steps
 
-`make settle-steps` runs the settling run at typ, slow and fast with the reference stepped +300 ps (later, the `loop` bench of CI), −300 ps and +2 ns (benches/settle_steps.toml), 2 µs after release. Its last run was on the settling run of 1c51575 (gear, the stand-in on the model's band law, the detector-and-pump decks at 1e-17 C), as `signoff sim benches/settle_steps.toml loop loop_step_early loop_step_large --corner typ,slow,fast -j 9`, the nine runs side by side on the eight cores with one model bench beside them. Every run reached its end.
+`make settle-steps` runs the settling run at typ, slow and fast with the reference stepped +300 ps (later, the `loop` bench of CI), −300 ps and +2 ns (benches/settle_steps.toml), 2 µs after release. Its run on 1c51575 (gear, the stand-in on the model's band law, the detector-and-pump decks at 1e-17 C) is the settling run of the bench as it stands, whose detector-and-pump decks now run at 1e-16 C. It was run as `signoff sim benches/settle_steps.toml loop loop_step_early loop_step_large --corner typ,slow,fast -j 9`, the nine runs side by side on the eight cores with one model bench beside them. Every run reached its end.
 
 | step, corner | residues, band | release (µs), first error (ps) | lock set after release (µs) | lock error before the step (ps) | error at the end (ps) | lock kept, restarts | wide cycles after the step | slips after release | loop.model_error_pct | settling run CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -17,3 +17,5 @@
 The lock error before the step is the worst of the last ten cycles at 1e-17 C, and the error at the end the worst of the last ten cycles after the step. The +2 ns step leaves a tail of 115 to 148 ps after 0.5 µs, which decays with the filter zero. A step of that size is not one that the lock row is judged on, and the logic kept lock through it at every corner. The slips at fast all come in the pull-in, where the feedback starts 7.5 ns ahead of the reference, before lock is set and loss of lock is armed.
 
 The +300 ps runs under trap on the same working tree, just before the move to gear (model-loop-gain.md), read +9.1 and +22.4 ps at typ, +28.1 and +46.8 ps at slow, and +2.2 and +17.1 ps at fast, within 0.8 ps of gear. The CPU times were read with ten runs sharing the eight cores. In the clean-clone CI run of adec4b6 the same run under trap took 1482 to 1686 s.
+
+The nine runs were repeated on 7a79cd6, which ran trap again within the resolved segment (loop-settle-abort.md). Every run reached its end and kept lock. Its lock errors before the step and at the end were within 0.5 ps of the table above, and its model errors within 0.15 percentage points (the largest 4.55% for +2 ns at slow), with settling runs of 1682 to 2047 CPU s.

@@ -26,7 +26,7 @@ The model bench measures the pump's charge response in two runs of the transisto
 | 1e-17 C, largest step 100 ps | 0.843, 0.877, 0.896, 0.907, 0.914, 0.918 | 0.927 | 255 to 258 |
 | default tolerance, largest step 10 ps | 0.844, 0.878, 0.897, 0.908, 0.915, 0.920 | 0.929 | 260 to 269 |
 
-The two resolved decks agree within 0.2%. The run's charge in its first cycles after the step (0.826, 0.813, 0.825, 0.838 of the old model's) is the resolved response's ratio to the old one (0.83, 0.82, 0.83, 0.84). The decks now run at 1e-17 C, the tolerance of the pump bench and of the settling run's resolved segment. The CPU times were read with eight or more runs sharing the eight cores.
+The two resolved decks agree within 0.2%. The same decks at 1e-16 and 1e-15 C read 0.9268 and 0.9295 as the last response against 0.9271 at 1e-17 C, in 182 and 117 to 123 CPU s a deck against 255 to 258 s, run four at a time. The run's charge in its first cycles after the step (0.826, 0.813, 0.825, 0.838 of the old model's) is the resolved response's ratio to the old one (0.83, 0.82, 0.83, 0.84). The decks now run at 1e-16 C, which reads the response of 1e-17 C within 0.03%. The two decks run side by side, one thread each. The CPU times were read with eight or more runs sharing the eight cores.
 
 ## The ring law against the stand-in
 
