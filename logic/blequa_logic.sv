@@ -36,7 +36,8 @@ module blequa_logic #(
     output logic              busy,
     output logic signed [8:0] residue,
     output logic [2:0]        measurements,
-    output logic [4:0]        band_moves
+    output logic [4:0]        band_moves,
+    output logic              bypass
 );
 
     logic [4:0] n;
@@ -100,7 +101,8 @@ module blequa_logic #(
         .clear         (clear),
         .hold          (hold),
         .force2        (force2),
-        .released      (released)
+        .released      (released),
+        .bypass        (bypass)
     );
 
     calibration #(

@@ -2,7 +2,7 @@
 // maps the first node of each list to the MSB
 module loop_logic (
     input  logic [23:0] inputs,
-    output logic [29:0] outputs
+    output logic [30:0] outputs
 );
 
     logic       clk;
@@ -28,6 +28,7 @@ module loop_logic (
     logic       unreachable;
     logic [2:0] measurements;
     logic [4:0] band_moves;
+    logic       bypass;
 
     // the register port, trims and status words have no deck node
     /* verilator lint_off UNUSEDSIGNAL */
@@ -41,8 +42,9 @@ module loop_logic (
 
     assign {manual, slip, window, borrow, q, n, start_band, rst_n, clk} = inputs;
 
+    // bypass came last, so it takes bit 0 and the older outputs keep their place in a deck's node list
     assign outputs = {band, s, p, force2, hold, edge_hold, edge_high, load, gate,
-                      lock, unreachable, band_moves, measurements};
+                      lock, unreachable, band_moves, measurements, bypass};
 
     // the tie cells act as register writes, N and the start band on every change
     logic       write;
@@ -106,7 +108,8 @@ module loop_logic (
         .busy         (busy),
         .residue      (residue),
         .measurements (measurements),
-        .band_moves   (band_moves)
+        .band_moves   (band_moves),
+        .bypass       (bypass)
     );
 
 endmodule

@@ -1,6 +1,7 @@
+// the counts are set by blequa_logic alone, so they have no defaults here
 module sequencer #(
-    parameter int unsigned STARTUP_CYCLES = 20,
-    parameter int unsigned LOCK_TIMEOUT = 400
+    parameter int unsigned STARTUP_CYCLES,
+    parameter int unsigned LOCK_TIMEOUT
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -13,41 +14,51 @@ module sequencer #(
     output logic clear,
     output logic hold,
     output logic force2,
-    output logic released
+    output logic released,
+    output logic bypass
 );
 
     typedef enum logic [1:0] {STARTUP, CALIBRATE, RELEASE} state_t;
 
-    state_t     state;
-    logic [8:0] timer;
-    logic       timeout;
+    localparam int unsigned TIMER_BITS = $clog2((STARTUP_CYCLES > LOCK_TIMEOUT ? STARTUP_CYCLES : LOCK_TIMEOUT) + 1);
 
-    assign timeout = state == RELEASE && !lock && timer == 9'd0;
+    typedef logic [TIMER_BITS - 1:0] timer_t;
+
+    state_t state;
+    timer_t timer;
+    logic   timeout;
+
+    assign timeout = state == RELEASE && !lock && timer == '0;
     assign restart = ratio_written || (state == RELEASE && lost) || timeout;
     assign clear = ratio_written;
-    assign calibrate = state == STARTUP && timer == 9'd0 && !restart;
+    assign calibrate = state == STARTUP && timer == '0 && !restart;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= STARTUP;
-            timer <= 9'(STARTUP_CYCLES - 1);
+            timer <= timer_t'(STARTUP_CYCLES - 1);
             hold <= 1'b1;
             force2 <= 1'b1;
             released <= 1'b0;
+            bypass <= 1'b1;
         end else if (restart) begin
             // vctrl goes back to mid window and settles before the next count
             state <= STARTUP;
-            timer <= 9'(STARTUP_CYCLES - 1);
+            timer <= timer_t'(STARTUP_CYCLES - 1);
             hold <= 1'b1;
             force2 <= 1'b1;
             released <= 1'b0;
+            bypass <= 1'b1;
         end else begin
             case (state)
+                // the bypass opens on the edge that starts the first count
                 STARTUP: begin
-                    if (timer == 9'd0)
+                    if (timer == '0) begin
                         state <= CALIBRATE;
-                    else
-                        timer <= timer - 9'd1;
+                        bypass <= 1'b0;
+                    end else begin
+                        timer <= timer - timer_t'(1);
+                    end
                 end
 
                 CALIBRATE: begin
@@ -55,17 +66,21 @@ module sequencer #(
                         hold <= 1'b0;
                         force2 <= 1'b0;
                         released <= 1'b1;
-                        timer <= 9'(LOCK_TIMEOUT - 1);
+                        timer <= timer_t'(LOCK_TIMEOUT - 1);
                         state <= RELEASE;
                     end
                 end
 
                 RELEASE: begin
-                    if (!lock && timer != 9'd0)
-                        timer <= timer - 9'd1;
+                    if (!lock && timer != '0)
+                        timer <= timer - timer_t'(1);
                 end
 
-                default: state <= STARTUP;
+                default: begin
+                    state <= STARTUP;
+                    timer <= timer_t'(STARTUP_CYCLES - 1);
+                    bypass <= 1'b1;
+                end
             endcase
         end
     end

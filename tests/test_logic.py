@@ -13,7 +13,8 @@ CASES = 779
 
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests/logic")]
 import logic_bench  # noqa: E402
-from harness import LOCK_CYCLES, LOCK_TIMEOUT, LOSS_SLIPS, SLIP_SPAN, STARTUP_CYCLES, Loop, SequenceModel  # noqa: E402
+from harness import (LOCK_CYCLES, LOCK_TIMEOUT, LOSS_SLIPS, SLIP_SPAN, STARTUP_CYCLES, Loop, SequenceModel,  # noqa: E402
+                     rtl_parameter)
 
 
 def figures(text):
@@ -82,6 +83,33 @@ def test_reset_finds_a_flop_without_reset(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench, "SOURCES", sorted(copy.glob("*.sv")))
     # the three measurement bits stay unknown in reset, on both the core and the wrapper
     assert logic_bench.reset_test(tmp_path) >= 6
+
+
+def test_reset_finds_the_bypass_without_reset(tmp_path, monkeypatch):
+    copy = tmp_path / "logic"
+    shutil.copytree(ROOT / "logic", copy)
+    source = copy / "sequencer.sv"
+    text = source.read_text()
+    line = "            released <= 1'b0;\n            bypass <= 1'b1;\n        end else if (restart) begin\n"
+    assert text.count(line) == 1
+    source.write_text(text.replace(line, "            released <= 1'b0;\n        end else if (restart) begin\n", 1))
+    monkeypatch.setattr(logic_bench, "SOURCES", sorted(copy.glob("*.sv")))
+    # bypass stays unknown in reset, on both the core and the wrapper
+    assert logic_bench.reset_test(tmp_path) >= 2
+
+
+# the counts are set once, in blequa_logic, and the bench takes them from there
+
+@pytest.mark.parametrize("name", ["STARTUP_CYCLES", "LOCK_TIMEOUT"])
+def test_count_set_once(name):
+    defaults = [path.name for path in SOURCES for _ in re.finditer(rf"\b{name}\s*=", path.read_text())]
+    assert defaults == ["blequa_logic.sv"]
+    assert rtl_parameter(name) == (STARTUP_CYCLES if name == "STARTUP_CYCLES" else LOCK_TIMEOUT)
+
+
+def test_rtl_parameter_missing():
+    with pytest.raises(RuntimeError):
+        rtl_parameter("NO_SUCH_COUNT")
 
 
 # the bench's readers

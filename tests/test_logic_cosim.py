@@ -1,12 +1,17 @@
 import json
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/logic_cosim.sp"
+COUNT_LINE = ".param startup_cycles=20\n"
+
+sys.path.insert(0, str(ROOT / "tests/logic"))
+from harness import PERIOD_NS, STARTUP_CYCLES  # noqa: E402
 
 EXPECTED = {
     "band_final": 10,
@@ -33,17 +38,26 @@ EXPECTED = {
     "manual_unreachable": 0,
     "manual_lock": 1,
     "manual_load": 0,
+    "bypass_reset": 1,
+    "bypass_final": 0,
 }
 
-# first clock edge after reset release at 35 ns, the write of N on it, the
-# restart one edge later and 20 cycles of start-up, four counts of 36 cycles,
-# and the release on the last fold; then the bridges' and the logic's own delays.
-# the tie cells change at 2 us, so the write is at 2005 ns and the restart at 2015 ns.
-# the 16th slip is sampled at 3955 ns, so the restart comes at 3965 ns, and the manual
-# band is released 21 edges later
-TIMES_NS = {"gate_ns": (319.5, 320.5), "load_ns": (19.5, 20.5), "read_ns": (19.5, 20.5),
-            "release_ns": (1695.0, 1696.0), "restart_ns": (2015.0, 2016.0), "slip_restart_ns": (3965.0, 3966.0),
-            "manual_release_ns": (4175.0, 4176.0)}
+# with 20 cycles of start-up: the first clock edge after reset release at 35 ns, the
+# write of N on it, the restart one edge later and the start-up count, four counts of
+# 36 cycles, and the release on the last fold; then the bridges' and the logic's own
+# delays. the tie cells change at 2 us, so the write is at 2005 ns and the restart at
+# 2015 ns. the 16th slip is sampled at 3955 ns, so the restart comes at 3965 ns, and the
+# manual band is released 21 edges later. the deck moves every event after each start-up
+# by the difference of the RTL's count from 20
+LATE_NS = PERIOD_NS * (STARTUP_CYCLES - 20)
+COUNT_NS = PERIOD_NS * STARTUP_CYCLES
+EDGES_NS = {"gate_ns": 320, "load_ns": 20, "read_ns": 20, "release_ns": 1695 + LATE_NS,
+            "restart_ns": 2015 + LATE_NS, "slip_restart_ns": 3965 + 2 * LATE_NS,
+            "manual_release_ns": 4175 + 3 * LATE_NS, "bypass_open_ns": 45 + COUNT_NS,
+            "bypass_restart_ns": 2015 + LATE_NS, "bypass_reopen_ns": 2015 + LATE_NS + COUNT_NS,
+            "bypass_slip_restart_ns": 3965 + 2 * LATE_NS, "bypass_slip_reopen_ns": 3965 + 2 * LATE_NS + COUNT_NS}
+TIMES_NS = {name: (edge - 0.5, edge + 0.5) if name in ("gate_ns", "load_ns", "read_ns") else (edge, edge + 1)
+            for name, edge in EDGES_NS.items()}
 
 
 def run(deck):
@@ -59,8 +73,17 @@ def library():
     return ROOT / "build/logic/loop_logic.so"
 
 
-def test_sequence(library):
-    code, values, text = run(DECK)
+def deck_for_rtl(folder):
+    """The deck with the RTL's start-up count in place of the 20 it is written for."""
+    text = DECK.read_text()
+    assert text.count(COUNT_LINE) == 1, f"no single line {COUNT_LINE.strip()} in {DECK}"
+    deck = folder / DECK.name
+    deck.write_text(text.replace(COUNT_LINE, f".param startup_cycles={STARTUP_CYCLES}\n"))
+    return deck
+
+
+def test_sequence(library, tmp_path):
+    code, values, text = run(deck_for_rtl(tmp_path))
     assert code == 0, text[-3000:]
     for name, expected in EXPECTED.items():
         assert name in values, f"no {name} in the deck's output"

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 from pathlib import Path
 
 from cocotb.clock import Clock
@@ -10,10 +11,22 @@ from cocotb.triggers import FallingEdge
 from model.params import LoopParams
 from model.plant import Plant
 
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def rtl_parameter(name):
+    """A count as blequa_logic sets it by default, which is how the bench builds the RTL."""
+    source = ROOT / "logic/blequa_logic.sv"
+    found = re.findall(rf"\bparameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*[,)]", source.read_text())
+    if len(found) != 1:
+        raise RuntimeError(f"{source} sets {name} {len(found)} times, not once")
+    return int(found[0])
+
+
 PERIOD_NS = 10
-STARTUP_CYCLES = 20
-EDGE_SETTLE = 10
-LOCK_TIMEOUT = 400
+STARTUP_CYCLES = rtl_parameter("STARTUP_CYCLES")
+EDGE_SETTLE = rtl_parameter("EDGE_SETTLE")
+LOCK_TIMEOUT = rtl_parameter("LOCK_TIMEOUT")
 LOCK_CYCLES = 16
 SLIP_SPAN = 32
 LOSS_SLIPS = 16
@@ -25,7 +38,7 @@ RATIO_RESET = 20
 
 RATIO, BAND, ALPHA, DUTY_I, DUTY_Q, SKEW_Q, STATUS, RESIDUE = range(8)
 PUMP = 0x20
-PUMP_TABLE = json.loads((Path(__file__).resolve().parents[2] / "model/pump_table.json").read_text())["s"]
+PUMP_TABLE = json.loads((ROOT / "model/pump_table.json").read_text())["s"]
 
 # the typical corner until the model bench measures one: the ring bench at typ (alpha 9.88, code 0 at
 # 4.42 GHz at 0.6 V, the gain falling with vctrl) with the planned span, and the filter and pump of the
@@ -34,7 +47,7 @@ TYPICAL = dict(alpha=9.88, f0_ghz=4.42, span=0.18, gain_sign=-1, corner="typ", v
                c1_f=25.3e-12, c2_f=0.19e-12, icp_unit_a=2.56e-6, pump_low_v=0.14, pump_high_v=1.06)
 
 SIGNALS = ("band", "s", "p", "force2", "hold", "edge_hold", "edge_high", "load", "gate", "lock", "unreachable",
-           "busy", "residue", "measurements", "band_moves", "read_data", "duty_i", "duty_q", "skew_q")
+           "busy", "residue", "measurements", "band_moves", "read_data", "duty_i", "duty_q", "skew_q", "bypass")
 
 
 def pump_default(code):
@@ -145,6 +158,7 @@ class Loop:
         self.calibration = None
         self.lock_edges = []
         self.restart_edges = []
+        self.startups = []
         self.unknown = 0
         self.previous = None
         self.gate_run = self.load_run = self.edge_run = 0
@@ -263,11 +277,14 @@ class Loop:
             self.model.reset()
             self.release_edge = self.edge + 1
             self.cut = True
+            # the edge before release stands for the restart edge, so the count is STARTUP_CYCLES from either
+            self.startups.append(dict(kind="reset", edge=self.edge, bypass_open=None, first_gate=None))
         if not reset or release:
             calibrated = 0 if release else self.read_internal("calibrated")
             starting, restart = self.model.edge(write_ratio, window_sampled, calibrated, slip_sampled)
             if restart:
                 self.restart_edges.append(self.edge + 1)
+                self.startups.append(dict(kind="restart", edge=self.edge + 1, bypass_open=None, first_gate=None))
                 self.cut = True
             if starting:
                 self.expect_start = self.edge + 1
@@ -304,7 +321,8 @@ class Loop:
 
     def check_reset(self, out):
         expected = dict(band=BAND_RESET, s=pump_default(BAND_RESET), p=0, force2=1, hold=1, edge_hold=0, edge_high=0,
-                        load=0, gate=0, lock=0, unreachable=0, busy=0, residue=0, measurements=0, band_moves=0)
+                        load=0, gate=0, lock=0, unreachable=0, busy=0, residue=0, measurements=0, band_moves=0,
+                        bypass=1)
         for name, value in expected.items():
             self.check(out[name] == value, f"{name} = {out[name]} in reset, not {value}")
 
@@ -321,6 +339,7 @@ class Loop:
         self.check(not out.edge_hold or out.hold, "edge hold without hold")
         self.check(not out.edge_high or out.edge_hold, "high without the edge hold")
         self.check(not (out.lock and out.hold), "lock flagged while held")
+        self.check_bypass(out, previous)
 
         if self.expect_start == self.edge:
             self.calibration = Calibration(self.edge, self.ratio, self.manual)
@@ -359,6 +378,24 @@ class Loop:
             self.released(out)
         if out.lock and not previous.lock:
             self.lock_edges.append(self.edge)
+
+    def check_bypass(self, out, previous):
+        """The bias filter's bypass closes on every reset and restart and opens only when its count has run."""
+        starting = self.model.state == "startup"
+        self.check(out.bypass == starting, f"bypass = {out.bypass} in the sequence's {self.model.state} state")
+        self.check(not out.bypass or out.hold, "bypass closed after release")
+        if not self.startups:
+            return
+        startup = self.startups[-1]
+        since = self.edge - startup["edge"]
+        if since < STARTUP_CYCLES:
+            self.check(out.bypass, f"bypass open {since} cycles after the {startup['kind']}, before its count")
+        if previous.bypass and not out.bypass and startup["bypass_open"] is None:
+            startup["bypass_open"] = since
+            self.check(since == STARTUP_CYCLES, f"bypass opened {since} cycles after the {startup['kind']}, "
+                                                f"the count is {STARTUP_CYCLES}")
+        if out.gate and not previous.gate and startup["first_gate"] is None:
+            startup["first_gate"] = since
 
     def released(self, out):
         calibration = self.calibration
@@ -427,7 +464,8 @@ class Loop:
         entry = {"case": self.name, "failures": self.failures, "unknown": self.unknown,
                  "calibrations": [{"ratio": c.ratio, "counted": c.counted, "kept": c.kept, "unreachable": c.unreachable,
                                    "start": c.start_edge, "release": c.release_edge} for c in self.calibrations],
-                 "locks": self.lock_edges, "restarts": self.restart_edges, "figures": self.figures,
+                 "locks": self.lock_edges, "restarts": self.restart_edges, "startups": self.startups,
+                 "figures": self.figures,
                  "lock_ns": 10 * (self.lock_edges[0] - self.release_edge) + 5 if self.lock_edges else None}
         if path:
             with open(path, "a") as summary:

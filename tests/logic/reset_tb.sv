@@ -33,7 +33,8 @@ module reset_tb;
     logic signed [8:0] residue;
     logic [2:0]        measurements;
     logic [4:0]        band_moves;
-    logic [29:0]       outputs;
+    logic              bypass;
+    logic [30:0]       outputs;
 
     blequa_logic dut (
         .clk          (clk),
@@ -63,7 +64,8 @@ module reset_tb;
         .busy         (busy),
         .residue      (residue),
         .measurements (measurements),
-        .band_moves   (band_moves)
+        .band_moves   (band_moves),
+        .bypass       (bypass)
     );
 
     // the d_cosim wrapper, with its clock and reset inside the input vector
@@ -92,8 +94,8 @@ module reset_tb;
         int count;
         count = unknown_bits({read_data, band, s, p, force2, hold, edge_hold, edge_high, load, gate,
                               duty_i, duty_q, skew_q, lock, unreachable, busy, residue, measurements,
-                              band_moves})
-              + unknown_bits({226'b0, outputs});
+                              band_moves, bypass})
+              + unknown_bits({225'b0, outputs});
         checks++;
         if (count != 0) begin
             $display("unknown outputs %s: %0d bits", when, count);

@@ -5,8 +5,8 @@ import os
 import cocotb
 from scipy.optimize import brentq
 
-from harness import (ALPHA, ALPHA_RESET, BAND, DUTY_I, DUTY_Q, LOCK_TIMEOUT, LOSS_SLIPS, PUMP, RATIO, RESIDUE, SKEW_Q,
-                     SLIP_SPAN, STATUS, TYPICAL, Loop, pump_default, typical_params)
+from harness import (ALPHA, ALPHA_RESET, BAND, DUTY_I, DUTY_Q, LOCK_TIMEOUT, LOSS_SLIPS, PUMP, RATIO, RATIO_RESET,
+                     RESIDUE, SKEW_Q, SLIP_SPAN, STARTUP_CYCLES, STATUS, TYPICAL, Loop, pump_default, typical_params)
 from model.loop import calibrated_band, loop_gain
 from model.params import LoopParams
 
@@ -273,6 +273,46 @@ async def reset_in_count(dut):
         loop.check(took <= LOCK_LIMIT_NS, f"lock {took} ns after the reset")
         loop.judge(loop.calibrations[-1])
         await hold_lock(loop, 23)
+    finish(loop)
+
+
+# the bias filter's bypass from reset, then across a write of N in lock and a loss of lock
+
+@cocotb.test()
+async def bypass_restart(dut):
+    ratio = 27
+    loop = Loop(dut, "bypass_restart")
+    # N from its reset value, so that nothing cuts the first start-up
+    await loop.begin()
+    await until_lock(loop)
+    if not loop.check(loop.lock_edges, f"no lock at N = {RATIO_RESET}"):
+        finish(loop)
+        return
+    loop.judge(loop.calibrations[-1])
+    await loop.run(20)
+
+    loop.write(RATIO, ratio)
+    await loop.run(3)
+    loop.check(loop.read_signal("bypass") == 1, "bypass still open after a write of N")
+    await until_lock(loop)
+    await after_rewrite(loop, ratio)
+
+    locks = len(loop.lock_edges)
+    loop.inject_slips([1] * LOSS_SLIPS)
+    await loop.run(LOSS_SLIPS + 4)
+    loop.check(loop.read_signal("bypass") == 1, "bypass still open after a loss of lock")
+    await until_lock(loop)
+    if loop.check(len(loop.lock_edges) > locks, "no lock after the loss"):
+        loop.judge(loop.calibrations[-1])
+        await hold_lock(loop, ratio)
+
+    kinds = [startup["kind"] for startup in loop.startups]
+    if loop.check(kinds == ["reset", "restart", "restart"], f"start-ups {kinds}, expected a reset and two restarts"):
+        for startup in loop.startups:
+            loop.check(startup["bypass_open"] == STARTUP_CYCLES,
+                       f"bypass opened {startup['bypass_open']} cycles after the {startup['kind']}")
+        loop.figures |= {f"{name}_{key}": startup[key] for name, startup in zip(("reset", "ratio", "loss"), loop.startups)
+                         for key in ("bypass_open", "first_gate")}
     finish(loop)
 
 
