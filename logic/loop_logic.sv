@@ -42,7 +42,7 @@ module loop_logic (
 
     assign {manual, slip, window, borrow, q, n, start_band, rst_n, clk} = inputs;
 
-    // bypass came last, so it takes bit 0 and the older outputs keep their place in a deck's node list
+    // bypass takes bit 0, so a deck that lists the earlier 30 outputs keeps its mapping
     assign outputs = {band, s, p, force2, hold, edge_hold, edge_high, load, gate,
                       lock, unreachable, band_moves, measurements, bypass};
 
