@@ -54,6 +54,16 @@ NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 1e9, 4
 WHITE_HZ = 200e6
 SHORT_F = 1e-2
 
+# vbt's step as on 0e2390b; the weaker lines take more, to stand above the time step's error
+LINE_STEP_V = {"vbt": 2e-3}
+LINE_OTHER_STEP_V = 5e-3
+LINE_START_CYCLES = 20
+LINE_HOLD_S = 10e-9
+LINE_VBT_HOLD_S = 30e-9
+LINE_WINDOW_S = 5e-9
+LINE_STEPS_PER_CYCLE = 20
+LINE_NOISE_PER_DECADE = 10
+
 NOISE_SCALE = 16
 STEP_LAG = 200e-12
 HOLD_CYCLES, LOCK_CYCLES, LAG_CYCLES = 1, 4, 16
@@ -155,12 +165,22 @@ def subckt_ports(cell):
     return [token for token in match.group(1).replace("\n+", " ").split() if "=" not in token]
 
 
-def instance(label, cell, nets):
+def instance(label, cell, nets, copy=None):
+    """An instance of cell, or of the bench's own copy of it with the same ports."""
     ports = subckt_ports(cell)
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise BenchError(f"{cell} has ports {', '.join(unknown)} that the bench does not know")
-    return f"{label} " + " ".join(nets[port] for port in ports) + f" {cell}"
+    return f"{label} " + " ".join(nets[port] for port in ports) + f" {copy or cell}"
+
+
+def subckt_text(cell):
+    """The cell's subcircuit from the netlist, .subckt to .ends."""
+    subckt_ports(cell)
+    match = re.search(rf"(?msi)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", NETLIST_TEXT[os.environ["SIGNOFF_NETLIST"]])
+    if not match:
+        raise BenchError(f"the netlist's subcircuit {cell} has no .ends")
+    return match.group(0)
 
 
 def pfd_at_rest(label, up="up", dn="dn"):
@@ -217,10 +237,22 @@ def load_pair(name):
             f"iload{name} loade{name} 0 1m", f"cload{name}p out{name}p 0 20f", f"cload{name}n out{name}n 0 20f"]
 
 
-def ring_circuit(code, vctrl_source):
-    """Bias, ring and the four buffers with their loads, as in the loop; vctrl from the given source line."""
+def ring_circuit(code, vctrl_source, bypass=None, ring_nets=None, copy=None):
+    """Bias, ring and the four buffers with their loads, as in the loop; vctrl from the given source line.
+
+    Where the ring has a bypass port, it is tied high (the vbt filter's resistor shorted) unless bypass gives
+    the line that drives the net bypass. ring_nets moves ring ports to other nets, and copy names the bench's
+    own copy of the ring to instantiate in its place.
+    """
     ring = {"vcc": "vcc", "vdd": "vdd", "gnd": "0", "vbt": "vbt", "vbn": "vbn", "vcas": "vcas", "vctrl": "vctrl",
-            **{f"b{bit}": f"b{bit}" for bit in range(5)}, **{f"ph{k}{side}": f"ph{k}{side}" for k in range(4) for side in "pn"}}
+            "bypass": "bypass", **{f"b{bit}": f"b{bit}" for bit in range(5)},
+            **{f"ph{k}{side}": f"ph{k}{side}" for k in range(4) for side in "pn"}} | (ring_nets or {})
+    if not has_port("ring", "bypass"):
+        tie = []
+    elif bypass is None:
+        tie = ["* vbt filter bypassed, as from reset release until the sequencer opens it", *ties({"bypass": 1})]
+    else:
+        tie = [bypass]
 
     def buffer(label, cell, stage, outputs):
         return instance(label, cell, {"vcc": "vcc", "gnd": "0", "vbn": "vbn", "vcas": "vcas", "inp": f"ph{stage}p",
@@ -229,7 +261,7 @@ def ring_circuit(code, vctrl_source):
     return [*supplies(), bias(),
             "* the pump's reference and the filter's hold ladder, as loads of the bias outputs",
             "rpump vdd ipump 40k", "rihold ihold 0 12k",
-            instance("xring", "ring", ring),
+            instance("xring", "ring", ring, copy), *tie,
             buffer("xbufi", "phase_buffer", 0, ("outip", "outin")),
             buffer("xbufd", "divider_buffer", 1, ("clkp", "clkn")),
             buffer("xbufq", "phase_buffer", 2, ("outqp", "outqn")),
@@ -822,6 +854,154 @@ def ring_noise_data(sensitivity, levels, outputs, nodes, carrier):
     return record
 
 
+# the other lines that tune the ring: gain from DC steps, density from .noise
+
+def ring_levels():
+    """The ring's internal slice level lines (lev1, lev2, ...), from its subcircuit."""
+    levels = sorted(set(re.findall(r"(?i)\blev\d+\b", subckt_text("ring"))), key=lambda name: int(name[3:]))
+    if not levels:
+        raise BenchError("the ring has no slice level lines lev1, lev2, ...")
+    return [name.lower() for name in levels]
+
+
+def line_nodes():
+    """The node of each tuning line whose noise the model takes: vbt at its filtered node where the ring has one."""
+    vbt = "vbt"
+    if has_port("ring", "bypass"):
+        if not re.search(r"(?i)\bvbtf\b", subckt_text("ring")):
+            raise BenchError("the ring has a bypass port but no filtered node vbtf")
+        vbt = "xring.vbtf"
+    return {"vbt": vbt, "vcas": "vcas", **{name: f"xring.{name}" for name in ring_levels()}}
+
+
+def stepped_ring(schedules):
+    """A copy of the ring's subcircuit, ring_lines, with a source between each slice level's follower and its
+    slice resistors (XRA and XRB), each driven by its own schedule of (time, volts).
+
+    The levels are internal nodes, so only this copy, written by the bench into its deck, is stepped; the
+    product's netlist is left as it is.
+    """
+    lines = subckt_text("ring").splitlines()
+    lines[0] = re.sub(r"(?i)^\.subckt\s+ring\b", ".subckt ring_lines", lines[0])
+    moved = {name: 0 for name in schedules}
+    for index, line in enumerate(lines[1:], 1):
+        if re.match(r"(?i)^xr[ab][0-9f]", line):
+            for name in schedules:
+                line, count = re.subn(rf"(?i)\b{name}\b", f"{name}_slice", line)
+                moved[name] += count
+            lines[index] = line
+    unmoved = [name for name, count in moved.items() if not count]
+    if unmoved:
+        raise BenchError(f"no slice resistor of the ring hangs on {', '.join(unmoved)}")
+    sources = [f"vstep{name} {name}_slice {name} {pwl(points)}" for name, points in schedules.items()]
+    return ["* the ring with its slice levels stepped, the bench's own copy", *lines[:-1], *sources, lines[-1]]
+
+
+def frequency(edges, start, end):
+    """Mean frequency over the rising edges within a window, from a straight line through their times."""
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < 8:
+        raise BenchError(f"only {inside.size} ring edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    slope, _ = np.polyfit(np.arange(inside.size), inside, 1)
+    return 1 / slope
+
+
+def line_gains(folder, code, vctrl, period, names):
+    """Gain (Hz/V) of each tuning line from DC steps of a few mV, in two transients side by side.
+
+    Both runs step the lines one after another and leave each stepped, one run up and the other down, so
+    the difference of their frequencies holds only the steps: the ring's own settling after its start and
+    the time step's error are common to both. vbt and vcas are stepped between the bias cell and the
+    ring's ports, the levels inside the bench's copy of the ring.
+    """
+    # the ring settles for tens of ns after a step, most of it with about 8 ns (typ, development run on
+    # a16e94f), so vbt, which sets most of the lines' jitter, is held longest and stepped last
+    # a hold with no step before vbt, so that the other lines' last settling is not read as vbt's
+    order = [name for name in names if name != "vbt"] + ["rest", "vbt"]
+    windows, starts, instant = {}, {}, LINE_START_CYCLES * period
+    for name in order:
+        starts[name] = instant
+        instant += LINE_VBT_HOLD_S if name == "vbt" else LINE_HOLD_S
+        windows[name] = (instant - LINE_WINDOW_S, instant)
+    stop = instant
+    del starts["rest"]
+    with ThreadPoolExecutor(2) as pool:
+        futures = [pool.submit(line_run, folder, index, sign, code, vctrl, period, starts, stop)
+                   for index, sign in enumerate((1, -1))]
+        up, down = (future.result() for future in futures)
+    shifts = {name: frequency(up, *windows[name]) - frequency(down, *windows[name]) for name in order}
+    gains, before = {}, 0.0
+    for name in order:
+        if name != "rest":
+            gains[name] = (shifts[name] - before) / (2 * line_step(name))
+        before = shifts[name]
+    return {name: gains[name] for name in names}
+
+
+def line_step(name):
+    return LINE_STEP_V.get(name, LINE_OTHER_STEP_V)
+
+
+def line_run(folder, index, sign, code, vctrl, period, starts, stop):
+    """One run of line_gains: the ring's rising edges with each line stepped by sign times its step at its start."""
+    schedules = {name: steps([(0.0, 0.0), (instant, sign * line_step(name))]) for name, instant in starts.items()}
+    ports = {"vbt": "vbt_ring", "vcas": "vcas_ring"}
+    deck = Deck(folder, f"lines_gain_{index}", "blequa model bench tuning lines, DC steps")
+    deck.add(*ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f}", ring_nets=ports, copy="ring_lines"),
+             "* vbt and vcas stepped between the bias cell and the ring",
+             *[f"vstep{name} {net} {name} {pwl(schedules[name])}" for name, net in ports.items()],
+             *stepped_ring({name: points for name, points in schedules.items() if name not in ports}))
+    step = period / LINE_STEPS_PER_CYCLE
+    deck.run(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {deck.name}.data v(ph0p)-v(ph0n)")
+    data = deck.data(deck.name, ["diff"])
+    return measure.rising_edges(data["time"], data["diff"], 0.0)
+
+
+def line_noise(folder, code, vctrl, common, nodes):
+    """Voltage noise density (V^2/Hz) at each line's node, with the ring held at the middle of its cycle.
+
+    vbt's is taken with the filter's bypass open, as in lock, and again with it closed, the filter's resistor
+    shorted. Stage 3's collectors are held at their common level, as at the middle bias point of the ring's
+    own noise runs.
+    """
+    bypass = has_port("ring", "bypass")
+    circuit = [line for line in ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f} ac 0",
+                                             bypass=f"vbypass bypass 0 dc {vdd()}")
+               if not line.startswith(".ic")]
+    deck = Deck(folder, "lines_noise", "blequa model bench tuning line noise")
+    deck.add(*circuit, "* stage 3's collectors held at their common level",
+             f"vforcep xring.c3p 0 dc {common:.6f}", f"vforcen xring.c3n 0 dc {common:.6f}")
+
+    def analysis(name, node):
+        return [f"noise v({node}) vvctrl dec {LINE_NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+                "setplot previous", f"wrdata lines_noise_{name}.data onoise_spectrum", "destroy all"]
+
+    control = analysis("vbt_bypassed", nodes["vbt"])
+    if bypass:
+        control += ["alter vbypass dc = 0"]
+    for name, node in nodes.items():
+        control += analysis(name, node)
+    deck.run(*control)
+    densities = {}
+    for name in ["vbt_bypassed", *nodes]:
+        data = deck.data(f"lines_noise_{name}", ["v"])
+        density = data["v"] ** 2
+        if np.any(~np.isfinite(density)) or np.any(density <= 0):
+            raise BenchError(f"the noise at {name} is not a positive number")
+        densities[name] = {"freq_hz": data["time"].tolist(), "psd_v2_hz": density.tolist()}
+    return densities
+
+
+def lines_data(folder, code, vctrl, period, common):
+    """The noise record's tuning lines: gain, node and density of each, and vbt's density with its filter shorted."""
+    nodes = line_nodes()
+    gains = line_gains(folder, code, vctrl, period, list(nodes))
+    densities = line_noise(folder, code, vctrl, common, nodes)
+    lines = {name: {"gain_hz_v": gains[name], "node": node, **densities[name]} for name, node in nodes.items()}
+    lines["vbt"]["bypassed_psd_v2_hz"] = densities["vbt_bypassed"]["psd_v2_hz"]
+    return lines
+
+
 # the model's figures
 
 def read_pump_table():
@@ -846,12 +1026,39 @@ def jitter_figures(params, table):
     variances = {name: noise.integrate(OFFSETS, density, 10e3, 50e6) for name, density in sources.items()}
     total = sum(variances.values())
     free = noise.ring_phase_noise(params.noise["ring"], np.array([1e6]))
-    return sources, {"jitter_ps": math.sqrt(total) / (2 * math.pi * CARRIER_HZ) * 1e12,
+    groups = {}
+    for name, value in variances.items():
+        groups[share_group(name)] = groups.get(share_group(name), 0.0) + value
+    lines = noise.ring_lines(params.noise)
+    high_pass, _ = noise.closed_loop(gain, OFFSETS)
+    if "bypassed_psd_v2_hz" not in lines["vbt"]:
+        raise BenchError("the vbt line carries no density with its filter shorted")
+    shorted = dict(lines["vbt"], psd_v2_hz=lines["vbt"]["bypassed_psd_v2_hz"])
+    unfiltered = noise.integrate(OFFSETS, noise.line_phase_noise(shorted, OFFSETS) * high_pass, 10e3, 50e6)
+    return sources, {"jitter_ps": picoseconds(total),
+                     **{f"jitter_{name}_ps": picoseconds(value) for name, value in groups.items()},
+                     "jitter_vbt_unfiltered_ps": picoseconds(unfiltered),
                      **{f"jitter_{name.replace(' ', '_')}_pct": 100 * value / total for name, value in variances.items()},
+                     **{f"line_{name}_ghz_v": line["gain_hz_v"] / 1e9 for name, line in lines.items()},
+                     **{f"line_{name}_nv_1mhz": float(np.sqrt(noise.line_density(line, np.array([1e6]))[0])) * 1e9
+                        for name, line in lines.items()},
                      "pn_ring_free_1mhz_dbc": float(noise.ssb_dbc(sum(free.values()))[0]),
                      "pn_loop_1mhz_dbc": float(noise.ssb_dbc(sum(np.interp(1e6, OFFSETS, density)
                                                                 for density in sources.values()))),
                      "jitter_band": band, "jitter_vctrl_v": vctrl, "jitter_fc_mhz": gain.crossover_hz() / 1e6}
+
+
+def share_group(source):
+    """The group whose jitter share a source counts in: the ring's nodes, the slice levels, or the source alone."""
+    if source.startswith("ring "):
+        return "ring"
+    if re.fullmatch(r"line lev\d+", source):
+        return "levels"
+    return source.removeprefix("line ")
+
+
+def picoseconds(variance):
+    return math.sqrt(variance) / (2 * math.pi * CARRIER_HZ) * 1e12
 
 
 def model_figures(params, table, folder):
@@ -971,7 +1178,8 @@ def parameters(folder, source, with_noise=True, ring=None):
             resistor = 4 * noise.BOLTZMANN * temperature / pump["r1"]
             figures["filter_noise_r1_ratio"] = float(np.interp(10e6, pump["filter_noise"]["freq_hz"],
                                                                pump["filter_noise"]["psd_a2_hz"]) / resistor)
-            noise_data = {"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier),
+            lines = lines_data(folder, band, vctrl, sensitivity["period"], sensitivity["common"])
+            noise_data = {"ring": ring_noise_data(sensitivity, levels, outputs, nodes, carrier), "lines": lines,
                           "pump": pump["pump_noise"], "filter": pump["filter_noise"]}
         except BenchError as error:
             print(f"model bench: no device noise at this corner, so no jitter: {error}", file=sys.stderr)

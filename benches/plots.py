@@ -100,14 +100,22 @@ def phase_noise(folder, target, run=""):
     densities = {name: np.array([float(row[name]) for row in rows]) for name in sources}
     if any(np.any(~np.isfinite(values)) or np.any(values <= 0) for values in densities.values()):
         raise SystemExit(f"{folder}/phase_noise.csv holds a density that is not a positive number")
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    total = sum(densities.values())
+    # the slice levels drawn as one source, the other tuning lines dashed
+    levels = [name for name in sources if name.startswith("line_lev")]
+    if levels:
+        densities["line_slice_levels"] = sum(densities.pop(name) for name in levels)
+        sources = [name for name in sources if name not in levels] + ["line_slice_levels"]
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
     for name in sources:
-        axes.semilogx(offsets, 10 * np.log10(densities[name] / 2), linewidth=0.9, label=name.replace("_", " "))
-    axes.semilogx(offsets, 10 * np.log10(sum(densities.values()) / 2), color="black", linewidth=1.4, label="total")
+        line = name.startswith("line_")
+        axes.semilogx(offsets, 10 * np.log10(densities[name] / 2), linewidth=0.9, linestyle="--" if line else "-",
+                      label=name.removeprefix("line_").replace("_", " ") + (" line" if line else ""))
+    axes.semilogx(offsets, 10 * np.log10(total / 2), color="black", linewidth=1.4, label="total")
     axes.set_xlabel("offset from 3.1 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", color="0.9")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     corner = Path(folder).name
     params = Path(folder) / "loop_params.json"
     if params.is_file():

@@ -14,6 +14,9 @@ from .params import REFERENCE_HZ
 BOLTZMANN = 1.380649e-23
 GRID = 256
 
+# lines that tune the ring besides vctrl: the tail and follower bias, the cascode bias and the slice levels
+RING_LINES = ("vbt", "vcas", "lev1", "lev2", "lev3", "lev4")
+
 
 def isf_from_kicks(crossings, kicks, charge, settle_cycles=1.5):
     """Time shift per unit charge (s/C) and the kick's phase in the cycle (0 to 1), for each kick.
@@ -116,6 +119,42 @@ def node_state(ring, node):
     return np.asarray(ring["input_v" if key == "input" else "output_v"], dtype=float)
 
 
+def line_density(line, offsets):
+    """Voltage noise density S_v (V^2/Hz) of a tuning line at the offsets, interpolated in log density and frequency."""
+    measured = np.asarray(line["freq_hz"], dtype=float)
+    density = np.asarray(line["psd_v2_hz"], dtype=float)
+    if measured.size < 2 or density.shape != measured.shape or np.any(np.diff(measured) <= 0):
+        raise ValueError("a line's density needs rising frequencies, one density each")
+    if np.any(~np.isfinite(density)) or np.any(density <= 0):
+        raise ValueError("a line's density is not a positive number")
+    return np.exp(np.interp(np.log(offsets), np.log(measured), np.log(density)))
+
+
+def line_phase_noise(line, offsets):
+    """One-sided S_phi (rad^2/Hz) of the free-running ring from the noise of one tuning line.
+
+    A line with gain K (Hz/V) and noise v(t) moves the frequency by K v, so the phase 2 pi K v / (j 2 pi f) gives
+
+        S_phi(f) = K^2 S_v(f) / f^2.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    gain = line.get("gain_hz_v")
+    if not isinstance(gain, (int, float)) or not math.isfinite(gain):
+        raise ValueError("a line's gain_hz_v must be a number")
+    return gain ** 2 * line_density(line, offsets) / offsets ** 2
+
+
+def ring_lines(noise):
+    """The noise record's tuning lines; every line of RING_LINES must be there."""
+    lines = noise.get("lines")
+    if not isinstance(lines, dict):
+        raise ValueError("the noise record has no tuning lines, so the ring's bias and level noise would read as zero")
+    missing = [name for name in RING_LINES if name not in lines]
+    if missing:
+        raise ValueError(f"the noise record has no line {', '.join(missing)}")
+    return lines
+
+
 def closed_loop(gain, offsets):
     """Closed-loop shaping at the offsets: the ring's high pass and the vctrl current's transfer (rad/A)."""
     values = np.array([gain.value(f) for f in offsets])
@@ -125,11 +164,13 @@ def closed_loop(gain, offsets):
 
 
 def loop_phase_noise(params, gain, offsets):
-    """Output phase noise S_phi (rad^2/Hz) by source: the ring's nodes, the pump and the filter."""
+    """Output phase noise S_phi (rad^2/Hz) by source: the ring's nodes, its tuning lines, the pump and the filter."""
     noise = params.noise
     offsets = np.asarray(offsets, dtype=float)
     high_pass, current = closed_loop(gain, offsets)
     sources = {f"ring {name}": value * high_pass for name, value in ring_phase_noise(noise["ring"], offsets).items()}
+    for name, line in ring_lines(noise).items():
+        sources[f"line {name}"] = line_phase_noise(line, offsets) * high_pass
     pump = noise["pump"]
     scale = gain.icp_a / params.icp_unit_a
     on = np.exp(np.interp(np.log(offsets), np.log(pump["freq_hz"]), np.log(np.maximum(pump["psd_a2_hz_per_unit"], 1e-60))))

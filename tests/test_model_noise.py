@@ -146,6 +146,7 @@ def test_noise_table_with_a_negative_density_fails():
 def test_loop_shapes_the_ring_and_the_pump():
     params = LoopParams.from_law(9.2, 4.72, 0.18, noise={
         "ring": flat_ring(2e3, 1e-23),
+        "lines": {name: {"gain_hz_v": 1e6, "freq_hz": [1e3, 1e9], "psd_v2_hz": [1e-16, 1e-16]} for name in noise.RING_LINES},
         "pump": {"freq_hz": [1e3, 1e9], "psd_a2_hz_per_unit": [1e-24, 1e-24]},
         "filter": {"freq_hz": [1e3, 1e9], "psd_a2_hz": [1e-25, 1e-25]}})
     gain = loop.loop_gain(params, 31, 1, 18, 0.6)
