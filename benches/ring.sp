@@ -31,7 +31,7 @@ vctrl vctrl 0 pwl(0 {va} {first*unit} {va}
 + {(first+4*ramp+3*flat)*unit} {ve})
 
 vring vcc vcc_ring 0
-xring vcc_ring vdd 0 vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
+xring vcc_ring vdd 0 vbt vcas vctrl vdd b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
 
 * one buffer on every phase, as in the loop
 xbufi vcc 0 vbn vcas ph0p ph0n ip in phase_buffer
@@ -121,7 +121,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let ictrl = i(vctrl)
   wrdata ring_c{$code}.txt diff diff1 diff2 diff3 ictrl v(vctrl)
   if $code = 0 | $code = 31
-    wrdata ring_nodes_c{$code}.txt v(vcc_ring) v(vdd) v(vcas) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(xring.c0p) v(xring.c0n) v(xring.e0p) v(xring.e0n) v(xring.t0) v(ph0p) v(ph0n) v(xring.c1p) v(xring.c1n) v(xring.e1p) v(xring.e1n) v(xring.t1) v(ph1p) v(ph1n) v(xring.c2p) v(xring.c2n) v(xring.e2p) v(xring.e2n) v(xring.t2) v(ph2p) v(ph2n) v(xring.c3p) v(xring.c3n) v(xring.e3p) v(xring.e3n) v(xring.t3) v(ph3p) v(ph3n) v(xring.s0p0) v(xring.s0p1) v(xring.s0p2) v(xring.s0p3) v(xring.s0p4) v(xring.a0p0) v(xring.a0p1) v(xring.a0p2) v(xring.a0p3) v(xring.a0p4) v(xring.w0p0) v(xring.w0p1) v(xring.w0p2) v(xring.w0p3) v(xring.w0p4) v(xring.w0pf) v(xring.s0n0) v(xring.s0n1) v(xring.s0n2) v(xring.s0n3) v(xring.s0n4) v(xring.a0n0) v(xring.a0n1) v(xring.a0n2) v(xring.a0n3) v(xring.a0n4) v(xring.w0n0) v(xring.w0n1) v(xring.w0n2) v(xring.w0n3) v(xring.w0n4) v(xring.w0nf) v(xring.s1p0) v(xring.s1p1) v(xring.s1p2) v(xring.s1p3) v(xring.s1p4) v(xring.a1p0) v(xring.a1p1) v(xring.a1p2) v(xring.a1p3) v(xring.a1p4) v(xring.w1p0) v(xring.w1p1) v(xring.w1p2) v(xring.w1p3) v(xring.w1p4) v(xring.w1pf) v(xring.s1n0) v(xring.s1n1) v(xring.s1n2) v(xring.s1n3) v(xring.s1n4) v(xring.a1n0) v(xring.a1n1) v(xring.a1n2) v(xring.a1n3) v(xring.a1n4) v(xring.w1n0) v(xring.w1n1) v(xring.w1n2) v(xring.w1n3) v(xring.w1n4) v(xring.w1nf) v(xring.tap1) v(xring.tap2) v(xring.tap3) v(xring.tap4) v(xring.lev1) v(xring.lev2) v(xring.lev3) v(xring.lev4)
+    wrdata ring_nodes_c{$code}.txt v(vcc_ring) v(vdd) v(vcas) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(xring.c0p) v(xring.c0n) v(xring.e0p) v(xring.e0n) v(xring.t0) v(ph0p) v(ph0n) v(xring.c1p) v(xring.c1n) v(xring.e1p) v(xring.e1n) v(xring.t1) v(ph1p) v(ph1n) v(xring.c2p) v(xring.c2n) v(xring.e2p) v(xring.e2n) v(xring.t2) v(ph2p) v(ph2n) v(xring.c3p) v(xring.c3n) v(xring.e3p) v(xring.e3n) v(xring.t3) v(ph3p) v(ph3n) v(xring.s0p0) v(xring.s0p1) v(xring.s0p2) v(xring.s0p3) v(xring.s0p4) v(xring.a0p0) v(xring.a0p1) v(xring.a0p2) v(xring.a0p3) v(xring.a0p4) v(xring.w0p0) v(xring.w0p1) v(xring.w0p2) v(xring.w0p3) v(xring.w0p4) v(xring.w0pf) v(xring.s0n0) v(xring.s0n1) v(xring.s0n2) v(xring.s0n3) v(xring.s0n4) v(xring.a0n0) v(xring.a0n1) v(xring.a0n2) v(xring.a0n3) v(xring.a0n4) v(xring.w0n0) v(xring.w0n1) v(xring.w0n2) v(xring.w0n3) v(xring.w0n4) v(xring.w0nf) v(xring.s1p0) v(xring.s1p1) v(xring.s1p2) v(xring.s1p3) v(xring.s1p4) v(xring.a1p0) v(xring.a1p1) v(xring.a1p2) v(xring.a1p3) v(xring.a1p4) v(xring.w1p0) v(xring.w1p1) v(xring.w1p2) v(xring.w1p3) v(xring.w1p4) v(xring.w1pf) v(xring.s1n0) v(xring.s1n1) v(xring.s1n2) v(xring.s1n3) v(xring.s1n4) v(xring.a1n0) v(xring.a1n1) v(xring.a1n2) v(xring.a1n3) v(xring.a1n4) v(xring.w1n0) v(xring.w1n1) v(xring.w1n2) v(xring.w1n3) v(xring.w1n4) v(xring.w1nf) v(xring.tap1) v(xring.tap2) v(xring.tap3) v(xring.tap4) v(xring.lev1) v(xring.lev2) v(xring.lev3) v(xring.lev4) v(vbt) v(xring.vbtf) v(xring.bypass_b)
     let icc = mean(i(vring))
     wrdata ring_icc_c{$code}.txt icc
   end

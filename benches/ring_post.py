@@ -268,6 +268,8 @@ def device_voltages(folder):
                 lv = max(lv, spread(node(f"xring.w{k}{side}f"), ctrl, zero))
         for level in range(1, 5):
             lv = max(lv, spread(node("vdd"), node(f"xring.tap{level}"), node(f"xring.lev{level}"), zero))
+        # bias filter's bypass and its gate drive
+        lv = max(lv, spread(node("vdd"), node("vbt"), node("xring.vbtf"), node("xring.bypass_b"), zero))
     return float(vce), float(lv)
 
 

@@ -12,7 +12,7 @@ vpump ipump 0 0.5
 
 * code 0, every bank bit off
 vctrl vctrl 0 0.9
-xring vcc vdd 0 vbt vcas vctrl 0 0 0 0 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
+xring vcc vdd 0 vbt vcas vctrl vdd 0 0 0 0 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
 
 * stage loads as in the loop
 xbufi vcc 0 vbn vcas ph0p ph0n ip in phase_buffer

@@ -149,7 +149,7 @@ def ring_run(folder):
              *[line for bit in range(5) for line in logic_level(f"b{bit}", code[bit])],
              "* vctrl plateaus from a source, as the filter holds it between reference edges",
              f"vctrl vctrl 0 pwl(0 {RING_LEVELS[0]} " + " ".join(steps) + ")",
-             "xring vcc vdd 0 vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring",
+             "xring vcc vdd 0 vbt vcas vctrl vdd b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring",
              "* the loop's buffers on every phase, with their loads",
              "xbufi vcc 0 vbn vcas ph0p ph0n ip in phase_buffer",
              "xbufd vcc 0 vbn vcas ph1p ph1n dp dn divider_buffer",
