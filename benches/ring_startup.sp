@@ -7,6 +7,8 @@ ring tail and follower bias at the first count, from the supply ramp with the fi
 * STARTUP_CYCLES) the sequencer clears bypass and starts calibration. Calibration loads the counter
 * with a timer of 1 and raises gate two edges later (edge STARTUP_CYCLES + 2). Both moments carry
 * about 0.3 ns from the reference source through its inverters, the bridges and a kit buffer.
+* This is the earliest opening, with no register write after reset. The loop bench's wrapper writes N
+* on the first edge and restarts on the second, which delays both moments by two edges (cycles + 2).
 .param cycles=20 period=10n firstedge=53n logicdelay=0.3n ramp=5n
 .param topen={firstedge+(cycles-1)*period+logicdelay}
 .param tgate={topen+2*period}

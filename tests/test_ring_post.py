@@ -280,3 +280,35 @@ def test_script_fails_on_empty_folder(tmp_path):
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# device voltages over the saved node tables
+
+def saved_nodes():
+    """Nodes that the ring deck writes to its ring_nodes tables."""
+    with open(os.path.join(ROOT, "benches/ring.sp")) as handle:
+        line = next(text for text in handle if "wrdata ring_nodes_c" in text)
+    return line.split()[2:]
+
+
+def write_nodes(folder, levels, drop=()):
+    names = [name for name in saved_nodes() if name not in drop]
+    time = np.linspace(0, 1e-9, 5)
+    for code in (0, 31):
+        columns = [time] + [np.full_like(time, levels.get(name, 0.5)) for name in names]
+        with open(folder / f"ring_nodes_c{code}.txt", "w") as handle:
+            handle.write(" ".join(["time", *names]) + "\n")
+            np.savetxt(handle, np.column_stack(columns))
+
+
+def test_lv_voltage_includes_bypass_gate(tmp_path):
+    write_nodes(tmp_path, {"v(vdd)": 1.2, "v(vcc_ring)": 2.5})
+    assert post.device_voltages(str(tmp_path))[1] == pytest.approx(1.2)
+    write_nodes(tmp_path, {"v(vdd)": 1.2, "v(vcc_ring)": 2.5, "v(xring.bypass_b)": 1.3})
+    assert post.device_voltages(str(tmp_path))[1] == pytest.approx(1.3)
+
+
+def test_lv_voltage_needs_filtered_bias(tmp_path):
+    write_nodes(tmp_path, {"v(vdd)": 1.2}, drop=("v(xring.vbtf)",))
+    with pytest.raises(post.MeasureError):
+        post.device_voltages(str(tmp_path))
