@@ -875,26 +875,36 @@ def line_nodes():
 
 
 def stepped_ring(schedules):
-    """A copy of the ring's subcircuit, ring_lines, with a source between each slice level's follower and its
-    slice resistors (XRA and XRB), each driven by its own schedule of (time, volts).
+    """A copy of the ring's subcircuit, ring_lines, with a source in each tuning line inside it, each driven by its
+    own schedule of (time, volts): between each slice level's follower and its slice resistors (XRA and XRB), and
+    for vbt between the gates of the tails and followers and the node that drives them (vbtf behind the filter).
 
-    The levels are internal nodes, so only this copy, written by the bench into its deck, is stepped; the
-    product's netlist is left as it is.
+    The levels and vbtf are internal nodes, so only this copy, written by the bench into its deck, is stepped;
+    the product's netlist is left as it is.
     """
     lines = subckt_text("ring").splitlines()
     lines[0] = re.sub(r"(?i)^\.subckt\s+ring\b", ".subckt ring_lines", lines[0])
+    gate = line_nodes()["vbt"].removeprefix("xring.")
     moved = {name: 0 for name in schedules}
     for index, line in enumerate(lines[1:], 1):
         if re.match(r"(?i)^xr[ab][0-9f]", line):
             for name in schedules:
-                line, count = re.subn(rf"(?i)\b{name}\b", f"{name}_slice", line)
-                moved[name] += count
-            lines[index] = line
+                if name != "vbt":
+                    line, count = re.subn(rf"(?i)\b{name}\b", f"{name}_slice", line)
+                    moved[name] += count
+        tokens = line.split()
+        if "vbt" in schedules and re.match(r"(?i)^xm", line) and len(tokens) > 5 and tokens[2].lower() == gate:
+            tokens[2] = "vbt_gate"
+            line = " ".join(tokens)
+            moved["vbt"] += 1
+        lines[index] = line
     unmoved = [name for name, count in moved.items() if not count]
     if unmoved:
-        raise BenchError(f"no slice resistor of the ring hangs on {', '.join(unmoved)}")
-    sources = [f"vstep{name} {name}_slice {name} {pwl(points)}" for name, points in schedules.items()]
-    return ["* the ring with its slice levels stepped, the bench's own copy", *lines[:-1], *sources, lines[-1]]
+        raise BenchError(f"no slice resistor or gate of the ring hangs on {', '.join(unmoved)}")
+    sources = [f"vstep{name} {name}_slice {name} {pwl(points)}" for name, points in schedules.items() if name != "vbt"]
+    if "vbt" in schedules:
+        sources.append(f"vstepvbt vbt_gate {gate} {pwl(schedules['vbt'])}")
+    return ["* the ring with its tuning lines stepped, the bench's own copy", *lines[:-1], *sources, lines[-1]]
 
 
 def frequency(edges, start, end):
@@ -911,8 +921,9 @@ def line_gains(folder, code, vctrl, period, names):
 
     Both runs step the lines one after another and leave each stepped, one run up and the other down, so
     the difference of their frequencies holds only the steps: the ring's own settling after its start and
-    the time step's error are common to both. vbt and vcas are stepped between the bias cell and the
-    ring's ports, the levels inside the bench's copy of the ring.
+    the time step's error are common to both. vcas is stepped between the bias cell and the ring's port,
+    vbt and the levels inside the bench's copy of the ring. vbt is stepped at the gates, since behind the
+    filter the closed bypass brings vbtf to a step at the port with about 20 ns (typ, eb3c5c8).
     """
     # the ring settles for tens of ns after a step, most of it with about 8 ns (typ, development run on
     # a16e94f), so vbt, which sets most of the lines' jitter, is held longest and stepped last
@@ -945,10 +956,10 @@ def line_step(name):
 def line_run(folder, index, sign, code, vctrl, period, starts, stop):
     """One run of line_gains: the ring's rising edges with each line stepped by sign times its step at its start."""
     schedules = {name: steps([(0.0, 0.0), (instant, sign * line_step(name))]) for name, instant in starts.items()}
-    ports = {"vbt": "vbt_ring", "vcas": "vcas_ring"}
+    ports = {"vcas": "vcas_ring"}
     deck = Deck(folder, f"lines_gain_{index}", "blequa model bench tuning lines, DC steps")
     deck.add(*ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f}", ring_nets=ports, copy="ring_lines"),
-             "* vbt and vcas stepped between the bias cell and the ring",
+             "* vcas stepped between the bias cell and the ring",
              *[f"vstep{name} {net} {name} {pwl(schedules[name])}" for name, net in ports.items()],
              *stepped_ring({name: points for name, points in schedules.items() if name not in ports}))
     step = period / LINE_STEPS_PER_CYCLE

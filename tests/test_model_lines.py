@@ -172,7 +172,8 @@ XCL2 lev2 gnd cap_cmim w=3e-05 l=3e-05 m=1
 
 def netlist(tmp_path, monkeypatch, filtered):
     text = RING.format(bypass="bypass " if filtered else "", gates="vbtf" if filtered else "vbt",
-                       filter="XRbt vbt vbtf gnd rppd w=5e-07 l=2e-04 m=1 b=0\n" if filtered else "")
+                       filter="XRbt vbt vbtf gnd rppd w=5e-07 l=2e-04 m=1 b=0\n"
+                              "XMBP vbtf bypass_b vbt vbt sg13_lv_pmos w=2u l=0.13u ng=1 m=1\n" if filtered else "")
     path = tmp_path / "cells.spice"
     path.write_text(text)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
@@ -190,6 +191,17 @@ def test_stepped_ring_moves_only_the_slice_resistors(tmp_path, monkeypatch):
     assert "vsteplev1 lev1_slice lev1 pwl(" in text
     assert copy[-1] == ".ends" and copy[-2].startswith("vsteplev2 ")
     assert (tmp_path / "cells.spice").read_text() == product
+
+
+def test_stepped_ring_steps_vbt_at_the_gates(tmp_path, monkeypatch):
+    netlist(tmp_path, monkeypatch, filtered=False)
+    text = "\n".join(bench.stepped_ring({"vbt": [(0.0, 0.0), (1e-9, 2e-3)], "lev1": [(0.0, 0.0)]}))
+    assert "XM0t t0 vbt_gate gnd gnd" in text and "vstepvbt vbt_gate vbt pwl(" in text
+    netlist(tmp_path, monkeypatch, filtered=True)
+    text = "\n".join(bench.stepped_ring({"vbt": [(0.0, 0.0), (1e-9, 2e-3)], "lev1": [(0.0, 0.0)]}))
+    assert "XM0t t0 vbt_gate gnd gnd" in text and "vstepvbt vbt_gate vbtf pwl(" in text
+    # the filter and its bypass switch stay on the filtered node
+    assert "XRbt vbt vbtf gnd" in text and "XMBP vbtf bypass_b vbt vbt" in text
 
 
 def test_stepped_ring_fails_for_a_level_without_slices(tmp_path, monkeypatch):
