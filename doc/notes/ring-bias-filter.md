@@ -21,7 +21,7 @@ vbt sits at 0.86 to 0.98 V over the corners (0.90 to 0.98 V at typical and slow)
 | step on vbtf when the bypass opens (mV) | 0.175 | 0.184 | 0.168 | 0.170 | 0.186 |
 | vbt − vbtf at the operating point, open (µV) | −0.006 | −0.008 | −0.006 | −0.009 | −0.006 |
 
-The figures are from `signoff sim signoff/blequa.toml ring_startup --corner X` on commit 874731d (schematic). The last column is the fast corner at 125 °C and 1.26 V, one of the row's temperatures. The corners come from an AC run at the operating point with a current into vbt, and the step is vbtf 3 ns after the opening less vbtf 0.1 ns before it. The closed switch settles vbtf in about 10 ns. At fast and 125 °C the open switch still conducts below threshold, about 3.9 MΩ across RBT, which raises that corner from 38.6 to 44.9 kHz (with RBT at 700 kΩ, checked at the ff, 1.14 V, 125 °C crossing). RBT was lengthened from 136 to 140 µm for this, which moved the slow corner from 31.8 to 30.9 kHz.
+The figures are from `signoff sim signoff/blequa.toml ring_startup --corner X` on commit 874731d (schematic). The last column is the fast corner at 125 °C and 1.26 V, one of the row's temperatures. The corners come from an AC run at the operating point with a current into vbt, and the step is vbtf 3 ns after the opening less vbtf 0.1 ns before it. The closed switch settles vbtf in about 10 ns. At fast and 125 °C the open switch still conducts below threshold, about 3.9 MΩ across RBT, which raises that corner from 38.6 to 44.9 kHz (with RBT at 700 kΩ, checked at the ff, 1.14 V, 125 °C crossing). RBT was lengthened from 136 to 140 µm for this, which moved the slow corner from 31.8 to 30.9 kHz. At the ff, 1.14 V, 125 °C crossing (`signoff sim benches/crossings.toml ring_startup --corner fast_hot_low` on 967fa52) the corner is 43.8 kHz, the leakage −0.006 µV and vbt_error_mv 0.180 mV.
 
 ## Start-up
 
@@ -62,7 +62,7 @@ The ring, ring_top and spur benches tie bypass to vdd. `signoff sim signoff/bleq
 | largest npn13G2 Vce (V) | 1.104 | 1.104 | 1.115 | 1.095 |
 | largest lv MOS terminal voltage (V) | 1.226 | 1.226 | 1.172 | 1.272 |
 
-The before run used the netlist and deck of b21bdaf. At slow and fast the after figures lie within 1% of the README's ring table, whose slow and fast rows for code 0 at 0.6 V, span, α and Kvco at 0.6 V come from an older deck. The bench took 276, 297 and 387 CPU seconds at typ, slow and fast. ring_top's f_high_ghz reads 4.8029, 4.0283 and 5.6886 GHz before and 4.8030, 4.0285 and 5.6885 GHz after, at typ, slow and fast. The ring bench's lv check now includes vdd, vbt, vbtf and the switch's gate.
+The before run used the netlist and deck of b21bdaf. At slow and fast the after figures lie within 1% of the README's ring table, whose slow and fast rows for code 0 at 0.6 V, span, α and Kvco at 0.6 V come from an older deck. The bench took 276, 297 and 387 CPU seconds at typ, slow and fast. ring_top's f_high_ghz reads 4.8029, 4.0283 and 5.6886 GHz before and 4.8030, 4.0285 and 5.6885 GHz after, at typ, slow and fast. The ring bench's lv check now includes vdd, vbt, vbtf and the switch's gate. The spur bench at typ on 967fa52 reads static offsets of +14.8, +3.4 and −3.2 ps and a reference spur of −55.3 dBc, as in the README's table.
 
 Code 0's vctrl capacitance fell by 33 fF. In the bench's 3.7 ns transient from the operating point, vbtf rises up to about 1.2 mV above vbt as the ring's swing grows, and then settles through the closed switch's 10 ns, where vbt alone settled at the bias cell's diode. The charge step at code 0 is read within that transient, and that is the likely cause. It has not been traced further.
 
