@@ -877,7 +877,7 @@ def line_nodes():
 def stepped_ring(schedules):
     """A copy of the ring's subcircuit, ring_lines, with a source in each tuning line inside it, each driven by its
     own schedule of (time, volts): between each slice level's follower and its slice resistors (XRA and XRB), and
-    for vbt between the gates of the tails and followers and the node that drives them (vbtf behind the filter).
+    for vbt between the port and the gates of the tails and followers (which sit on vbtf behind the filter).
 
     The levels and vbtf are internal nodes, so only this copy, written by the bench into its deck, is stepped;
     the product's netlist is left as it is.
@@ -903,7 +903,9 @@ def stepped_ring(schedules):
         raise BenchError(f"no slice resistor or gate of the ring hangs on {', '.join(unmoved)}")
     sources = [f"vstep{name} {name}_slice {name} {pwl(points)}" for name, points in schedules.items() if name != "vbt"]
     if "vbt" in schedules:
-        sources.append(f"vstepvbt vbt_gate {gate} {pwl(schedules['vbt'])}")
+        # the gates hang on the port, where vbtf sits with the bypass closed: a step against vbtf dips it by the
+        # gates' charge, and it recovers through the bypass switch with about 20 ns (typ, f0e9db4)
+        sources.append(f"vstepvbt vbt_gate vbt {pwl(schedules['vbt'])}")
     return ["* the ring with its tuning lines stepped, the bench's own copy", *lines[:-1], *sources, lines[-1]]
 
 

@@ -199,7 +199,7 @@ def test_stepped_ring_steps_vbt_at_the_gates(tmp_path, monkeypatch):
     assert "XM0t t0 vbt_gate gnd gnd" in text and "vstepvbt vbt_gate vbt pwl(" in text
     netlist(tmp_path, monkeypatch, filtered=True)
     text = "\n".join(bench.stepped_ring({"vbt": [(0.0, 0.0), (1e-9, 2e-3)], "lev1": [(0.0, 0.0)]}))
-    assert "XM0t t0 vbt_gate gnd gnd" in text and "vstepvbt vbt_gate vbtf pwl(" in text
+    assert "XM0t t0 vbt_gate gnd gnd" in text and "vstepvbt vbt_gate vbt pwl(" in text
     # the filter and its bypass switch stay on the filtered node
     assert "XRbt vbt vbtf gnd" in text and "XMBP vbtf bypass_b vbt vbt" in text
 
