@@ -26,13 +26,15 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "ring", "phase_buffer", "divider_buffer", "divider", "counter", "pfd", "pump", "loop_filter")
 REFERENCE_PERIOD = 10e-9
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2", "s3", "s4", "n0", "n1", "n2", "n3", "n4",
-            "p0", "p1", "p2", "p3", "force2", "hold", "edge", "high", "load", "gate"]
+            "p0", "p1", "p2", "p3", "force2", "hold", "edge", "high", "load", "gate", "bypass"]
 STATUS = ["q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "borrow", "window", "slip"]
 SAVED = ["ref", "fb", "vctrl", "b0", "b1", "b2", "b3", "b4", "s0", "s1", "s2", "s3", "s4", "hold", "force2", "gate", *STATUS[:9]]
 DRIVEN = ["b4", "b3", "b2", "b1", "b0", "s4", "s3", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "force2", "hold",
           "edge", "high", "load", "gate"]
 RESOLVED_SAVED = [*SAVED, "lock", "window", "slip"]
 MONITORS = ["lock", "unreachable", "moves4", "moves3", "moves2", "moves1", "moves0", "measured2", "measured1", "measured0"]
+# the ring's bias filter bypass, the logic's last output
+BYPASS = "bypass"
 SUPPLY_RAMP = 5e-9
 RESET_RELEASE = 50e-9
 TRANSISTOR_CYCLES = 10
@@ -68,6 +70,8 @@ def arguments():
                         help="settling run: charge tolerance of its resolved segment")
     parser.add_argument("--reference-step", type=float, default=SETTLE_STEP,
                         help="settling run: the reference step, positive when the reference comes later")
+    parser.add_argument("--resolved-before-step", type=float, default=RESOLVED_BEFORE_STEP,
+                        help="settling run: how long before the step the charge tolerance tightens")
     parser.add_argument("--stop", type=float, default=2.5e-6)
     parser.add_argument("--step", type=float, default=10e-12)
     parser.add_argument("--vctrl", type=float, default=0.6, help="preset run: control voltage at release")
@@ -252,7 +256,8 @@ def logic(ratio, band, stand_ins=False, monitored=()):
         buffered = [name for name in DRIVEN if name in ANALOG_DRIVEN]
     else:
         static = ["* static configuration from tie cells", *ties(levels | {"en": 1})]
-        buffered = DRIVEN
+        buffered = [*DRIVEN, BYPASS]
+    driven = [*DRIVEN, BYPASS]
     return [
         *static,
         "* reset falls after t = 0 so the verilated flops see the edge",
@@ -263,9 +268,9 @@ def logic(ratio, band, stand_ins=False, monitored=()):
         f'.model logic_cosim d_cosim(simulation="{library}" delay=200p)',
         "alogic_in [" + " ".join(inputs) + "] [" + " ".join(f"logic_{name}" for name in inputs) + "] logic_adc",
         "alogic [" + " ".join(f"logic_{name}" for name in inputs) + "] ["
-        + " ".join(f"logic_{name}" for name in DRIVEN + MONITORS) + "] logic_cosim",
-        "alogic_out [" + " ".join(f"logic_{name}" for name in DRIVEN) + "] ["
-        + " ".join(f"{name}_bridge" if name in buffered else name for name in DRIVEN) + "] logic_dac",
+        + " ".join(f"logic_{name}" for name in [*DRIVEN, *MONITORS, BYPASS]) + "] logic_cosim",
+        "alogic_out [" + " ".join(f"logic_{name}" for name in driven) + "] ["
+        + " ".join(f"{name}_bridge" if name in buffered else name for name in driven) + "] logic_dac",
         *[f"xbuffer_{name} {name} {name}_bridge vdd 0 sg13g2_buf_1" for name in buffered],
         *([f"alogic_monitor [{' '.join(f'logic_{name}' for name in monitored)}] [{' '.join(monitored)}] logic_dac"]
           if monitored else []),
@@ -275,7 +280,7 @@ def logic(ratio, band, stand_ins=False, monitored=()):
 def fixed_controls(ratio, band, hold):
     """Controls from tie cells, the loop released; hold comes from a source through a kit buffer where given."""
     levels = bits("b", band, 5) | bits("s", pump_scale(band), 5) | bits("n", ratio, 5) | bits("p", ratio - 16, 4)
-    levels |= {"force2": 0, "edge": 0, "high": 0, "load": 0, "gate": 0, "en": 1}
+    levels |= {"force2": 0, "edge": 0, "high": 0, "load": 0, "gate": 0, "bypass": 0, "en": 1}
     lines = ["* static controls from tie cells"]
     if hold:
         lines += [f"vholdsource holdsource 0 pulse({{vdd}} 0 {hold} 50p 50p 1 2)",
@@ -316,7 +321,8 @@ def alpha(law):
 def write_stand_in(law, path, capacitance, ratio):
     """Ring and divider together as a subcircuit whose frequency is the model's own band law: at each code a
     quadratic in vctrl through the three fitted levels, straight beyond them with the end slopes. Two
-    oscillators give f/N and f/8 directly, so the analog time step follows the divided clocks."""
+    oscillators give f/N and f/8 directly, so the analog time step follows the divided clocks; f/8 is a digital
+    node, so settle_top gives the counter stand-in a digital clock."""
     low_level, middle, high_level = law.knots
 
     def lookup(values):
@@ -339,9 +345,10 @@ def write_stand_in(law, path, capacitance, ratio):
         f"bdivided divided gnd v=v(frequency)/{ratio}",
         "beighth eighth gnd v=v(frequency)/8",
         "aoscfb divided fbclock osc",
-        "aosc8 eighth clock8 osc",
+        "* f/8 stays digital, since it clocks only the counter stand-in",
+        "aosc8 eighth f8 osc",
         ".model osc d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0 rise_delay=150e-12 fall_delay=150e-12)",
-        "aout [fbclock clock8] [fb f8] out",
+        "aout [fbclock] [fb] out",
         ".model out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         ".ends", ""]))
 
@@ -356,7 +363,7 @@ def write_stand_in(law, path, capacitance, ratio):
 def settle_top(top):
     top = without(top, ("xring", "xbufi", "xbufd", "xbufq", "xbufx", "xcdummyp", "xcdummyn", "xdiv"))
     top = top.replace("xcount ", "xringdiv vdd gnd vctrl b0 b1 b2 b3 b4 force2 hold fb f8 ring_divider_table\nxcount ", 1)
-    return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_model", top)
+    return re.sub(r"(?m)^(xcount .*) counter$", r"\1 counter_core", top)
 
 
 def released(data):
@@ -366,7 +373,8 @@ def released(data):
     return measure.rising_edges(data["time"][late], -data["hold"][late], -level)
 
 
-def settle(folder, law, capacitance, ratio, band, max_step=100e-12, tolerance=SETTLE_CHARGE_TOLERANCE, step=SETTLE_STEP):
+def settle(folder, law, capacitance, ratio, band, max_step=100e-12, tolerance=SETTLE_CHARGE_TOLERANCE, step=SETTLE_STEP,
+           resolved=RESOLVED_BEFORE_STEP):
     """Calibration from band, release, pull-in, then the resolved segment with the reference stepped by step
     SETTLE_BEFORE_STEP after release; returns the data, the step and resolved times, and the CPU time."""
     level = vdd() / 2
@@ -383,7 +391,7 @@ def settle(folder, law, capacitance, ratio, band, max_step=100e-12, tolerance=SE
               "delete all", *leg(f"v(hold) < {level}", reached=f"v(hold)[length(time) - 1] < {level}"),
               f"meas tran heldedge when v(ref)={level} rise=last",
               f"let stepat = heldedge + {before * REFERENCE_PERIOD + REFERENCE_PERIOD / 4:.6e}",
-              f"let resolveat = stepat - {RESOLVED_BEFORE_STEP:.6e}",
+              f"let resolveat = stepat - {resolved:.6e}",
               f"let stopat = stepat + {SETTLE_AFTER_STEP:.6e}",
               'echo "settle_step_at_s = $&stepat"', 'echo "settle_resolved_at_s = $&resolveat"',
               "delete all", *leg("time > $&resolveat"),
@@ -531,7 +539,7 @@ PRESET_NODES = ("xtop.vbn", "xtop.vcas", "xtop.vbt", "xtop.ihold", "xtop.ipump",
                 "xtop.xpump.dummy", "xtop.xpump.sink", "xtop.xpump.comp", "xtop.xpump.drive", "xtop.xfilter.zero", "vctrl")
 # the ring's slice nodes and their feed levels, which reach their levels through the feed resistors within tens
 # of nanoseconds after the supplies ramp and pull the ring's frequency down meanwhile
-RING_PRESET = re.compile(r"xtop\.xring\.([asw][0-3][pn]\w+|lev[1-4]|tap[1-4])$")
+RING_PRESET = re.compile(r"xtop\.xring\.([asw][0-3][pn]\w+|lev[1-4]|tap[1-4]|vbtf)$")
 PRESET_END = 25e-9
 TRANSISTOR_FIT_CODES = (31, 24, 16, 8, 0)
 RETIME_AFTER = PRESET_END + 5e-9
@@ -736,7 +744,7 @@ def main():
             # that the model comparison needs at its end
             with ThreadPoolExecutor(1) as pool:
                 settling = pool.submit(settle, folder, law, capacitance, options.ratio, start, options.settle_step,
-                                       options.charge_tolerance, options.reference_step)
+                                       options.charge_tolerance, options.reference_step, options.resolved_before_step)
                 params, fit_figures, _ = model_bench.parameters(folder, source, with_noise=False, ring=ring)
                 data, step_at, resolved_at, seconds = settling.result()
             fit_seconds = model_bench.Deck.seconds

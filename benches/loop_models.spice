@@ -97,8 +97,18 @@ cn outn gnd 20f
 * is high, every higher bit toggles on the rise of the bit below, and q7 rising sets the borrow
 .subckt counter_model vdd gnd clk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6
 + q0 q1 q2 q3 q4 q5 q6 q7 borrow
-ain [clk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6]
-+ [dclk dload dgate dp0 dp1 dp2 dp3 dp4 dp5 dp6] sense
+aclk [clk] [dclk] sense
+.model sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+xcore vdd gnd dclk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6
++ q0 q1 q2 q3 q4 q5 q6 q7 borrow counter_core
+.ends
+
+* the same counter on a digital clock, which the settling run's ring stand-in gives directly, so that the
+* f/8 edges place no analog time points
+.subckt counter_core vdd gnd dclk load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6
++ q0 q1 q2 q3 q4 q5 q6 q7 borrow
+ain [load gate preset0 preset1 preset2 preset3 preset4 preset5 preset6]
++ [dload dgate dp0 dp1 dp2 dp3 dp4 dp5 dp6] sense
 .model sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
 aone one tiehi
 .model tiehi d_pullup

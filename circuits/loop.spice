@@ -1,13 +1,13 @@
 * blequa loop: every analog block of the synthesizer, logic outside
 
 .subckt blequa_loop vcc vdd gnd en ref
-+ b0 b1 b2 b3 b4 s0 s1 s2 s3 s4 n0 n1 n2 n3 n4 p0 p1 p2 p3 force2 hold edge high load gate
++ b0 b1 b2 b3 b4 s0 s1 s2 s3 s4 n0 n1 n2 n3 n4 p0 p1 p2 p3 force2 hold edge high load gate bypass
 + q0 q1 q2 q3 q4 q5 q6 q7 borrow window slip fb f8 vctrl
 + outip outin outqp outqn
 
 xbias vcc vdd gnd en vbn vcas ipump vbt ihold bias
 
-xring vcc vdd gnd vbt vcas vctrl b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
+xring vcc vdd gnd vbt vcas vctrl bypass b0 b1 b2 b3 b4 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ring
 
 * one identical buffer on every stage keeps stages 0 and 2 in quadrature
 xbufi vcc gnd vbn vcas ph0p ph0n outip outin phase_buffer
