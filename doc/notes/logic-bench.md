@@ -12,7 +12,8 @@ Every scenario checks every cycle, against a model of the sequence written from 
 - force2 equals hold, p is 0 while held and N − 16 once released, and s is the pump table's entry at band;
 - every calibration starts on the edge the model expects, load is high at least 2 cycles before each gate, the gate lasts 32 cycles unless a restart cuts it, and band holds still from one edge before the gate to its end;
 - the edge hold comes only with hold and only at code 0 or 31, on the target's side, at least 10 cycles before its gate opens;
-- at release the kept code was counted, there were at most 5 counts and one edge count, and measurements equals the gates seen.
+- at release the kept code was counted, there were at most 5 counts and one edge count, and measurements equals the gates seen;
+- bypass equals the model's start-up state and is high only while hold is high, stays high for the first 20 edges after every reset or restart, and falls exactly on the 20th.
 
 Where a scenario judges a calibration, the kept band must lie within step/2 + 25 MHz of the target on the plant's law at 0.6 V. Beyond the mid-window range it must be the end code with one edge count, flagged when no band reaches the target at the window edge and not flagged when one does. A target within 30 MHz of a window edge is not judged on the flag.
 
@@ -38,6 +39,7 @@ Where a scenario judges a calibration, the kept band must lie within step/2 + 25
 | lock_timeout | 1 | a manual band that can't reach the target: a restart exactly 400 cycles after every release |
 | wide_before_lock | 2 | one reference edge 2 ns early and late while lock is counting: no lock until 16 quiet comparisons after it |
 | wide_in_lock | 8 | in lock, one edge 2 ns early and late, and 3 and 4 edges 0.6 ns off: wide comparisons and no restart; with the fast thresholds the 2 ns edge is also one slip that the detector counts |
+| bypass_restart | 1 | from reset, then a write of N in lock, then 16 slips: each of the three start-ups opens the bypass after its full 20 edges, with the first gate 2 edges later |
 | registers | 1 | reset values, write and read back of every writable register, the pump entry and trims on the outputs, status and residue |
 
 The phase_step and loss_and_recovery cases take the typical ring with the planned filter (R1 8.5 kΩ, C1 50 pF) and the pump unit scaled so that the model's loop gain crosses at 2.5 MHz at the lock point. The fast thresholds are 130 ps for the fine window and 1.7 ns for slip, the slow ones 290 ps and 3.3 ns. Their figures are in logic-loss-of-lock.md.
@@ -53,12 +55,12 @@ tests/logic/reset_tb.sv holds blequa_logic and the d_cosim wrapper in Icarus wit
 | figure | value | limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
-| logic.cases | 73 | at least 40 |
+| logic.cases | 74 | at least 40 |
 | logic.unknown_outputs | 0 | at most 0 |
 | lock_time_us, worst of lock_from_reset | 2.095 | |
-| cpu_s | 14.87 | |
+| cpu_s | 20.2 | |
 
-From the model (the plant with the synthetic typical law, not measured parameters), `signoff sim signoff/blequa.toml logic --corner typ` on commit 09a00c0. On commit 6aa386f, with 55 cases and an earlier typical law, the same command gave 0 failures, a lock time of 1.985 µs and cpu_s of 28.4 s, which varied from 25 to 36 s between runs of that commit on a shared machine.
+From the model (the plant with the synthetic typical law, not measured parameters), `signoff sim signoff/blequa.toml logic --corner typ` on commit f397385. Commit 09a00c0, with 73 cases and no bypass, gave the same failures, unknown outputs and lock time, and cpu_s of 14.87. On commit 6aa386f, with 55 cases and an earlier typical law, the same command gave 0 failures, a lock time of 1.985 µs and cpu_s of 28.4 s, which varied from 25 to 36 s between runs of that commit on a shared machine.
 
 ## Lock time
 

@@ -26,19 +26,22 @@ d_cosim assigns the nodes of its input and output lists to the vectors from the 
 
 | outputs bit | signal |
 |---|---|
-| 29 to 25 | band[4:0] |
-| 24 to 20 | s[4:0] |
-| 19 to 16 | p[3:0] |
-| 15 | force2 |
-| 14 | hold |
-| 13 | edge_hold (the filter's edge) |
-| 12 | edge_high (the filter's high) |
-| 11 | load |
-| 10 | gate |
-| 9 | lock |
-| 8 | unreachable |
-| 7 to 3 | band_moves[4:0] |
-| 2 to 0 | measurements[2:0] |
+| 30 to 26 | band[4:0] |
+| 25 to 21 | s[4:0] |
+| 20 to 17 | p[3:0] |
+| 16 | force2 |
+| 15 | hold |
+| 14 | edge_hold (the filter's edge) |
+| 13 | edge_high (the filter's high) |
+| 12 | load |
+| 11 | gate |
+| 10 | lock |
+| 9 | unreachable |
+| 8 to 4 | band_moves[4:0] |
+| 3 to 1 | measurements[2:0] |
+| 0 | bypass (the ring's bias filter bypassed) |
+
+bypass was added last, at bit 0, so that every older output keeps its place in a deck's node list, which d_cosim fills from the top bit down.
 
 Both vectors stay below 32 bits, because the shim that vlnggen compiles in addresses each bit with a shift of an int.
 
@@ -62,13 +65,14 @@ alogic [logic_manual logic_slip logic_window logic_borrow logic_q7 logic_q6 logi
 + logic_p3 logic_p2 logic_p1 logic_p0 logic_force2 logic_hold logic_edge logic_high logic_load logic_gate
 + logic_lock logic_unreachable
 + logic_moves4 logic_moves3 logic_moves2 logic_moves1 logic_moves0
-+ logic_measured2 logic_measured1 logic_measured0] logic_cosim
++ logic_measured2 logic_measured1 logic_measured0 logic_bypass] logic_cosim
 alogic_out [logic_b4 logic_b3 logic_b2 logic_b1 logic_b0 logic_s4 logic_s3 logic_s2 logic_s1 logic_s0
-+ logic_p3 logic_p2 logic_p1 logic_p0 logic_force2 logic_hold logic_edge logic_high logic_load logic_gate]
++ logic_p3 logic_p2 logic_p1 logic_p0 logic_force2 logic_hold logic_edge logic_high logic_load logic_gate logic_bypass]
 + [b4_bridge b3_bridge b2_bridge b1_bridge b0_bridge s4_bridge s3_bridge s2_bridge s1_bridge s0_bridge
-+ p3_bridge p2_bridge p1_bridge p0_bridge force2_bridge hold_bridge edge_bridge high_bridge load_bridge gate_bridge] logic_dac
++ p3_bridge p2_bridge p1_bridge p0_bridge force2_bridge hold_bridge edge_bridge high_bridge load_bridge gate_bridge
++ bypass_bridge] logic_dac
 xbuffer_b4 b4 b4_bridge vdd 0 sg13g2_buf_1
-* one kit buffer for each of the 20 bridged outputs, as for b4
+* one kit buffer for each of the 21 bridged outputs, as for b4
 ```
 
 ref is the reference after its kit inverters, n4 to n0 are the nets that also preset the counter, slip and window come from the PFD, and manual and start4 to start0 come from kit tie cells. Outputs that no analog block uses can stay digital nodes. A 600 ns run of the earlier 22-input form of this snippet, as benches/loop.py writes it (kit tie cells and buffers at typ, reset released at 50 ns), raised load at 265 ns, on the 22nd reference edge after reset release, as expected. With 22 inputs on the 24-bit library ngspice warns of mismatched XSPICE and co-simulator input counts, and the demo deck then never started a count.
