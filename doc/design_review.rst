@@ -192,7 +192,7 @@ The first loop was reviewed as built, with its CI run, a whole-loop run on trans
 Review of the logic, model and corners
 --------------------------------------
 
-The design was read as built after the logic, the model and the three corners had landed, with a clean-clone CI run of 0e2390b. R4-5 to R4-8 come from a second reading of the revised plan, with hand calculation and a time-step model of the loop. R4-3, R4-4, R4-6 and R4-7 belong to the margin rework, which is planned after the specification is built. Their rows stay open until then, and the rows that they touch stand in ``signoff/pending``.
+The design was read as built after the logic, the model and the three corners had landed, with a clean-clone CI run of 0e2390b. R4-5 to R4-8 come from a second reading of the revised plan, with hand calculation and a time-step model of the loop. R4-9 came from a further reading of the model against the ring's bias cell, and R4-10 to R4-12 from one more reading of its fix. R4-3, R4-4, R4-6 and R4-7 belong to the margin rework, which is planned after the specification is built. Their rows stay open until then, and the rows that they touch stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,26 @@ The design was read as built after the logic, the model and the three corners ha
      - misses the CI budget
      - The settling run is split in time: calibration, release and pull-in at the default tolerance, then 0.9 µs at 1e-17 C in the same transient, from which the lock figure, the step and the model comparison come. A second run from reset with a manual band and presets, the first form, repeated the hold and the pull-in at 1e-17 C, some 2.8 µs, about an hour of CPU a corner with the slip path (doc/notes/loop-settle-resolved.md). The tolerance of the figures is never loosened; the halving check is in the same note.
      - Each bench's cpu_s in the README's CPU table.
+   * - R4-9
+     - The model took the ring's noise only at its collector and follower nodes and vctrl's through the filter and pump. Every tail and follower current hangs on one line, vbt, which moved the ring at band 6 by 6.9 GHz/V at typ and carried 46 nV/√Hz at 1 MHz from the bias cell's PTAT generator, 12.0 to 12.8 ps of jitter in the closed loop, so that the jitter row read 5.6 to 5.9 ps where it would have read 13.3 to 14.1 ps.
+     - jitter row met on paper only
+     - Every line that tunes the ring (vbt, vcas and the four slice levels, besides vctrl) is an FM input of the model, S_φ = K² S_v / f² shaped by the loop, with its gain from DC steps in a short ring run and its density from .noise at the corner (``doc/notes/model-ring-lines.md``). vbt is filtered inside the ring (R4-10).
+     - ``model`` bench at every corner, with each line's share of jitter_ps; ``tests/test_model_noise.py``.
+   * - R4-10
+     - A 100 kHz filter on vbt quiet enough for its own resistor needs about 11 pF of cap_cmim, which the bias cell can't charge before the first count's gate: vbt would be 40 to 110 mV short when the bypass opens.
+     - wrong band and lock time missed
+     - RBT, an rppd of 722 kΩ, from the port vbt to vbtf, the 64 tail and follower gates plus 1.5 pF of cap_cmim: a corner of 30.9 to 44.1 kHz over the corners and temperatures. An lv pMOS in its own well, driven from vbt, bypasses it (``doc/notes/ring-bias-filter.md``).
+     - ``ring_startup`` bench, row ``ring_bias_startup``: vbtf's error at the first count's gate within ±0.7 mV at every corner at −40, 27 and 125 °C (0.018 to 0.184 mV on 874731d).
+   * - R4-11
+     - The bias cell's kick release, its only start-up event, comes before its currents are within 2%, so a bypass opened there leaves every count on starved tails.
+     - lock time missed by two to seven times
+     - The sequencer opens the bypass at the end of its start-up count of 20 reference cycles and closes it on every restart, which runs the full count again. The start-up bench's sweep of the count gives the margin (18 cycles is the shortest with 0.5 mV left).
+     - ``logic`` bench: in every scenario the bypass is high for the first 20 edges after each reset or restart and opens on the 20th; scenario ``bypass_restart``; the reset test covers the output.
+   * - R4-12
+     - With the filter in the cell, a step at the ring's vbt port reaches the gates as 2 to 6% of the step in a short run, and .noise at the port leaves out the resistor and the filter's shape.
+     - the model's vbt share wrong by up to two orders
+     - The gain is stepped at the gates in the bench's own copy of the ring with the bypass closed, and the density is read at xring.vbtf with the bypass open. The bench also reads vbt's share with the bypass closed, the filter's resistor shorted.
+     - ``model`` bench figures ``jitter_vbt_ps`` and ``jitter_vbt_unfiltered_ps`` at every corner.
 
 Review of the lock detector and the settling run
 ------------------------------------------------

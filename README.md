@@ -13,7 +13,7 @@ ref ──► PFD ──up/dn──► pump ──► filter ──vctrl──�
          │                                         └──stage 3──► dummy buffer
          │            counter ◄── f8 ──┐            │
          └── fb ◄── cell 3 (CMOS) ◄── CML to CMOS ◄── cells 2, 1, 0 (CML 2/3) ◄┘
-              logic: calibration, band[4:0], s[4:0], p[3:0], hold, force2, load, gate
+              logic: calibration, band[4:0], s[4:0], p[3:0], hold, force2, load, gate, bypass
 bias: beta multiplier with start-up, Vbe/rppd reference with a PTAT term for the pump and the CML tails,
       a PTAT line for the ring's tails and followers, and a flat current for the filter's hold levels
 ```
@@ -21,7 +21,7 @@ bias: beta multiplier with start-up, Vbe/rppd reference with a PTAT term for the
 | block | source | devices |
 |---|---|---|
 | bias | circuits/bias.sch | npn13G2, sg13_lv/hv MOS, rppd |
-| ring | circuits/ring.sch | npn13G2, rppd, cap_cmim bank, sg13_lv_nmos switches and varactor slices switched with the bank bits |
+| ring | circuits/ring.sch | npn13G2, rppd, cap_cmim bank, sg13_lv_nmos switches and varactor slices switched with the bank bits, and the bias filter on vbt (rppd, cap_cmim, an sg13_lv_pmos bypass) |
 | phase buffer (I, Q) | circuits/phase_buffer.sch | npn13G2, rppd |
 | divider and dummy buffer | circuits/divider_buffer.sch | npn13G2, rppd |
 | CML 2/3 cells 0 to 2 | circuits/cml_div23.sch | npn13G2, rppd |
@@ -63,6 +63,14 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 At slow and fast, the rows of code 0 at 0.6 V, span, α and Kvco at 0.6 V are from the deck before it (commit a463f8d), whose frequencies read about 0.2% higher.
 
 The hold margin is the least margin by which a band left step/2 + 25 MHz from its hold frequency at one temperature extreme still reaches the target within 0.3 to 0.9 V at the other, both ways, at vcc ±5% (doc/notes/ring-design.md). The drift at 0.6 V, where calibration holds vctrl, stays within 2.84%, and the 3% aim is missed only towards the window edges.
+
+The tail and follower gates hang on vbtf, which a 722 kΩ rppd filters from the bias cell's vbt with the gates' 4.6 pF and 1.5 pF of cap_cmim, a corner of 30.9 to 44.1 kHz over the corners and temperatures. An lv pMOS in its own well, driven from vbt, shorts the resistor while the logic's bypass is high, from reset release through the sequencer's start-up count of 20 reference cycles and again on every restart, so that vbtf has followed vbt when the first count's gate opens (doc/notes/ring-bias-filter.md). The ring bench runs with the bypass closed, and its figures at typ moved by 0.4% or less with the filter (hold margin 33.50 to 33.36 MHz), except the vctrl capacitance at code 0 (823 to 790 fF). `ring_startup` bench on commit 874731d (bias cell, ring and buffers from the supply ramp, the ring held by shorted phase pairs):
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| vbtf's error at the first count's gate against its operating point, at −40, 27 and 125 °C (mV) | 0.149 to 0.154 | 0.018 to 0.051 | 0.165 to 0.184 | ±0.7 (ring_bias_startup) |
+| step on vbtf when the bypass opens (mV) | 0.175 | 0.184 | 0.168 | |
+| filter corner with the bypass open (kHz) | 34.5 | 30.9 | 38.6 | |
 
 The plots in doc/plots/ were drawn by `make plots` from the typical runs of the clean-clone `.ci/run` of commit adec4b6: tuning_curves.png from the ring bench, lock_transient.png from the settling run, and phase_noise.png from the model bench (an estimate from the ring's sensitivity and device noise, not a noise simulation). lock_whole_loop.png is drawn by `make lock`, here from the stopped run on 502dc28 described under Loop.
 
