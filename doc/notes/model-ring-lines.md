@@ -26,28 +26,28 @@ The bench prints these figures beside jitter_ps, which counts every line:
 | jitter_line_NAME_pct | each line's share of the variance, beside the other sources' shares |
 | jitter_vbt_unfiltered_ps | vbt's jitter from its density with the bypass closed |
 
-The two transients took 135 to 177 CPU s and the .noise deck 6 to 9 s in four runs at typ on a loaded machine. The whole bench took 858 CPU s at 9be0f19, against 749 s at a16e94f before the lines were measured, both over the 720 s planned for it.
+The two transients took 135 to 177 CPU s and the .noise deck 6 to 14 s in four runs at typ and one at slow, on a loaded machine. The whole bench took 858 CPU s at typ and 1041 s at slow on 9be0f19, against 749 s at typ on a16e94f before the lines were measured, all over the 720 s planned for it.
 
 ## Results
 
 `signoff sim signoff/blequa.toml model --corner typ` on the schematic at 9be0f19, run from a clean checkout of that commit (ring with the 720 kΩ vbt filter of 874731d). All figures are from the model, the jitter at 3.1 GHz from 10 kHz to 50 MHz.
 
-| line | gain (GHz/V) | density at 1 MHz (nV/√Hz) | jitter (ps) |
-|---|---|---|---|
-| vbt, at vbtf with the bypass open | 6.73 | 4.13 | 0.81 |
-| vbt, the same with the bypass closed | 6.73 | 46.6 | 11.25 |
-| vcas | 0.019 | 25.1 | 0.02 |
-| lev1 | 0.088 | 14.8 | |
-| lev2 | 0.189 | 17.7 | |
-| lev3 | 0.612 | 19.1 | |
-| lev4 | 0.399 | 16.5 | |
-| the four levels together | | | 0.56 |
+| line | gain, typ (GHz/V) | density at 1 MHz, typ (nV/√Hz) | jitter, typ (ps) | gain, slow | density, slow | jitter, slow |
+|---|---|---|---|---|---|---|
+| vbt, at vbtf with the bypass open | 6.73 | 4.13 | 0.81 | 5.13 | 4.52 | 0.75 |
+| vbt, the same with the bypass closed | 6.73 | 46.6 | 11.25 | 5.13 | | 10.61 |
+| vcas | 0.019 | 25.1 | 0.02 | 0.066 | 30.1 | 0.08 |
+| lev1 | 0.088 | 14.8 | | 0.192 | 18.1 | |
+| lev2 | 0.189 | 17.7 | | 0.318 | 20.5 | |
+| lev3 | 0.612 | 19.1 | | 0.391 | 22.1 | |
+| lev4 | 0.399 | 16.5 | | 0.239 | 19.4 | |
+| the four levels together | | | 0.56 | | | 0.48 |
 
-The total is 5.89 ps against 7 ps: the ring's nodes 5.07 ps, the pump 2.78 ps, the filter 0.51 ps and the lines above, which add in quadrature to the total. The same bench before the lines were counted (a16e94f, ring without the filter) gave 5.64 ps. doc/plots/phase_noise.png shows this run by source.
+The total is 5.89 ps against 7 ps: the ring's nodes 5.07 ps, the pump 2.78 ps, the filter 0.51 ps and the lines above, which add in quadrature to the total. The same bench before the lines were counted (a16e94f, ring without the filter) gave 5.64 ps. doc/plots/phase_noise.png shows this run by source. At slow (`--corner slow`, same commit) the total is 7.95 ps against 7 ps: the ring's nodes 7.15 ps (the free-running ring at −77.6 dBc/Hz at 1 MHz), the pump 3.31 ps, the filter 0.63 ps, and the lines 0.89 ps together, so the row is missed there by the ring's own noise, not by its lines. The fast corner was not run.
 
-On b21bdaf, whose ring had no filter yet (vbt on the gates directly), vbt read 6.93 GHz/V and 46.5 nV/√Hz at 1 MHz, 12.5 ps of jitter, and the total 13.7 ps against 7 ps. The levels gave 0.59 ps and vcas 0.02 ps there. The slow and fast corners were not run.
+On b21bdaf, whose ring had no filter yet (vbt on the gates directly), vbt read 6.93 GHz/V and 46.5 nV/√Hz at 1 MHz at typ, 12.5 ps of jitter, and the total 13.7 ps against 7 ps. The levels gave 0.59 ps and vcas 0.02 ps there.
 
-With the bypass closed the filter's resistor is shorted, but vbt's figure comes back to 11.25 ps, not to the 12.0 to 12.8 ps of the unfiltered line. The density at 1 MHz is the same (46.6 against 46.5 nV/√Hz), but above it the closed switch and vbtf's capacitance still filter the line: 22 against 30.5 nV/√Hz at 10 MHz and 5.0 against 9.4 at 30 MHz. This corner lies near the loop's crossover, where the line's jitter is made. The gain reads 3% below b21bdaf's, within the spread of the method given below. The shorted figure is therefore a check of the bench's nodes and states rather than an exact return to the unfiltered line. In lock the bypass is open, and the switch plays no part in the filtered figure.
+With the bypass closed the filter's resistor is shorted, but vbt's figure comes back to 11.25 ps at typ and 10.61 ps at slow, not to the 12.0 to 12.8 ps of the unfiltered line. The density at 1 MHz is the same (46.6 against 46.5 nV/√Hz), but above it the closed switch and vbtf's capacitance still filter the line: 22 against 30.5 nV/√Hz at 10 MHz and 5.0 against 9.4 at 30 MHz. This corner lies near the loop's crossover, where the line's jitter is made. The gain reads 3% below b21bdaf's, within the spread of the method given below. The shorted figure is therefore a check of the bench's nodes and states rather than an exact return to the unfiltered line. In lock the bypass is open, and the switch plays no part in the filtered figure.
 
 ## Failures met
 
