@@ -798,7 +798,11 @@ def ring_noise(folder, code, vctrl, sensitivity):
     low, high = sensitivity["drive"]
     levels = np.linspace(low, high, BIAS_POINTS)
     common = sensitivity["common"]
-    circuit = [line for line in ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f} ac 0") if not line.startswith(".ic")]
+    # the bias filter open, as in lock: closed, the bias cell's own noise reaches the tails unfiltered and is
+    # counted here besides vbt's line
+    opened = "* vbt filter in, as in lock\nvbypass bypass 0 dc 0" if has_port("ring", "bypass") else None
+    circuit = [line for line in ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f} ac 0", bypass=opened)
+               if not line.startswith(".ic")]
     shorts = (("c0p", "xring.c0p"), ("c0n", "xring.c0n"), ("ph0p", "ph0p"), ("ph0n", "ph0n"), ("ph3p", "ph3p"),
               ("ph3n", "ph3n"))
     values, nodes = {}, {"collector": [None] * BIAS_POINTS, "follower": [None] * BIAS_POINTS}

@@ -74,7 +74,9 @@ S_φ(f) = n ω0² / (2π f)² · [ ⟨h² S_white⟩ + ⟨h √S_slow(f)⟩² ]
 
 where ⟨⟩ is the mean over the cycle, n = 8 nodes of each kind, S_white the density at 200 MHz and S_slow the part above it at the offset. Each node is taken as uncorrelated with the others, which undercounts the tail's flicker, shared by the two collectors of a stage, by up to 3 dB.
 
-The pump and the filter add current noise at vctrl. The filter's is the short-circuit noise current at out with the pump idle (R1 and the idle pump). The pump's is the increase with up and dn both on, per unit of s, times the share of the period in which both are on (the overlap times 100 MHz). A current i at vctrl reaches the output as i · 2π N/Icp · G/(1 + G), and the ring's own noise as 1/(1 + G). The jitter integrates the sum from 10 kHz to 50 MHz at 3.1 GHz (N = 31, its calibrated band, the point that runs at 3.1 GHz, s from the table). The reference's own noise is excluded, and so are the divider, the PFD's and the bias cell's noise outside the ring.
+The pump and the filter add current noise at vctrl. The filter's is the short-circuit noise current at out with the pump idle (R1 and the idle pump). The pump's is the increase with up and dn both on, per unit of s, times the share of the period in which both are on (the overlap times 100 MHz). A current i at vctrl reaches the output as i · 2π N/Icp · G/(1 + G), and the ring's own noise as 1/(1 + G). The jitter integrates the sum from 10 kHz to 50 MHz at 3.1 GHz (N = 31, its calibrated band, the point that runs at 3.1 GHz, s from the table). The reference's own noise is excluded, and so are the divider's and the PFD's.
+
+The bias cell reaches the ring through the lines that tune it besides vctrl: vbt (every tail and follower, filtered inside the ring to vbtf), vcas and the four slice levels. Each is a frequency-modulation input, S_φ = K² S_v / f² free-running, shaped by 1/(1 + G) like the ring's own noise, with its gain K from DC steps in a short ring run and its density S_v from .noise at the line's node (model-ring-lines.md). The ring's own .noise runs hold the filter open, as in lock, so that the bias cell's noise on the tails is not counted a second time at the collector and follower nodes.
 
 ## Model bench
 
@@ -88,7 +90,9 @@ The pump and the filter add current noise at vctrl. The filter's is the short-ci
 | pump_step_first_ratio, _peak_, _last_ | the pump's response in the first, the largest and the last period after the step |
 | filter_fit_misfit_pct | worst misfit of the lumped filter to the measured admittance |
 | lock_points_outside_window | lock points that need vctrl outside 0.3 to 0.9 V |
-| jitter_ps, jitter_*_pct | jitter estimate at 3.1 GHz and the share of each source |
+| jitter_ps, jitter_*_pct, jitter_*_ps | jitter estimate at 3.1 GHz and the share of each source, the ring's nodes, the pump, the filter and each tuning line |
+| jitter_vbt_unfiltered_ps | vbt's share with the filter's bypass closed, its resistor shorted |
+| line_* | each tuning line's gain and density |
 | pn_ring_free_1mhz_dbc, pn_loop_1mhz_dbc | the free-running ring and the locked loop at 1 MHz |
 | pump_s_cNN | the pump table this corner would give |
 | step_overshoot_pct | the model's overshoot after a 300 ps reference step at N = 20 |

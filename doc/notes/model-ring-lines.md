@@ -49,6 +49,22 @@ On b21bdaf, whose ring had no filter yet (vbt on the gates directly), vbt read 6
 
 With the bypass closed the filter's resistor is shorted, but vbt's figure comes back to 11.25 ps at typ and 10.61 ps at slow, not to the 12.0 to 12.8 ps of the unfiltered line. The density at 1 MHz is the same (46.6 against 46.5 nV/√Hz), but above it the closed switch and vbtf's capacitance still filter the line: 22 against 30.5 nV/√Hz at 10 MHz and 5.0 against 9.4 at 30 MHz. This corner lies near the loop's crossover, where the line's jitter is made. The gain reads 3% below b21bdaf's, within the spread of the method given below. The shorted figure is therefore a check of the bench's nodes and states rather than an exact return to the unfiltered line. In lock the bypass is open, and the switch plays no part in the filtered figure.
 
+## The ring's own noise with the filter open
+
+On 9be0f19 the slow corner read 7.95 ps against 7 ps, with the ring's nodes at 7.15 ps (62% of it the followers) and the free-running ring at −77.6 dBc/Hz at 1 MHz. The ring's .noise runs tied the bypass high like every other run, so the bias cell's noise reached the tail and follower gates through the closed switch and was counted in the collector and follower currents, besides vbt's own line. In lock the bypass is open. The ring's .noise runs now hold it open (vbtf sits at vbt at the operating point, since no DC current flows in the resistor). `signoff sim signoff/blequa.toml model --corner typ,slow,fast` on the working copy after 626ff98 with that change (schematic, model):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| jitter_ps (every source) | 5.41 | 5.42 | 5.27 |
+| the ring's nodes (ps) | 4.51 | 4.15 | 4.71 |
+| vbt, filtered (ps) | 0.81 | 0.75 | 0.80 |
+| the four levels (ps) | 0.56 | 0.48 | 0.47 |
+| the pump (ps) | 2.78 | 3.31 | 2.14 |
+| vbt with the filter's resistor shorted (ps) | 11.25 | 10.61 | 11.45 |
+| free-running ring at 1 MHz (dBc/Hz) | −83.0 | −83.8 | −82.4 |
+
+The ring's nodes at typ fell from 5.07 to 4.51 ps, below the 4.89 ps of the ring without the filter, whose bias noise was counted at its nodes in the same way.
+
 ## Failures met
 
 The first form stepped each line up and down in one transient, each step settled for 2 ns and measured over 24 cycles. It read vbt at 1.59 GHz/V and vcas at −0.58 GHz/V (typ, a16e94f). The ring's frequency keeps moving for tens of ns after a step of any line, most of it with a time constant near 8 ns, and it drifts by about 13 MHz over the first 40 ns after its start. The windows caught the fast part of each step and the tail of the one before it. The off slices' varactor nodes were seen to drift over the same time, but the cause was not traced further. The two-run form above removes the start's drift and holds each step long enough for most of its settling, with vbt last and longest because it sets most of the lines' jitter.
