@@ -72,7 +72,7 @@ The tail and follower gates hang on vbtf, which a 722 kΩ rppd filters from the 
 | step on vbtf when the bypass opens (mV) | 0.175 | 0.184 | 0.168 | |
 | filter corner with the bypass open (kHz) | 34.5 | 30.9 | 38.6 | |
 
-The plots in doc/plots/ were drawn by `make plots` from the typical runs of the clean-clone `.ci/run` of commit adec4b6: tuning_curves.png from the ring bench, lock_transient.png from the settling run, and phase_noise.png from the model bench (an estimate from the ring's sensitivity and device noise, not a noise simulation). lock_whole_loop.png is drawn by `make lock`, here from the stopped run on 502dc28 described under Loop.
+The plots in doc/plots/ were drawn by benches/plots.py (as `make plots` does) from the typical runs of the clean-clone `.ci/run` of commit 9701fe6: tuning_curves.png from the ring bench, lock_transient.png from the settling run, and phase_noise.png from the model bench (an estimate from the ring's sensitivity, the tuning lines and device noise, not a noise simulation). lock_whole_loop.png is drawn by `make lock`, here from the stopped run on 502dc28 described under Loop.
 
 ### Divider and counter
 
@@ -108,18 +108,21 @@ The PFD latches two flags once per comparison and retimes them on ref. window is
 
 ### Model
 
-`model` bench in the clean-clone `.ci/run` of commit adec4b6. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise).
+`model` bench in the clean-clone `.ci/run` of commit 9701fe6. Every figure comes from the phase-domain model with its parameters measured on the schematic in the same run (ring fit, pump and filter, PFD with pump, ring sensitivity and device noise, and the gain and noise of each line that tunes the ring).
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| lock time, worst over N = 16 to 31 from reset (µs) | 2.01 | 2.23 | 2.37 | 5 |
-| least crossover over N and the lock points within the window (MHz) | 1.99 | 1.72 | 1.79 | at least 2.5 (open) |
-| largest crossover (MHz) | 4.82 | 4.10 | 4.29 | at most 6 |
-| least phase margin (°) | 46.6 | 47.1 | 50.4 | at least 55 (open) |
-| jitter estimate at 3.1 GHz, 10 kHz to 50 MHz (ps) | 5.49 | 5.76 | 5.86 | 7 |
+| lock time, worst over N = 16 to 31 from reset (µs) | 2.06 | 2.24 | 2.36 | 5 |
+| least crossover over N and the lock points within the window (MHz) | 1.70 | 1.64 | 1.73 | at least 2.5 (open) |
+| largest crossover (MHz) | 4.16 | 3.95 | 4.16 | at most 6 |
+| least phase margin (°) | 49.4 | 48.6 | 50.8 | at least 55 (open) |
+| jitter estimate at 3.1 GHz, 10 kHz to 50 MHz, every source (ps) | 5.41 | 5.42 | 5.27 | 7 |
+| of it: the ring's nodes, the pump (ps) | 4.51, 2.78 | 4.15, 3.31 | 4.71, 2.14 | |
+| of it: vbt filtered, the four slice levels, vcas (ps) | 0.81, 0.56, 0.02 | 0.75, 0.48, 0.08 | 0.80, 0.47, 0.01 | |
+| vbt's share with the filter's resistor shorted (ps) | 11.25 | 10.61 | 11.45 | |
 | pump scale s over the 32 bands | 21 to 23 | | | |
 
-The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The margin with an ideal pump in the model is 49.8° at typ, so the margin is set by the filter against the ring's gain spread, and the pump's dummy follower takes about 1.5° more (doc/notes/loop-margin.md). The jitter is an estimate from the ring's simulated sensitivity to charge kicks and the devices' .noise at bias points of the cycle, shaped by the linear loop; it is not a noise simulation. The earlier non-physical figure at typ came from sensitivity kicks bunched in a twentieth of the cycle (doc/notes/model-jitter.md), and the fast corner's missing figure from a bench that took a failed gmin step for a failed run (doc/notes/model-ring-noise-fast.md). The bandwidth and margin rows are set by the ring's gain spread over the window and by the filter's pole; doc/notes/loop-margin.md gives five attempts, among them a ring with a flatter gain (branch ring-kvco) that meets bandwidth_low at every corner in the model but moved the settling run's lock at slow to 52.7 ps. The pump table was generated on the pump before bad62b3, and a table derived from the typical run of the present pump is the same. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
+The least crossover lies at the window edge near 0.89 V, where the ring's gain is 0.64 of its mid value. The margin with an ideal pump in the model is 49.9, 50.4 and 49.9° (typ, slow, fast), so the margin is set by the filter against the ring's gain spread. Since the pump's response is read at 1e-16 C, the model's loop gain is 7 to 15% lower than in the run of adec4b6, which lowered the crossovers (doc/notes/model-loop-gain.md). The jitter is an estimate from the ring's simulated sensitivity to charge kicks and the devices' .noise at bias points of the cycle, and from each tuning line's gain and .noise density as frequency modulation, shaped by the linear loop; it is not a noise simulation. The bias line vbt alone would give 10.6 to 11.5 ps unfiltered, and the filter inside the ring leaves 0.75 to 0.81 ps of it (doc/notes/model-ring-lines.md). The ring's own .noise runs hold the filter open, as in lock. The earlier non-physical figure at typ came from sensitivity kicks bunched in a twentieth of the cycle (doc/notes/model-jitter.md), and the fast corner's missing figure from a bench that took a failed gmin step for a failed run (doc/notes/model-ring-noise-fast.md). The bandwidth and margin rows are set by the ring's gain spread over the window and by the filter's pole; doc/notes/loop-margin.md gives five attempts, among them a ring with a flatter gain (branch ring-kvco) that meets bandwidth_low at every corner in the model but moved the settling run's lock at slow to 52.7 ps. The pump table was generated on the pump before bad62b3, and a table derived from the typical run of the present pump is the same. The pump table (model/pump_table.json, and the reset values in logic/registers.sv) is generated from the typical run by `python3 benches/model_bench.py table`. A planted fault in the pump (tests/faults/pump_msb_unit_short.patch) moves the model's crossover from 1.74 to 4.37 MHz to 1.37 to 3.51 MHz (doc/notes/pump-msb-fault.md).
 
 ### Loop
 
@@ -128,49 +131,50 @@ The whole loop on transistors takes about 7.6 s of CPU for each simulated nanose
 1. `loop` (benches/loop.py settle), the settling run: ring, divider and counter as stand-ins (benches/loop_models.spice), the ring following the model's own band law from a fit of nine codes at 0.3, 0.6 and 0.9 V made in the same run, and the bias, PFD, pump, filter and the calibration logic on transistors and in d_cosim. It is one transient under gear (doc/notes/loop-settle-resolved.md), since under trap a detector edge crossed in one long step or a source's breakpoint could break the Newton iteration down at any corner (doc/notes/loop-settle-abort.md), and it runs beside the pump, filter and detector decks that the model comparison needs at its end. It starts one band below the target band for N = 20 at ngspice's default charge tolerance, calibrates, releases the loop and pulls in. 0.4 µs before the step the charge tolerance tightens to 1e-17 C, as the pump and spur benches set it, because at the default the static error wandered by about 20 ps over a microsecond; ngspice applies an option changed between a stop and the resume from the next time point. 2 µs after release the run steps the reference by +300 ps (later) at every corner, by selecting a moved copy of the reference with a DC level (doc/notes/loop-ci-fast-corner.md), and runs 0.5 µs more. The lock figures, the step and the model comparison come from the resolved segment. The model takes the same step from the run's own release, and loop.model_error_pct is the largest difference over the settling as a share of the step (doc/notes/model-loop-gain.md). Every stop of the run is checked: an analysis that ends before its stop ends ngspice at once, and the bench fails with ngspice's own message. loop.lock_kept is 1 where lock was set once before the step and never cleared, with no restart of calibration.
 2. `loop_transistors` (benches/loop.py transistors), the transistor run: every block on transistors on the fitted target band, with the idle counter reduced to the kit cells that load its clock. Slow nodes, the ring's slice nodes among them, are preset from an operating point until 25 ns; the run reads the reference period from the second and third feedback edges after the presets end, moves the reference to lead the feedback by 200 ps, and releases hold two periods later for ten reference cycles.
 
-`loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit adec4b6:
+`loop` and `loop_transistors` benches in the clean-clone `.ci/run` of commit 9701fe6:
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| calibration residues, N = 20, and final band | −2, +1, band 16 | −5, −1, +2, band 12 | −3, −1, +2, band 20 | at least 1 move | settling run |
-| release (µs), held vctrl (V), first error (ps) | 0.99, 0.612, +1113 | 1.35, 0.609, +2741 | 1.35, 0.615, +2885 | | settling run |
-| lock set after release (µs) | 0.36 | 0.78 | 0.74 | | settling run |
-| phase error before the step, worst of the last 10 cycles (ps) | +8.5 | +26.9 | +2.1 | | settling run, 1e-17 C |
-| phase error at the end, worst of the last 10 cycles (ps) | +22.8 | +46.6 | +18.2 | | settling run, 1e-17 C |
-| phase error, the worse of the two (ps) | 22.8 | 46.6 | 18.2 | 50 | settling run, 1e-17 C |
+| calibration residues, N = 20, and final band | −2, 0, band 16 | −5, −1, +2, band 12 | −3, −1, +2, band 20 | at least 1 move | settling run |
+| release (µs), held vctrl (V), first error (ps) | 0.99, 0.612, +699 | 1.35, 0.609, +2563 | 1.35, 0.615, +2814 | | settling run |
+| lock set after release (µs) | 0.49 | 0.79 | 0.75 | | settling run |
+| phase error before the step, worst of the last 10 cycles (ps) | +9.0 | +27.3 | +1.6 | | settling run, 1e-17 C |
+| phase error at the end, worst of the last 10 cycles (ps) | +22.2 | +45.8 | +16.9 | | settling run, 1e-17 C |
+| phase error, the worse of the two (ps) | 22.2 | 45.8 | 16.9 | 50 | settling run, 1e-17 C |
 | lock kept through the +300 ps step, restarts, wide comparisons after it | 1, 0, 5 | 1, 0, 3 | 1, 0, 6 | kept | settling run, 1e-17 C |
-| largest difference from the model's response over the settling, share of the step (%) | 13.8 | 6.6 | 6.4 | 20 | settling run and model |
-| feedback periods after release without N = 20 ring cycles | 0 of 11 | 0 of 11 | 0 of 12 | 0 | transistor run |
-| release after the supplies start (ns) | 85.4 | 86.2 | 82.6 | | transistor run |
-| error of the first and tenth detector pair after release, and their mean (ps) | +316, +645, +540 | −33, −632, −373 | +490, +837, +779 | | transistor run |
-| vctrl change, averaged over a period, first pair to tenth (mV) | −25.6 | +18.6 | −44.7 | the sign that corrects | transistor run |
+| largest difference from the model's response over the settling, share of the step (%) | 2.14 | 2.44 | 2.21 | 20 | settling run and model |
+| feedback periods after release without N = 20 ring cycles | 0 of 11 | 0 of 12 | 0 of 11 | 0 | transistor run |
+| release after the supplies start (ns) | 86.5 | 81.6 | 84.4 | | transistor run |
+| error of the first and tenth detector pair after release, and their mean (ps) | +41, −211, −115 | +136, −24, +63 | +20, −266, −162 | | transistor run |
+| vctrl change, averaged over a period, first pair to tenth (mV) | +9.8 | −4.0 | +11.5 | the sign that corrects | transistor run |
 
-The error at the end carries the step's tail, which decays with the filter zero; at slow the model's own response is still 17 ps above its level before the step when the run ends. At typ the run trails the model by about a cycle over the first ten cycles after the step, which has not been traced yet (doc/notes/loop-settle-resolved.md). The fast corner's four slips came in the pull-in, before lock was set. Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
+The error at the end carries the step's tail, which decays with the filter zero; at slow the model's own response is still 17 ps above its level before the step when the run ends. The model's response now follows the run within 2.1 to 2.4% of the step at every corner, where it differed by 6.4 to 13.8% before the model's detector-and-pump decks resolved the pump's charge (doc/notes/model-loop-gain.md). The transistor run holds the ring's bias filter open, as in lock, with vbtf preset from the operating point. The fast corner's four slips came in the pull-in, before lock was set. Settling runs from code 0 for N = 16 and from code 31 for N = 31 calibrated onto the fitted target band in four and three measurements (doc/notes/loop-far-starts.md).
 
 `make lock` runs the whole loop on transistors at typical, calibrating from band 15 for N = 20, with a largest step of 5 ps (doc/notes/divider-timestep-abort.md), and writes its vectors every 250 ns so that a run stopped before its end leaves what it reached. Its last run, on commit 502dc28 (the pump of bad62b3, before the two-stage follower), was started at the lowest priority and then at normal priority beside the other runs of the working session, and was stopped when the session ended, short of its 2.5 µs. Its figures come from the vectors it wrote at 1.75 µs, after 3.7 CPU hours of transient, read with the settling run's own measures (doc/plots/lock_whole_loop.png). Calibration counted twice on transistors, with residues −2 and +1, and kept band 16 after one move. Hold was released at 0.993 µs with vctrl at 0.605 V and the first feedback edge +665 ps from the reference. The error stayed within 50 ps from 1.163 µs, and the worst of the last ten cycles before 1.75 µs is −11.6 ps with vctrl at 0.606 V. The run took about 8 CPU s for each simulated nanosecond, and the bench now stops at 1.75 µs, some 4 CPU hours. The earlier runs on c2d4480 and a6f4eb4 were stopped short or ran out of memory (doc/notes/lock-memory.md), and the run on 051cc84 aborted at 1.30 µs (doc/notes/divider-timestep-abort.md).
 
 ### CPU time
 
-cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 80eb101 (the design of adec4b6, documentation changed since) on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load.
+cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 9701fe6 on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load.
 
 | bench | typ | slow | fast (CPU s) | budget (CPU min) |
 |---|---|---|---|---|
-| ring | 250 | 276 | 350 | 6 |
-| model | 408 | 586 | 487 | 12 |
-| loop: ring fit, pump and filter 279 s and settling run 1552 s at typ | 1831 | 1986 | 2081 | 16 |
-| loop_transistors: ring fit of five codes 65 s and transistor run 883 s at typ | 948 | 897 | 1312 | 12 |
-| pump | 155 | 155 | 158 | |
-| spur | 334 | 350 | 391 | |
-| divider | 69 | 68 | 98 | |
-| counter | 111 | 125 | 129 | |
-| pfd | 261 | 255 | 240 | |
-| buffer | 9 | 12 | 11 | |
-| bias | 3 | 3 | 2 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 942 | 967 | 1029 | 10 |
-| logic (RTL, no corner) | 17 | | | |
-| ring_top (signoff/ring.toml) | 18 | 20 | 23 | |
+| ring | 323 | 314 | 348 | 6 |
+| model | 887 | 1122 | 1036 | 12 |
+| loop: ring fit, pump and filter 609 s and settling run 2029 s at typ | 2638 | 2861 | 3053 | 16 |
+| loop_transistors: ring fit of five codes 75 s and transistor run 1020 s at typ | 1095 | 1023 | 1385 | 12 |
+| pump | 154 | 161 | 166 | |
+| spur | 363 | 370 | 473 | |
+| divider | 86 | 89 | 114 | |
+| counter | 119 | 118 | 133 | |
+| pfd | 287 | 301 | 268 | |
+| buffer | 13 | 19 | 17 | |
+| bias | 3 | 3 | 3 | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 1025 | 1061 | 1174 | 10 |
+| ring_startup, at −40, 27 and 125 °C together | 32 | 47 | 30 | |
+| logic (RTL, no corner) | 18 | | | |
+| ring_top (signoff/ring.toml) | 36 | 24 | 26 | |
 
-That run took 49.6 minutes of wall time on 8 cores with nothing else running (set-up and pytest about a minute, 40.6 minutes of `signoff run signoff/blequa.toml` specification rows, 7.6 minutes of faults, and the ring configuration), 4.6 minutes over the 45-minute aim; the run of adec4b6 took 47.9 minutes. The PFD's slip path doubled its devices to 470, and ngspice evaluates every MOS device at every time point, so the pfd bench, the detector decks of the model, spur and loop benches and the settling run all grew; the resolved segment of the settling run adds about 0.9 µs at 1e-17 C (doc/notes/loop-settle-resolved.md). The loop corners start about 5.7 minutes in, when the ring and spur benches that come first in the row order free their cores, and end the specification rows; the faults run two corners a fault at a time, so the pfd fault takes two pfd runs in a row. The loop bench, the transistor run and the seven short benches together exceed their budgets at every corner (R3-5 and R4-8 in doc/design_review.rst).
+That run took 64.6 minutes of wall time on 8 cores with nothing else running: set-up and pytest about 1.2 minutes, 53.9 minutes of `signoff run signoff/blequa.toml` specification rows, 9.0 minutes of faults and 0.6 minutes of the ring configuration. That is 19.6 minutes over the 45-minute aim. The settling runs end the specification rows. Their ring fits started 6.8 minutes into the rows, when the ring and spur benches that come first in the row order freed their cores, their transients 2.3 to 3.7 minutes later, and each transient then ran 2029 to 2389 CPU s alone, a single ngspice thread of some 38 to 43 minutes. Under gear, which the settling run needs since trap could break down at any corner (doc/notes/loop-settle-abort.md), the transient costs about 550 CPU s for each simulated microsecond, and neither a looser charge tolerance in the resolved segment nor a shorter resolved segment made it cheaper (doc/notes/loop-cpu-time.md). The calibration, the 2 µs before the step and the 0.5 µs after it are what the rows read, so the settling run alone sets a floor near 50 minutes for CI on this machine. The faults rerun the pfd, pump and logic benches, two corners at a time. The model bench's detector-and-pump decks at 1e-16 C and the tuning lines' gain runs (about 150 CPU s a corner) raised it from 408 to 586 CPU s in the run of 80eb101 to 887 to 1122 CPU s. The loop bench, the transistor run, the model bench and the seven short benches together exceed their budgets at every corner (R3-5 and R4-8 in doc/design_review.rst).
 
 ## Commands
 

@@ -43,7 +43,7 @@ The two transients took 135 to 177 CPU s and the .noise deck 6 to 14 s in four r
 | lev4 | 0.399 | 16.5 | | 0.239 | 19.4 | |
 | the four levels together | | | 0.56 | | | 0.48 |
 
-The total is 5.89 ps against 7 ps: the ring's nodes 5.07 ps, the pump 2.78 ps, the filter 0.51 ps and the lines above, which add in quadrature to the total. The same bench before the lines were counted (a16e94f, ring without the filter) gave 5.64 ps. doc/plots/phase_noise.png shows this run by source. At slow (`--corner slow`, same commit) the total is 7.95 ps against 7 ps: the ring's nodes 7.15 ps (the free-running ring at −77.6 dBc/Hz at 1 MHz), the pump 3.31 ps, the filter 0.63 ps, and the lines 0.89 ps together, so the row is missed there by the ring's own noise, not by its lines. The fast corner was not run.
+The total is 5.89 ps against 7 ps: the ring's nodes 5.07 ps, the pump 2.78 ps, the filter 0.51 ps and the lines above, which add in quadrature to the total. The same bench before the lines were counted (a16e94f, ring without the filter) gave 5.64 ps. doc/plots/phase_noise.png showed this run by source; it is now drawn from the typical model run of the clean-clone `.ci/run` of 9701fe6. At slow (`--corner slow`, same commit) the total is 7.95 ps against 7 ps: the ring's nodes 7.15 ps (the free-running ring at −77.6 dBc/Hz at 1 MHz), the pump 3.31 ps, the filter 0.63 ps, and the lines 0.89 ps together, so the row was missed there by the ring's own noise, not by its lines. The fast corner was not run on that commit. The next section gives the cause and the figures after the fix.
 
 On b21bdaf, whose ring had no filter yet (vbt on the gates directly), vbt read 6.93 GHz/V and 46.5 nV/√Hz at 1 MHz at typ, 12.5 ps of jitter, and the total 13.7 ps against 7 ps. The levels gave 0.59 ps and vcas 0.02 ps there.
 
@@ -62,6 +62,8 @@ On 9be0f19 the slow corner read 7.95 ps against 7 ps, with the ring's nodes at 7
 | the pump (ps) | 2.78 | 3.31 | 2.14 |
 | vbt with the filter's resistor shorted (ps) | 11.25 | 10.61 | 11.45 |
 | free-running ring at 1 MHz (dBc/Hz) | −83.0 | −83.8 | −82.4 |
+
+The clean-clone `.ci/run` of 9701fe6 read the same jitter figures at every corner.
 
 The ring's nodes at typ fell from 5.07 to 4.51 ps, below the 4.89 ps of the ring without the filter, whose bias noise was counted at its nodes in the same way.
 
