@@ -788,6 +788,12 @@ def nodesets(voltages):
         ".nodeset " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
 
 
+def noise_circuit(code, vctrl, bypass):
+    """ring_circuit for .noise at an operating point: vctrl from a source with no ac, no initial conditions."""
+    return [line for line in ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f} ac 0", bypass=bypass)
+            if not line.startswith(".ic")]
+
+
 def ring_noise(folder, code, vctrl, sensitivity):
     """Short-circuit noise current of a collector and a follower output of stage 0 at bias points of its input.
 
@@ -800,9 +806,7 @@ def ring_noise(folder, code, vctrl, sensitivity):
     common = sensitivity["common"]
     # the bias filter open, as in lock: closed, the bias cell's own noise reaches the tails unfiltered and is
     # counted here besides vbt's line
-    opened = "* vbt filter in, as in lock\nvbypass bypass 0 dc 0" if has_port("ring", "bypass") else None
-    circuit = [line for line in ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f} ac 0", bypass=opened)
-               if not line.startswith(".ic")]
+    circuit = noise_circuit(code, vctrl, "* vbt filter in, as in lock\nvbypass bypass 0 dc 0")
     shorts = (("c0p", "xring.c0p"), ("c0n", "xring.c0n"), ("ph0p", "ph0p"), ("ph0n", "ph0n"), ("ph3p", "ph3p"),
               ("ph3n", "ph3n"))
     values, nodes = {}, {"collector": [None] * BIAS_POINTS, "follower": [None] * BIAS_POINTS}
@@ -982,9 +986,7 @@ def line_noise(folder, code, vctrl, common, nodes):
     own noise runs.
     """
     bypass = has_port("ring", "bypass")
-    circuit = [line for line in ring_circuit(code, f"vvctrl vctrl 0 dc {vctrl:.6f} ac 0",
-                                             bypass=f"vbypass bypass 0 dc {vdd()}")
-               if not line.startswith(".ic")]
+    circuit = noise_circuit(code, vctrl, f"vbypass bypass 0 dc {vdd()}")
     deck = Deck(folder, "lines_noise", "blequa model bench tuning line noise")
     deck.add(*circuit, "* stage 3's collectors held at their common level",
              f"vforcep xring.c3p 0 dc {common:.6f}", f"vforcen xring.c3n 0 dc {common:.6f}")
