@@ -72,30 +72,28 @@ def test_reset_clean(tmp_path):
     assert logic_bench.reset_test(tmp_path) == 0
 
 
-def test_reset_finds_a_flop_without_reset(tmp_path, monkeypatch):
+def reset_test_with(tmp_path, monkeypatch, name, line, replacement):
+    """The reset test on a copy of the logic with one line of one source replaced."""
     copy = tmp_path / "logic"
     shutil.copytree(ROOT / "logic", copy)
-    source = copy / "calibration.sv"
+    source = copy / name
     text = source.read_text()
-    line = "\n            measurements <= '0;\n"
     assert text.count(line) == 1
-    source.write_text(text.replace(line, "\n", 1))
+    source.write_text(text.replace(line, replacement, 1))
     monkeypatch.setattr(logic_bench, "SOURCES", sorted(copy.glob("*.sv")))
+    return logic_bench.reset_test(tmp_path)
+
+
+def test_reset_finds_a_flop_without_reset(tmp_path, monkeypatch):
     # the three measurement bits stay unknown in reset, on both the core and the wrapper
-    assert logic_bench.reset_test(tmp_path) >= 6
+    assert reset_test_with(tmp_path, monkeypatch, "calibration.sv", "\n            measurements <= '0;\n", "\n") >= 6
 
 
 def test_reset_finds_the_bypass_without_reset(tmp_path, monkeypatch):
-    copy = tmp_path / "logic"
-    shutil.copytree(ROOT / "logic", copy)
-    source = copy / "sequencer.sv"
-    text = source.read_text()
-    line = "            released <= 1'b0;\n            bypass <= 1'b1;\n        end else if (restart) begin\n"
-    assert text.count(line) == 1
-    source.write_text(text.replace(line, "            released <= 1'b0;\n        end else if (restart) begin\n", 1))
-    monkeypatch.setattr(logic_bench, "SOURCES", sorted(copy.glob("*.sv")))
     # bypass stays unknown in reset, on both the core and the wrapper
-    assert logic_bench.reset_test(tmp_path) >= 2
+    assert reset_test_with(tmp_path, monkeypatch, "sequencer.sv",
+                           "            released <= 1'b0;\n            bypass <= 1'b1;\n        end else if (restart) begin\n",
+                           "            released <= 1'b0;\n        end else if (restart) begin\n") >= 2
 
 
 # the counts are set once, in blequa_logic, and the bench takes them from there
