@@ -66,6 +66,43 @@ def test_figures_missing():
         figures("cases = 251\nfailures = 0\n")
 
 
+# the counter preset from blequa_logic's own outputs, N written only through the register port
+
+PRESET_BENCH = ROOT / "tests/logic/preset_tb.sv"
+
+
+def preset_figures(text):
+    found = dict(re.findall(r"(?m)^(gates|releases|failures) = (\d+)$", text))
+    if len(found) != 3:
+        pytest.fail(f"the preset bench printed no figures:\n{text[-3000:]}")
+    return {name: int(value) for name, value in found.items()}
+
+
+def check_preset(run):
+    text = run.stdout + run.stderr
+    values = preset_figures(text)
+    assert run.returncode == 0, text[-3000:]
+    assert values["failures"] == 0, text[-3000:]
+    assert values["releases"] == 3 and values["gates"] >= 3, text[-3000:]
+
+
+@pytest.mark.parametrize("rising", [1, 0])
+def test_preset_icarus(tmp_path, rising):
+    image = tmp_path / "preset_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", f"-Ppreset_tb.GAIN_RISING={rising}", "-o", str(image),
+                            str(PRESET_BENCH), *map(str, SOURCES)], capture_output=True, text=True)
+    assert build.returncode == 0 and not build.stderr, build.stderr
+    check_preset(subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300))
+
+
+def test_preset_verilator(tmp_path):
+    build = subprocess.run(
+        ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "preset_tb", "--Mdir", str(tmp_path / "obj"),
+         "-o", "preset_tb", str(PRESET_BENCH), *map(str, SOURCES)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr[-4000:]
+    check_preset(subprocess.run([str(tmp_path / "obj/preset_tb")], capture_output=True, text=True, timeout=300))
+
+
 # reset test
 
 def test_reset_clean(tmp_path):
