@@ -288,3 +288,8 @@ The repair of the lock detector and of the settling run was read as built on 11d
      - rows judged on a biased model
      - The model bench's detector-and-pump decks ran at the default charge tolerance and read the pump's response 18% high at typ. They now run at 1e-16 C, which reads the response of 1e-17 C within 0.03%. The ring stand-in followed a period quadratic and the model a frequency quadratic through the same points, 2 to 3% apart in gain. The stand-in now follows the model's own band law (``doc/notes/model-loop-gain.md``).
      - ``loop.model_error_pct`` at every corner in the ``loop`` bench; the stand-in's frequency against the law in ``tests/test_loop_models.py``.
+   * - R5-H
+     - N written through the register port reached no output of blequa_logic, so nothing in the IP drove the counter preset.
+     - calibration for a wrong N
+     - blequa_logic drives n[4:0] from the register's N.
+     - ``tests/logic/preset_tb.sv``

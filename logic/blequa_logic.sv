@@ -18,6 +18,9 @@ module blequa_logic #(
     input  logic              window,
     input  logic              slip,
 
+    // the counter preset: preset[6:2] = n, preset[1:0] = 0. n follows a write of N, and that
+    // write restarts the calibration, so the next gate comes after a load that takes the new n
+    output logic [4:0]        n,
     output logic [4:0]        band,
     output logic [4:0]        s,
     output logic [3:0]        p,
@@ -40,7 +43,6 @@ module blequa_logic #(
     output logic              bypass
 );
 
-    logic [4:0] n;
     logic       ratio_written;
     logic [4:0] start_band;
     logic       manual;

@@ -30,8 +30,10 @@ module loop_logic (
     logic [4:0] band_moves;
     logic       bypass;
 
-    // the register port, trims and status words have no deck node
+    // the register port, trims and status words have no deck node, nor has the preset output:
+    // the deck's counter takes its preset from the same tie cells that write N here
     /* verilator lint_off UNUSEDSIGNAL */
+    logic [4:0]        preset;
     logic [15:0]       read_data;
     logic [4:0]        duty_i;
     logic [4:0]        duty_q;
@@ -91,6 +93,7 @@ module loop_logic (
         .borrow       (borrow),
         .window       (window),
         .slip         (slip),
+        .n            (preset),
         .band         (band),
         .s            (s),
         .p            (p),

@@ -46,7 +46,7 @@ PUMP_TABLE = json.loads((ROOT / "model/pump_table.json").read_text())["s"]
 TYPICAL = dict(alpha=9.88, f0_ghz=4.42, span=0.18, gain_sign=-1, corner="typ", vctrl_cap_f=1.04e-12, r1_ohm=14.3e3,
                c1_f=25.3e-12, c2_f=0.19e-12, icp_unit_a=2.56e-6, pump_low_v=0.14, pump_high_v=1.06)
 
-SIGNALS = ("band", "s", "p", "force2", "hold", "edge_hold", "edge_high", "load", "gate", "lock", "unreachable",
+SIGNALS = ("n", "band", "s", "p", "force2", "hold", "edge_hold", "edge_high", "load", "gate", "lock", "unreachable",
            "busy", "residue", "measurements", "band_moves", "read_data", "duty_i", "duty_q", "skew_q", "bypass")
 
 
@@ -211,6 +211,8 @@ class Loop:
         self.manual = False
         self.injected, self.forced_band = [], None
         self.table = [pump_default(code) for code in range(32)]
+        # the register's N goes back to its reset value, and with it the preset and the divider
+        self.ratio = self.plant.ratio = RATIO_RESET
 
     def write(self, address, data):
         self.writes.append((address, data))
@@ -320,9 +322,9 @@ class Loop:
     # checks every cycle
 
     def check_reset(self, out):
-        expected = dict(band=BAND_RESET, s=pump_default(BAND_RESET), p=0, force2=1, hold=1, edge_hold=0, edge_high=0,
-                        load=0, gate=0, lock=0, unreachable=0, busy=0, residue=0, measurements=0, band_moves=0,
-                        bypass=1)
+        expected = dict(n=RATIO_RESET, band=BAND_RESET, s=pump_default(BAND_RESET), p=0, force2=1, hold=1, edge_hold=0,
+                        edge_high=0, load=0, gate=0, lock=0, unreachable=0, busy=0, residue=0, measurements=0,
+                        band_moves=0, bypass=1)
         for name, value in expected.items():
             self.check(out[name] == value, f"{name} = {out[name]} in reset, not {value}")
 
@@ -334,6 +336,8 @@ class Loop:
         self.check(slips == self.model.slips, f"{slips} slips counted, the sequence expects {self.model.slips}")
         self.check(out.force2 == out.hold, "force2 differs from hold")
         self.check(out.p == (0 if out.hold else self.ratio - 16), f"p = {out.p} with hold {out.hold}")
+        # the plant's counter presets to 4 x self.ratio, which is then the logic's preset output
+        self.check(out.n == self.ratio, f"n = {out.n}, the register holds {self.ratio}")
         self.check(out.s == self.table[out.band], f"s = {out.s} at band {out.band}, the table holds {self.table[out.band]}")
         self.check(not (out.load and out.gate), "load and gate both high")
         self.check(not out.edge_hold or out.hold, "edge hold without hold")

@@ -185,9 +185,14 @@ module preset_tb #(
         write = 1'b0;
     endtask
 
-    // waits for the release that ends a calibration and checks the band it kept
+    // called on the edge after a write of N: waits for the release that ends the calibration
+    // which that write starts, and checks the band it kept
     task automatic expect_release(input string what);
         int cycles;
+        // the write restarts the calibration: hold rises on the edge after the one that took it
+        @(negedge clk);
+        if (!hold)
+            fail($sformatf("%s: the write of N did not restart the calibration", what));
         cycles = 0;
         while (hold && cycles < 400) begin
             @(negedge clk);

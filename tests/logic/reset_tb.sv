@@ -15,6 +15,7 @@ module reset_tb;
     logic [23:0] inputs;
 
     logic [15:0]       read_data;
+    logic [4:0]        n;
     logic [4:0]        band;
     logic [4:0]        s;
     logic [3:0]        p;
@@ -47,6 +48,7 @@ module reset_tb;
         .borrow       (borrow),
         .window       (window),
         .slip         (slip),
+        .n            (n),
         .band         (band),
         .s            (s),
         .p            (p),
@@ -92,7 +94,7 @@ module reset_tb;
 
     task automatic check(input string when);
         int count;
-        count = unknown_bits({read_data, band, s, p, force2, hold, edge_hold, edge_high, load, gate,
+        count = unknown_bits({read_data, n, band, s, p, force2, hold, edge_hold, edge_high, load, gate,
                               duty_i, duty_q, skew_q, lock, unreachable, busy, residue, measurements,
                               band_moves, bypass})
               + unknown_bits({225'b0, outputs});

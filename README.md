@@ -13,7 +13,7 @@ ref ──► PFD ──up/dn──► pump ──► filter ──vctrl──�
          │                                         └──stage 3──► dummy buffer
          │            counter ◄── f8 ──┐            │
          └── fb ◄── cell 3 (CMOS) ◄── CML to CMOS ◄── cells 2, 1, 0 (CML 2/3) ◄┘
-              logic: calibration, band[4:0], s[4:0], p[3:0], hold, force2, load, gate, bypass
+              logic: calibration, band[4:0], s[4:0], p[3:0], n[4:0] (counter preset), hold, force2, load, gate, bypass
 bias: beta multiplier with start-up, Vbe/rppd reference with a PTAT term for the pump and the CML tails,
       a PTAT line for the ring's tails and followers, and a flat current for the filter's hold levels
 ```

@@ -47,7 +47,7 @@ The schematic also carries twelve estimated wire loads (`Cwire_clk` 4 fF, `Cwire
 | read | two reference cycles after gate falls |
 | load on the read edge | allowed, because q and borrow hold their value for at least counter_clear_min_ns after load reaches the counter (0.27 ns at the fast corner) |
 
-The clk is asynchronous to the reference during calibration, so an edge that lands within the setup window of the first retiming flop is counted or not at random. This is the usual ±1 quantization of a gated count and adds no bias. A preset that changes while load is low puts false edges on the ripple clocks and corrupts the count until the next load. The calibration logic wires preset[6:2] to N and preset[1:0] to 0, so this cannot occur there.
+The clk is asynchronous to the reference during calibration, so an edge that lands within the setup window of the first retiming flop is counted or not at random. This is the usual ±1 quantization of a gated count and adds no bias. A preset that changes while load is low puts false edges on the ripple clocks and corrupts the count until the next load. blequa_logic drives preset[6:2] with N from its n output, and preset[1:0] is tied low. n changes only on a write of N, and that write restarts the calibration, so the next gate comes after a load that takes the new preset.
 
 ## Testbench
 

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the logic's loops around the phase-domain model. benches/logic_bench.py builds blequa_logic with Icarus under cocotb and runs the scenarios of tests/logic/scenarios.py. Each scenario steps the RTL and a model.plant.Plant together, one reference period a step: the outputs that the logic's flops took on edge k drive the plant for period k, the plant's q and borrow are set before edge k + 1, and its window one edge later, as the plant's timing asks. The plant's slip reaches the logic's slip input in the same way as window. A write of N also sets the plant's ratio, since the counter's preset and the divider follow the register. The bench then runs the reset test and prints its figures. `signoff sim signoff/blequa.toml logic --corner typ` runs it as signoff does.
+The logic bench closes the logic's loops around the phase-domain model. benches/logic_bench.py builds blequa_logic with Icarus under cocotb and runs the scenarios of tests/logic/scenarios.py. Each scenario steps the RTL and a model.plant.Plant together, one reference period a step: the outputs that the logic's flops took on edge k drive the plant for period k, the plant's q and borrow are set before edge k + 1, and its window one edge later, as the plant's timing asks. The plant's slip reaches the logic's slip input in the same way as window. A write of N also sets the plant's ratio, since the counter's preset and the divider follow the register, and a reset sets it back to 20. Every cycle checks that the logic's n output, the counter preset, equals that ratio. The bench then runs the reset test and prints its figures. `signoff sim signoff/blequa.toml logic --corner typ` runs it as signoff does.
 
 The typical corner is LoopParams.from_law with the ring bench at typical (α = 9.88, code 0 at 4.42 GHz at 0.6 V), an 18% span, a gain falling with vctrl, the filter and pump of the model bench at typical (R1 14.3 kΩ, C1 25.3 pF, 1.23 pF on vctrl) and the planned PFD (TYPICAL in tests/logic/harness.py). `--params FILE` takes a LoopParams file instead, and the RTL is built with GAIN_RISING from the file's gain sign.
 

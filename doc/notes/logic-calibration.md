@@ -26,6 +26,7 @@ The logic runs on the 100 MHz reference with an asynchronous active-low reset. I
 | p | out | 4 | divider program, 0 while held, N − 16 once released |
 | force2, hold | out | 1 | high from reset until release |
 | edge_hold, edge_high | out | 1 | filter's edge hold and its side, the filter's `edge` and `high` |
+| n | out | 5 | N from the register, the counter's preset[6:2] (preset[1:0] tied low) |
 | load, gate | out | 1 | counter preset and enable |
 | duty_i, duty_q, skew_q | out | 5 | trim registers |
 | lock, unreachable, busy | out | 1 | status |

@@ -4,7 +4,7 @@ The register block (logic/registers.sv) sits on a synchronous port of blequa_log
 
 | address | name | bits | reset | function |
 |---|---|---|---|---|
-| 0x00 | N | 4:0 | 20 | divide ratio, 16 + bits 3:0, so bit 4 reads as 1 whatever was written. Every write restarts the calibration |
+| 0x00 | N | 4:0 | 20 | divide ratio, 16 + bits 3:0, so bit 4 reads as 1 whatever was written. It drives the n output, the counter's preset[6:2]. Every write restarts the calibration |
 | 0x01 | BAND | 4:0 | 15 | start band of the calibration, or the band itself when bit 8 is set |
 | 0x01 | BAND | 8 | 0 | manual band: released at bits 4:0 without a count |
 | 0x02 | ALPHA | 9:0 | 158 | α of the fold in sixteenths (158 is 9.88) |
@@ -21,4 +21,4 @@ The register block (logic/registers.sv) sits on a synchronous port of blequa_log
 
 Writes of BAND and ALPHA act at the next calibration. The trim registers drive the duty_i, duty_q and skew_q outputs directly. The trim controller of the corrector is not built yet and will write them.
 
-In the loop decks the d_cosim wrapper (logic/loop_logic.sv) has no register port. It writes N on every change of its n inputs, the first edge after reset included, and BAND with bit 8 clear on every change of its start band inputs.
+In the loop decks the d_cosim wrapper (logic/loop_logic.sv) has no register port, and its n output has no deck node: the counter there takes its preset from the tie cells that write N. It writes N on every change of its n inputs, the first edge after reset included, and BAND with bit 8 clear on every change of its start band inputs.
