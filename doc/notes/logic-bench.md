@@ -50,6 +50,10 @@ A lock_time test in the same file runs only for the lock-time entry below and is
 
 tests/logic/reset_tb.sv holds blequa_logic and the d_cosim wrapper in Icarus with every input unknown while reset is asserted, checks every output bit at the reset edge and three cycles later, then releases reset with known inputs and checks again on each of 400 cycles. unknown_outputs is the number of unknown output bits found. tests/test_logic.py checks that it reads 0 on the design and finds the bits of a counter whose reset assignment was removed.
 
+## Preset test
+
+tests/logic/preset_tb.sv holds blequa_logic alone, as a chip integrates it. N is written only through the register port, and a counter model takes its preset only from the logic's n output, while load is high. An n that changes while load is low marks the model's count corrupt until the next load, as it would corrupt the transistor counter's. A ring law (that of tests/calibration_tb.sv) gives the counts. The bench checks that every gate opens on a load that took the register's N, that every write of N raises hold on the next edge, and that the band kept at each release is the code whose count lies nearest 4N. Its three releases are N = 25 from reset with start band 3, N = 30 written after release, and N = 24 written inside an open gate of the calibration that the lock timeout restarts. tests/test_logic.py runs it in Icarus with both gain signs and in Verilator; each run prints its gates, releases and failures.
+
 ## Figures
 
 | figure | value | limit |
