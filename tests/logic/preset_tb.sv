@@ -45,38 +45,7 @@ module preset_tb #(
 
     blequa_logic #(
         .GAIN_RISING (GAIN_RISING)
-    ) dut (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .write        (write),
-        .address      (address),
-        .write_data   (write_data),
-        .read_data    (read_data),
-        .q            (q),
-        .borrow       (borrow),
-        .window       (window),
-        .slip         (slip),
-        .n            (n),
-        .band         (band),
-        .s            (s),
-        .p            (p),
-        .force2       (force2),
-        .hold         (hold),
-        .edge_hold    (edge_hold),
-        .edge_high    (edge_high),
-        .load         (load),
-        .gate         (gate),
-        .duty_i       (duty_i),
-        .duty_q       (duty_q),
-        .skew_q       (skew_q),
-        .lock         (lock),
-        .unreachable  (unreachable),
-        .busy         (busy),
-        .residue      (residue),
-        .measurements (measurements),
-        .band_moves   (band_moves),
-        .bypass       (bypass)
-    );
+    ) dut (.*);
 
     always #5 clk = ~clk;
 
