@@ -17,9 +17,9 @@ from harness import (LOCK_CYCLES, LOCK_TIMEOUT, LOSS_SLIPS, SLIP_SPAN, STARTUP_C
                      rtl_parameter)
 
 
-def figures(text):
+def figures(text, names=("cases", "failures", "most_measurements", "worst_margin_mhz")):
     found = dict(re.findall(r"(?m)^(\w+) = (-?[\d.]+)$", text))
-    for name in ("cases", "failures", "most_measurements", "worst_margin_mhz"):
+    for name in names:
         if name not in found:
             pytest.fail(f"the bench printed no {name}:\n{text[-2000:]}")
     return {name: float(value) for name, value in found.items()}
@@ -42,23 +42,33 @@ def test_lint(top):
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("rising", [1, 0])
-def test_bench_verilator(tmp_path, rising):
+def run_verilator(tmp_path, top, bench, sources, rising):
+    """Builds the bench with Verilator, with GAIN_RISING set, and runs it."""
     build = subprocess.run(
-        ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "calibration_tb", f"-GGAIN_RISING={rising}",
-         "--Mdir", str(tmp_path / "obj"), "-o", "calibration_tb", str(BENCH), str(ROOT / "logic/calibration.sv")],
+        ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", top, f"-GGAIN_RISING={rising}",
+         "--Mdir", str(tmp_path / "obj"), "-o", top, str(bench), *map(str, sources)],
         capture_output=True, text=True)
     assert build.returncode == 0, build.stderr[-4000:]
-    check(subprocess.run([str(tmp_path / "obj/calibration_tb")], capture_output=True, text=True, timeout=300))
+    return subprocess.run([str(tmp_path / "obj" / top)], capture_output=True, text=True, timeout=300)
+
+
+def run_icarus(tmp_path, top, bench, sources, rising):
+    """Builds the bench with Icarus, with GAIN_RISING set, and runs it."""
+    image = tmp_path / f"{top}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", f"-P{top}.GAIN_RISING={rising}", "-o", str(image), str(bench),
+                            *map(str, sources)], capture_output=True, text=True)
+    assert build.returncode == 0 and not build.stderr, build.stderr
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("rising", [1, 0])
+def test_bench_verilator(tmp_path, rising):
+    check(run_verilator(tmp_path, "calibration_tb", BENCH, [ROOT / "logic/calibration.sv"], rising))
 
 
 @pytest.mark.parametrize("rising", [1, 0])
 def test_bench_icarus(tmp_path, rising):
-    image = tmp_path / "calibration_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", f"-Pcalibration_tb.GAIN_RISING={rising}", "-o", str(image), str(BENCH),
-                            str(ROOT / "logic/calibration.sv")], capture_output=True, text=True)
-    assert build.returncode == 0 and not build.stderr, build.stderr
-    check(subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300))
+    check(run_icarus(tmp_path, "calibration_tb", BENCH, [ROOT / "logic/calibration.sv"], rising))
 
 
 def test_figures_missing():
@@ -71,16 +81,9 @@ def test_figures_missing():
 PRESET_BENCH = ROOT / "tests/logic/preset_tb.sv"
 
 
-def preset_figures(text):
-    found = dict(re.findall(r"(?m)^(gates|releases|failures) = (\d+)$", text))
-    if len(found) != 3:
-        pytest.fail(f"the preset bench printed no figures:\n{text[-3000:]}")
-    return {name: int(value) for name, value in found.items()}
-
-
 def check_preset(run):
     text = run.stdout + run.stderr
-    values = preset_figures(text)
+    values = figures(text, ("gates", "releases", "failures"))
     assert run.returncode == 0, text[-3000:]
     assert values["failures"] == 0, text[-3000:]
     assert values["releases"] == 3 and values["gates"] >= 3, text[-3000:]
@@ -88,19 +91,11 @@ def check_preset(run):
 
 @pytest.mark.parametrize("rising", [1, 0])
 def test_preset_icarus(tmp_path, rising):
-    image = tmp_path / "preset_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", f"-Ppreset_tb.GAIN_RISING={rising}", "-o", str(image),
-                            str(PRESET_BENCH), *map(str, SOURCES)], capture_output=True, text=True)
-    assert build.returncode == 0 and not build.stderr, build.stderr
-    check_preset(subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300))
+    check_preset(run_icarus(tmp_path, "preset_tb", PRESET_BENCH, SOURCES, rising))
 
 
 def test_preset_verilator(tmp_path):
-    build = subprocess.run(
-        ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "preset_tb", "--Mdir", str(tmp_path / "obj"),
-         "-o", "preset_tb", str(PRESET_BENCH), *map(str, SOURCES)], capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr[-4000:]
-    check_preset(subprocess.run([str(tmp_path / "obj/preset_tb")], capture_output=True, text=True, timeout=300))
+    check_preset(run_verilator(tmp_path, "preset_tb", PRESET_BENCH, SOURCES, 0))
 
 
 # reset test

@@ -135,13 +135,14 @@ class Calibration:
 class Loop:
     """One scenario: the DUT, a plant, the reference model and every check made on the way."""
 
-    def __init__(self, dut, name, params=None, ratio=RATIO_RESET):
+    def __init__(self, dut, name, params=None):
         self.dut, self.name = dut, name
         self.params = params or typical_params()
         self.gain_rising = self.params.gain_sign > 0
         self.law = self.params.band_law()
-        self.plant = Plant(self.params, ratio)
-        self.ratio = ratio
+        # reset() sets the ratio back to the register's reset value on every reset
+        self.ratio = RATIO_RESET
+        self.plant = Plant(self.params, self.ratio)
         self.edge = 0
         self.failures = []
         self.model = SequenceModel()

@@ -158,6 +158,7 @@ module preset_tb #(
     // which that write starts, and checks the band it kept
     task automatic expect_release(input string what);
         int cycles;
+        int nearest;
         // the write restarts the calibration: hold rises on the edge after the one that took it
         @(negedge clk);
         if (!hold)
@@ -171,11 +172,11 @@ module preset_tb #(
             fail($sformatf("%s: no release in 400 cycles", what));
         end else begin
             releases++;
+            nearest = nearest_code(written_ratio);
             $display("%s: N = %0d, band %0d kept (nearest code %0d), residue %0d, %0d counts",
-                     what, written_ratio, band, nearest_code(written_ratio), residue, measurements);
-            if (band != 5'(nearest_code(written_ratio)))
-                fail($sformatf("%s: band %0d kept, the code nearest N = %0d is %0d",
-                               what, band, written_ratio, nearest_code(written_ratio)));
+                     what, written_ratio, band, nearest, residue, measurements);
+            if (band != 5'(nearest))
+                fail($sformatf("%s: band %0d kept, the code nearest N = %0d is %0d", what, band, written_ratio, nearest));
             if (p != 4'(written_ratio - 16))
                 fail($sformatf("%s: p = %0d after release", what, p));
         end
