@@ -21,4 +21,4 @@ The register block (logic/registers.sv) sits on a synchronous port of blequa_log
 
 Writes of BAND and ALPHA act at the next calibration. The trim registers drive the duty_i, duty_q and skew_q outputs directly. The trim controller of the corrector is not built yet and will write them.
 
-In the loop decks the d_cosim wrapper (logic/loop_logic.sv) has no register port, and its n output has no deck node: the counter there takes its preset from the tie cells that write N. It writes N on every change of its n inputs, the first edge after reset included, and BAND with bit 8 clear on every change of its start band inputs.
+In the loop decks the d_cosim wrapper (logic/loop_logic.sv) has no register port, and blequa_logic's n output has no deck node there: the deck's counter takes its preset from the tie cells that write N. It writes N on every change of its n inputs, the first edge after reset included, and BAND with bit 8 clear on every change of its start band inputs.
