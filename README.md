@@ -154,27 +154,27 @@ The error at the end carries the step's tail, which decays with the filter zero;
 
 ### CPU time
 
-cpu_s as each bench printed it in the clean-clone `.ci/run` of commit 8b8042a on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load: the benches that ran eight at a time read 30 to 45% more than in the run of 9701fe6, which changed no circuit, and the settling runs, which end the rows alone, 4 to 12% more.
+cpu_s as each bench printed it in the clean-clone `.ci/run` of commit b181a7b on this machine, at typ, slow and fast; the architecture's budget is given a corner. CPU seconds depend on the machine's load: in the run of 8b8042a, which differs only in tests, the benches that ran eight at a time read 30 to 45% more.
 
 | bench | typ | slow | fast (CPU s) | budget (CPU min) |
 |---|---|---|---|---|
-| ring | 444 | 446 | 498 | 6 |
-| model | 1307 | 1609 | 1575 | 12 |
-| loop: ring fit, pump and filter 926 s and settling run 2196 s at typ | 3122 | 3192 | 3400 | 16 |
-| loop_transistors: ring fit of five codes 117 s and transistor run 1183 s at typ | 1301 | 1169 | 1356 | 12 |
-| pump | 189 | 180 | 171 | |
-| spur | 509 | 519 | 684 | |
-| divider | 95 | 91 | 109 | |
-| counter | 136 | 129 | 130 | |
-| pfd | 298 | 281 | 265 | |
-| buffer | 17 | 17 | 13 | |
-| bias | 4 | 3 | 3 | |
-| spur, pfd, counter, pump, bias, buffer and divider together | 1249 | 1221 | 1375 | 10 |
-| ring_startup, at −40, 27 and 125 °C together | 33 | 42 | 29 | |
-| logic (RTL, no corner) | 26 | | | |
-| ring_top (signoff/ring.toml) | 19 | 21 | 24 | |
+| ring | 309 | 308 | 343 | 6 |
+| model | 921 | 1144 | 1059 | 12 |
+| loop: ring fit, pump and filter 597 s and settling run 1895 s at typ | 2492 | 2618 | 2857 | 16 |
+| loop_transistors: ring fit of five codes 82 s and transistor run 906 s at typ | 987 | 912 | 1266 | 12 |
+| pump | 139 | 141 | 152 | |
+| spur | 388 | 369 | 478 | |
+| divider | 75 | 76 | 114 | |
+| counter | 128 | 112 | 114 | |
+| pfd | 249 | 247 | 234 | |
+| buffer | 10 | 14 | 13 | |
+| bias | 3 | 3 | 3 | |
+| spur, pfd, counter, pump, bias, buffer and divider together | 993 | 961 | 1108 | 10 |
+| ring_startup, at −40, 27 and 125 °C together | 28 | 39 | 30 | |
+| logic (RTL, no corner) | 23 | | | |
+| ring_top (signoff/ring.toml) | 17 | 20 | 23 | |
 
-That run took 70.7 minutes of wall time on 8 cores with nothing else running: set-up and pytest about 1.6 minutes, 61.0 minutes of `signoff run signoff/blequa.toml` specification rows, 7.7 minutes of faults and 0.4 minutes of the ring configuration. That is 25.7 minutes over the 45-minute aim. The settling runs end the specification rows. Their ring fits started 9.0 minutes into the rows, when the ring and spur benches that come first in the row order freed their cores, their transients 3.4 to 6.3 minutes later, and each transient then ran 2196 to 2407 CPU s alone, a single ngspice thread of some 42 to 44 minutes. Under gear, which the settling run needs since trap could break down at any corner (doc/notes/loop-settle-abort.md), the transient costs about 550 to 650 CPU s for each simulated microsecond, and neither a looser charge tolerance in the resolved segment nor a shorter resolved segment made it cheaper (doc/notes/loop-cpu-time.md). The calibration, the 2 µs before the step and the 0.5 µs after it are what the rows read, so the settling run alone sets a floor near 50 minutes for CI on this machine. The faults rerun the pfd, pump and logic benches, two corners at a time. The model bench's detector-and-pump decks at 1e-16 C and the tuning lines' gain runs (about 150 CPU s a corner) raised it from 408 to 586 CPU s in the run of 80eb101 to 887 to 1122 CPU s in the run of 9701fe6 (1307 to 1609 in this one). The loop bench, the transistor run, the model bench and the seven short benches together exceed their budgets at every corner (R3-5 and R4-8 in doc/design_review.rst).
+That run took 59.8 minutes of wall time on 8 cores with nothing else running: set-up and pytest about 1.3 minutes, 50.9 minutes of `signoff run signoff/blequa.toml` specification rows, 7.2 minutes of faults and 0.4 minutes of the ring configuration. That is 14.8 minutes over the 45-minute aim. The settling runs end the specification rows. Their ring fits started 6.1 to 7.3 minutes into the rows, when the ring and spur benches that come first in the row order freed their cores, their transients 2.9 to 3.9 minutes later, and each transient then ran 1895 to 2212 CPU s alone, a single ngspice thread of some 35 to 40 minutes. Under gear, which the settling run needs since trap could break down at any corner (doc/notes/loop-settle-abort.md), the transient costs about 500 to 650 CPU s for each simulated microsecond, and neither a looser charge tolerance in the resolved segment nor a shorter resolved segment made it cheaper (doc/notes/loop-cpu-time.md). The calibration, the 2 µs before the step and the 0.5 µs after it are what the rows read, so the settling run alone sets a floor near 50 minutes for CI on this machine. The faults rerun the pfd, pump and logic benches, two corners at a time. The model bench's detector-and-pump decks at 1e-16 C and the tuning lines' gain runs (about 150 CPU s a corner) raised it from 408 to 586 CPU s in the run of 80eb101 to 887 to 1122 CPU s in the run of 9701fe6 (921 to 1144 in this one). The loop bench, the transistor run, the model bench and the seven short benches together exceed their budgets at every corner (R3-5 and R4-8 in doc/design_review.rst).
 
 ## Commands
 
